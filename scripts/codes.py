@@ -1,0 +1,101 @@
+"""Code streams of the modulator from its sampled marks"""
+
+import numpy as np
+
+CELLS = 13
+MIDSCALE = CELLS / 2
+SETTLE_SAMPLES = 32
+MEASURED_SAMPLES = 128
+
+
+class MeasureError(Exception):
+    pass
+
+
+def crossings(time, wave, level, direction=0):
+    """Times where wave crosses level, by linear interpolation; direction +1 rising, -1 falling, 0 both."""
+    above = wave > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    left, right = wave[index], wave[index + 1]
+    return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
+
+
+def clock_edges(time, clock, vdd, after=0.0):
+    """Rising clock edges after a given time."""
+    edges = crossings(time, clock, vdd / 2, +1)
+    return edges[edges > after]
+
+
+def sample_codes(time, marks, vdd, edges, fraction=0.75):
+    """One code per clock interval: the number of marks high at a fraction of the interval after its edge."""
+    if len(marks) != CELLS:
+        raise MeasureError(f"{len(marks)} marks, where {CELLS} were expected")
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges")
+    instants = edges[:-1] + fraction * np.diff(edges)
+    if instants[-1] > time[-1]:
+        raise MeasureError("the run ends before the last sample")
+    levels = np.array([np.interp(instants, time, mark) for mark in marks]) / vdd
+    undecided = (levels > 0.1) & (levels < 0.9)
+    if undecided.any():
+        cell, sample = np.argwhere(undecided)[0]
+        raise MeasureError(f"mark {cell} is at {levels[cell, sample]:.2f} of the supply at {instants[sample] * 1e6:.4f} us")
+    return (levels > 0.5).sum(axis=0)
+
+
+def measured_window(codes, skip=SETTLE_SAMPLES, count=MEASURED_SAMPLES):
+    """The codes after the settling samples, exactly count of them."""
+    if len(codes) < skip + count:
+        raise MeasureError(f"{len(codes)} samples after reset, where {skip + count} are needed")
+    return codes[skip:skip + count]
+
+
+def toggles_per_sample(time, phases, vdd, edges):
+    """The most crossings that any phase makes between two clock edges."""
+    worst = 0
+    for phase in phases:
+        counts, _ = np.histogram(crossings(time, phase, vdd / 2), bins=edges)
+        worst = max(worst, int(counts.max()))
+    return worst
+
+
+def ideal_code(level):
+    """Mean code for an input level in units of full scale."""
+    return MIDSCALE * (1 + level)
+
+
+def error_pct(mean_code, level):
+    """Distance of a mean code from ideal, in per cent of full scale."""
+    return abs(mean_code - ideal_code(level)) / MIDSCALE * 100
+
+
+def line_deviation_pct(levels, means):
+    """Largest distance of mean codes from their least-squares straight line, in per cent of full scale."""
+    levels, means = np.asarray(levels, float), np.asarray(means, float)
+    if len(levels) < 3 or len(levels) != len(means) or not np.all(np.isfinite(means)):
+        raise MeasureError("a straight-line fit needs three or more finite means, one for each level")
+    slope, offset = np.polyfit(levels, means, 1)
+    return float(np.max(np.abs(means - (offset + slope * levels))) / MIDSCALE * 100)
+
+
+def settled_from(codes_stream, input_cm_error, output_cm_error, target=MIDSCALE, window=8,
+                 code_tolerance=0.5, cm_tolerance=0.01, tail=8):
+    """First sample from which every later sample has both common modes and the running mean code near target."""
+    codes_stream = np.asarray(codes_stream, float)
+    count = len(codes_stream)
+    if not (len(input_cm_error) == len(output_cm_error) == count):
+        raise MeasureError("codes and common modes differ in length")
+    running = np.full(count, np.inf)
+    if count >= window:
+        running[window - 1:] = np.convolve(codes_stream, np.ones(window) / window, "valid")
+    good = (np.abs(running - target) <= code_tolerance) & (np.abs(input_cm_error) <= cm_tolerance) \
+        & (np.abs(output_cm_error) <= cm_tolerance)
+    bad = np.flatnonzero(~good)
+    first = bad[-1] + 1 if len(bad) else 0
+    if count - first < tail:
+        raise MeasureError(f"the loop never settled: only {count - first} good samples at the end of the run")
+    return int(first)

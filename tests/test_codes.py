@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+import codes
+
+VDD = 1.2
+PERIOD = 488.28125e-9
+
+
+def square(time, period, delay, vdd=VDD):
+    return np.where(((time - delay) % period) < period / 2, vdd, 0.0)
+
+
+def test_crossings_of_a_sine_by_direction():
+    time = np.linspace(0.1e-6, 3e-6, 29001)
+    wave = 0.6 + 0.5 * np.sin(2 * np.pi * 1e6 * time)
+    rising = codes.crossings(time, wave, 0.6, +1)
+    falling = codes.crossings(time, wave, 0.6, -1)
+    assert np.allclose(rising, [1e-6, 2e-6], atol=1e-10)
+    assert np.allclose(falling, [0.5e-6, 1.5e-6, 2.5e-6], atol=1e-10)
+    assert len(codes.crossings(time, wave, 0.6)) == 5
+
+
+def test_sampled_codes_follow_the_marks():
+    time = np.arange(0, 13.5 * PERIOD, 0.1e-9)
+    clock = square(time, PERIOD, 0.0)
+    edges = codes.clock_edges(time, clock, VDD)
+    wanted = np.array([3, 0, 13, 7, 7, 1, 12, 6, 5, 9, 2])
+    marks = []
+    for cell in range(13):
+        level = np.zeros_like(time)
+        for sample, code in enumerate(wanted):
+            span = (time >= edges[sample] + 1e-9) & (time < edges[sample + 1] + 1e-9)
+            level[span] = VDD * (cell < code)
+        marks.append(level)
+    found = codes.sample_codes(time, marks, VDD, edges)
+    assert list(found[: len(wanted)]) == list(wanted)
+
+
+def test_a_mark_between_levels_is_refused():
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    edges = np.array([0.1, 1.1, 2.1, 3.1]) * PERIOD
+    marks = [np.full_like(time, 0.0) for _ in range(13)]
+    marks[4] = np.full_like(time, 0.5 * VDD)
+    with pytest.raises(codes.MeasureError, match="mark 4"):
+        codes.sample_codes(time, marks, VDD, edges)
+
+
+def test_missing_marks_are_refused():
+    time = np.linspace(0, 4 * PERIOD, 401)
+    with pytest.raises(codes.MeasureError, match="12 marks"):
+        codes.sample_codes(time, [time * 0] * 12, VDD, np.array([0.1, 1.1, 2.1]) * PERIOD)
+
+
+def test_window_needs_enough_samples():
+    assert list(codes.measured_window(np.arange(200), 32, 128)) == list(range(32, 160))
+    with pytest.raises(codes.MeasureError, match="159 samples"):
+        codes.measured_window(np.arange(159), 32, 128)
+
+
+def test_ideal_code_and_error_in_full_scale():
+    assert codes.ideal_code(0) == 6.5
+    assert codes.ideal_code(0.4) == pytest.approx(9.1)
+    assert codes.ideal_code(-0.4) == pytest.approx(3.9)
+    assert codes.error_pct(9.1 + 0.13, 0.4) == pytest.approx(2.0)
+    assert codes.error_pct(3.9 - 0.065, -0.4) == pytest.approx(1.0)
+    # a swapped sign of the level is a large error
+    assert codes.error_pct(9.1, -0.4) == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_toggles_take_the_worst_phase_in_either_order(order):
+    time = np.arange(0, 6 * PERIOD, 0.05e-9)
+    edges = np.arange(6) * PERIOD + 0.01e-9
+    slow = square(time, 4 * PERIOD, 0.3 * PERIOD)
+    fast = square(time, 1.5 * PERIOD, 0.2 * PERIOD)
+    phases = [slow, fast]
+    phases = [phases[order[0]], phases[order[1]]]
+    assert codes.toggles_per_sample(time, phases, VDD, edges) == 2
+    assert codes.toggles_per_sample(time, [slow], VDD, edges) == 1
+
+
+def test_straight_line_deviation():
+    levels = [-0.4, -0.2, 0.0, 0.2, 0.4]
+    line = [6.5 + 6.5 * level for level in levels]
+    assert codes.line_deviation_pct(levels, line) == pytest.approx(0.0, abs=1e-9)
+    bent = list(line)
+    bent[2] += 0.1
+    # least squares spreads a 0.1 code bump over the five points: residual 0.08 code at the centre
+    assert codes.line_deviation_pct(levels, bent) == pytest.approx(0.08 / 6.5 * 100)
+    reversed_levels, reversed_means = levels[::-1], bent[::-1]
+    assert codes.line_deviation_pct(reversed_levels, reversed_means) == pytest.approx(0.08 / 6.5 * 100)
+    # gain alone is no deviation
+    assert codes.line_deviation_pct(levels, [6.5 + 13 * level for level in levels]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_straight_line_needs_finite_means():
+    with pytest.raises(codes.MeasureError):
+        codes.line_deviation_pct([0, 1, 2], [1.0, float("nan"), 3.0])
+    with pytest.raises(codes.MeasureError):
+        codes.line_deviation_pct([0, 1], [1.0, 2.0])
+
+
+def test_settling_waits_for_codes_and_common_modes():
+    count = 40
+    stream = np.array([13] * 10 + [6, 7] * 15)
+    quiet = np.zeros(count)
+    assert codes.settled_from(stream, quiet, quiet) == 17
+    input_cm = np.zeros(count)
+    input_cm[25] = 0.02
+    assert codes.settled_from(stream, input_cm, quiet) == 26
+    output_cm = np.zeros(count)
+    output_cm[20] = -0.02
+    assert codes.settled_from(stream, quiet, output_cm) == 21
+
+
+def test_a_loop_stuck_at_full_scale_never_settles():
+    stream = np.full(40, 13)
+    quiet = np.zeros(40)
+    with pytest.raises(codes.MeasureError, match="never settled"):
+        codes.settled_from(stream, quiet, quiet)
+
+
+def test_settling_late_in_the_run_is_refused():
+    stream = np.array([0] * 35 + [6, 7, 6, 7, 6])
+    quiet = np.zeros(40)
+    with pytest.raises(codes.MeasureError, match="never settled"):
+        codes.settled_from(stream, quiet, quiet)

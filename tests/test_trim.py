@@ -1,0 +1,61 @@
+import pytest
+
+import codes
+import modulator
+import trim
+
+
+def test_every_cell_is_used_equally_over_the_rotations():
+    patterns = list(trim.rotations())
+    assert len(patterns) == 26
+    for cell in range(13):
+        assert sum(marks[cell] for _, _, marks in patterns) == 13
+    for _, code, marks in patterns:
+        assert sum(marks) == code
+
+
+def test_rotated_marks_are_contiguous_around_the_ring():
+    for start, code, marks in trim.rotations():
+        on = [cell for cell in range(13) if marks[cell]]
+        assert on == sorted((start + step) % 13 for step in range(code))
+
+
+def test_offsets_are_read_from_the_log():
+    log = "\n".join(f"ip_{start}_{code} = {1e-9 * (start + code):.6e}" for start, code, _ in trim.rotations())
+    found = trim.read_offsets(log)
+    assert found[12, 7] == pytest.approx(19e-9)
+    assert sum(found.values()) / len(found) == pytest.approx(12.5e-9)
+
+
+def test_a_missing_offset_run_fails():
+    log = "\n".join(f"ip_{start}_{code} = 1e-9" for start, code, _ in trim.rotations() if (start, code) != (3, 6))
+    with pytest.raises(codes.MeasureError, match="25 of 26"):
+        trim.read_offsets(log)
+
+
+@pytest.mark.parametrize("code, bits", [
+    (0, [0, 0, 0, 0, 0]), (1, [1, 0, 0, 0, 0]), (15, [1, 1, 1, 1, 0]),
+    (-1, [1, 1, 1, 1, 1]), (-16, [0, 0, 0, 0, 1]), (-6, [0, 1, 0, 1, 1]),
+])
+def test_trim_bits_are_twos_complement(code, bits):
+    assert [modulator.trim_bits(code)[f"tr{bit}"] for bit in range(5)] == bits
+
+
+def test_trim_code_out_of_range_fails():
+    with pytest.raises(modulator.RunError):
+        modulator.trim_bits(16)
+
+
+def test_nominal_header_sets_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_ss\n.temp -20\n.param vdd=1.08\n")
+    text = trim.nominal_header(header, tmp_path).read_text()
+    assert ".temp 27" in text and ".param vdd=1.2" in text and "mos_ss" in text
+    assert "-20" not in text and "1.08" not in text
+
+
+def test_a_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_ss\n.param vdd=1.08\n")
+    with pytest.raises(modulator.RunError):
+        trim.nominal_header(header, tmp_path)

@@ -1,0 +1,56 @@
+* ring
+.subckt ring vdd vss ictl p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12
+
+* starving bias
+XMD ictl ictl vss vss sg13_lv_nmos w=4u l=2u ng=2 $ two starving units, so each stage gets half of ictl
+XMB pbias ictl vss vss sg13_lv_nmos w=2u l=2u $ one starving unit feeds the PMOS diode
+XMP pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u $ matches the PMOS starving device
+XCI ictl vss cap_cmim w=10u l=10u $ 150 fF, absorbs stage kickback on ictl
+
+* stages in ring order
+XS0 vdd vss s12 s0 ictl pbias ring_stage
+XS1 vdd vss s0 s1 ictl pbias ring_stage
+XS2 vdd vss s1 s2 ictl pbias ring_stage
+XS3 vdd vss s2 s3 ictl pbias ring_stage
+XS4 vdd vss s3 s4 ictl pbias ring_stage
+XS5 vdd vss s4 s5 ictl pbias ring_stage
+XS6 vdd vss s5 s6 ictl pbias ring_stage
+XS7 vdd vss s6 s7 ictl pbias ring_stage
+XS8 vdd vss s7 s8 ictl pbias ring_stage
+XS9 vdd vss s8 s9 ictl pbias ring_stage
+XS10 vdd vss s9 s10 ictl pbias ring_stage
+XS11 vdd vss s10 s11 ictl pbias ring_stage
+XS12 vdd vss s11 s12 ictl pbias ring_stage
+
+* phase readout
+XT0 vdd vss s0 p0 ring_tap
+XT1 vdd vss s1 p1 ring_tap
+XT2 vdd vss s2 p2 ring_tap
+XT3 vdd vss s3 p3 ring_tap
+XT4 vdd vss s4 p4 ring_tap
+XT5 vdd vss s5 p5 ring_tap
+XT6 vdd vss s6 p6 ring_tap
+XT7 vdd vss s7 p7 ring_tap
+XT8 vdd vss s8 p8 ring_tap
+XT9 vdd vss s9 p9 ring_tap
+XT10 vdd vss s10 p10 ring_tap
+XT11 vdd vss s11 p11 ring_tap
+XT12 vdd vss s12 p12 ring_tap
+.ends ring
+
+.subckt ring_stage vdd vss in out nbias pbias
+XM1 sp pbias vdd vdd sg13_lv_pmos w=4u l=2u $ PMOS starving unit, mirrors the bias diode
+XM2 out in sp vdd sg13_lv_pmos w=1u l=0.5u $ switch, gate area is part of the stage load
+XM3 out in sn vss sg13_lv_nmos w=0.5u l=0.5u $ switch, gate area is part of the stage load
+XM4 sn nbias vss vss sg13_lv_nmos w=2u l=2u $ NMOS starving unit, half the ictl diode
+XCL out vss cap_cmim w=4.6u l=4.6u $ 32 fF stage load, sets the balanced frequency
+XCw out vss cparasitic c=3f $ estimated wire load
+.ends ring_stage
+
+.subckt ring_tap vdd vss in out
+XM1 mid in vdd vdd sg13_lv_pmos w=0.15u l=4u $ weak and long, limits crowbar current on the slow ring edge
+XM2 mid in vss vss sg13_lv_nmos w=0.15u l=4u $ weak and long, limits crowbar current on the slow ring edge
+XM3 out mid vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ restores a sharp edge for the flip-flop
+XM4 out mid vss vss sg13_lv_nmos w=0.3u l=0.13u $ restores a sharp edge for the flip-flop
+XCw out vss cparasitic c=3f $ estimated wire load to the readout
+.ends ring_tap

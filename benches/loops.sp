@@ -7,16 +7,17 @@
 * supply and reference
 VDD vdd 0 {vdd}
 Iref vdd iref 1u
-XRref vdd iref 0 rhigh w=0.5u l=112u b=59 $ about 20 MOhm across the reference source
+Rref vdd iref 1g
 
 * bias
 Xbias vdd 0 iref 0 0 0 0 vcmi vcmo vbp vbpc vbn vbnc vbu vbuc vbt bias
 
-* code 7: cells 0 to 6 into inn, 7 to 12 into inp
+* code 6.5: cells 0 to 5 into inn, 7 to 12 into inp, cell 6 split between both
+* Both switches of cell 6 are held on, so the DAC is balanced at DC without a hold loop.
 Vhigh dhi 0 {vdd}
 Vlow dlo 0 0
 Xdac vdd 0 inp inn vbu vbuc vsink_dac
-+ dhi dhi dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo
++ dhi dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dlo
 + dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dac
 Xtrim vdd 0 inp inn vbt dlo dlo dlo dlo dlo trim
 
@@ -51,10 +52,11 @@ Cmixp inp 0 {2p*mixer + 1e-18}
 Cmixn inn 0 {2p*mixer + 1e-18}
 
 * DC hold of the integrator
-* The fixed code leaves 250 nA unbalanced, which the modulator's own loop removes. This slow
-* transconductance stands in for that loop, so the outputs sit near balance. It senses the input
-* difference as well, which cancels its path through Cint alone, and it crosses over near 80 kHz.
-Bhold inp inn i=5u*(v(vop) - v(von) + v(inp) - v(inn))
+* A 10 MOhm leak across each Cint sets the outputs at DC in place of the modulator's own loop.
+* Its pole lies near 1.6 kHz, far below every crossover. It also loads the outputs, so ota_gain_db
+* reads lower than the OTA's own DC gain.
+Rholdp von inp 10meg
+Rholdn vop inn 10meg
 
 * operating point
 * The ring and the hold loop make a stiff operating point, which needs more Newton iterations.
@@ -64,6 +66,11 @@ Bhold inp inn i=5u*(v(vop) - v(von) + v(inp) - v(inn))
 .control
 * Each loop takes two runs (Tian), a series voltage and then a shunt current at its break.
 * The margin is the worse of the first and the last unity crossing.
+
+* operating point of the outputs
+op
+let out_diff_mv = 1000*(v(vop) - v(von))
+print out_diff_mv
 
 * differential loop
 alter vbrk_p acmag=1

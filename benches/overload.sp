@@ -7,7 +7,6 @@ madder overload: input held past full scale, then stepped back to a level
 .param start_level=1.2 step_at='release+20*tclk'
 .param level=0 offset=0 samples=128 tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 iu0=0 iu1=0 iu2=0 iu3=0
 .param tclk=488.28125n release=1u tstop='release+(samples+36)*tclk'
-.param from='release+36*tclk' to='release+(samples+34)*tclk'
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -78,15 +77,18 @@ Cdn11 dn11 0 5f
 Cd12 d12 0 5f
 Cdn12 dn12 0 5f
 
-* marks and phases for the post script
+* marks, phases and supply current for the post script
 .tran 0.5n {tstop} 0 0.5n
+
+* start the ring from alternate levels rather than its balanced operating point
+.ic v(xdut.xring.s0)=0 v(xdut.xring.s1)={vdd} v(xdut.xring.s2)=0 v(xdut.xring.s3)={vdd} v(xdut.xring.s4)=0 v(xdut.xring.s5)={vdd} v(xdut.xring.s6)=0 v(xdut.xring.s7)={vdd} v(xdut.xring.s8)=0 v(xdut.xring.s9)={vdd} v(xdut.xring.s10)=0 v(xdut.xring.s11)={vdd} v(xdut.xring.s12)=0
 .save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12) i(vdd)
-.meas tran idd_ua avg par('-1e6*i(vdd)') from={from} to={to}
 .meas tran input_level param='level'
 .meas tran measured_samples param='samples'
 .control
 run
 set filetype=binary
-write transfer.raw v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12)
+write transfer.raw v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12) i(vdd)
+quit
 .endc
 .end

@@ -70,5 +70,6 @@ Cdn12 dn12 0 5f
 run
 set filetype=binary
 write startup.raw v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.vcmi) v(xdut.vcmo)
+quit
 .endc
 .end

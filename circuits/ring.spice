@@ -8,7 +8,9 @@ XMP pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u $ matches the PMOS starving devic
 XCI ictl vss cap_cmim w=10u l=10u $ 150 fF, absorbs stage kickback on ictl
 
 * stages in ring order
-XS0 vdd vss s12 s0 ictl pbias ring_stage
+* Stage 0 carries a 10% larger load, so the ring cannot rest in its balanced state at power-up.
+* A corner simulation has no noise or mismatch to start it.
+XS0 vdd vss s12 s0 ictl pbias ring_stage load=5.06u
 XS1 vdd vss s0 s1 ictl pbias ring_stage
 XS2 vdd vss s1 s2 ictl pbias ring_stage
 XS3 vdd vss s2 s3 ictl pbias ring_stage
@@ -38,19 +40,21 @@ XT11 vdd vss s11 p11 ring_tap
 XT12 vdd vss s12 p12 ring_tap
 .ends ring
 
-.subckt ring_stage vdd vss in out nbias pbias
+.subckt ring_stage vdd vss in out nbias pbias load=4.6u
 XM1 sp pbias vdd vdd sg13_lv_pmos w=4u l=2u $ PMOS starving unit, mirrors the bias diode
 XM2 out in sp vdd sg13_lv_pmos w=1u l=0.5u $ switch, gate area is part of the stage load
 XM3 out in sn vss sg13_lv_nmos w=0.5u l=0.5u $ switch, gate area is part of the stage load
 XM4 sn nbias vss vss sg13_lv_nmos w=2u l=2u $ NMOS starving unit, half the ictl diode
-XCL out vss cap_cmim w=4.6u l=4.6u $ 32 fF stage load, sets the balanced frequency
+XCL out vss cap_cmim w=4.6u l={load} $ 32 fF stage load, sets the balanced frequency
 XCw out vss cparasitic c=3f $ estimated wire load
 .ends ring_stage
 
 .subckt ring_tap vdd vss in out
 XM1 mid in vdd vdd sg13_lv_pmos w=0.15u l=4u $ weak and long, limits crowbar current on the slow ring edge
 XM2 mid in vss vss sg13_lv_nmos w=0.15u l=4u $ weak and long, limits crowbar current on the slow ring edge
-XM3 out mid vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ restores a sharp edge for the flip-flop
-XM4 out mid vss vss sg13_lv_nmos w=0.3u l=0.13u $ restores a sharp edge for the flip-flop
+XM3 sharp mid vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, its input edge is still a few ns long
+XM4 sharp mid vss vss sg13_lv_nmos w=0.3u l=0.13u $ small, its input edge is still a few ns long
+XM5 out sharp vdd vdd sg13_lv_pmos w=1u l=0.13u $ third stage, leaves the flip-flop no mid-rail input to resolve
+XM6 out sharp vss vss sg13_lv_nmos w=0.5u l=0.13u $ third stage, leaves the flip-flop no mid-rail input to resolve
 XCw out vss cparasitic c=3f $ estimated wire load to the readout
 .ends ring_tap

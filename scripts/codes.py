@@ -63,6 +63,16 @@ def toggles_per_sample(time, phases, vdd, edges):
     return worst
 
 
+def mean_between(time, wave, start, stop):
+    """Time average of a waveform between two instants, by the trapezoidal rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the averaging window lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
 def ideal_code(level):
     """Mean code for an input level in units of full scale."""
     return MIDSCALE * (1 + level)

@@ -25,7 +25,7 @@ def main():
         modulator.run_all(decks)
         means = []
         for level, deck in zip(LEVELS, decks):
-            mean, logged, _ = transfer.measure(deck.parent, vdd)
+            mean, logged, _, _ = transfer.measure(deck.parent, vdd)
             if abs(logged - level) > 1e-9:
                 raise codes.MeasureError(f"the run for level {level} reports level {logged}")
             means.append(mean)

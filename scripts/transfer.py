@@ -15,7 +15,7 @@ PHASES = 13
 
 def vector(vectors, *names):
     for name in names:
-        for key in (name, f"v({name})"):
+        for key in (name, f"v({name})", name.lower()):
             if key in vectors:
                 return vectors[key]
     raise codes.MeasureError(f"no vector {names[0]} in the raw file")
@@ -40,7 +40,7 @@ def release_time(time, reset, vdd):
 
 
 def measure(folder, vdd, raw_name="transfer.raw"):
-    """(mean code, level, most toggles of a phase in one sample) of a transfer run."""
+    """(mean code, level, most toggles of a phase in one sample, supply current) of a transfer run."""
     log = (folder / "run.log").read_text(errors="replace")
     level = logged_value(log, "input_level")
     count = int(logged_value(log, "measured_samples"))
@@ -53,20 +53,22 @@ def measure(folder, vdd, raw_name="transfer.raw"):
     stream = codes.measured_window(codes.sample_codes(time, marks, vdd, edges), count=count)
     window = edges[codes.SETTLE_SAMPLES:codes.SETTLE_SAMPLES + count + 1]
     phases = [vector(vectors, f"xdut.p{index}") for index in range(PHASES)]
-    return float(stream.mean()), level, codes.toggles_per_sample(time, phases, vdd, window)
+    supply = -codes.mean_between(time, vector(vectors, "i(vdd)", "vdd#branch"), window[0], window[-1])
+    return float(stream.mean()), level, codes.toggles_per_sample(time, phases, vdd, window), supply
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        mean, level, toggles = measure(folder, vdd)
+        mean, level, toggles, supply = measure(folder, vdd)
     except (codes.MeasureError, rawfile.RawError, OSError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1
     print(f"code_mean = {mean:.6f}")
     print(f"error_pct = {codes.error_pct(mean, level):.6f}")
     print(f"toggles_max = {toggles}")
+    print(f"idd_ua = {supply * 1e6:.4f}")
     return 0
 
 

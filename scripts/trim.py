@@ -32,7 +32,7 @@ def offset_control():
     for start, code, marks in rotations():
         lines += [f"alterparam m{cell}={mark}" for cell, mark in enumerate(marks)]
         lines += ["reset", "op", f"let ip_{start}_{code} = i(vinp) - i(vinn)", f"print ip_{start}_{code}"]
-    return lines + [".endc"]
+    return lines + ["quit", ".endc"]
 
 
 def read_offsets(log):
@@ -82,7 +82,7 @@ def main():
         settings = {"level": 0, "offset": bench_offset, "samples": TRIMMED_SAMPLES} | modulator.trim_bits(code)
         deck = modulator.write_deck(folder / "trimmed", "trimmed offset", header, netlist, body, settings)
         modulator.run_all([deck])
-        mean, _, _ = transfer.measure(deck.parent, vdd)
+        mean, _, _, _ = transfer.measure(deck.parent, vdd)
     except (KeyError, ValueError, modulator.RunError, codes.MeasureError, rawfile.RawError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

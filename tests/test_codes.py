@@ -126,3 +126,18 @@ def test_settling_late_in_the_run_is_refused():
     quiet = np.zeros(40)
     with pytest.raises(codes.MeasureError, match="never settled"):
         codes.settled_from(stream, quiet, quiet)
+
+
+def test_mean_between_known_waveforms():
+    time = np.linspace(0, 1e-6, 1001)
+    assert codes.mean_between(time, 2 * time / 1e-6, 0.0, 1e-6) == pytest.approx(1.0)
+    assert codes.mean_between(time, 2 * time / 1e-6, 0.25e-6, 0.75e-6) == pytest.approx(1.0)
+    assert codes.mean_between(time, 2 * time / 1e-6, 0.0, 0.5e-6) == pytest.approx(0.5)
+    square = np.where(time < 0.3e-6, 3.0, 1.0)
+    assert codes.mean_between(time, square, 0.0, 1e-6) == pytest.approx(1.6, abs=0.002)
+
+
+def test_mean_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(codes.MeasureError):
+        codes.mean_between(time, time, 0.5e-6, 2e-6)

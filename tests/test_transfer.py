@@ -31,6 +31,9 @@ def synthetic_run(folder, raw_writer, pattern, level, ring_hz=512e3, log_level=T
     stage = 1 / (26 * ring_hz)
     for index in range(13):
         vectors[f"v(xdut.p{index})"] = np.where(((time - index * stage) % (26 * stage)) < 13 * stage, VDD, 0.0)
+    # supply: 20 uA with a 10 uA pulse during the first quarter of every clock period
+    phase = ((time - clock_start) % PERIOD) / PERIOD
+    vectors["i(vdd)"] = -(20e-6 + 10e-6 * (phase < 0.25))
     raw_writer(folder / "transfer.raw", vectors)
     log = "Doing analysis at TEMP = 27\n" + (f"input_level         =  {level:.6e}\n" if log_level else "") + "measured_samples = 1.280000e+02\n"
     (folder / "run.log").write_text(log)
@@ -51,6 +54,7 @@ def test_zero_input_alternating_codes(tmp_path, raw_writer):
     assert figures["code_mean"] == pytest.approx(6.5)
     assert figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["toggles_max"] == 1
+    assert figures["idd_ua"] == pytest.approx(22.5, abs=0.02)
 
 
 def test_positive_level_with_a_known_error(tmp_path, raw_writer):

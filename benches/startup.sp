@@ -4,6 +4,8 @@ madder start-up: supply and reference ramp, reset release, settling at zero inpu
 
 * conditions
 .param tclk=488.28125n ramp=1u release=1u tstop=14u
+* maximum step, checked by halving
+.param tmax=8n
 
 * supply and reference ramp together
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -64,7 +66,7 @@ Cd12 d12 0 5f
 Cdn12 dn12 0 5f
 
 * marks and common modes for the post script
-.tran 0.5n {tstop} 0 0.5n
+.tran 0.5n {tstop} 0 {tmax}
 .save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.vcmi) v(xdut.vcmo)
 .control
 run

@@ -5,6 +5,8 @@ madder transfer: mean code, toggles and supply current at a DC input level
 * conditions
 .param level=0 offset=0 samples=128 tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 iu0=0 iu1=0 iu2=0 iu3=0
 .param tclk=488.28125n release=1u tstop='release+(samples+36)*tclk'
+* maximum step, checked by halving
+.param tmax=8n
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -76,7 +78,7 @@ Cd12 d12 0 5f
 Cdn12 dn12 0 5f
 
 * marks, phases and supply current for the post script
-.tran 0.5n {tstop} 0 0.5n
+.tran 0.5n {tstop} 0 {tmax}
 
 * start the ring from alternate levels rather than its balanced operating point
 .ic v(xdut.xring.s0)=0 v(xdut.xring.s1)={vdd} v(xdut.xring.s2)=0 v(xdut.xring.s3)={vdd} v(xdut.xring.s4)=0 v(xdut.xring.s5)={vdd} v(xdut.xring.s6)=0 v(xdut.xring.s7)={vdd} v(xdut.xring.s8)=0 v(xdut.xring.s9)={vdd} v(xdut.xring.s10)=0 v(xdut.xring.s11)={vdd} v(xdut.xring.s12)=0

@@ -50,8 +50,8 @@ XCw out vss cparasitic c=3f $ estimated wire load
 .ends ring_stage
 
 .subckt ring_tap vdd vss in out
-XM1 mid in vdd vdd sg13_lv_pmos w=0.15u l=4u $ weak and long, limits crowbar current on the slow ring edge
-XM2 mid in vss vss sg13_lv_nmos w=0.15u l=4u $ weak and long, limits crowbar current on the slow ring edge
+XM1 mid in vdd vdd sg13_lv_pmos w=0.3u l=8u $ weak and long, limits crowbar current on the slow ring edge; 0.3u keeps it off the minimum width, where the transient stalled
+XM2 mid in vss vss sg13_lv_nmos w=0.3u l=8u $ weak and long, as XM1
 XM3 sharp mid vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small, its input edge is still a few ns long
 XM4 sharp mid vss vss sg13_lv_nmos w=0.3u l=0.13u $ small, its input edge is still a few ns long
 XM5 out sharp vdd vdd sg13_lv_pmos w=1u l=0.13u $ third stage, leaves the flip-flop no mid-rail input to resolve

@@ -35,3 +35,45 @@ The readout alone, driven by 13 synthetic phases at 512 kHz, took 706 s of CPU f
 about 1,100 PSP transistors of the standard cells. The phase and hold registers use sg13g2_dfrbpq_1 (32
 transistors against 34 for sg13g2_dfrbp_1), and the whole-modulator decks set the maximum step that a
 halving check supports.
+
+OTA outputs latched near 0.1 V
+------------------------------
+A single 12 um finger in the folding sinks against a 4 um finger in their replica gave 14% more current than
+the ratio meant. The share left to the common-mode feedback went to zero and the outputs latched low. The sinks
+now use the replica's own finger width, and the fixed share is sized below the need, so the CMFB share can
+never go negative (ota_dc at tt, ss_cold and ff_hot).
+
+OTA offset of 0.55 mV
+---------------------
+In the first cut the folding sinks and the CMFB control sinks had too much gm beside the input pair, and the
+input offset sigma was 0.55 mV against the 0.5 mV budget. Long stacked sinks, a separate small control share and
+stacked top sources bring it to about 0.39 mV (30 mismatch samples of ota_dc at each corner, run outside CI).
+
+Input common-mode margin with the input open
+--------------------------------------------
+With the input open and the first loop-gain bench, the input common-mode servo had 21 to 40 degrees of margin.
+Above the OTA's common-mode crossover the input node loses most of Cint, so the servo's loop gain rises again
+where the pole of the sink gates has already turned its phase. Two 1 pF capacitors from inp and inn to vsink
+pass the input common mode straight to the sinks at those frequencies. The present loops bench holds the
+integrator with a leak instead of the first bench's behavioural hold, and there the servo has at least 107
+degrees with or without these capacitors, so their need is not shown by the present bench. They are kept.
+
+A loop-gain bench with a behavioural hold
+-----------------------------------------
+The first loops bench set the integrator's DC point with a behavioural transconductance across the inputs,
+which stood in for the modulator's own loop. Sensing only vop - von it closed a positive loop through Cint and
+gave a phase reading of 431 degrees. The bench now holds the integrator with a 10 MOhm leak across each Cint
+and balances the DAC at code 6.5 by turning on both switches of cell 6, so no behavioural element is left.
+The leak also loads the outputs, so the bench's ota_gain_db reads up to 5 dB lower than the gain in ota_dc.
+
+Operating point of the loop-gain bench
+--------------------------------------
+With the ring loaded on gm, gmin and source stepping failed at tt with the mixer attached. The bench sets
+itl1 = 1000 and node sets on the integrator. A 100 MOhm leak in place of 10 MOhm made the operating point fail
+again at tt, so the leak stays at 10 MOhm.
+
+ngspice runs a batch deck twice
+-------------------------------
+In batch mode ngspice runs the analysis of a deck whose .control section calls run, and then runs the deck's
+analysis once more after the section ends. The first whole-modulator runs therefore took twice as long. Every
+deck with a .control section now ends it with quit.

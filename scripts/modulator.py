@@ -47,7 +47,8 @@ def write_deck(folder, title, header, netlist, body, parameters):
 
 def start(deck):
     log = open(deck.parent / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT,
+    # Line buffering keeps messages on stderr out of the middle of a printed number.
+    return subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT,
                             stdin=subprocess.DEVNULL)
 
 

@@ -67,6 +67,10 @@ Cdn12 dn12 0 5f
 
 * marks and common modes for the post script
 .tran 0.5n {tstop} 0 {tmax}
+
+* Use first-order gear here. The second-order method stops this deck with "timestep too small",
+* and the run is short enough to afford the smaller steps.
+.option maxord=1
 .save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.vcmi) v(xdut.vcmo)
 .control
 run

@@ -36,7 +36,8 @@ plan must answer. The fix is part of the design, and the last column names the r
        crossovers rise about 2.5 to 3 times and a loop with 60 degrees loses about half its margin.
      - serious
      - The loops bench runs with the mixer attached and with the input open.
-     - pm_differential, pm_common_mode, pm_input_cm at mixer = 0 and 1, every corner
+     - pm_differential, pm_common_mode, pm_input_cm at mixer = 0 and 1, every corner; the planted fault
+       cmfb_bypass_dropped
    * - 4
      - The trimmed offset exceeds 0.5% when a one-sided search residue, the state carried in a 128-code sum,
        the OTA offset through the mixer and drift add up at ss_cold.
@@ -61,7 +62,7 @@ plan must answer. The fix is part of the design, and the last column names the r
        0.5% FS at +0.4 FS.
      - moderate
      - rhigh sense resistors of at least 8 MOhm, DC gain at least 46 dB at every corner.
-     - loops bench (ota_gain_db) at every corner; transfer rows
+     - loops bench (ota_gain_db, a lower bound) and ota_dc at every corner; transfer rows
    * - 8
      - NMOS pairs in the input common-mode servo have no tail room with their gates at 0.35 V, slow and cold.
      - moderate
@@ -71,7 +72,8 @@ plan must answer. The fix is part of the design, and the last column names the r
      - A whole-modulator run of about 1,400 PSP devices was estimated at 7.5 CPU minutes against 5 budgeted.
      - moderate
      - The supply row shares the transfer run at zero input, and the CPU time of each long run is recorded.
-     - CPU times in the README
+       Measured, the case is worse than estimated: see the README on the transient stops and their CPU time.
+     - README; transient_solver in signoff/pending
    * - 10
      - At 7 Ohm/sq an 8 MOhm rsil resistor needs over a million squares, and the 180 kOhm degeneration about
        26,000.

@@ -77,3 +77,29 @@ ngspice runs a batch deck twice
 In batch mode ngspice runs the analysis of a deck whose .control section calls run, and then runs the deck's
 analysis once more after the section ends. The first whole-modulator runs therefore took twice as long. Every
 deck with a .control section now ends it with quit.
+
+Whole-modulator transients stopped with "timestep too small"
+------------------------------------------------------------
+The first whole-modulator runs stopped between 6 and 19 us with "timestep too small". The node that ngspice
+named (clk, rst_n, iref, vbuc) changed from run to run and was never the cause. Saving every node up to the stop
+showed two mechanisms, both around the ring.
+
+At the corner models the ring is exactly symmetric, and its operating point is the state in which every stage
+sits at the same voltage. During reset the starved ring holds that state, and when ictl rose after reset all 13
+phase taps crossed their thresholds together. ngspice stopped there for every method tried (gear, trapezoidal,
+gear of first order with a looser tolerance) and every maximum step from 0.5 to 32 ns. The decks now start the
+ring from alternate levels (.ic on the stage outputs), and stage 0 carries a 10% larger load, so that a supply
+ramp cannot leave the ring balanced either.
+
+In normal operation the transient stopped while one phase tap was switching. The taps' weak inverters were at
+the minimum width of 0.15 um (L = 4 um), and the second inverter's output dwelt at mid-rail on the flip-flop's
+D input. The weak inverter is now 0.3/8 um (the same strength), and a third inverter gives the flip-flop a
+sharp edge. With these changes a 20 us run at tt and +0.4 FS completed with gear, reltol = 1e-4 and an 8 ns
+maximum step, where the same run stopped at 7.5 us before.
+
+None of these helped on their own, and they are not in the configuration: rshunt = 1e9, gmin = 1e-10 or
+1e-11, itl4 = 100, abstol = 1e-10 with vntol = 1e-5, a 150 fF capacitor on the ring's PMOS bias, ideal
+resistors in place of the kit's rppd and rhigh, the MIM capacitors without their 55 mOhm series resistor,
+and removing the clock and reset source resistors. Gear of first order with reltol = 1e-4 always completed,
+but took 39 CPU minutes for 34 us of transient, about four times as long as second order. rshunt = 1e12 is
+kept in the options as a harmless floor on every node.

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -30,3 +32,12 @@ def write_raw(path, vectors, binary=True):
 @pytest.fixture
 def raw_writer():
     return write_raw
+
+
+def run_script(name, folder, vdd=1.2):
+    """Run a post script on a run folder and return (exit code, figures, messages)."""
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd)}
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / name)], env=environment,
+                          capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    return done.returncode, {key: float(value) for key, value in figures.items()}, done.stderr

@@ -1,11 +1,7 @@
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import run_script
 
 VDD = 1.2
 PERIOD = 488.28125e-9
@@ -34,11 +30,7 @@ def synthetic_startup(folder, raw_writer, stuck=False, input_cm_step=0.0):
 
 
 def run_post(folder):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "startup.py")], env=environment,
-                          capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}, done.stderr
+    return run_script("startup.py", folder, VDD)
 
 
 def test_settling_after_the_codes_and_common_modes(tmp_path, raw_writer):

@@ -1,12 +1,8 @@
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
 import rawfile
-from conftest import ROOT
+from conftest import ROOT, run_script
 
 VDD = 1.2
 PERIOD = 488.28125e-9
@@ -40,11 +36,7 @@ def synthetic_run(folder, raw_writer, pattern, level, ring_hz=512e3, log_level=T
 
 
 def run_post(folder):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "transfer.py")], env=environment,
-                          capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    return done.returncode, {name: float(value) for name, value in figures.items()}, done.stderr
+    return run_script("transfer.py", folder, VDD)
 
 
 def test_zero_input_alternating_codes(tmp_path, raw_writer):

@@ -25,7 +25,37 @@ phases rotate around the ring, the DAC cells rotate too, which gives data-weight
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is extracted yet) and was made by `make test` (`signoff run
+signoff/madder.toml`) on this revision, unless the row says otherwise. The last line of that run is SIGNOFF OPEN:
+every failing row is listed in signoff/pending, and nothing is signed off.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| dac_unit_sigma | at most 2% | 0.98% | ss_cold, 30 mismatch samples (0.88% tt, 0.78% ff_hot) | met |
+| pm_differential | at least 55 deg | 83.5 deg | tt, input open | met |
+| pm_common_mode | at least 55 deg | 94.9 deg | ff_hot, mixer attached | met |
+| pm_input_cm | at least 55 deg | 109.8 deg | ff_hot, mixer attached | met |
+| transfer | at most 2% FS | none | every corner | open: the transient stops (see below) |
+| single_toggle | at most 1 | none | every corner | open: the transient stops |
+| supply_current | at most 50 uA | none | tt | open: the transient stops |
+| linearity | at most 1% FS | none | tt | open: the transient stops |
+| startup | at most 10 us | none | every corner | open: not settled at the end of the 14 us run at tt and ff_hot; the transient stops at ss_cold |
+| offset_trimmed | within 0.5% FS | none | every corner | open: the transient stops, no layout, no search yet |
+| offset_untrimmed (stretch) | reported | none | every corner | not measured |
+| sndr, sndr_stretch, model_agreement | 48 dB, 54 dB, 1% FS | none | | open: no model yet |
+| sar_bench, sar_reset | 0 | none | | open: no search logic yet |
+| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | none | | open: no flow yet |
+
+The whole-modulator transients stop with "timestep too small" in ngspice with the second-order gear method,
+which CI uses, at times between 3 and 33 us. With first-order gear they complete, at about four times the CPU
+time, which does not fit CI. The design failure notes in doc/failures.rst list what was tried.
+
+The planted fault (tests/faults/cmfb_bypass_dropped.patch, the CMFB bypass capacitors left out) is caught by
+pm_common_mode, which falls to 50.2 deg at ss_cold with the mixer attached.
+
+The loops bench also prints ota_gain_db, the OTA's gain loaded by the bench's 10 MOhm DC hold, which is a lower
+bound of the OTA's own DC gain: 48.5 dB at ff_hot, 51.0 dB at tt (signoff run). The ota_dc block bench
+(`signoff sim signoff/madder.toml ota_dc` at each corner) gives the unloaded gain: 57.2 dB at tt, 60.1 dB at ss_cold and 53.5 dB at ff_hot.
 
 ## Ports
 

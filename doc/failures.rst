@@ -103,3 +103,11 @@ resistors in place of the kit's rppd and rhigh, the MIM capacitors without their
 and removing the clock and reset source resistors. Gear of first order with reltol = 1e-4 always completed,
 but took 39 CPU minutes for 34 us of transient, about four times as long as second order. rshunt = 1e12 is
 kept in the options as a harmless floor on every node.
+
+Slow common-mode settling after power-up
+----------------------------------------
+The start-up deck, run with first-order gear at tt, locks the code near 6.5 within about 15 samples of reset
+release, but the input common mode rises to about 0.72 V during the first microseconds and is still 16 mV from
+vcmi at the end of the 14 us run, and the output common mode is still 28 mV from vcmo (startup at tt and ff_hot,
+signoff sim). The input common-mode servo's single slow pole sets this recovery. The startup row stays open
+until the servo or the power-up sequence is changed.

@@ -48,14 +48,20 @@ every failing row is listed in signoff/pending, and nothing is signed off.
 
 The whole-modulator transients stop with "timestep too small" in ngspice with the second-order gear method,
 which CI uses, at times between 3 and 33 us. With first-order gear they complete, at about four times the CPU
-time, which does not fit CI. The design failure notes in doc/failures.rst list what was tried.
+time, which does not fit CI. A first-order run outside CI shows the loop working: the transfer deck at tt with
+32 measured samples in place of 128 (`signoff sim signoff/madder.toml transfer --corner tt --at level=0,0.4 --at
+samples=32` with the configuration's options set to method=gear maxord=1, schematic) gave a mean code of 6.500
+at zero input and 9.094 at +0.4 FS (ideal 9.1, an error of 0.10% FS), at most one toggle of any phase in a
+sample, and a supply current of 32.0 uA at zero input and 33.4 uA at +0.4 FS. Each of these runs took about 50
+CPU minutes for 34 us of transient, on a machine running 8 to 12 simulations at once. The design failure notes in doc/failures.rst list what was tried.
 
 The planted fault (tests/faults/cmfb_bypass_dropped.patch, the CMFB bypass capacitors left out) is caught by
 pm_common_mode, which falls to 50.2 deg at ss_cold with the mixer attached.
 
 The loops bench also prints ota_gain_db, the OTA's gain loaded by the bench's 10 MOhm DC hold, which is a lower
 bound of the OTA's own DC gain: 48.5 dB at ff_hot, 51.0 dB at tt (signoff run). The ota_dc block bench
-(`signoff sim signoff/madder.toml ota_dc` at each corner) gives the unloaded gain: 57.2 dB at tt, 60.1 dB at ss_cold and 53.5 dB at ff_hot.
+(`signoff sim signoff/madder.toml ota_dc` at each corner) gives the unloaded gain: 57.2 dB at tt, 60.1 dB at
+ss_cold and 53.5 dB at ff_hot.
 
 ## Ports
 
@@ -122,7 +128,7 @@ then prints signoff/pending. Other targets:
 
 | Target | What it runs |
 |---|---|
-| make sim | the whole modulator at the typical corner, zero input and +0.4 FS, printing the mean codes |
+| make sim | the whole modulator at the typical corner, zero input and +0.4 FS, printing the mean codes (at present the transient stops, see Results) |
 | make blocks | every block bench at one corner (CORNER=tt by default) |
 | make overload | power-up at +0.9 FS, a step from +1.2 to +0.9 FS at ss_cold and ff_hot, and the unit-current extremes at ff_hot, recorded in runs/overload.txt |
 

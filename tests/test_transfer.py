@@ -105,5 +105,5 @@ def test_raw_reader_takes_ascii_and_binary(tmp_path, raw_writer):
 
 
 def test_raw_reader_refuses_a_garbled_header():
-    with pytest.raises(rawfile.RawError):
-        rawfile.read(ROOT / "tests" / "cases" / "garbled.raw")
+    with pytest.raises(rawfile.RawError, match="garbled variable line"):
+        rawfile.read(ROOT / "tests" / "cases" / "cut_raw_header.txt")

@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["circuits/integrator.spice", "circuits/madder.spice"]
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|\bfailed\b")
+# A failed convergence aid (gmin or source stepping) is no failure when a later one succeeds.
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 
 class RunError(Exception):

@@ -59,3 +59,35 @@ def test_a_header_without_temperature_fails(tmp_path):
     header.write_text(".lib models mos_ss\n.param vdd=1.08\n")
     with pytest.raises(modulator.RunError):
         trim.nominal_header(header, tmp_path)
+
+
+class FinishedRun:
+    """A process that has ended with the given exit code."""
+
+    def __init__(self, code=0):
+        self.code = code
+
+    def wait(self):
+        return self.code
+
+
+def test_a_run_that_needed_source_stepping_is_kept(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                   "Note: Source stepping completed\nDoing analysis at TEMP = 27\n")
+    assert "source stepping" in modulator.finish(FinishedRun(), tmp_path / "deck.sp")
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 7.5e-06",
+                                  "Error: The operating point could not be simulated successfully.",
+                                  "run simulation(s) aborted"])
+def test_a_stopped_run_is_refused(tmp_path, line):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n" + line + "\n")
+    with pytest.raises(modulator.RunError):
+        modulator.finish(FinishedRun(), tmp_path / "deck.sp")
+
+
+def test_a_run_with_a_nonzero_exit_is_refused(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+    with pytest.raises(modulator.RunError, match="exit code 1"):
+        modulator.finish(FinishedRun(1), tmp_path / "deck.sp")

@@ -147,3 +147,9 @@ Whole-modulator decks release reset at 1 us, wait 32 samples and measure 128 (25
 post script samples d0..d12 three quarters of a clock period after each edge and counts the crossings of every
 phase between clock edges. The trim bench adds a known offset current at the input (+37 nA at tt, -52 nA at
 ss_cold, +61 nA at ff_hot), so that a reversed or dead trim would show.
+
+## Reference
+
+The ring-oscillator quantizer with XOR edge detection, its first-order shaping and the inherent data-weighted
+averaging of the DAC follow *Low Power Current Mode Delta-Sigma ADC using a Ring Oscillator based Quantizer*
+(master's thesis, Royal Institute of Technology, 2012), Chapter 2 and Section 3.4.

@@ -15,7 +15,7 @@ PHASES = 13
 
 def vector(vectors, *names):
     for name in names:
-        for key in (name, f"v({name})", name.lower()):
+        for key in (name, f"v({name})"):
             if key in vectors:
                 return vectors[key]
     raise codes.MeasureError(f"no vector {names[0]} in the raw file")

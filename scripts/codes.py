@@ -6,6 +6,11 @@ CELLS = 13
 MIDSCALE = CELLS / 2
 SETTLE_SAMPLES = 32
 MEASURED_SAMPLES = 128
+UNIT_CURRENT = 250e-9
+
+# The readout flip-flops launch on the rising edge of clk, and the marks change a few ns later.
+LAUNCH = +1
+LATE_ALLOWANCE = 5e-9
 
 
 class MeasureError(Exception):
@@ -24,10 +29,20 @@ def crossings(time, wave, level, direction=0):
     return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
 
 
-def clock_edges(time, clock, vdd, after=0.0):
-    """Rising clock edges after a given time."""
-    edges = crossings(time, clock, vdd / 2, +1)
+def clock_edges(time, clock, vdd, after=0.0, direction=+1):
+    """Clock edges of one direction after a given time."""
+    edges = crossings(time, clock, vdd / 2, direction)
     return edges[edges > after]
+
+
+def launch_edges(time, clock, vdd, after=0.0):
+    """Clock edges that launch the marks, after a given time."""
+    return clock_edges(time, clock, vdd, after, LAUNCH)
+
+
+def sample_instants(edges, fraction=0.75):
+    """One instant per clock interval, a fraction of the interval after its edge."""
+    return edges[:-1] + fraction * np.diff(edges)
 
 
 def sample_codes(time, marks, vdd, edges, fraction=0.75):
@@ -36,7 +51,7 @@ def sample_codes(time, marks, vdd, edges, fraction=0.75):
         raise MeasureError(f"{len(marks)} marks, where {CELLS} were expected")
     if len(edges) < 2:
         raise MeasureError("fewer than two clock edges")
-    instants = edges[:-1] + fraction * np.diff(edges)
+    instants = sample_instants(edges, fraction)
     if instants[-1] > time[-1]:
         raise MeasureError("the run ends before the last sample")
     levels = np.array([np.interp(instants, time, mark) for mark in marks]) / vdd
@@ -52,6 +67,19 @@ def measured_window(codes, skip=SETTLE_SAMPLES, count=MEASURED_SAMPLES):
     if len(codes) < skip + count:
         raise MeasureError(f"{len(codes)} samples after reset, where {skip + count} are needed")
     return codes[skip:skip + count]
+
+
+def late_changes(time, outputs, edges, vdd, allowance=LATE_ALLOWANCE):
+    """(time, output index) of every crossing of vdd/2 more than allowance after the preceding edge, in time order."""
+    if len(edges) == 0:
+        raise MeasureError("no launch edge to time the outputs from")
+    found = []
+    for index, wave in enumerate(outputs):
+        changes = crossings(time, wave, vdd / 2)
+        changes = changes[changes > edges[0]]
+        preceding = edges[np.searchsorted(edges, changes, side="right") - 1]
+        found += [(float(instant), index) for instant in changes[changes - preceding > allowance]]
+    return sorted(found)
 
 
 def toggles_per_sample(time, phases, vdd, edges):
@@ -71,6 +99,18 @@ def mean_between(time, wave, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, wave)
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def unit_current(code):
+    """DAC unit current for a two's complement unit-current code."""
+    if not (-8 <= code <= 7 and code == round(code)):
+        raise MeasureError(f"unit-current code {code:g} is not an integer from -8 to 7")
+    return UNIT_CURRENT * (32 + round(code)) / 32
+
+
+def charge_correction(vod_start, vod_end, cint, unit, period, count):
+    """Codes to add to the mean of count samples for the charge that they left on the integrating capacitors."""
+    return cint * (vod_end - vod_start) / (2 * unit * period * count)
 
 
 def ideal_code(level):

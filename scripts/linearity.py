@@ -18,18 +18,20 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        points = modulator.point_budget(sys.argv)
         header, netlist = modulator.environment_files()
         body = modulator.deck_body("benches/transfer.sp")
+        settings = {"samples": codes.MEASURED_SAMPLES, "points": points}
         decks = [modulator.write_deck(folder / f"level{index}", f"linearity at {level:+.1f} FS", header, netlist, body,
-                                      {"level": level}) for index, level in enumerate(LEVELS)]
+                                      settings | {"level": level}) for index, level in enumerate(LEVELS)]
         modulator.run_all(decks)
         means = []
         for level, deck in zip(LEVELS, decks):
-            mean, logged, _, _ = transfer.measure(deck.parent, vdd)
-            if abs(logged - level) > 1e-9:
-                raise codes.MeasureError(f"the run for level {level} reports level {logged}")
-            means.append(mean)
-            print(f"level {level:+.1f}: mean code {mean:.4f}", file=sys.stderr)
+            run = transfer.measure(deck.parent, vdd)
+            if abs(run.level - level) > 1e-9:
+                raise codes.MeasureError(f"the run for level {level} reports level {run.level}")
+            means.append(run.mean)
+            print(f"level {level:+.1f}: mean code {run.mean:.4f}", file=sys.stderr)
         deviation = codes.line_deviation_pct(LEVELS, means)
     except (KeyError, ValueError, modulator.RunError, codes.MeasureError, rawfile.RawError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)

@@ -28,6 +28,13 @@ def environment_files():
     return header, netlist
 
 
+def point_budget(arguments):
+    """The time-point budget of each whole-modulator run, the command's one argument."""
+    if len(arguments) != 2 or not arguments[1].isdigit() or int(arguments[1]) < 1:
+        raise RunError(f"expected one positive time-point budget as the argument, got {arguments[1:]}")
+    return int(arguments[1])
+
+
 def deck_body(path):
     """A deck's lines without its title, its .include lines and .end."""
     lines = (ROOT / path).read_text().splitlines()[1:]

@@ -10,13 +10,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import codes  # noqa: E402
 import rawfile  # noqa: E402
-from transfer import release_time, vector  # noqa: E402
+from transfer import check_complete, release_time, vector  # noqa: E402
 
 
 def settle_time(folder, vdd):
     print("reading startup.raw", file=sys.stderr)
+    log = (folder / "run.log").read_text(errors="replace")
     vectors = rawfile.read(folder / "startup.raw")
     time = vectors["time"]
+    check_complete(log, time)
     release = release_time(time, vector(vectors, "rst_n"), vdd)
     edges = codes.clock_edges(time, vector(vectors, "clk"), vdd, after=release)
     marks = [vector(vectors, f"d{cell}") for cell in range(codes.CELLS)]

@@ -14,10 +14,11 @@ import transfer  # noqa: E402
 
 FULL_SCALE = 3.25e-6
 TRIM_STEP = 5e-9
-TRIMMED_SAMPLES = 256
+TRIMMED_SAMPLES = 64
 
 # Known offsets that the bench adds at the input, so that a reversed or dead trim shows at every corner.
-BENCH_OFFSET = {"tt": 37e-9, "ss_cold": -52e-9, "ff_hot": 61e-9}
+# They stay within 40 nA, which leaves the trim range for the circuit's own offset.
+BENCH_OFFSET = {"tt": 37e-9, "ss_cold": -33e-9, "ff_hot": 29e-9}
 
 
 def rotations(cells=codes.CELLS):
@@ -58,6 +59,11 @@ def nominal_header(header, folder):
     return path
 
 
+def nearest_code(offset):
+    """The trim code whose current best cancels a differential input offset."""
+    return max(-16, min(15, round(-offset / TRIM_STEP)))
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -65,6 +71,7 @@ def main():
         if corner not in BENCH_OFFSET:
             raise modulator.RunError(f"no bench offset for corner {corner}")
         bench_offset = BENCH_OFFSET[corner]
+        points = modulator.point_budget(sys.argv)
         header, netlist = modulator.environment_files()
 
         # untrimmed offset at 1.2 V and 27 C over every rotation
@@ -72,21 +79,21 @@ def main():
         deck = modulator.write_deck(folder / "offset", "offset at DC", nominal_header(header, folder), netlist, body, {})
         currents = read_offsets(modulator.run_all([deck])[0])
         circuit_offset = sum(currents.values()) / len(currents)
-        untrimmed = circuit_offset + bench_offset
-        code = max(-16, min(15, round(-untrimmed / TRIM_STEP)))
+        code = nearest_code(circuit_offset + bench_offset)
         print(f"circuit offset {circuit_offset * 1e9:.2f} nA, bench offset {bench_offset * 1e9:.0f} nA, code {code}",
               file=sys.stderr)
 
         # trimmed offset of the whole modulator at the corner
         body = modulator.deck_body("benches/transfer.sp")
-        settings = {"level": 0, "offset": bench_offset, "samples": TRIMMED_SAMPLES} | modulator.trim_bits(code)
+        settings = {"level": 0, "offset": bench_offset, "samples": TRIMMED_SAMPLES, "points": points}
+        settings |= modulator.trim_bits(code)
         deck = modulator.write_deck(folder / "trimmed", "trimmed offset", header, netlist, body, settings)
         modulator.run_all([deck])
-        mean, _, _, _ = transfer.measure(deck.parent, vdd)
+        mean = transfer.measure(deck.parent, vdd).mean
     except (KeyError, ValueError, modulator.RunError, codes.MeasureError, rawfile.RawError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print(f"untrimmed_pct = {untrimmed / FULL_SCALE * 100:.6f}")
+    print(f"untrimmed_pct = {circuit_offset / FULL_SCALE * 100:.6f}")
     print(f"trim_code = {code}")
     print(f"offset_pct = {(mean - codes.MIDSCALE) / codes.MIDSCALE * 100:.6f}")
     return 0

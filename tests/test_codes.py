@@ -21,10 +21,26 @@ def test_crossings_of_a_sine_by_direction():
     assert len(codes.crossings(time, wave, 0.6)) == 5
 
 
+def test_launch_edges_follow_the_launch_direction_after_a_given_time():
+    time = np.arange(0, 6 * PERIOD, 0.1e-9)
+    clock = square(time, PERIOD, 0.1 * PERIOD)
+    rising = codes.clock_edges(time, clock, VDD, after=2 * PERIOD)
+    assert np.allclose(rising, [2.1 * PERIOD, 3.1 * PERIOD, 4.1 * PERIOD, 5.1 * PERIOD], atol=0.1e-9)
+    falling = codes.clock_edges(time, clock, VDD, after=2 * PERIOD, direction=-1)
+    assert np.allclose(falling, [2.6 * PERIOD, 3.6 * PERIOD, 4.6 * PERIOD, 5.6 * PERIOD], atol=0.1e-9)
+    launches = codes.launch_edges(time, clock, VDD, after=2 * PERIOD)
+    assert np.allclose(launches, rising if codes.LAUNCH > 0 else falling, atol=0.1e-9)
+
+
+def test_samples_fall_three_quarters_of_a_period_after_their_edge():
+    edges = np.array([1.0, 2.0, 4.0, 5.0])
+    assert list(codes.sample_instants(edges)) == [1.75, 3.5, 4.75]
+
+
 def test_sampled_codes_follow_the_marks():
     time = np.arange(0, 13.5 * PERIOD, 0.1e-9)
     clock = square(time, PERIOD, 0.0)
-    edges = codes.clock_edges(time, clock, VDD)
+    edges = codes.launch_edges(time, clock, VDD)
     wanted = np.array([3, 0, 13, 7, 7, 1, 12, 6, 5, 9, 2])
     marks = []
     for cell in range(13):
@@ -66,6 +82,46 @@ def test_ideal_code_and_error_in_full_scale():
     assert codes.error_pct(3.9 - 0.065, -0.4) == pytest.approx(1.0)
     # a swapped sign of the level is a large error
     assert codes.error_pct(9.1, -0.4) == pytest.approx(80.0)
+
+
+def test_late_changes_are_timed_from_the_preceding_edge():
+    time = np.arange(0, 6 * PERIOD, 0.5e-9)
+    edges = np.arange(1, 6) * PERIOD
+
+    def steps(instants):
+        return VDD * (np.searchsorted(instants, time, side="right") % 2)
+
+    # an output stepping 2 ns after three edges, one also before the first edge, and one stepping 100 ns late
+    prompt = steps(np.array([0.5 * PERIOD, edges[0] + 2e-9, edges[1] + 2e-9, edges[3] + 2e-9]))
+    slow = steps(np.array([edges[0] + 2e-9, edges[2] + 100e-9, edges[3] + 2e-9]))
+    found = codes.late_changes(time, [prompt, slow], edges, VDD)
+    assert len(found) == 1
+    assert found[0][1] == 1
+    assert found[0][0] == pytest.approx(edges[2] + 100e-9, abs=0.5e-9)
+
+    # a change just before an edge is late, and the earliest late change comes first
+    early = steps(np.array([edges[1] - 3e-9]))
+    found = codes.late_changes(time, [slow, prompt, early], edges, VDD)
+    assert [index for _, index in found] == [2, 0]
+    assert codes.late_changes(time, [slow], edges, VDD, allowance=150e-9) == []
+
+
+def test_unit_current_follows_its_twos_complement_code():
+    assert codes.unit_current(0) == pytest.approx(250e-9)
+    assert codes.unit_current(-8) == pytest.approx(187.5e-9)
+    assert codes.unit_current(7) == pytest.approx(304.6875e-9)
+    assert codes.unit_current(-1.0) == pytest.approx(242.1875e-9)
+    for code in (8, -9, 2.5, float("nan")):
+        with pytest.raises(codes.MeasureError, match="unit-current code"):
+            codes.unit_current(code)
+
+
+def test_charge_correction_of_one_code():
+    # 2 Iu Ts / Cint is 24.414 mV for a code over each sample
+    step = 2 * 250e-9 * PERIOD / 10e-12
+    assert codes.charge_correction(0.1, 0.1 + 128 * step, 10e-12, 250e-9, PERIOD, 128) == pytest.approx(1.0)
+    assert codes.charge_correction(0.1 + 16 * step, 0.1, 10e-12, 250e-9, PERIOD, 16) == pytest.approx(-1.0)
+    assert codes.charge_correction(0.2, 0.2, 10e-12, 250e-9, PERIOD, 16) == 0
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

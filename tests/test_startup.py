@@ -8,7 +8,7 @@ PERIOD = 488.28125e-9
 RELEASE = 1e-6
 
 
-def synthetic_startup(folder, raw_writer, stuck=False, input_cm_step=0.0):
+def synthetic_startup(folder, raw_writer, stuck=False, input_cm_step=0.0, planned_stop=None):
     time = np.arange(0, 14e-6, 2e-9)
     clock_start = RELEASE + PERIOD / 2
     clock = np.where(((time - clock_start) % PERIOD) < PERIOD / 2, VDD, 0.0) * (time >= clock_start)
@@ -27,6 +27,8 @@ def synthetic_startup(folder, raw_writer, stuck=False, input_cm_step=0.0):
     vectors["v(xdut.vcmi)"] = np.full_like(time, 0.35)
     vectors["v(xdut.vcmo)"] = np.full_like(time, 0.60)
     raw_writer(folder / "startup.raw", vectors)
+    stop = time[-1] if planned_stop is None else planned_stop
+    (folder / "run.log").write_text(f"planned_stop = {stop:.9e}\npoint_budget = 6000\n")
 
 
 def run_post(folder):
@@ -54,3 +56,10 @@ def test_a_loop_held_at_full_scale_fails(tmp_path, raw_writer):
     code, figures, message = run_post(tmp_path)
     assert code != 0 and not figures
     assert "never settled" in message
+
+
+def test_a_run_stopped_by_its_point_budget_fails(tmp_path, raw_writer):
+    synthetic_startup(tmp_path, raw_writer, planned_stop=20e-6)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "short of the 20.000 us" in message

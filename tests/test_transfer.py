@@ -1,37 +1,105 @@
 import numpy as np
 import pytest
 
+import codes
 import rawfile
+import transfer
 from conftest import ROOT, run_script
 
 VDD = 1.2
 PERIOD = 488.28125e-9
 RELEASE = 1e-6
+SETTLE = 32
+SAMPLES = 128
+CINT = 10e-12
+STEP = 2e-9
+
+# Clock, marks and override move over 5 ns ramps, at least two time steps, so that interpolated crossings are exact.
+RAMP = 5e-9
+
+# launch edges after release at 1 us
+LAUNCHES = PERIOD * np.arange(3, 400)
 
 
-def synthetic_run(folder, raw_writer, pattern, level, ring_hz=512e3, log_level=True):
-    """A transfer run whose marks repeat the pattern of codes and whose ring runs at ring_hz."""
-    step = 2e-9
-    time = np.arange(0, RELEASE + 170 * PERIOD, step)
-    clock_start = PERIOD / 2
-    clock = np.where(((time - clock_start) % PERIOD) < PERIOD / 2, VDD, 0.0) * (time >= clock_start)
-    reset = np.where(time < RELEASE, 0.0, VDD)
-    edges = clock_start + PERIOD * np.arange(200)
-    first = np.searchsorted(edges, RELEASE)
-    code = np.zeros_like(time, dtype=int)
-    for sample, edge in enumerate(edges[first:]):
-        code[time >= edge + 1e-9] = pattern[sample % len(pattern)]
-    vectors = {"time": time, "v(clk)": clock, "v(rst_n)": reset}
+def ramped(time, instants, levels, first=0.0):
+    """A waveform that moves to each new level over a ramp centred on its instant."""
+    points, values, now = [time[0]], [first], first
+    for instant, level in zip(instants, levels):
+        if level != now:
+            points += [instant - RAMP / 2, instant + RAMP / 2]
+            values += [now, level]
+            now = level
+    return np.interp(time, points, values)
+
+
+def clock_wave(time):
+    """A clock whose launch edges fall on whole periods, the other edges half a period later."""
+    shift = PERIOD / 2 if codes.LAUNCH > 0 else 0.0
+    position = (time - PERIOD / 2 - shift) % PERIOD
+    inside = np.where(position < PERIOD / 2, np.minimum(position, PERIOD / 2 - position),
+                      -np.minimum(position - PERIOD / 2, PERIOD - position))
+    return VDD * np.clip(0.5 + inside / RAMP, 0, 1) * (time > PERIOD / 4)
+
+
+def repeat(pattern, count):
+    return [pattern[sample % len(pattern)] for sample in range(count)]
+
+
+def synthetic_run(folder, raw_writer, stream, level, settle=SETTLE, samples=SAMPLES, ring_hz=512e3, glitches=None,
+                  late=None, override=(), vod=(0.0, 0.0), iu_code=0, leave_out=(), planned_stop=None):
+    """A transfer run whose marks follow the code stream from the first launch edge after release.
+
+    late (cell, sample, delay) moves one mark change away from its launch edge, override lists the samples in
+    which the override is set, vod holds vop - von at the edges that bound the window, and glitches gives the
+    instants of 20 ns pulses on each phase of a stopped ring.
+    """
+    time = np.arange(0, RELEASE + (settle + samples + 4) * PERIOD, STEP)
+    vectors = {"time": time, "v(clk)": clock_wave(time), "v(rst_n)": ramped(time, [RELEASE], [VDD])}
+
+    # marks, each change 1 ns after its launch edge
+    stream = list(stream) + repeat([6], len(LAUNCHES) - len(stream))
     for cell in range(13):
-        vectors[f"v(d{cell})"] = np.where(code > cell, VDD, 0.0)
-    stage = 1 / (26 * ring_hz)
-    for index in range(13):
-        vectors[f"v(xdut.p{index})"] = np.where(((time - index * stage) % (26 * stage)) < 13 * stage, VDD, 0.0)
+        changes = LAUNCHES + 1e-9
+        if late and late[0] == cell:
+            changes[late[1]] = LAUNCHES[late[1]] + late[2]
+        vectors[f"v(d{cell})"] = ramped(time, changes, [VDD * (code > cell) for code in stream])
+
+    # override, set by reset and cleared at the first launch edge
+    held = [VDD * (sample in override) for sample in range(len(LAUNCHES))]
+    vectors["v(xdut.xread.override)"] = ramped(time, LAUNCHES + 1e-9, held, first=VDD)
+
+    # ring phases
+    if glitches is None:
+        stage = 1 / (26 * ring_hz)
+        for index in range(13):
+            vectors[f"v(xdut.p{index})"] = np.where(((time - index * stage) % (26 * stage)) < 13 * stage, VDD, 0.0)
+    else:
+        for index in range(13):
+            phase = np.full_like(time, VDD * (index % 2))
+            for instant in glitches.get(index, []):
+                pulse = (time > instant) & (time < instant + 20e-9)
+                phase[pulse] = VDD - phase[pulse]
+            vectors[f"v(xdut.p{index})"] = phase
+
+    # integrator outputs, ramping between the edges that bound the window
+    start, stop = LAUNCHES[settle], LAUNCHES[settle + samples]
+    fraction = np.clip((time - start - 0.3 * PERIOD) / (stop - start - 0.6 * PERIOD), 0, 1)
+    differential = vod[0] + (vod[1] - vod[0]) * fraction
+    vectors["v(xdut.vop)"] = 0.6 + differential / 2
+    vectors["v(xdut.von)"] = 0.6 - differential / 2
+
     # supply: 20 uA with a 10 uA pulse during the first quarter of every clock period
-    phase = ((time - clock_start) % PERIOD) / PERIOD
+    phase = ((time - PERIOD / 2) % PERIOD) / PERIOD
     vectors["i(vdd)"] = -(20e-6 + 10e-6 * (phase < 0.25))
+
+    for name in leave_out:
+        vectors.pop(f"v({name})", None)
     raw_writer(folder / "transfer.raw", vectors)
-    log = "Doing analysis at TEMP = 27\n" + (f"input_level         =  {level:.6e}\n" if log_level else "") + "measured_samples = 1.280000e+02\n"
+    logged = {"input_level": level, "settle_samples": settle, "measured_samples": samples, "cint": CINT,
+              "iu_code": iu_code, "planned_stop": time[-1] if planned_stop is None else planned_stop,
+              "point_budget": 6000}
+    log = "Doing analysis at TEMP = 27\n" + "".join(f"{name:<20}=  {value:.6e}\n" for name, value in logged.items()
+                                                     if name not in leave_out)
     (folder / "run.log").write_text(log)
 
 
@@ -39,10 +107,18 @@ def run_post(folder):
     return run_script("transfer.py", folder, VDD)
 
 
+def expected_correction(vod_start, vod_stop, iu_code, samples=SAMPLES):
+    unit = 250e-9 * (32 + iu_code) / 32
+    return CINT * (vod_stop - vod_start) / (2 * unit * PERIOD * samples)
+
+
 def test_zero_input_alternating_codes(tmp_path, raw_writer):
-    synthetic_run(tmp_path, raw_writer, [6, 7], 0.0)
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0)
     code, figures, _ = run_post(tmp_path)
     assert code == 0
+    assert figures["late_changes"] == 0
+    assert figures["code_plain"] == pytest.approx(6.5)
+    assert figures["code_correction"] == pytest.approx(0.0, abs=1e-9)
     assert figures["code_mean"] == pytest.approx(6.5)
     assert figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["toggles_max"] == 1
@@ -50,7 +126,7 @@ def test_zero_input_alternating_codes(tmp_path, raw_writer):
 
 
 def test_positive_level_with_a_known_error(tmp_path, raw_writer):
-    synthetic_run(tmp_path, raw_writer, [9, 9, 9, 10, 9, 9, 9, 10], 0.4)
+    synthetic_run(tmp_path, raw_writer, repeat([9, 9, 9, 10, 9, 9, 9, 10], 200), 0.4)
     code, figures, _ = run_post(tmp_path)
     assert code == 0
     assert figures["code_mean"] == pytest.approx(9.25)
@@ -58,29 +134,185 @@ def test_positive_level_with_a_known_error(tmp_path, raw_writer):
 
 
 def test_negative_level_is_not_read_as_positive(tmp_path, raw_writer):
-    synthetic_run(tmp_path, raw_writer, [4, 4, 4, 3], -0.4)
+    synthetic_run(tmp_path, raw_writer, repeat([4, 4, 4, 3], 200), -0.4)
     code, figures, _ = run_post(tmp_path)
     assert code == 0
     assert figures["code_mean"] == pytest.approx(3.75)
     assert figures["error_pct"] == pytest.approx(0.15 / 6.5 * 100)
 
 
+@pytest.mark.parametrize("vod, iu_code", [((0.05, 0.15), 3), ((0.15, 0.05), -5), ((-0.2, 0.1), 0)])
+def test_charge_on_the_integrators_corrects_the_mean(tmp_path, raw_writer, vod, iu_code):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7, 7, 6, 7], 200), 0.0, vod=vod, iu_code=iu_code)
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    plain = np.mean(repeat([6, 7, 7, 6, 7], SETTLE + SAMPLES)[SETTLE:])
+    correction = expected_correction(*vod, iu_code)
+    assert abs(correction) > 0.01
+    assert figures["code_plain"] == pytest.approx(plain, abs=1e-6)
+    assert figures["code_correction"] == pytest.approx(correction, abs=1e-6)
+    assert np.sign(figures["code_correction"]) == np.sign(vod[1] - vod[0])
+    assert figures["code_mean"] == pytest.approx(plain + correction, abs=1e-6)
+    assert figures["error_pct"] == pytest.approx(abs(plain + correction - 6.5) / 6.5 * 100, abs=1e-4)
+
+
+def test_one_code_of_correction_from_a_known_charge(tmp_path, raw_writer):
+    # 2 Iu Ts / Cint is 24.414 mV of vop - von for each code over each sample at the nominal unit current
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=(-0.5, -0.5 + 0.0244140625 * 16), samples=16)
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["code_correction"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["code_mean"] == pytest.approx(7.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("vod", [(-0.4, 0.4), (0.4, -0.4)])
+def test_a_correction_above_two_codes_fails(tmp_path, raw_writer, vod):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=vod, iu_code=-8, samples=16)
+    assert abs(expected_correction(*vod, -8, samples=16)) > 2
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "charge correction" in message
+
+
+def test_a_loop_still_settling_fails(tmp_path, raw_writer):
+    stream = repeat([12, 13], SETTLE - 2) + repeat([2, 3], 200)
+    synthetic_run(tmp_path, raw_writer, stream, -0.6)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "still settling" in message
+
+
+def test_a_step_eight_samples_before_the_window_is_settled(tmp_path, raw_writer):
+    stream = repeat([12, 13], SETTLE - 8) + repeat([2, 3], 200)
+    synthetic_run(tmp_path, raw_writer, stream, -0.6)
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["code_mean"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("sample", [SETTLE - 8, SETTLE - 4, SETTLE, SETTLE + 10, SETTLE + SAMPLES - 1])
+def test_an_override_in_or_just_before_the_window_fails(tmp_path, raw_writer, sample):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, override=[sample])
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "override is set" in message
+
+
+@pytest.mark.parametrize("sample", [SETTLE - 9, SETTLE + SAMPLES])
+def test_an_override_outside_the_checked_samples_passes(tmp_path, raw_writer, sample):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, override=[sample])
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["code_mean"] == pytest.approx(6.5)
+
+
+def test_a_mark_changing_long_after_its_launch_edge_fails(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, late=(6, 50, 100e-9))
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert f"of d6 at {(LAUNCHES[50] + 100e-9) * 1e6:.4f} us" in message
+    assert "100.0 ns after" in message
+
+
+def test_a_mark_changing_2_ns_after_its_launch_edge_passes(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, late=(6, 50, 2e-9))
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["late_changes"] == 0
+    assert figures["code_mean"] == pytest.approx(6.5)
+
+
+def test_a_late_override_before_the_window_fails(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0)
+    vectors = rawfile.read(tmp_path / "transfer.raw")
+    time = vectors["time"]
+    vectors["v(xdut.xread.override)"] = ramped(time, [LAUNCHES[0] + 1e-9, LAUNCHES[5] + 200e-9, LAUNCHES[6] + 1e-9],
+                                               [0.0, VDD, 0.0], first=VDD)
+    raw_writer(tmp_path / "transfer.raw", vectors)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert f"of override at {(LAUNCHES[5] + 200e-9) * 1e6:.4f} us" in message
+
+
 def test_a_ring_past_half_the_clock_toggles_twice(tmp_path, raw_writer):
-    synthetic_run(tmp_path, raw_writer, [6, 7], 0.0, ring_hz=1.3e6)
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, ring_hz=1.3e6)
     code, figures, _ = run_post(tmp_path)
     assert code == 0
     assert figures["toggles_max"] == 2
 
 
-def test_missing_level_fails(tmp_path, raw_writer):
-    synthetic_run(tmp_path, raw_writer, [6, 7], 0.0, log_level=False)
+def test_a_double_toggle_before_the_window_is_caught(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, glitches={4: [LAUNCHES[3] + 100e-9]})
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["toggles_max"] == 2
+
+
+def test_toggles_before_reset_release_are_left_out(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, glitches={4: [0.5e-6, 0.6e-6]})
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["toggles_max"] == 0
+
+
+@pytest.mark.parametrize("once, twice", [(2, 9), (9, 2)])
+def test_toggles_take_the_worst_phase_in_either_order(tmp_path, raw_writer, once, twice):
+    pulses = {once: [LAUNCHES[5] + 100e-9], twice: [LAUNCHES[10] + 50e-9, LAUNCHES[10] + 250e-9]}
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, glitches=pulses)
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["toggles_max"] == 4
+
+
+@pytest.mark.parametrize("name", ["input_level", "settle_samples", "measured_samples", "cint", "iu_code",
+                                  "planned_stop", "xdut.vop", "xdut.von", "xdut.xread.override"])
+def test_a_missing_value_or_vector_fails(tmp_path, raw_writer, name):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, leave_out=[name])
     code, figures, message = run_post(tmp_path)
     assert code != 0 and not figures
-    assert "input_level" in message
+    assert name in message
+
+
+@pytest.mark.parametrize("line", ["iu_code = 8", "iu_code = 2.5", "cint = 0", "settle_samples = 4",
+                                  "measured_samples = 0"])
+def test_a_log_value_out_of_range_fails(tmp_path, raw_writer, line):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0)
+    name = line.split()[0]
+    log = (tmp_path / "run.log").read_text().splitlines()
+    log = [entry for entry in log if not entry.startswith(name)] + [line]
+    (tmp_path / "run.log").write_text("\n".join(log) + "\n")
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert name in message
+
+
+def test_a_run_too_short_for_the_window_fails(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0)
+    log = (tmp_path / "run.log").read_text().replace("measured_samples    =  1.280000e+02", "measured_samples = 140")
+    (tmp_path / "run.log").write_text(log)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "samples after reset" in message
+
+
+def test_a_run_stopped_by_its_point_budget_fails(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, planned_stop=200e-6)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "budget of 6000 time points" in message and "200.000 us" in message
+
+
+def test_measure_returns_named_figures(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.2, vod=(0.0, 0.1))
+    run = transfer.measure(tmp_path, VDD)
+    assert run.level == pytest.approx(0.2)
+    assert run.plain == pytest.approx(6.5)
+    assert run.mean == pytest.approx(6.5 + expected_correction(0.0, 0.1, 0))
+    assert run.toggles == 1 and run.late_changes == 0
 
 
 def test_truncated_raw_file_fails(tmp_path, raw_writer):
-    synthetic_run(tmp_path, raw_writer, [6, 7], 0.0)
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0)
     data = (tmp_path / "transfer.raw").read_bytes()
     (tmp_path / "transfer.raw").write_bytes(data[: len(data) // 2])
     code, figures, message = run_post(tmp_path)
@@ -89,7 +321,8 @@ def test_truncated_raw_file_fails(tmp_path, raw_writer):
 
 
 def test_missing_raw_file_fails(tmp_path):
-    (tmp_path / "run.log").write_text("input_level = 0\nmeasured_samples = 128\n")
+    (tmp_path / "run.log").write_text("input_level = 0\nsettle_samples = 32\nmeasured_samples = 128\n"
+                                      "cint = 1e-11\niu_code = 0\n")
     code, figures, message = run_post(tmp_path)
     assert code != 0 and not figures
     assert "cannot read" in message

@@ -91,3 +91,19 @@ def test_a_run_with_a_nonzero_exit_is_refused(tmp_path):
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
     with pytest.raises(modulator.RunError, match="exit code 1"):
         modulator.finish(FinishedRun(1), tmp_path / "deck.sp")
+
+
+@pytest.mark.parametrize("corner", sorted(trim.BENCH_OFFSET))
+def test_the_code_cancels_the_bench_offset_within_one_step(corner):
+    for circuit_offset in (-12e-9, 0.0, 7e-9):
+        offset = circuit_offset + trim.BENCH_OFFSET[corner]
+        residue = offset + trim.nearest_code(offset) * trim.TRIM_STEP
+        assert abs(residue) <= trim.TRIM_STEP / 2 + 1e-15
+
+
+def test_the_bench_offsets_leave_trim_range():
+    assert all(abs(offset) <= 40e-9 for offset in trim.BENCH_OFFSET.values())
+
+
+def test_the_code_saturates_at_the_ends_of_its_range():
+    assert trim.nearest_code(+1e-6) == -16 and trim.nearest_code(-1e-6) == 15

@@ -108,3 +108,59 @@ plan must answer. The fix is part of the design, and the last column names the r
      - serious
      - The model is to take the input-referred noise estimated by .noise at each corner.
      - not built yet (model pending)
+   * - 16
+     - CPU. At the only option set that gives valid whole-modulator runs, first-order gear with reltol = 1e-4, a
+       run costs about 93 CPU seconds for each simulated microsecond, so the five 128-cycle linearity runs alone
+       need about ten CPU hours against a CI budget of 60 minutes on 8 cores.
+     - serious
+     - The budget is written bench by bench in the README. Transfer, trim and model runs take a short window
+       corrected for the integrator's charge. The linearity row stays open with a 'tool:' reason, and
+       ``make long`` runs the same benches outside CI with the time they need.
+     - README (CPU budget); ``make long``
+   * - 17
+     - A pending bench still runs, so a whole-modulator run that neither finishes nor stops can hold CI for
+       hours.
+     - serious
+     - Each whole-modulator bench has a ``minutes`` limit equal to its share of the CI budget.
+     - signoff/madder.toml; CI wall time in the README
+   * - 18
+     - A charge-corrected mean is exact for a loop that is saturated, overloaded or still settling, because
+       the same marks drive the DAC, so it would pass those faults.
+     - serious
+     - The transfer measurement prints the plain mean, the correction and the corrected mean, and fails when
+       the correction exceeds 2 codes, when the override is set in the window or in the 8 samples before it,
+       or when the 8-sample mean before the window lies more than 0.5 code from the window's mean. Vod is read
+       at the launch edges that bound the window, with the corner's own Cint from a replica in the bench.
+     - unit tests in tests/test_transfer.py (known charge step, 10-code step, override in and before the
+       window, correction over 2 codes)
+   * - 19
+     - The search takes the circuit's offset from a DC bench, near zero on corner models, so the trimmed run
+       would read the bench's known offset itself.
+     - serious
+     - The search must see the circuit's offset plus the bench offset, and untrimmed_pct prints the circuit's
+       own.
+     - not built yet (search logic pending)
+   * - 20
+     - The OTA offset drives Vos/200 kOhm from inp to inn through the mixer, a differential input of
+       Vos/100 kOhm, which the input-open search cannot see.
+     - serious
+     - OTA offset sigma at most 0.25 mV and DC gain at least 52 dB at ff_hot, in the corrected budget.
+     - ota_dc over mismatch (``make mismatch``, not run yet)
+   * - 21
+     - A halving check at 0.005 code passes a corrected mean almost by construction.
+     - moderate
+     - The halving check also requires the first 20 codes after reset release to agree.
+     - not run yet (needs a finished run at tt and +0.4 FS with the step halved and reltol divided by 10)
+   * - 22
+     - The whole-modulator mismatch run was made conditional on the budget.
+     - moderate
+     - An unconditional make target, results recorded, failures too.
+     - not built yet
+   * - 23
+     - A finished run can be wrong. With second-order gear the accepted solution flips flip-flop states in
+       mid-period at phase tap edges, and the override rises with its set input low.
+     - serious
+     - Every whole-modulator measurement counts marks and override changes more than 5 ns after a launch edge
+       and fails the run on any. Recipes are judged with this check on.
+     - unit tests in tests/test_transfer.py (a mark changing 100 ns after its edge fails, 2 ns passes); every
+       whole-modulator bench

@@ -111,3 +111,44 @@ release, but the input common mode rises to about 0.72 V during the first micros
 vcmi at the end of the 14 us run, and the output common mode is still 28 mV from vcmo (startup at tt and ff_hot,
 signoff sim). The input common-mode servo's single slow pole sets this recovery. The startup row stays open
 until the servo or the power-up sequence is changed.
+
+Second-order gear flips latch states in mid-period
+---------------------------------------------------
+A finished run is not a valid one. On a deck of the ring and the readout alone (ideal 1.2 uA into ictl, 5 us,
+second-order gear, 8 ns maximum step), the accepted solution moved sample and hold flip-flops to the other state
+in the middle of a clock period: 5 marks changed 59 to 396 ns after a clock edge with reltol = 1e-4, and 8 with
+reltol = 1e-3. In one case q7 fell from 1.2 V to 5 mV within a single 3 ns time step while the clock stood still,
+and h7 followed 5 ns later. Every whole-modulator measurement now counts marks and override changes more than
+5 ns after a launch edge and refuses the run on any. First-order gear with reltol = 1e-3 gave none in the same
+5 us, and the configuration uses first-order gear with reltol = 1e-4.
+
+The run statistics show why these runs are slow. With second-order gear and reltol = 1e-4 the deck took 3,531
+accepted and 1,356 rejected time points for 5 us, at 5.6 Newton iterations a point, and 8.3 CPU minutes
+(99 CPU-s per simulated us for 1,500 PSP transistors). The kit's OSDI PSP has no limiting, and its Newton
+iterations start from the last solution rather than from a prediction, so every edge costs several iterations.
+
+Three attempts to make whole-modulator runs finish in their CI share
+--------------------------------------------------------------------
+Each attempt was judged on the transfer deck at tt and +0.4 FS, on the ring-and-readout deck above, or on both,
+with the late-change check on.
+
+1. A pulsed flip-flop clock. The flip-flops were clocked by a 0.3 ns low pulse after each falling edge of clk
+   (sg13g2_dlygate4sd3_1 and sg13g2_nand2b_1 ahead of the clock buffer), so that a phase tap edge almost never
+   met a transparent master latch. The whole deck with second-order gear stopped with "timestep too small" at
+   6.7 us (4.1 CPU minutes), where the plain readout stopped at 8.2 us. On the ring-and-readout deck over 40 us
+   it stopped at 13.9 us against 17.2 us, and still flipped states in mid-period (8 late changes in 5 us at
+   reltol = 1e-3). The readout keeps its plain clock buffer.
+2. A charge tolerance that lets truncation-error control see the latch nodes. chgtol = 1e-16 (default 1e-14,
+   which is above the whole charge swing of a femtofarad node) with second-order gear and reltol = 1e-3 left
+   10 late changes in 5 us, 31% of the time points rejected, and 87 CPU-s per simulated us.
+3. A larger iteration limit. itl4 = 40 in place of 10 gave exactly the same 27,221 iterations and 1,356
+   rejected points as itl4 = 10, because the rejected points are refused by the truncation-error test, not by
+   the iteration limit.
+
+First-order gear with reltol = 1e-4 is the one option set whose runs finish with no late change. On the whole
+modulator at tt and zero input it reached 7.3 us in 6,000 accepted time points and 680 CPU-s (93 CPU-s for each
+simulated microsecond, signoff sim of transfer with the CI configuration). A transfer run of 24 samples of
+settling and a window of 32 (30 us) then needs about 46 CPU minutes, and a linearity run of 128 cycles (77 us)
+about two hours. The whole-modulator rows therefore stay open with a 'tool:' reason, each run in CI stops on a
+budget of 4,000 time points (about 8 CPU minutes), and ``make long`` runs the same benches with the time that
+they need.

@@ -1,9 +1,5 @@
 * gm_ring: ring frequency against gm's differential input
 
-* Limit gear to first order. At second order the transient stops with "timestep too small"
-* on quiet diode nodes (ictl, vbn) once the ring runs.
-.option maxord=1
-
 .param vdiff=0 bias_block=0
 
 * supplies

@@ -1,9 +1,5 @@
 * ring_tune: ring frequency against ictl
 
-* Limit gear to first order. At second order the transient stops with "timestep too small"
-* on quiet diode nodes (ictl, vbn, a mirror reference) once the ring runs.
-.option maxord=1
-
 * supplies
 Vdd vdd 0 {vdd}
 Vring vddr 0 {vdd}

@@ -5,12 +5,27 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune gm_ring readout_dig dac_dc trim_dc
 
-.PHONY: all build unit signoff test sim blocks overload pending clean
+LONG := signoff/long/madder.toml
+# time points for one whole-modulator run outside CI, more than any run needs
+POINTS := 999999
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all layout picture build unit signoff test sim blocks long overload pending clean
 
 all: test
 
+# draw the DAC array into build/layout/dac.gds; magic exits 0 on a script error, so test the file
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl </dev/null
+	test -s build/layout/dac.gds
+
+# redraw doc/dac_layout.png
+picture: layout
+	klayout -zz -r layout/render.py
+
 # check every configuration before anything runs
-build:
+build: layout
 	@for config in $(CONFIGS); do echo "validating $$config"; $(SIGNOFF) validate $$config || exit 1; done
 
 unit:
@@ -25,24 +40,34 @@ pending:
 
 test: unit signoff pending
 
-# whole modulator at the typical corner, zero input and +0.4 FS
+# whole modulator at the typical corner, zero input and +0.4 FS, with the time first-order gear needs
 sim:
-	$(SIGNOFF) sim signoff/madder.toml transfer --corner tt --at level=0,0.4
+	$(SIGNOFF) sim $(LONG) transfer --corner tt --at level=0,0.4 --at points=$(POINTS)
 
 # every block bench at one corner (make blocks CORNER=ss_cold)
 blocks:
-	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/madder.toml $$bench --corner $(CORNER) || exit 1; done
+	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/madder.toml $$bench --corner $(CORNER) --schematic || exit 1; done
+
+# whole-modulator rows outside CI at the typical corner, figures and CPU time in runs/long.txt
+long:
+	mkdir -p runs
+	{ date -u; \
+	  /usr/bin/time -f "linearity: %U CPU-s, %e s wall" $(SIGNOFF) sim $(LONG) linearity --corner tt -D points=$(POINTS); \
+	  for bench in transfer startup; do \
+	    /usr/bin/time -f "$$bench: %U CPU-s, %e s wall" $(SIGNOFF) sim $(LONG) $$bench --corner tt --at points=$(POINTS); \
+	  done; \
+	} 2>&1 | tee runs/long.txt
 
 # overload recovery and unit-current extremes, recorded in runs/overload.txt
 overload:
 	mkdir -p runs
 	{ date -u; \
 	  for corner in ss_cold ff_hot; do \
-	    $(SIGNOFF) sim signoff/madder.toml transfer --corner $$corner --at level=0.9; \
-	    $(SIGNOFF) sim signoff/madder.toml overload --corner $$corner --at level=0.9; \
+	    $(SIGNOFF) sim $(LONG) transfer --corner $$corner --at level=0.9 --at points=$(POINTS); \
+	    $(SIGNOFF) sim $(LONG) transfer --corner $$corner --at level=0.9 --at overdrive=0.3 --at points=$(POINTS); \
 	  done; \
-	  $(SIGNOFF) sim signoff/madder.toml transfer --corner ff_hot --at level=0 --at iu3=1; \
-	  $(SIGNOFF) sim signoff/madder.toml transfer --corner ff_hot --at level=0 --at iu0=1 --at iu1=1 --at iu2=1; \
+	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu3=1 --at points=$(POINTS); \
+	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu0=1 --at iu1=1 --at iu2=1 --at points=$(POINTS); \
 	} 2>&1 | tee runs/overload.txt
 
 clean:

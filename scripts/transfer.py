@@ -58,8 +58,9 @@ def logged_integer(log, name, least, most=None):
 
 def check_complete(log, time):
     """Refuse a run that its time-point budget ended before the end of its transient."""
+    # Allow 1 ns, because the log gives the planned stop to six digits only.
     planned = logged_value(log, "planned_stop")
-    if time[-1] < planned * (1 - 1e-9):
+    if time[-1] < planned - 1e-9:
         budget = logged_value(log, "point_budget")
         raise codes.MeasureError(f"the run stopped at {time[-1] * 1e6:.3f} us on its budget of {budget:.0f} time "
                                  f"points, short of the {planned * 1e6:.3f} us that it needs")

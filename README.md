@@ -25,43 +25,66 @@ phases rotate around the ring, the DAC cells rotate too, which gives data-weight
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet) and was made by `make test` (`signoff run
-signoff/madder.toml`) on this revision, unless the row says otherwise. The last line of that run is SIGNOFF OPEN:
-every failing row is listed in signoff/pending, and nothing is signed off.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make test` on this revision ends in SIGNOFF
+OPEN: every row that fails is listed in signoff/pending, and nothing is signed off. Figures marked "CI" come from
+the previous landed CI run on the schematic and must be read again from the next one.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| dac_unit_sigma | at most 2% | 0.98% | ss_cold, 30 mismatch samples (0.88% tt, 0.78% ff_hot) | met |
-| pm_differential | at least 55 deg | 83.5 deg | tt, input open | met |
-| pm_common_mode | at least 55 deg | 94.9 deg | ff_hot, mixer attached | met |
-| pm_input_cm | at least 55 deg | 109.8 deg | ff_hot, mixer attached | met |
-| transfer | at most 2% FS | none | every corner | open: the transient stops (see below) |
-| single_toggle | at most 1 | none | every corner | open: the transient stops |
-| supply_current | at most 50 uA | none | tt | open: the transient stops |
-| linearity | at most 1% FS | none | tt | open: the transient stops |
-| startup | at most 10 us | none | every corner | open: not settled at the end of the 14 us run at tt and ff_hot; the transient stops at ss_cold |
-| offset_trimmed | within 0.5% FS | none | every corner | open: the transient stops, no layout, no search yet |
-| offset_untrimmed (stretch) | reported | none | every corner | not measured |
-| sndr, sndr_stretch, model_agreement | 48 dB, 54 dB, 1% FS | none | | open: no model yet |
-| sar_bench, sar_reset | 0 | none | | open: no search logic yet |
-| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | none | | open: no flow yet |
+| Row | Limit | Worst | Corner | From | Run | Status |
+|---|---|---|---|---|---|---|
+| dac_unit_sigma_extracted | at most 2% | 0.76% | tt | extracted array, bias copied in the bench | `signoff run signoff/dac.toml` | met |
+| dac_unit_sigma | at most 2% | 0.98% | ss_cold | schematic | CI | met |
+| pm_differential | at least 55 deg | 83.5 deg | tt, input open | schematic | CI | met |
+| pm_common_mode | at least 55 deg | 94.9 deg | ff_hot, mixer attached | schematic | CI | met |
+| pm_input_cm | at least 55 deg | 109.8 deg | ff_hot, mixer attached | schematic | CI | met |
+| transfer | at most 2% FS | 0.104% FS | tt only, -0.4 FS (0.012% at 0) | extracted array | make long (below) | open: tool |
+| single_toggle | at most 1 | 1 | tt only | extracted array | make long | open: tool |
+| supply_current | at most 50 uA | 32.2 uA | tt, zero input | extracted array | make long | open: tool |
+| linearity | at most 1% FS | none | | | | open: tool |
+| startup | at most 10 us | none | | | | open: tool, slow common modes |
+| offset_trimmed | within 0.5% FS | none | | | | open: tool, code not yet the search's |
+| sndr | at least 48 dB | 46.9 dB | ff_hot (51.7 tt, 55.5 ss_cold) | model | model bench, transistor part left out | open |
+| model_agreement | at most 1% FS | none | | | | open: tool |
+| sar_bench, sar_reset | 0, 0 | 0 of 21 cases, 0 | | logic and model in Icarus | signoff sim | met |
+| flow_violations | 0 | 0 | | routed trim_sar | signoff sim | met |
+| setup_slack, hold_slack | at least 0 ns | 383.75 ns, 0.113 ns | slow, fast | routed trim_sar, 5% derate | signoff sim | met |
 
-The whole-modulator transients stop with "timestep too small" in ngspice with the second-order gear method,
-which CI uses, at times between 3 and 33 us. With first-order gear they complete, at about four times the CPU
-time, which does not fit CI. A first-order run outside CI shows the loop working: the transfer deck at tt with
-32 measured samples in place of 128 (`signoff sim signoff/madder.toml transfer --corner tt --at level=0,0.4 --at
-samples=32` with the configuration's options set to method=gear maxord=1, schematic) gave a mean code of 6.500
-at zero input and 9.094 at +0.4 FS (ideal 9.1, an error of 0.10% FS), at most one toggle of any phase in a
-sample, and a supply current of 32.0 uA at zero input and 33.4 uA at +0.4 FS. Each of these runs took about 50
-CPU minutes for 34 us of transient, on a machine running 8 to 12 simulations at once. The design failure notes in doc/failures.rst list what was tried.
+### Whole-modulator runs
 
-The planted fault (tests/faults/cmfb_bypass_dropped.patch, the CMFB bypass capacitors left out) is caught by
-pm_common_mode, which falls to 50.2 deg at ss_cold with the mixer attached.
+ngspice with the kit's OSDI PSP cannot run the whole modulator within the CI budget. Second-order gear stops with
+"timestep too small" after a NaN in PSP, and the runs that it finishes flip flip-flop states in mid-period.
+First-order gear with reltol = 1e-4, the configuration's option set, gives valid runs at about 93 CPU-s for each
+simulated microsecond. doc/failures.rst records the three attempts to do better. In CI each whole-modulator run
+therefore stops on a budget of 4,000 time points (about 8 CPU minutes), fails its measurement with that reason,
+and stands in signoff/pending. `make long` runs the same benches with a budget of 999,999 time points.
 
-The loops bench also prints ota_gain_db, the OTA's gain loaded by the bench's 10 MOhm DC hold, which is a lower
-bound of the OTA's own DC gain: 48.5 dB at ff_hot, 51.0 dB at tt (signoff run). The ota_dc block bench
-(`signoff sim signoff/madder.toml ota_dc` at each corner) gives the unloaded gain: 57.2 dB at tt, 60.1 dB at
-ss_cold and 53.5 dB at ff_hot.
+The transfer figures above come from that configuration (`signoff sim signoff/long/madder.toml transfer --corner
+tt --at level=-0.4,-0.2,0,0.2,0.4 --at points=999999`), 24 samples of settling and a window of 32 corrected for
+the integrator's charge. Each run took about 140 CPU minutes with the machine shared by 10 to 12 simulations.
+
+| Level | Plain mean | Correction | Corrected mean | Error | Toggles | Supply | Late changes |
+|---|---|---|---|---|---|---|---|
+| -0.4 FS | 3.8750 | +0.0182 | 3.8932 | 0.104% FS | 1 | 30.05 uA | 0 |
+| -0.2 FS | refused: the 8 codes before the window average 5.750, the window 5.219 | | | | | | |
+| 0 | 6.5000 | -0.0008 | 6.4992 | 0.012% FS | 1 | 32.19 uA | 0 |
+
+The -0.2 FS run is kept as a miss: its limit cycle moves the 8-sample mean by more than the 0.5 code that the
+settling check allows. The +0.2 and +0.4 FS runs had not finished when this revision was made. The five 128-cycle
+linearity runs were stopped unfinished after about 70 CPU minutes each.
+
+The model (model/madder.sv, parameters from block benches at each corner) gives the SNDR row. Its loop coefficient
+is 0.481 at tt, 0.507 at ss_cold and 0.434 at ff_hot, below the plan's 0.8, because the balanced ring runs near
+420 kHz instead of 640 kHz. At ff_hot the ring tops out at 768 kHz and the SNDR falls to 46.9 dB.
+
+### CPU budget of CI
+
+| Bench | Runs | CPU each |
+|---|---|---|
+| transfer | 9 | about 8 min, stopped by its time-point budget |
+| linearity | 1 command, 5 runs | about 8 min each |
+| startup | 3 | about 8 min |
+| trim | 3 commands | DC runs and one whole-modulator run of about 8 min |
+| model | 3 commands | 10 to 15 min of block runs and the model, then a whole-modulator run of about 8 min |
+| loops, dacunit, sar, flow, the DAC array's DRC, LVS and extraction | | a few minutes together |
 
 ## Ports
 
@@ -112,7 +135,8 @@ stopped ring, never towards overspeed. An input above full scale therefore reads
 
 ## Use
 
-You need the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 and signoff, the sign-off command that judges the
+You need the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Magic, KLayout, Icarus Verilog, the OpenROAD flow
+scripts under FLOW_HOME and signoff, the sign-off command that judges the
 project. Only a last line of SIGNOFF PASS from signoff is signed off. SIGNOFF OPEN means that every failing item
 is listed in signoff/pending.
 
@@ -128,7 +152,9 @@ then prints signoff/pending. Other targets:
 
 | Target | What it runs |
 |---|---|
-| make sim | the whole modulator at the typical corner, zero input and +0.4 FS, printing the mean codes (at present the transient stops, see Results) |
+| make sim | the whole modulator at the typical corner, zero input and +0.4 FS, with the time-point budget of make long |
+| make long | linearity, transfer and start-up at the typical corner outside CI, recorded in runs/long.txt |
+| make layout | the DAC array, drawn by layout/dac.tcl into build/layout/dac.gds (doc/dac_layout.png is made by make picture) |
 | make blocks | every block bench at one corner (CORNER=tt by default) |
 | make overload | power-up at +0.9 FS, a step from +1.2 to +0.9 FS at ss_cold and ff_hot, and the unit-current extremes at ff_hot, recorded in runs/overload.txt |
 
@@ -142,11 +168,39 @@ then prints signoff/pending. Other targets:
 | loops | deck benches/loops.sp | pm_dm_deg, pm_cm_deg, pm_icm_deg, ota_gain_db | pm_differential, pm_common_mode, pm_input_cm |
 | startup | deck benches/startup.sp, post scripts/startup.py | settle_us | startup |
 | trim | command scripts/trim.py | untrimmed_pct, trim_code, offset_pct | offset_trimmed, offset_untrimmed |
+| model | command scripts/model.py | sndr_db, lambda, code_mean_model, agreement_pct | sndr, sndr_stretch, model_agreement |
+| sar | command scripts/sar.py | failures, reset_unknowns | sar_bench, sar_reset |
+| flow | command flow/flow.py | violations, setup_slack_ns, hold_slack_ns, area_um2 | flow_violations, setup_slack, hold_slack |
+| dacunit (signoff/dac.toml) | deck benches/dacunit_array.sp on the extracted array | iunit_na | dac_unit_sigma_extracted |
 
-Whole-modulator decks release reset at 1 us, wait 32 samples and measure 128 (256 for the trimmed offset). The
-post script samples d0..d12 three quarters of a clock period after each edge and counts the crossings of every
-phase between clock edges. The trim bench adds a known offset current at the input (+37 nA at tt, -52 nA at
-ss_cold, +61 nA at ff_hot), so that a reversed or dead trim would show.
+Whole-modulator decks release reset at 1 us, wait 24 samples and measure 32 (128 for linearity, 64 for the
+trimmed offset). The post script samples d0..d12 three quarters of a clock period after each rising clock edge,
+adds the integrator's charge at the window's two edges to the mean (with Cint from a replica capacitor in the
+bench), and refuses the run when the correction exceeds 2 codes, when the override is set in the window or the 8
+samples before it, when the loop has not settled, when any mark or the override changes more than 5 ns after a
+clock edge, or when the time-point budget ended the run. Toggles are counted from reset release. The trim bench
+adds a known offset current at the input (+37 nA at tt, -33 nA at ss_cold, +29 nA at ff_hot), so that a reversed
+or dead trim would show.
+
+## Layout, logic and model
+
+The DAC array and its sinks are drawn by layout/dac.tcl from the kit's Magic generators: each unit is split into
+two halves mirrored about the array's centre, the sinks are split and interleaved about the same centre, every
+row ends in a dummy, and the array measures 71.4 x 60.2 um (4,300 um2). It is clean in the kit's KLayout DRC and
+matches in LVS, and the madder configuration simulates its extracted netlist.
+
+rtl/trim_sar.sv searches the trim code with the input open. It starts on a start input only, keeps its code
+through a modulator reset, waits 32 samples, decides five bits on sums of 128 codes after 16 discarded, and then
+compares s-1, s and s+1 over sums of 256. It routes to 8,417 um2 of cells in a 200 x 200 um die.
+
+## Planted faults
+
+| Patch | Caught by |
+|---|---|
+| tests/faults/cmfb_bypass_dropped.patch (CMFB bypass capacitors left out) | pm_common_mode, 50.2 deg at ss_cold |
+| tests/faults/trim_sar_sign_reversed.patch (a trial bit kept above midscale) | sar_bench, 17 failing cases |
+| tests/faults/dac_vbu_strap_off_by_one.patch (a unit half's gate strap missing) | LVS of the DAC array |
+| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered yet: it lowers the model's SNDR to 46.5 dB at tt, but the sndr row fails without it |
 
 ## Reference
 

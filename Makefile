@@ -9,9 +9,14 @@ LONG := signoff/long/madder.toml
 # time points for one whole-modulator run outside CI, more than any run needs
 POINTS := 999999
 
+CROSSINGS := signoff/crossings/madder.toml
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+# readout_dig is left out because it costs about 700 CPU-s a corner
+CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring
+
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout picture build unit signoff test sim blocks long overload pending clean
+.PHONY: all layout picture build unit signoff test sim blocks long overload crossings mismatch pending clean
 
 all: test
 
@@ -69,6 +74,20 @@ overload:
 	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu3=1 --at points=$(POINTS); \
 	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu0=1 --at iu1=1 --at iu2=1 --at points=$(POINTS); \
 	} 2>&1 | tee runs/overload.txt
+
+# block benches at the crossings of the specified ranges, schematic, figures and CPU time in runs/crossings.txt
+crossings:
+	mkdir -p runs
+	{ date -u; \
+	  $(SIGNOFF) validate $(CROSSINGS) || echo "FAILED: validate $(CROSSINGS)"; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	      /usr/bin/time -f "$$bench $$corner: %U CPU-s, %e s wall" \
+	        $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --schematic || echo "FAILED: $$bench $$corner"; \
+	    done; \
+	  done; \
+	} 2>&1 | tee runs/crossings.txt
+	! grep -q '^FAILED' runs/crossings.txt
 
 clean:
 	rm -rf build

@@ -10,8 +10,7 @@ XCwclk clkb vss cparasitic c=25f $ estimated wire load, clock spine over 13 slic
 Xsample0 q0 clkb p0 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold0 h0 clkb q0 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge0 t0 q0 h0 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark0 d0 t0 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn0 dn0 t0 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive0 vdd vss t0 override d0 dn0 readout_drive $ make-before-break pair for DAC cell 0
 XCwd0 d0 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn0 dn0 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -19,8 +18,7 @@ XCwdn0 dn0 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample1 q1 clkb p1 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold1 h1 clkb q1 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge1 t1 q1 h1 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark1 d1 t1 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn1 dn1 t1 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive1 vdd vss t1 override d1 dn1 readout_drive $ make-before-break pair for DAC cell 1
 XCwd1 d1 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn1 dn1 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -28,8 +26,7 @@ XCwdn1 dn1 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample2 q2 clkb p2 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold2 h2 clkb q2 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge2 t2 q2 h2 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark2 d2 t2 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn2 dn2 t2 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive2 vdd vss t2 override d2 dn2 readout_drive $ make-before-break pair for DAC cell 2
 XCwd2 d2 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn2 dn2 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -37,8 +34,7 @@ XCwdn2 dn2 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample3 q3 clkb p3 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold3 h3 clkb q3 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge3 t3 q3 h3 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark3 d3 t3 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn3 dn3 t3 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive3 vdd vss t3 override d3 dn3 readout_drive $ make-before-break pair for DAC cell 3
 XCwd3 d3 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn3 dn3 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -46,8 +42,7 @@ XCwdn3 dn3 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample4 q4 clkb p4 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold4 h4 clkb q4 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge4 t4 q4 h4 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark4 d4 t4 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn4 dn4 t4 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive4 vdd vss t4 override d4 dn4 readout_drive $ make-before-break pair for DAC cell 4
 XCwd4 d4 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn4 dn4 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -55,8 +50,7 @@ XCwdn4 dn4 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample5 q5 clkb p5 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold5 h5 clkb q5 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge5 t5 q5 h5 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark5 d5 t5 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn5 dn5 t5 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive5 vdd vss t5 override d5 dn5 readout_drive $ make-before-break pair for DAC cell 5
 XCwd5 d5 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn5 dn5 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -64,8 +58,7 @@ XCwdn5 dn5 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample6 q6 clkb p6 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold6 h6 clkb q6 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge6 t6 q6 h6 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark6 d6 t6 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn6 dn6 t6 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive6 vdd vss t6 override d6 dn6 readout_drive $ make-before-break pair for DAC cell 6
 XCwd6 d6 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn6 dn6 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -73,8 +66,7 @@ XCwdn6 dn6 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample7 q7 clkb p7 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold7 h7 clkb q7 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge7 t7 q7 h7 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark7 d7 t7 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn7 dn7 t7 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive7 vdd vss t7 override d7 dn7 readout_drive $ make-before-break pair for DAC cell 7
 XCwd7 d7 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn7 dn7 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -82,8 +74,7 @@ XCwdn7 dn7 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample8 q8 clkb p8 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold8 h8 clkb q8 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge8 t8 q8 h8 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark8 d8 t8 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn8 dn8 t8 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive8 vdd vss t8 override d8 dn8 readout_drive $ make-before-break pair for DAC cell 8
 XCwd8 d8 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn8 dn8 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -91,8 +82,7 @@ XCwdn8 dn8 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample9 q9 clkb p9 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold9 h9 clkb q9 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge9 t9 q9 h9 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark9 d9 t9 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn9 dn9 t9 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive9 vdd vss t9 override d9 dn9 readout_drive $ make-before-break pair for DAC cell 9
 XCwd9 d9 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn9 dn9 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -100,8 +90,7 @@ XCwdn9 dn9 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample10 q10 clkb p10 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold10 h10 clkb q10 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge10 t10 q10 h10 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark10 d10 t10 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn10 dn10 t10 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive10 vdd vss t10 override d10 dn10 readout_drive $ make-before-break pair for DAC cell 10
 XCwd10 d10 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn10 dn10 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -109,8 +98,7 @@ XCwdn10 dn10 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample11 q11 clkb p11 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold11 h11 clkb q11 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge11 t11 q11 h11 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark11 d11 t11 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn11 dn11 t11 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive11 vdd vss t11 override d11 dn11 readout_drive $ make-before-break pair for DAC cell 11
 XCwd11 d11 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn11 dn11 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -118,8 +106,7 @@ XCwdn11 dn11 vss cparasitic c=8f $ estimated wire load to the DAC switch
 Xsample12 q12 clkb p12 rst_n vdd vss sg13g2_dfrbpq_1 $ smallest flip-flop, one clock load per phase
 Xhold12 h12 clkb q12 rst_n vdd vss sg13g2_dfrbpq_1 $ previous sample of the same phase
 Xedge12 t12 q12 h12 vdd vss sg13g2_xor2_1 $ marks a phase that toggled
-Xmark12 d12 t12 override vdd vss sg13g2_or2_1 $ override forces the mark high
-Xmarkn12 dn12 t12 override vdd vss sg13g2_nor2_1 $ complement from the same inputs, one gate delay
+Xdrive12 vdd vss t12 override d12 dn12 readout_drive $ make-before-break pair for DAC cell 12
 XCwd12 d12 vss cparasitic c=8f $ estimated wire load to the DAC switch
 XCwdn12 dn12 vss cparasitic c=8f $ estimated wire load to the DAC switch
 
@@ -144,3 +131,13 @@ Xholdover overn override clkb keepn rst_n vdd vss sg13g2_dfrbp_1 $ stores the in
 XCwov override vss cparasitic c=20f $ estimated wire load, override line over 13 slices
 
 .ends readout
+
+* Make-before-break drive for one DAC cell. The switches are PMOS, on when low, so the output that falls
+* must fall first in both directions: a cross-coupled NOR pair lets neither output rise before the other
+* has fallen, and both switches conduct for about one gate delay at each change. The override forces the
+* mark high (d high, dn low).
+.subckt readout_drive vdd vss t ov d dn
+Xmn mn t ov vdd vss sg13g2_nor2_1 $ inverse of the mark, t or the override
+Xdn dn t ov d vdd vss sg13g2_nor3_1 $ falls as soon as the mark rises, rises only after d has fallen
+Xd d mn dn vdd vss sg13g2_nor2_1 $ falls as soon as the mark falls, rises only after dn has fallen
+.ends readout_drive

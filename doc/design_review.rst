@@ -55,8 +55,9 @@ plan must answer. The fix is part of the design, and the last column names the r
      - With the ring frequency proportional to ictl the loop coefficient is f_balanced/(It (R + 2/gm)), and the
        first resistor value gave 0.59 at tt and 0.40 at the slow end.
      - moderate
-     - It (R + 2/gm) of about 0.25 V with the ring balanced near 640 kHz.
-     - gm_ring block bench at every corner; transfer rows
+     - It (R + 2/gm) of about 0.25 V with the ring balanced near 640 kHz. The gm output mirror is 1.6:1, which
+       balances the ring at 641, 686 and 585 kHz (tt, ss_cold, ff_hot).
+     - gm_ring block bench at every corner (loop coefficient 0.78, 0.88, 0.67); the model's fit; transfer rows
    * - 7
      - CMFB sense resistors of 2 MOhm load the outputs and cut the OTA gain to 34 dB at ff_hot, an error of
        0.5% FS at +0.4 FS.

@@ -152,3 +152,22 @@ settling and a window of 32 (30 us) then needs about 46 CPU minutes, and a linea
 about two hours. The whole-modulator rows therefore stay open with a 'tool:' reason, each run in CI stops on a
 budget of 4,000 time points (about 8 CPU minutes), and ``make long`` runs the same benches with the time that
 they need.
+
+Ring balanced near 400 kHz
+--------------------------
+The transconductor copied its vop-side current 1:1 into ictl, so the balanced ring ran at 403 kHz (tt), 429 kHz
+(ss_cold) and 372 kHz (ff_hot) where 640 kHz was planned. The loop coefficient was 0.41 to 0.55, and at ff_hot the
+whole gm current took the ring only to 759 kHz, below fs/2, so inputs above about +0.5 FS wound the integrator to
+its rails and the model's SNDR fell to 46.9 dB. The output mirror is now 1.6:1 (XP3, four 6.4 um fingers). gm_ring
+gives a balanced ring of 641, 686 and 585 kHz, a top frequency of 1.38, 1.47 and 1.23 MHz and a loop coefficient
+of 0.78, 0.88 and 0.67 at tt, ss_cold and ff_hot, and the model's SNDR is 60.0 dB or more at every corner.
+
+DAC switches both off when a mark fell
+--------------------------------------
+The switch gates came from an OR2 (d) and a NOR2 (dn) on the same inputs. The switches are PMOS, so when a mark
+fell dn rose one gate delay before d fell, both switches were off for that delay, and the cascode node fell. Each
+cell is now driven by a cross-coupled pair (readout_drive: a NOR2 for the inverse mark, a NOR3 for dn and a NOR2
+for d), in which neither gate rises before the other has fallen. In the whole readout the falling gate leads by
+249 ps on a rising mark and 351 ps on a falling mark at ss_cold (readout_drive bench). The charge per switching
+event on the extracted array, 0.12 fC at tt with ideal simultaneous gate edges (dac_dc), was measured before this
+change and has not been measured through the new drive.

@@ -247,9 +247,9 @@ def loop_coefficient(vod, frequency, unit, cint, period=1 / SAMPLE_RATE, step=0.
     return 2 * codes.CELLS * period * slope * 2 * unit * period / cint
 
 
-def parameter_lines(feedback, ring_vod, ring_freq, gain, noise_rms, seed):
+def parameter_lines(feedback, ring_vod, ring_freq, gain, noise_rms, seed, mixer_resistance=MIXER_RESISTANCE):
     """Lines of the model's parameter file, 'name index value'."""
-    lines = [f"cint 0 {feedback['cint']:.9e}", f"ota_gain 0 {gain:.9e}", f"mixer_resistance 0 {MIXER_RESISTANCE:.9e}",
+    lines = [f"cint 0 {feedback['cint']:.9e}", f"ota_gain 0 {gain:.9e}", f"mixer_resistance 0 {mixer_resistance:.9e}",
              f"offset 0 {feedback['offset']:.9e}", f"noise_rms 0 {noise_rms:.9e}", f"noise_band 0 {BAND:.9e}",
              f"sample_period 0 {1 / SAMPLE_RATE:.12e}", f"seed 0 {seed}"]
     lines += [f"unit {cell} {unit:.9e}" for cell, unit in enumerate(feedback["units"])]
@@ -260,11 +260,11 @@ def parameter_lines(feedback, ring_vod, ring_freq, gain, noise_rms, seed):
     return lines
 
 
-def run_limited(jobs):
-    """Run (name, start, finish) jobs, at most PARALLEL at once, and return their results by name."""
+def run_limited(jobs, parallel=PARALLEL):
+    """Run (name, start, finish) jobs, at most parallel at once, and return their results by name."""
     waiting, running, results = list(jobs), [], {}
     while waiting or running:
-        while waiting and len(running) < PARALLEL:
+        while waiting and len(running) < parallel:
             name, start, finish = waiting.pop(0)
             print(f"model: starting {name}", file=sys.stderr)
             running.append((name, start(), finish))
@@ -310,7 +310,7 @@ def tone_settings(unit_code):
     return {"amplitude": f"{amplitude:.9e}", "frequency": f"{TONE:.6f}", "unit": unit_code}
 
 
-def extract(folder, header, netlist, vdd, temperature):
+def extract(folder, header, netlist, vdd, temperature, parallel=PARALLEL):
     """Block runs at the corner, reduced to the model's parameters."""
     ring_body = modulator.deck_body("benches/model/ring_curve.sp")
 
@@ -319,7 +319,7 @@ def extract(folder, header, netlist, vdd, temperature):
                                            ring_body + ["Vdiff vdiff 0 dc 0"] + sweep_control(GRID), {}),
              "ota": modulator.write_deck(folder / "ota", "ota gain", header, netlist,
                                          modulator.deck_body("benches/blocks/ota_dc.sp"), {})}
-    logs = run_limited([spice_job(name, deck) for name, deck in decks.items()])
+    logs = run_limited([spice_job(name, deck) for name, deck in decks.items()], parallel)
     currents = list(printed_values(logs["sweep"], [f"ictl_{index}" for index in range(len(GRID))]).values())
 
     # ring transients, feedback and noise
@@ -332,7 +332,7 @@ def extract(folder, header, netlist, vdd, temperature):
     decks["feedback"] = modulator.write_deck(folder / "feedback", "feedback at DC", header, netlist, body, {})
     decks["noise"] = modulator.write_deck(folder / "noise", "input noise", header, netlist,
                                           modulator.deck_body("benches/model/noise.sp"), {})
-    logs |= run_limited([spice_job(name, deck) for name, deck in decks.items()])
+    logs |= run_limited([spice_job(name, deck) for name, deck in decks.items()], parallel)
 
     # ring curve
     steps, frequencies = [], []

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "trim_sar.sv"
 SEARCH_BENCH = ROOT / "benches" / "logic" / "trim_sar_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "trim_sar_reset_tb.sv"
+CODE_BENCH = ROOT / "benches" / "logic" / "trim_search_tb.sv"
 MODEL = ROOT / "model" / "madder.sv"
 
 SEARCH_CASES = [
@@ -163,6 +164,21 @@ def model_parameters():
         frequency = min(max(RING_CENTRE + RING_SLOPE * voltage, 0.0), 2 * RING_CENTRE)
         lines += [f"ring_vod {index} {voltage:.9g}", f"ring_freq {index} {frequency:.9g}"]
     return "\n".join(lines) + "\n"
+
+
+def parse_code(text):
+    """Return the trim code that a single search ended on."""
+    figures, rest = figures_and_rest(text, "trim_search_tb")
+    if set(figures) != {"cycles", "trim_code"} or rest:
+        raise BenchError(f"trim_search_tb: expected cycles and trim_code alone, found {sorted(figures)} and {len(rest)} other lines")
+    if not -16 <= figures["trim_code"] <= 15:
+        raise BenchError(f"trim_search_tb: code {figures['trim_code']} is outside -16..15")
+    return figures["trim_code"]
+
+
+def search_code(parameters, folder):
+    """Run one search around the model with a parameter file and return its code."""
+    return parse_code(simulate([RTL, MODEL, CODE_BENCH], "trim_search_tb", folder, [f"+madder_parameters={parameters}"]))
 
 
 def write_parameters(folder):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim bench: untrimmed offset from DC runs, the trim code, and the trimmed offset of the whole modulator"""
+"""Trim bench: untrimmed offset from DC runs, the model's trim search, and the trimmed offset of the whole modulator"""
 
 import os
 import re
@@ -8,13 +8,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import codes  # noqa: E402
+import model  # noqa: E402
 import modulator  # noqa: E402
 import rawfile  # noqa: E402
+import sar  # noqa: E402
 import transfer  # noqa: E402
 
 FULL_SCALE = 3.25e-6
 TRIM_STEP = 5e-9
 TRIMMED_SAMPLES = 64
+SEARCH_VDD = 1.2
+SEARCH_TEMPERATURE = 27.0
+# The input is open during a search, so the model's mixer resistance is a teraohm, as in the search bench.
+OPEN_INPUT_RESISTANCE = 1e12
 
 # Known offsets that the bench adds at the input, so that a reversed or dead trim shows at every corner.
 # They stay within 40 nA, which leaves the trim range for the circuit's own offset.
@@ -52,16 +58,26 @@ def nominal_header(header, folder):
     text = header.read_text()
     if not re.search(r"(?m)^\.temp ", text) or not re.search(r"(?m)^\.param vdd=", text):
         raise modulator.RunError(f"{header} has no .temp or no vdd")
-    text = re.sub(r"(?m)^\.temp .*$", ".temp 27", text)
-    text = re.sub(r"(?m)^\.param vdd=.*$", ".param vdd=1.2", text)
+    text = re.sub(r"(?m)^\.temp .*$", f".temp {SEARCH_TEMPERATURE:g}", text)
+    text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={SEARCH_VDD:g}", text)
     path = folder / "nominal_header.spice"
     path.write_text(text)
     return path
 
 
-def nearest_code(offset):
-    """The trim code whose current best cancels a differential input offset."""
-    return max(-16, min(15, round(-offset / TRIM_STEP)))
+def search_parameters(extracted, input_offset, seed):
+    """Model parameter lines for a search with the input open and a given input offset."""
+    feedback, ring_vod, ring_freq, gain, noise_rms = extracted
+    return model.parameter_lines(feedback | {"offset": input_offset}, ring_vod, ring_freq, gain, noise_rms, seed,
+                                 mixer_resistance=OPEN_INPUT_RESISTANCE)
+
+
+def search_code(folder, lines):
+    """The code that the trim search finds around the model with these parameters."""
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = folder / "madder_parameters.txt"
+    parameters.write_text("\n".join(lines) + "\n")
+    return sar.search_code(parameters, folder)
 
 
 def main():
@@ -71,16 +87,29 @@ def main():
         if corner not in BENCH_OFFSET:
             raise modulator.RunError(f"no bench offset for corner {corner}")
         bench_offset = BENCH_OFFSET[corner]
+        seed = 1 + int(os.environ.get("SIGNOFF_SEED") or 0)
         points = modulator.point_budget(sys.argv)
         header, netlist = modulator.environment_files()
+        search_header = nominal_header(header, folder)
 
         # untrimmed offset at 1.2 V and 27 C over every rotation
+        print("trim: untrimmed offset at DC", file=sys.stderr)
         body = modulator.deck_body("benches/offset_dc.sp") + offset_control()
-        deck = modulator.write_deck(folder / "offset", "offset at DC", nominal_header(header, folder), netlist, body, {})
+        deck = modulator.write_deck(folder / "offset", "offset at DC", search_header, netlist, body, {})
         currents = read_offsets(modulator.run_all([deck])[0])
         circuit_offset = sum(currents.values()) / len(currents)
-        code = nearest_code(circuit_offset + bench_offset)
-        print(f"circuit offset {circuit_offset * 1e9:.2f} nA, bench offset {bench_offset * 1e9:.0f} nA, code {code}",
+        print(f"trim: circuit offset {circuit_offset * 1e9:.2f} nA, bench offset {bench_offset * 1e9:.0f} nA",
+              file=sys.stderr)
+
+        # Extract the model at the corner's process, 1.2 V and 27 C from the rewritten header, because signoff
+        # hands a command only the corner's own supply and temperature. The blocks run one at a time.
+        print("trim: model extraction at 1.2 V and 27 C", file=sys.stderr)
+        extracted = model.extract(folder / "model", search_header, netlist, SEARCH_VDD, SEARCH_TEMPERATURE, parallel=1)
+
+        # search with the untrimmed and the bench offset at the open input
+        print("trim: trim search around the model", file=sys.stderr)
+        code = search_code(folder / "search", search_parameters(extracted, circuit_offset + bench_offset, seed))
+        print(f"trim: the search found code {code}; the model's own offset is {extracted[0]['offset'] * 1e9:.2f} nA",
               file=sys.stderr)
 
         # trimmed offset of the whole modulator at the corner
@@ -90,7 +119,8 @@ def main():
         deck = modulator.write_deck(folder / "trimmed", "trimmed offset", header, netlist, body, settings)
         modulator.run_all([deck])
         mean = transfer.measure(deck.parent, vdd).mean
-    except (KeyError, ValueError, modulator.RunError, codes.MeasureError, rawfile.RawError, OSError) as error:
+    except (KeyError, ValueError, modulator.RunError, model.ModelError, sar.BenchError, codes.MeasureError,
+            rawfile.RawError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"untrimmed_pct = {circuit_offset / FULL_SCALE * 100:.6f}")

@@ -2,6 +2,7 @@ import pytest
 
 import codes
 import modulator
+import sar
 import trim
 
 
@@ -93,17 +94,45 @@ def test_a_run_with_a_nonzero_exit_is_refused(tmp_path):
         modulator.finish(FinishedRun(1), tmp_path / "deck.sp")
 
 
+def search_model(offset):
+    """Parameters of the search bench's model, each line 'name index value', with an input offset."""
+    lines = sar.model_parameters().splitlines()
+    feedback = {"units": [sar.UNIT_CURRENT] * 13, "scales": {code: (32 + code) / 32 for code in range(-8, 8)},
+                "offset": 0.0, "weights": sar.TRIM_WEIGHTS, "cint": sar.MODEL_SCALARS["cint"]}
+    ring = [line.split() for line in lines if line.startswith("ring_")]
+    ring_vod = [float(value) for key, _, value in ring if key == "ring_vod"]
+    ring_freq = [float(value) for key, _, value in ring if key == "ring_freq"]
+    return trim.search_parameters((feedback, ring_vod, ring_freq, sar.MODEL_SCALARS["ota_gain"],
+                                   sar.MODEL_SCALARS["noise_rms"]), offset, seed=17)
+
+
+def test_the_search_parameters_carry_the_offset_and_an_open_input():
+    print("checking the search's parameter lines")
+    values = {(key, int(index)): float(value) for key, index, value in map(str.split, search_model(31e-9))}
+    assert values[("offset", 0)] == pytest.approx(31e-9)
+    assert values[("mixer_resistance", 0)] == pytest.approx(1e12)
+    assert values[("trim_weight", 4)] == pytest.approx(-80e-9)
+
+
 @pytest.mark.parametrize("corner", sorted(trim.BENCH_OFFSET))
-def test_the_code_cancels_the_bench_offset_within_one_step(corner):
-    for circuit_offset in (-12e-9, 0.0, 7e-9):
+def test_the_search_cancels_the_bench_offset_within_one_step(tmp_path, corner):
+    for circuit_offset in (-12e-9, 7e-9):
         offset = circuit_offset + trim.BENCH_OFFSET[corner]
-        residue = offset + trim.nearest_code(offset) * trim.TRIM_STEP
-        assert abs(residue) <= trim.TRIM_STEP / 2 + 1e-15
+        print(f"searching at {corner} with {offset * 1e9:.1f} nA")
+        code = trim.search_code(tmp_path, search_model(offset))
+        assert abs(offset + code * trim.TRIM_STEP) <= trim.TRIM_STEP
 
 
 def test_the_bench_offsets_leave_trim_range():
     assert all(abs(offset) <= 40e-9 for offset in trim.BENCH_OFFSET.values())
 
 
-def test_the_code_saturates_at_the_ends_of_its_range():
-    assert trim.nearest_code(+1e-6) == -16 and trim.nearest_code(-1e-6) == 15
+def test_a_search_that_prints_no_code_fails():
+    print("parsing a search run with no code")
+    with pytest.raises(sar.BenchError):
+        sar.parse_code("bench = trim_search_tb\ncycles = 1571\n")
+
+
+def test_a_code_outside_the_range_fails():
+    with pytest.raises(sar.BenchError):
+        sar.parse_code("bench = trim_search_tb\ncycles = 1571\ntrim_code = 16\n")

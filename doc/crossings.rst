@@ -1,0 +1,263 @@
+Block benches at the range crossings
+====================================
+
+The sign-off corners move supply, temperature and passives together with the transistors. The ss_cold corner
+is slow at 1.08 V and −20 C with slow passives, and ff_hot is fast at 1.32 V and 85 C with fast passives. The
+specification's ranges (1.08 to 1.32 V, −20 to 85 C) also allow the crossings below, and every block bench is
+run once at each of them, outside CI. The figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 10 10 10 10
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - temp (C)
+     - res
+     - cap
+     - hbt
+   * - ss_cold_high
+     - ss
+     - 1.32
+     - −20
+     - wcs
+     - wcs
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - bcs
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.2
+     - 27
+     - bcs
+     - bcs
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.2
+     - 27
+     - wcs
+     - wcs
+     - wcs
+
+The corners are defined in signoff/crossings/madder.toml, a configuration of kind models with the block benches
+only. CI runs the configurations at the top of signoff/ and never this one. You run them with::
+
+    make crossings
+
+which calls ``signoff sim signoff/crossings/madder.toml BENCH --corner CORNER --schematic`` for each bench and
+corner, and writes the figures and CPU time to runs/crossings.txt. The tt column below comes from
+``signoff sim signoff/madder.toml BENCH --corner tt --schematic``. The --schematic flag keeps the DAC on its
+schematic at tt too, so both columns compare the same netlists.
+
+Results
+-------
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 10 12 12 10 10
+
+   * - Bench
+     - Figure
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - bias_dc
+     - iu_0_na
+     - 249.7
+     - 249.7
+     - 250.4
+     - 249
+     - 250.2
+   * - bias_dc
+     - idd_bias_ua
+     - 5.882
+     - 5.832
+     - 5.972
+     - 5.935
+     - 5.858
+   * - ota_dc
+     - ota_gain_db
+     - 57.19
+     - 60.3
+     - 53.33
+     - 55.54
+     - 58.45
+   * - ota_dc
+     - gain_swing_high_db
+     - 57.17
+     - 60.29
+     - 53.06
+     - 55.52
+     - 58.43
+   * - ota_dc
+     - pcas_high_margin_mv
+     - 90.05
+     - 218.8
+     - -38.4
+     - 86.6
+     - 93.09
+   * - ota_dc
+     - ncas_low_margin_mv
+     - 66.87
+     - 98.03
+     - 29.52
+     - 73.31
+     - 63.04
+   * - ota_dc
+     - vocm_mv
+     - -7.928
+     - -0.4382
+     - -17.19
+     - -3.488
+     - -11.77
+   * - icm_dc
+     - vincm_mv
+     - 0.3825
+     - 2.243
+     - -2.632
+     - 3.201
+     - -2.477
+   * - icm_dc
+     - sink_margin_mv
+     - 154.3
+     - 181.3
+     - 118
+     - 155.2
+     - 153.6
+   * - gm_dc
+     - gm_us
+     - 7.085
+     - 6.912
+     - 7.219
+     - 7.465
+     - 6.767
+   * - gm_dc
+     - ictl_balanced_ua
+     - 1.761
+     - 1.619
+     - 1.899
+     - 1.67
+     - 1.851
+   * - ring_tune
+     - f_1u
+     - 3.799e+05
+     - void
+     - 4.016e+05
+     - 4.193e+05
+     - void
+   * - ring_tune
+     - kro_1u
+     - 3.711e+11
+     - void
+     - 3.921e+11
+     - 4.112e+11
+     - void
+   * - ring_tune
+     - phases_500n
+     - 13
+     - void
+     - 13
+     - 13
+     - void
+   * - ring_tune
+     - phases_2u
+     - 13
+     - void
+     - 13
+     - 13
+     - void
+   * - dac_dc
+     - iunit_mean_na
+     - 249.7
+     - 249.7
+     - 250.3
+     - 249
+     - 250.1
+   * - dac_dc
+     - margin_unit_mv
+     - 94.13
+     - 86.93
+     - 101.6
+     - 94.98
+     - 92.96
+   * - dac_dc
+     - margin_sink_mv
+     - 154
+     - 179.4
+     - 120.5
+     - 152.3
+     - 155.9
+   * - dac_dc
+     - q_net_fc
+     - -5.845e-05
+     - -6.22e-05
+     - -5.143e-05
+     - -4.98e-05
+     - -6.297e-05
+   * - trim_dc
+     - trim_step_min_na
+     - 4.999
+     - 4.994
+     - 5.013
+     - 4.975
+     - 5.023
+   * - trim_dc
+     - trim_step_max_na
+     - 5.03
+     - 5.027
+     - 5.034
+     - 5.009
+     - 5.046
+   * - trim_dc
+     - trim_error_max_na
+     - 0.4254
+     - 0.3718
+     - 0.4945
+     - 0.108
+     - 0.6984
+   * - gm_ring
+     - f_balanced
+     - not run
+     - 5.454e+05
+     - 7.368e+05
+     - not run
+     - not run
+   * - gm_ring
+     - lambda
+     - not run
+     - 0.692
+     - 0.871
+     - not run
+     - not run
+
+A void entry is a run that signoff voided because a measure found nothing. The tt column of gm_ring was
+not run.
+
+Findings
+--------
+ring_tune gives no figures at ss_cold_high and ff_wcs. At 500 nA of ictl the second rising edge of p0 comes
+at 8.43 us (ss_cold_high) and 8.58 us (ff_wcs) against 7.85 us at tt, and the third falls after the end of the
+13.4 us transient, which the deck sizes for 550 kHz/uA. The ring was still oscillating, so this is the bench's
+window and not a stopped ring. The 1 uA and 2 uA points of those runs are lost with it.
+
+ota_dc at ff_hot_low leaves the PMOS cascode of the OTA held at +0.3 V differential output 38 mV short of
+saturation (pcas_high_margin_mv = −38.4). The open-loop gain there is still 53.1 dB, against 52 dB at ff_hot
+in the Architecture, Error and noise budget. The output common mode sits 17 mV low at the same crossing.
+
+Every other block keeps its operating point. The DAC unit current stays within 0.4% of 250 nA, the trim steps
+lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_cold_high) and 0.87
+(ff_hot_low), inside the 0.45 to 1.3 of the Architecture, Loop budget.
+
+Not run
+-------
+readout_dig was left out of make crossings because it costs about 700 CPU-s a corner. The readout block
+therefore has no crossing run. gm_ring (about 500 CPU-s a corner) ran at ss_cold_high and ff_hot_low only, and
+its ss_bcs and ff_wcs runs and its tt comparison were not made. The runs took about 4,300 CPU-s in all.

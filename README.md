@@ -41,8 +41,8 @@ the previous landed CI run on the schematic and must be read again from the next
 | supply_current | at most 50 uA | 32.2 uA | tt, zero input | extracted array | make long | open: tool |
 | linearity | at most 1% FS | none | | | | open: tool |
 | startup | at most 10 us | none | | | | open: tool, slow common modes |
-| offset_trimmed | within 0.5% FS | none | | | | open: tool, code not yet the search's |
-| sndr | at least 48 dB | 46.9 dB | ff_hot (51.7 tt, 55.5 ss_cold) | model | model bench, transistor part left out | open |
+| offset_trimmed | within 0.5% FS | none | | | | open: tool |
+| sndr | at least 48 dB | 60.0 dB | ff_hot (60.6 tt, 60.5 ss_cold) | model | model bench, transistor part left out | open: tool, the bench's transistor run stops in CI |
 | model_agreement | at most 1% FS | none | | | | open: tool |
 | sar_bench, sar_reset | 0, 0 | 0 of 21 cases, 0 | | logic and model in Icarus | signoff sim | met |
 | flow_violations | 0 | 0 | | routed trim_sar | signoff sim | met |
@@ -71,9 +71,28 @@ The -0.2 FS run is kept as a miss: its limit cycle moves the 8-sample mean by mo
 settling check allows. The +0.2 and +0.4 FS runs had not finished when this revision was made. The five 128-cycle
 linearity runs were stopped unfinished after about 70 CPU minutes each.
 
-The model (model/madder.sv, parameters from block benches at each corner) gives the SNDR row. Its loop coefficient
-is 0.481 at tt, 0.507 at ss_cold and 0.434 at ff_hot, below the plan's 0.8, because the balanced ring runs near
-420 kHz instead of 640 kHz. At ff_hot the ring tops out at 768 kHz and the SNDR falls to 46.9 dB.
+The model (model/madder.sv, parameters from block benches at each corner) gives the SNDR row. The quantizer's
+figures below come from `signoff sim signoff/madder.toml gm_ring --corner CORNER` (schematic) and from the model
+bench run with MADDER_MODEL_SKIP_TRANSISTOR=1, which leaves out the transistor run and so exits non-zero after
+printing the model's figures.
+
+| Corner | Balanced ring | Ring at the whole gm current | Loop coefficient, gm_ring | Loop coefficient, model | SNDR, model |
+|---|---|---|---|---|---|
+| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 60.6 dB |
+| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 60.5 dB |
+| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 60.0 dB |
+
+At the ends of the unit-current adjustment the model gives 61.6, 60.7 and 59.6 dB (u = -8) and 62.1, 61.8 and
+60.8 dB (u = +7) at tt, ss_cold and ff_hot. doc/datasheet.md is the user guide, with the trim procedure, the error
+budget of the trimmed offset, the power and the area.
+
+### Mismatch
+
+`make mismatch` (schematic, 30 samples at each corner) gives an OTA input offset sigma of 0.399 mV at tt, 0.398 mV
+at ss_cold and 0.396 mV at ff_hot, which misses the corrected budget of 0.25 mV (listed in signoff/pending), and a
+lowest OTA gain of 53.4 dB at ff_hot against at least 52 dB. The untrimmed offset has a sigma of 6.7, 7.5 and
+5.8 nA and lies between -13.4 and +17.0 nA in all 90 samples, well inside the trim range. doc/mismatch.rst has
+the tables.
 
 ### CPU budget of CI
 
@@ -82,7 +101,7 @@ is 0.481 at tt, 0.507 at ss_cold and 0.434 at ff_hot, below the plan's 0.8, beca
 | transfer | 9 | about 8 min, stopped by its time-point budget |
 | linearity | 1 command, 5 runs | about 8 min each |
 | startup | 3 | about 8 min |
-| trim | 3 commands | DC runs and one whole-modulator run of about 8 min |
+| trim | 3 commands | DC runs, the model's extraction at 1.2 V and 27 C and its search (about 8 min), then one whole-modulator run of about 8 min |
 | model | 3 commands | 10 to 15 min of block runs and the model, then a whole-modulator run of about 8 min |
 | loops, dacunit, sar, flow, the DAC array's DRC, LVS and extraction | | a few minutes together |
 
@@ -111,9 +130,9 @@ Each leaf block is one hand-written SPICE subcircuit in circuits/, with the reas
 | bias.spice | cascoded mirrors from iref, the unit-current adjustment, vcmi and vcmo |
 | ota.spice | folded-cascode OTA with PMOS inputs and resistive-averaging common-mode feedback |
 | integrator.spice | the OTA and two 10 pF cap_cmim integrating capacitors (parent level) |
-| gm.spice | NMOS pair with split 1 uA tails and rppd degeneration, one drain mirrored into ictl |
+| gm.spice | NMOS pair with split 1 uA tails and rppd degeneration, one drain mirrored 1.6:1 into ictl |
 | ring.spice | 13 current-starved inverters with weak long-channel phase buffers |
-| readout.spice | sg13g2 standard cells: phase and hold flip-flops, XOR marks, overload override |
+| readout.spice | sg13g2 standard cells: phase and hold flip-flops, XOR marks, overload override, make-before-break switch drive |
 | dac.spice | 13 cascoded PMOS unit cells with steering switches, two NMOS sinks |
 | trim.spice | binary-weighted 5 nA PMOS sources steered into inp, inn or a dump |
 | icm.spice | input common-mode servo with two PMOS pairs driving the sink gate vsink |
@@ -157,6 +176,8 @@ then prints signoff/pending. Other targets:
 | make layout | the DAC array, drawn by layout/dac.tcl into build/layout/dac.gds (doc/dac_layout.png is made by make picture) |
 | make blocks | every block bench at one corner (CORNER=tt by default) |
 | make overload | power-up at +0.9 FS, a step from +1.2 to +0.9 FS at ss_cold and ff_hot, and the unit-current extremes at ff_hot, recorded in runs/overload.txt |
+| make mismatch | 30 fixed-seed mismatch samples at each corner of the OTA offset and gain and of the untrimmed offset, recorded in runs/mismatch.txt and doc/mismatch.rst |
+| make crossings | the block benches at the crossings of the ranges (ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, MOS against passives at 27 C and 1.2 V), recorded in runs/crossings.txt and doc/crossings.rst |
 
 ## Benches
 
@@ -191,7 +212,10 @@ matches in LVS, and the madder configuration simulates its extracted netlist.
 
 rtl/trim_sar.sv searches the trim code with the input open. It starts on a start input only, keeps its code
 through a modulator reset, waits 32 samples, decides five bits on sums of 128 codes after 16 discarded, and then
-compares s-1, s and s+1 over sums of 256. It routes to 8,417 um2 of cells in a 200 x 200 um die.
+compares s-1, s and s+1 over sums of 256. It routes to 8,417 um2 of cells in a 200 x 200 um die. The trim bench takes its code from one
+run of this search in Icarus around the model, whose parameters are extracted at the corner's process with 1.2 V
+and 27 C, and whose input offset is the circuit's own untrimmed offset plus the bench's known offset. At tt the
+search returns -7 against the +37 nA bench offset.
 
 ## Planted faults
 
@@ -200,7 +224,8 @@ compares s-1, s and s+1 over sums of 256. It routes to 8,417 um2 of cells in a 2
 | tests/faults/cmfb_bypass_dropped.patch (CMFB bypass capacitors left out) | pm_common_mode, 50.2 deg at ss_cold |
 | tests/faults/trim_sar_sign_reversed.patch (a trial bit kept above midscale) | sar_bench, 17 failing cases |
 | tests/faults/dac_vbu_strap_off_by_one.patch (a unit half's gate strap missing) | LVS of the DAC array |
-| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered yet: it lowers the model's SNDR to 46.5 dB at tt, but the sndr row fails without it |
+| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: on the present circuit it lowers the model's SNDR at ff_hot only from 60.0 to 57.8 dB, so the sndr row would not catch it |
+| tests/faults/gm_degeneration_short.patch (the gm degeneration drawn 3.73 um for 37.3 um) | not entered: it lowers the model's SNDR at ss_cold from 60.5 to 40.5 dB (loop coefficient 2.24), but in CI the model command exits non-zero without it (see signoff/pending) |
 
 ## Reference
 

@@ -1,0 +1,126 @@
+# madder datasheet
+
+madder is a current-input continuous-time delta-sigma modulator for the baseband of a sub-GHz receiver, on IHP
+SG13G2. A passive mixer's differential current flows straight into the virtual grounds of a fully differential
+integrator. A transconductor turns the integrator's output into the control current of a 13-stage ring
+oscillator, the readout samples the ring's phases at 2.048 MHz, and the phases that toggled in a sample steer as
+many cells of a 13-cell current DAC back into the integrator. The number of toggled phases (0 to 13) is the
+output code. The ring adds a second order of noise shaping, and because the toggled phases rotate around the
+ring, the DAC cells rotate too, which averages their mismatch without any logic.
+
+```
+ inp, inn ──► integrator (OTA, 2 x 10 pF) ──► gm ──ictl──► ring (13 stages) ──p0..p12──► readout ──► d0..d12
+      ▲            ▲                                                                        │
+      │            └── icm servo (input common mode)                                        │
+      └───────────── dac (13 x 250 nA cells, 2 sinks) ◄──────────────────────────────────────┘
+                     trim (5 bits, 5 nA steps) ◄── tr0..tr4        bias ◄── iref, iu0..iu3
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | mixer current, positive into inp and out of inn; both inputs sit at 0.35 V |
+| clk | in | 2.048 MHz sample clock, rising edge |
+| rst_n | in | reset, active low; holds every mark high while low |
+| iref | in | 1 uA reference current into the pin |
+| iu0..iu3 | in | unit-current adjustment u, two's complement, Iu = 250 nA x (32 + u)/32 |
+| tr0..tr4 | in | offset trim s, two's complement, adds s x 5 nA of differential current (-80 to +75 nA) |
+| d0..d12 | out | marks; the code is the number of marks high |
+| dn0..dn12 | out | complements of the marks, for the DAC switches |
+| vdd, vss | supply | 1.2 V nominal |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Sample rate | 2.048 MHz |
+| Signal band | 50 kHz |
+| Full scale | +-3.25 uA differential (I(inp) - I(inn)) |
+| Mixer source | 100 kOhm and 2 pF on each input |
+
+A zero input gives a mean code of 6.5. Each code is 500 nA of feedback, 15.4% of full scale. Positive input
+current raises the code.
+
+## Characteristics
+
+Every figure names its corner, whether it comes from the model, the schematic or the extracted DAC array, and
+the run that made it. Runs named "CI" are `signoff run signoff/madder.toml` on the revision of this datasheet.
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
+85 C, bcs).
+
+| Characteristic | Limit | tt | ss_cold | ff_hot | From | Run |
+|---|---|---|---|---|---|---|
+| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 60.6 dB | 60.5 dB | 60.0 dB | model | model bench, transistor part left out |
+| SNDR at u = -8 | reported | 61.6 dB | 60.7 dB | 59.6 dB | model | same |
+| SNDR at u = +7 | reported | 62.1 dB | 61.8 dB | 60.8 dB | model | same |
+| Loop coefficient (model fit) | 0.45 to 1.3 | 0.77 | 0.80 | 0.73 | model parameters from block benches | same |
+| Loop coefficient (gm_ring slope) | 0.45 to 1.3 | 0.78 | 0.88 | 0.67 | schematic | `signoff sim signoff/madder.toml gm_ring` |
+| Ring frequency at balance | about 640 kHz | 641 kHz | 686 kHz | 585 kHz | schematic | gm_ring |
+| Ring frequency, whole gm current | above fs/2 = 1.024 MHz | 1.38 MHz | 1.47 MHz | 1.23 MHz | schematic | gm_ring |
+| DAC unit sigma, 30 samples | at most 2% | 0.76% | | | extracted array | `signoff run signoff/dac.toml` |
+| Make-before-break lead of the DAC switch gates, rising and falling mark | positive | 150 and 209 ps | 249 and 351 ps | 100 and 137 ps | schematic | `signoff sim signoff/madder.toml readout_drive` |
+
+The transfer, linearity, supply current, start-up and trimmed-offset rows come from whole-modulator transistor
+runs. They cannot finish inside CI (see the README, Whole-modulator runs), and their figures outside CI are in the
+README with the run and CPU time of each. The thermal noise of the clocked circuit is an estimate from .noise,
+which the model adds at its input.
+
+![Ring frequency against control current](ring_curve.png)
+
+![Model spectrum](model_spectrum.png)
+
+The spectrum is the model's at ff_hot, the worst corner. No transfer plot is given yet, because
+only two levels of whole-modulator runs on the present circuit exist.
+
+## Power
+
+The supply current is held at 50 uA at tt and 1.2 V. The budget is 35.5 uA: bias 6, OTA with its common-mode
+feedback 12, input common-mode servo 3, gm 4, ring 3, readout 4, DAC and trim 3.5. gm_ring at tt measures 3.9 uA
+in the gm and 3.1 uA in the ring (schematic).
+
+## Trim procedure
+
+The untrimmed offset comes mostly from the two 1.625 uA sinks and the OTA offset. It is trimmed once, at 1.2 V and
+27 C, by the successive-approximation search in rtl/trim_sar.sv:
+
+1. Leave the input open (no mixer current).
+2. Set the unit-current code iu0..iu3 first, because the search result depends on Iu.
+3. Reset the modulator and then assert start for one clock.
+4. Wait until done is asserted. The search waits 32 samples, decides five bits on sums of 128 codes after 16
+   discarded, and then compares s - 1, s and s + 1 over sums of 256 codes.
+5. Read tr0..tr4 and keep them. A modulator reset does not clear them.
+
+The search can't see the OTA offset's current through the mixer, which flows only with the mixer attached. The
+error budget of the trimmed offset is therefore:
+
+| Term | Budget |
+|---|---|
+| Search residue, half a step after the sixth step | 0.077% FS |
+| OTA input offset, sigma at most 0.25 mV, Vos/100 kOhm through the mixer | 0.077% FS |
+| Ring-centre shift through the OTA gain (at least 52 dB at ff_hot) and the mixer | 0.063% FS |
+| Offset drift from 1.2 V and 27 C to any corner | 0.15% FS |
+| Measurement of the trimmed offset, 256 samples | 0.12% FS |
+| Sum | 0.49% FS against 0.5% FS |
+
+## Area
+
+| Part | Area |
+|---|---|
+| DAC array with sinks and dummies, drawn (layout/dac.tcl) | 4,300 um2 (71.4 x 60.2 um) |
+| Trim search, routed by the OpenROAD flow | 8,417 um2 of cells in a 200 x 200 um die |
+| Integrating capacitors, 2 x 10 pF cap_cmim | about 13,400 um2 (82 x 82 um each), not drawn |
+| Rest of the analog blocks and the readout | not drawn |
+
+![DAC array](dac_layout.png)
+
+## Plots
+
+ring_curve.png and model_spectrum.png are generated by scripts/plots.py from the gm_ring outputs at the three
+corners and from the model's tone codes. dac_layout.png is made by `make picture`.
+
+The make-before-break figures come from the readout_drive bench, which runs the whole readout and makes mark 3
+rise and fall once. Each figure is the time by which the gate that falls (turning its PMOS switch on) crosses
+mid-supply before the gate that rises.

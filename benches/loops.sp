@@ -60,7 +60,8 @@ Rholdn vop inn 10meg
 
 * operating point
 * The ring and the hold loop make a stiff operating point, which needs more Newton iterations.
-.nodeset v(vop)=0.6 v(von)=0.6 v(inp)=0.35 v(inn)=0.35 v(gatep)=0.35 v(gaten)=0.35 v(mix)=0.35
+* With the 1.6:1 gm mirror the op failed at tt with the mixer attached unless ictl starts near its balance.
+.nodeset v(vop)=0.6 v(von)=0.6 v(inp)=0.35 v(inn)=0.35 v(gatep)=0.35 v(gaten)=0.35 v(mix)=0.35 v(ictl)=0.45
 .options itl1=1000
 
 .control

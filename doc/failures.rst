@@ -171,3 +171,18 @@ for d), in which neither gate rises before the other has fallen. In the whole re
 249 ps on a rising mark and 351 ps on a falling mark at ss_cold (readout_drive bench). The charge per switching
 event on the extracted array, 0.12 fC at tt with ideal simultaneous gate edges (dac_dc), was measured before this
 change and has not been measured through the new drive.
+
+Common modes still moving 13 us after power-up
+----------------------------------------------
+On the present circuit at tt (make long configuration, startup bench, 2,603 CPU-s) the input common mode rose
+300 mV above vcmi by 4 us and the output common mode 324 mV above vcmo by 6 us, while the integrator's inputs were
+up to 184 mV apart. At 13.9 us the input common mode was still 18 mV below vcmi and the output 25 mV above vcmo,
+so the loop never met the settling test within the 14 us run. The input servo and the output common-mode loop
+are slow to pull back once both are driven to their limits during power-up. This is not mended yet: the servo
+or the power-up sequence must change, and the startup row stays open.
+
+Loops operating point after the gm mirror change
+------------------------------------------------
+With the 1.6:1 gm mirror the loops bench's operating point failed at tt with the mixer attached (gmin and source
+stepping both failed). The ring, which loads the gm there, makes the operating point stiff. A nodeset of ictl
+near its balanced value (0.45 V) lets it converge, and all six loops runs then meet their rows.

@@ -36,11 +36,11 @@ the previous landed CI run on the schematic and must be read again from the next
 | pm_differential | at least 55 deg | 83.5 deg | tt, input open | schematic | CI | met |
 | pm_common_mode | at least 55 deg | 94.9 deg | ff_hot, mixer attached | schematic | CI | met |
 | pm_input_cm | at least 55 deg | 109.8 deg | ff_hot, mixer attached | schematic | CI | met |
-| transfer | at most 2% FS | 0.104% FS | tt only, -0.4 FS (0.012% at 0) | extracted array | make long (below) | open: tool |
-| single_toggle | at most 1 | 1 | tt only | extracted array | make long | open: tool |
-| supply_current | at most 50 uA | 32.2 uA | tt, zero input | extracted array | make long | open: tool |
+| transfer | at most 2% FS | 0.104% FS | tt only, -0.4 FS (0.012% at 0), previous circuit | extracted array | make long (below) | open: tool |
+| single_toggle | at most 1 | 1 | tt only, previous circuit | extracted array | make long | open: tool |
+| supply_current | at most 50 uA | 32.2 uA | tt, zero input, previous circuit | extracted array | make long | open: tool |
 | linearity | at most 1% FS | none | | | | open: tool |
-| startup | at most 10 us | none | | | | open: tool, slow common modes |
+| startup | at most 10 us | not settled in 14 us | tt | extracted array | make long | open: tool, slow common modes |
 | offset_trimmed | within 0.5% FS | none | | | | open: tool |
 | sndr | at least 48 dB | 60.0 dB | ff_hot (60.6 tt, 60.5 ss_cold) | model | model bench, transistor part left out | open: tool, the bench's transistor run stops in CI |
 | model_agreement | at most 1% FS | none | | | | open: tool |
@@ -56,6 +56,12 @@ First-order gear with reltol = 1e-4, the configuration's option set, gives valid
 simulated microsecond. doc/failures.rst records the three attempts to do better. In CI each whole-modulator run
 therefore stops on a budget of 4,000 time points (about 8 CPU minutes), fails its measurement with that reason,
 and stands in signoff/pending. `make long` runs the same benches with a budget of 999,999 time points.
+
+The transfer figures below were taken on the previous revision of the circuit, with a 1:1 gm mirror and the DAC
+switches driven by an OR2 and a NOR2, and must be taken again on the present one. The start-up run on the present
+circuit at tt (2,603 CPU-s) did not settle within its 14 us: both common modes were still 18 to 25 mV off at the
+end (doc/failures.rst). Transfer runs at 0 and +0.4 FS on the present circuit were stopped unfinished after
+about 70 CPU minutes each, to leave the machine to CI.
 
 The transfer figures above come from that configuration (`signoff sim signoff/long/madder.toml transfer --corner
 tt --at level=-0.4,-0.2,0,0.2,0.4 --at points=999999`), 24 samples of settling and a window of 32 corrected for

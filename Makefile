@@ -1,13 +1,19 @@
 # madder
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BLOCK_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune gm_ring readout_dig dac_dc trim_dc
+BLOCK_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune gm_ring readout_dig readout_drive dac_dc trim_dc
 
 LONG := signoff/long/madder.toml
 # time points for one whole-modulator run outside CI, more than any run needs
 POINTS := 999999
+
+MISMATCH := signoff/mismatch/madder.toml
+SAMPLES := 30
+# simultaneous ngspice runs
+JOBS ?= 2
 
 CROSSINGS := signoff/crossings/madder.toml
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
@@ -74,6 +80,23 @@ overload:
 	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu3=1 --at points=$(POINTS); \
 	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu0=1 --at iu1=1 --at iu2=1 --at points=$(POINTS); \
 	} 2>&1 | tee runs/overload.txt
+
+# recipes that pipe through tee keep the status of the command before it
+long overload mismatch crossings: .SHELLFLAGS := -o pipefail -c
+
+# mismatch samples of the OTA offset and gain and of the untrimmed offset, every corner, in runs/mismatch.txt
+mismatch:
+	mkdir -p runs
+	{ date -u; \
+	  $(SIGNOFF) validate $(MISMATCH) && \
+	  /usr/bin/time -f "ota_dc: %U CPU-s user, %S CPU-s system, %e s wall" \
+	    $(SIGNOFF) sim $(MISMATCH) ota_dc --schematic --samples $(SAMPLES) -j $(JOBS); \
+	  $(PYTHON) signoff/mismatch/summary.py madder-mismatch ota_dc $(SAMPLES) offset_sys_mv:abs ota_gain_db:min; \
+	  /usr/bin/time -f "offset_untrimmed: %U CPU-s user, %S CPU-s system, %e s wall" \
+	    $(SIGNOFF) sim $(MISMATCH) offset_untrimmed --schematic --samples $(SAMPLES) -j $(JOBS); \
+	  $(PYTHON) signoff/mismatch/summary.py madder-mismatch offset_untrimmed $(SAMPLES) untrimmed_na:abs; \
+	  date -u; \
+	} 2>&1 | tee runs/mismatch.txt
 
 # block benches at the crossings of the specified ranges, schematic, figures and CPU time in runs/crossings.txt
 crossings:

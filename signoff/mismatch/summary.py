@@ -40,6 +40,8 @@ def main():
         figure, worst_way = item.split(":")
         for corner in CORNERS:
             if not any(root.glob(f"{corner}_sample_*")):
+                print(f"{figure} {corner}: no sample was run")
+                failed = True
                 continue
 
             # read every sample and refuse a short set

@@ -6,7 +6,7 @@
 Xbias vdd vss iref iu0 iu1 iu2 iu3 vcmi vcmo vbp vbpc vbn vbnc vbu vbuc vbt bias
 
 * loop filter
-Xint vdd vss inp inn vop von vcmo vbp vbpc vbn vbnc integrator
+Xint vdd vss inp inn vop von vcmo vbp vbpc vbn vbnc rst_n integrator
 
 * quantizer
 Xgm vdd vss vop von ictl vbn gm

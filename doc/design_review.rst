@@ -84,20 +84,20 @@ plan must answer. The fix is part of the design, and the last column names the r
    * - 11
      - The trim bench on corner models has almost no offset to trim, so a reversed or dead trim passes it.
      - serious
-     - The trim bench adds a known offset current at the input (+37 nA at tt, -52 nA at ss_cold, +61 nA at
-       ff_hot) to both the code calculation and the whole-modulator run.
+     - The trim bench adds a known offset current at the input (+37 nA at tt, -33 nA at ss_cold, +29 nA at
+       ff_hot, within 40 nA so the circuit keeps trim range) to both the code calculation and the whole-modulator run.
      - offset_trimmed at every corner
    * - 12
      - A search that starts at every reset would mistrim a part that is reset with its mixer connected.
      - serious
      - The search logic is given a start input and keeps its code through a modulator reset.
-     - not built yet (search logic pending)
+     - sar bench (a reset in mid-search and a start while busy) and the Icarus reset test
    * - 13
      - The trimmed-offset budget sums to 0.53%, not 0.47%, and two counts of state in a 128-code sum can leave
        the search one code off where only s and s+1 are compared.
      - serious
      - The rounding step is to compare s-1, s and s+1 over longer sums, with the budget corrected.
-     - not built yet (search logic pending)
+     - sar bench (rtl/trim_sar.sv around the model, offsets over the whole trim range)
    * - 14
      - A start-up bench that compares the loop with its own final state passes a loop stuck at a rail.
      - serious
@@ -107,8 +107,8 @@ plan must answer. The fix is part of the design, and the last column names the r
    * - 15
      - No row holds circuit noise, so the SNDR row of the model can pass a part that noise limits below 48 dB.
      - serious
-     - The model is to take the input-referred noise estimated by .noise at each corner.
-     - not built yet (model pending)
+     - The model takes the input-referred noise estimated by .noise at each corner.
+     - model bench (noise deck at every corner, and its thermal-noise check on rppd and rhigh)
    * - 16
      - CPU. At the only option set that gives valid whole-modulator runs, first-order gear with reltol = 1e-4, a
        run costs about 93 CPU seconds for each simulated microsecond, so the five 128-cycle linearity runs alone
@@ -140,13 +140,13 @@ plan must answer. The fix is part of the design, and the last column names the r
      - serious
      - The search must see the circuit's offset plus the bench offset, and untrimmed_pct prints the circuit's
        own.
-     - not built yet (search logic pending)
+     - trim bench, and tests/test_trim.py (the code cancels the bench offset within one step)
    * - 20
      - The OTA offset drives Vos/200 kOhm from inp to inn through the mixer, a differential input of
        Vos/100 kOhm, which the input-open search cannot see.
      - serious
      - OTA offset sigma at most 0.25 mV and DC gain at least 52 dB at ff_hot, in the corrected budget.
-     - ota_dc over mismatch (``make mismatch``, not run yet)
+     - ota_dc over mismatch (``make mismatch``, doc/mismatch.rst)
    * - 21
      - A halving check at 0.005 code passes a corrected mean almost by construction.
      - moderate
@@ -156,7 +156,8 @@ plan must answer. The fix is part of the design, and the last column names the r
      - The whole-modulator mismatch run was made conditional on the budget.
      - moderate
      - An unconditional make target, results recorded, failures too.
-     - not built yet
+     - not built yet (the OTA and untrimmed offsets run in ``make mismatch``, the 5 whole-modulator samples do
+       not)
    * - 23
      - A finished run can be wrong. With second-order gear the accepted solution flips flip-flop states in
        mid-period at phase tap edges, and the override rises with its set input low.
@@ -165,3 +166,13 @@ plan must answer. The fix is part of the design, and the last column names the r
        and fails the run on any. Recipes are judged with this check on.
      - unit tests in tests/test_transfer.py (a mark changing 100 ns after its edge fails, 2 ns passes); every
        whole-modulator bench
+   * - 24
+     - Start-up from a wound integrator. Reset holds every mark high, so the integrator sits at its rail through
+       reset with the ring stopped. After release it slews back for several microseconds before the ring runs,
+       and both common-mode loops are driven to their limits meanwhile (the virtual grounds 246 mV apart 5.5 us
+       after release at +0.4 FS).
+     - serious
+     - While rst_n is low, switches short the virtual grounds to each other and the integrator outputs to each
+       other. Each common mode stays with its own servo, the ring runs near its balanced frequency, and the loop
+       starts from its middle code at release.
+     - startup row at every corner (``make long`` outside CI)

@@ -186,3 +186,42 @@ Loops operating point after the gm mirror change
 With the 1.6:1 gm mirror the loops bench's operating point failed at tt with the mixer attached (gmin and source
 stepping both failed). The ring, which loads the gm there, makes the operating point stiff. A nodeset of ictl
 near its balanced value (0.45 V) lets it converge, and all six loops runs then meet their rows.
+
+Integrator at its rail through reset
+------------------------------------
+Reset holds every mark high, so with nothing else the integrator winds to its rail during reset and the ring
+stops. In a transfer run at tt and zero input (signoff sim, CI configuration) vop was at 39 mV and von at 1.198 V
+at release, the ring did not move for the first 4 us after release while the integrator slewed back at about
+0.2 V/us, and both common-mode loops were driven to their limits meanwhile. The integrator now has reset switches:
+while rst_n is low an NMOS shorts inp to inn and a transmission gate shorts vop to von. The ring then runs near its
+balanced frequency through reset, and at release the loop starts from its middle code. In the same run at +0.4 FS
+the codes after release were 6 (the hold flip-flops start at zero), 9, 9, 11 and then near the expected 9.1.
+
+Each time point is dearer with the ring running through reset. A whole-modulator run now costs about 180 CPU-s for
+each simulated microsecond (the start-up runs at ss_cold and ff_hot, 41 and 43 CPU minutes for 14 us, with the
+machine shared), against about 93 CPU-s when the ring stood still for the first microseconds. A profile of the
+same deck at tt showed where the time points go: about 150 for each clock edge (the clock buffer and 32
+flip-flops switch in sequence), about 60 for each phase tap edge and about 800 a microsecond between events,
+at five Newton iterations a point and 11 ms an iteration.
+
+Common modes after power-up
+---------------------------
+With the integrator reset in place the codes settle near 6.5 within about 20 samples of release, but the common
+modes do not meet the start-up row. In the start-up runs (make long configuration, previous OTA) the output
+common mode was still 96 mV above vcmo at 13.5 us at ss_cold, and at ff_hot the input and output common modes
+were 12 and 18 mV below vcmi and vcmo at 13 us. The cm_startup block bench holds the integrator in reset and leaves
+out the ring and the readout, so it runs in seconds. It shows three causes:
+
+1. The DAC sources come up before the sink gate vsink, so the input common mode overshoots by 250 to 450 mV. The
+   servo can move the sink current only about 23% either side of balance, because five of eight input fingers
+   feed the vsink diode, so it pulls the input common mode back at about 20 mV/us.
+2. The node that senses the output common mode lags it by several microseconds. The two 16 MOhm rhigh resistors
+   carry about 0.7 pF of distributed capacitance, so through power-up the common-mode feedback reads the output
+   low, releases its pull-down, and the output rises 300 mV above vcmo. Larger sense capacitors make the sense
+   faster but store the power-up error and release it over about 16 us.
+3. The common-mode feedback's static error at ff_hot is -13.7 mV (ota_dc), more than the 10 mV that the start-up
+   row allows.
+
+Widening the servo's range (every input finger dumped, 1.625 uA tails) brought the input common mode within
+10 mV by 7 us in cm_startup at ss_cold. The output loop needs a sense without the resistors' memory and more gain,
+and the startup row stays open until then.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim bench: untrimmed offset from DC runs, the model's trim search, and the trimmed offset of the whole modulator"""
+"""Trim bench: untrimmed offset and the model's trim search at 1.2 V and 27 C, then the trimmed whole modulator"""
 
 import os
 import re
@@ -92,25 +92,19 @@ def main():
         header, netlist = modulator.environment_files()
         search_header = nominal_header(header, folder)
 
-        # untrimmed offset at 1.2 V and 27 C over every rotation
-        print("trim: untrimmed offset at DC", file=sys.stderr)
-        body = modulator.deck_body("benches/offset_dc.sp") + offset_control()
-        deck = modulator.write_deck(folder / "offset", "offset at DC", search_header, netlist, body, {})
-        currents = read_offsets(modulator.run_all([deck])[0])
-        circuit_offset = sum(currents.values()) / len(currents)
-        print(f"trim: circuit offset {circuit_offset * 1e9:.2f} nA, bench offset {bench_offset * 1e9:.0f} nA",
-              file=sys.stderr)
-
         # Extract the model at the corner's process, 1.2 V and 27 C from the rewritten header, because signoff
-        # hands a command only the corner's own supply and temperature. The blocks run one at a time.
+        # hands a command only the corner's own supply and temperature. The blocks run one at a time. The
+        # extraction's feedback deck gives the untrimmed offset over every rotation of codes 6 and 7.
         print("trim: model extraction at 1.2 V and 27 C", file=sys.stderr)
         extracted = model.extract(folder / "model", search_header, netlist, SEARCH_VDD, SEARCH_TEMPERATURE, parallel=1)
+        circuit_offset = extracted[0]["offset"]
+        print(f"trim: circuit offset {circuit_offset * 1e9:.2f} nA, bench offset {bench_offset * 1e9:.0f} nA",
+              file=sys.stderr)
 
         # search with the untrimmed and the bench offset at the open input
         print("trim: trim search around the model", file=sys.stderr)
         code = search_code(folder / "search", search_parameters(extracted, circuit_offset + bench_offset, seed))
-        print(f"trim: the search found code {code}; the model's own offset is {extracted[0]['offset'] * 1e9:.2f} nA",
-              file=sys.stderr)
+        print(f"trim: the search found code {code}", file=sys.stderr)
 
         # trimmed offset of the whole modulator at the corner
         body = modulator.deck_body("benches/transfer.sp")

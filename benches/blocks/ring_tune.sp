@@ -51,7 +51,8 @@ let phases = 13
 * step ictl from half to twice the balanced current
 foreach level 500n 1u 2u
   alter Iref dc = $level
-  let tstop = 0.3u + 3.6/(550e3*$level/1u)
+  * size the window for 300 kHz/uA, below the slowest crossing, so that the third rise of p0 is always in it
+  let tstop = 0.3u + 3.6/(300e3*$level/1u)
   echo "running ictl = $level for $&tstop s"
   tran 2n $&tstop 0 10n
   meas tran tstart when v(p0)=0.6 rise=2

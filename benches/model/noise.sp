@@ -15,7 +15,7 @@ Xtrim vdd 0 inp inn vbt dlo dlo dlo dlo dlo trim
 Xicm vdd 0 inp inn vcmi vbp vbpc vsink icm
 
 * integrator loaded by the transconductor, whose output sees a ring-like diode
-Xint vdd 0 inp inn vop von vcmo vbp vbpc vbn vbnc integrator
+Xint vdd 0 inp inn vop von vcmo vbp vbpc vbn vbnc vdd integrator
 Xgm vdd 0 vop von ictl vbn gm
 XMload ictl ictl 0 0 sg13_lv_nmos w=4u l=2u ng=2
 

@@ -94,11 +94,11 @@ budget of the trimmed offset, the power and the area.
 
 ### Mismatch
 
-`make mismatch` (schematic, 30 samples at each corner) gives an OTA input offset sigma of 0.399 mV at tt, 0.398 mV
-at ss_cold and 0.396 mV at ff_hot, which misses the corrected budget of 0.25 mV (listed in signoff/pending), and a
-lowest OTA gain of 53.4 dB at ff_hot against at least 52 dB. The untrimmed offset has a sigma of 6.7, 7.5 and
-5.8 nA and lies between -13.4 and +17.0 nA in all 90 samples, well inside the trim range. doc/mismatch.rst has
-the tables.
+`make mismatch` (schematic, 30 samples at each corner) gives an OTA input offset sigma of 0.218 mV at tt, 0.217 mV
+at ss_cold and 0.218 mV at ff_hot, within the corrected budget of 0.25 mV, and a lowest OTA gain of 54.1 dB at
+ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
+of 6.7, 7.5 and 5.8 nA and lies between -13.4 and +17.0 nA in all 90 samples, well inside the trim range.
+doc/mismatch.rst has the tables.
 
 ### CPU budget of CI
 

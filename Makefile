@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BLOCK_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune gm_ring readout_dig readout_drive cm_startup dac_dc trim_dc
+BLOCK_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune gm_ring readout_dig readout_drive cm_startup dac_dc dac_drive trim_dc
 
 LONG := signoff/long/madder.toml
 # time points for one whole-modulator run outside CI, more than any run needs

@@ -168,9 +168,11 @@ The switch gates came from an OR2 (d) and a NOR2 (dn) on the same inputs. The sw
 fell dn rose one gate delay before d fell, both switches were off for that delay, and the cascode node fell. Each
 cell is now driven by a cross-coupled pair (readout_drive: a NOR2 for the inverse mark, a NOR3 for dn and a NOR2
 for d), in which neither gate rises before the other has fallen. In the whole readout the falling gate leads by
-249 ps on a rising mark and 351 ps on a falling mark at ss_cold (readout_drive bench). The charge per switching
-event on the extracted array, 0.12 fC at tt with ideal simultaneous gate edges (dac_dc), was measured before this
-change and has not been measured through the new drive.
+249 ps on a rising mark and 351 ps on a falling mark at ss_cold (readout_drive bench). Through the new drive, on
+the extracted array (dac_drive bench, one cell switched by the whole readout), a cell delivers 0.16 to 0.17 fC of
+excess charge at each event, and the net over a rise and a fall is -0.008 fC at tt, -0.023 fC at ss_cold and
+-0.004 fC at ff_hot. With about 6.5 rises and 6.5 falls a sample at mid-scale and 793 fC of full-scale charge a
+sample, that is 0.013%, 0.038% and 0.007% FS, below the 0.05% FS that would matter at the transfer rows.
 
 Common modes still moving 13 us after power-up
 ----------------------------------------------

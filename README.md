@@ -117,7 +117,7 @@ doc/mismatch.rst has the tables.
 |---|---|---|
 | inp, inn | in | mixer current; positive current flows into inp and out of inn |
 | clk | in | 2.048 MHz sample clock |
-| rst_n | in | reset, active low; sets the overload override |
+| rst_n | in | reset, active low; sets the overload override and shorts the integrator |
 | iref | in | 1 uA reference current into the pin |
 | iu0..iu3 | in | unit-current adjustment u, two's complement, Iu = 250 nA (32 + u)/32 |
 | tr0..tr4 | in | offset trim s, two's complement, adds s x 5 nA of differential input current |
@@ -135,7 +135,7 @@ Each leaf block is one hand-written SPICE subcircuit in circuits/, with the reas
 |---|---|
 | bias.spice | cascoded mirrors from iref, the unit-current adjustment, vcmi and vcmo |
 | ota.spice | folded-cascode OTA with PMOS inputs and resistive-averaging common-mode feedback |
-| integrator.spice | the OTA and two 10 pF cap_cmim integrating capacitors (parent level) |
+| integrator.spice | the OTA, two 10 pF cap_cmim integrating capacitors and the reset switches (parent level) |
 | gm.spice | NMOS pair with split 1 uA tails and rppd degeneration, one drain mirrored 1.6:1 into ictl |
 | ring.spice | 13 current-starved inverters with weak long-channel phase buffers |
 | readout.spice | sg13g2 standard cells: phase and hold flip-flops, XOR marks, overload override, make-before-break switch drive |
@@ -155,8 +155,12 @@ loads are the kit's cparasitic capacitor and are marked as estimates.
 When the integrator winds up past full scale the ring can pass fs/2, where a phase toggles twice in a sample and
 reads as no toggle. The readout counts rising and falling edges of p0 between clock edges. When both occur in
 one sample it sets an override that holds every mark high (code 13, the most negative feedback) until a sample
-in which p0 shows no edge. Reset sets the override as well, so during reset the integrator winds towards the
-stopped ring, never towards overspeed. An input above full scale therefore reads 13.
+in which p0 shows no edge. An input above full scale therefore reads 13.
+
+Reset sets the override as well, and while rst_n is low switches in the integrator short inp to inn and vop to
+von. The integrator holds no charge, the ring runs near its balanced frequency, and at release the loop starts
+from its middle code. The override then clears in the first sample in which p0 shows no edge, one or two samples
+after release.
 
 ## Use
 

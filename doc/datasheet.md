@@ -22,7 +22,7 @@ ring, the DAC cells rotate too, which averages their mismatch without any logic.
 |---|---|---|
 | inp, inn | in | mixer current, positive into inp and out of inn; both inputs sit at 0.35 V |
 | clk | in | 2.048 MHz sample clock, rising edge |
-| rst_n | in | reset, active low; holds every mark high while low |
+| rst_n | in | reset, active low; holds every mark high and shorts the integrator while low |
 | iref | in | 1 uA reference current into the pin |
 | iu0..iu3 | in | unit-current adjustment u, two's complement, Iu = 250 nA x (32 + u)/32 |
 | tr0..tr4 | in | offset trim s, two's complement, adds s x 5 nA of differential current (-80 to +75 nA) |
@@ -62,6 +62,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | Ring frequency, whole gm current | above fs/2 = 1.024 MHz | 1.38 MHz | 1.47 MHz | 1.23 MHz | schematic | gm_ring |
 | DAC unit sigma, 30 samples | at most 2% | 0.76% | | | extracted array | `signoff run signoff/dac.toml` |
 | Make-before-break lead of the DAC switch gates, rising and falling mark | positive | 150 and 209 ps | 249 and 351 ps | 100 and 137 ps | schematic | `signoff sim signoff/madder.toml readout_drive` |
+| Net excess charge of one cell over a rise and a fall, through the readout drive | error below 0.05% FS | -0.008 fC (0.013% FS) | -0.023 fC (0.038% FS) | -0.004 fC (0.007% FS) | extracted array, readout schematic | `signoff sim signoff/madder.toml dac_drive` |
 
 The transfer, linearity, supply current, start-up and trimmed-offset rows come from whole-modulator transistor
 runs. They cannot finish inside CI (see the README, Whole-modulator runs), and their figures outside CI are in the

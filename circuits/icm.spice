@@ -2,16 +2,21 @@
 
 .subckt icm vdd vss inp inn vcmi vbp vbpc vsink
 * pair on inp
-XMtp tailp vbp vdd vdd sg13_lv_pmos w=4u l=2u $ one vbp unit, 1 uA
+* Each side has its own tail, with a resistor between the sources. The input fingers are all dumped,
+* so the servo can move the sink current over the whole tail, and the resistor holds the small-signal
+* gain down to keep the phase margin.
+XMtp tailp vbp vdd vdd sg13_lv_pmos w=3.25u l=2u $ 0.8125 uA, two of these balance one sink
+XMtpi tailpi vbp vdd vdd sg13_lv_pmos w=3.25u l=2u $ matches XMtp
+XRdp tailp tailpi vdd rhigh w=0.5u l=34u $ 100 kOhm, sets the transconductance
 XMpr vsink vcmi tailp vdd sg13_lv_pmos w=32u l=2u ng=8 $ weak inversion for headroom at 0.35 V
-XMpi vsink inp tailp vdd sg13_lv_pmos w=20u l=2u ng=5 $ five of eight input fingers feed the diode, cuts the loop gain to 3/8
-XMpd vss inp tailp vdd sg13_lv_pmos w=12u l=2u ng=3 $ other three input fingers, dumped
+XMpi vss inp tailpi vdd sg13_lv_pmos w=32u l=2u ng=8 $ matches XMpr, dumped
 
 * pair on inn
-XMtn tailn vbp vdd vdd sg13_lv_pmos w=4u l=2u $ matches XMtp
+XMtn tailn vbp vdd vdd sg13_lv_pmos w=3.25u l=2u $ matches XMtp
+XMtni tailni vbp vdd vdd sg13_lv_pmos w=3.25u l=2u $ matches XMtp
+XRdn tailn tailni vdd rhigh w=0.5u l=34u $ matches XRdp
 XMnr vsink vcmi tailn vdd sg13_lv_pmos w=32u l=2u ng=8 $ matches XMpr
-XMni vsink inn tailn vdd sg13_lv_pmos w=20u l=2u ng=5 $ matches XMpi
-XMnd vss inn tailn vdd sg13_lv_pmos w=12u l=2u ng=3 $ matches XMpd
+XMni vss inn tailni vdd sg13_lv_pmos w=32u l=2u ng=8 $ matches XMpi
 
 * sink replica
 XMda vsink vsink vss vss sg13_lv_nmos w=4u l=30u $ one half of a DAC sink

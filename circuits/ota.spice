@@ -31,20 +31,43 @@ XM10a srcp vbp vdd vdd sg13_lv_pmos w=16u l=8u ng=4 $ matches XM9a
 .ends ota_core
 
 .subckt ota_cmfb vdd vss vop von vcmo vbn vctl
+* output followers
+XMfp sp vop vdd vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion, keeps sp low but clear of its sink
+XMfn sn von vdd vss sg13_lv_nmos w=8u l=1u ng=2 $ matches XMfp
+XMsp sp vbn vss vss sg13_lv_nmos w=1u l=2u $ half a vbn unit, 0.5 uA
+XMsn sn vbn vss vss sg13_lv_nmos w=1u l=2u $ matches XMsp
+
+* reference follower
+XMfr sr vcmo vdd vss sg13_lv_nmos w=8u l=1u ng=2 $ matches XMfp, cancels its VGS
+XMsr sr vbn vss vss sg13_lv_nmos w=1u l=2u $ matches XMsp
+
 * sense network
-XRp vop centre vss rhigh w=0.5u l=108u b=49 $ 16 MOhm, sets the DC gain
-XRn von centre vss rhigh w=0.5u l=108u b=49 $ matches XRp
-XCsp vop centre cap_cmim w=10u l=10u $ 150 fF, carries the sense above the resistor pole
-XCsn von centre cap_cmim w=10u l=10u $ matches XCsp
+XRp sp centre vss rhigh w=0.5u l=34u b=29 $ 3 MOhm, light on the followers at full swing
+XRn sn centre vss rhigh w=0.5u l=34u b=29 $ matches XRp
+XCsp sp centre cap_cmim w=20u l=20u $ 600 fF, carries the sense above the resistor pole
+XCsn sn centre cap_cmim w=20u l=20u $ matches XCsp
+
+* tail bias
+* Hold the vbn copy near the reference diode's VDS, because this current sets the loop's balance
+* point. At 0.9 V a copy ran 16% above the reference at ff_hot, and at 0.17 V 12% below it at ss_cold.
+XMbs bs vbn vss vss sg13_lv_nmos w=2u l=2u $ one vbn unit, 1 uA
+XMbc pbias cg bs vss sg13_lv_nmos w=1u l=4u $ cascode, source held at vbn
+XMbd pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u $ PMOS diode at the vbp unit size
+
+* cascode gate, a vbn diode under a cascode replica
+* The resistor starts the branch. Fed from pbias alone, it has a zero-current state that held the
+* loop off through power-up at ss_cold.
+XMgp cg pbias vdd vdd sg13_lv_pmos w=2u l=2u $ half of XMbd, 0.5 uA
+XRg vdd cg vss rhigh w=0.5u l=100u b=33 $ 10 MOhm, under 0.1 uA once running
+XMg1 cg cg gs vss sg13_lv_nmos w=1u l=4u $ matches XMbc at half current, sets bs a little under vbn
+XMg2 gs gs vss vss sg13_lv_nmos w=1u l=2u $ half a vbn unit at half current, sits at vbn
 
 * error amplifier
-XMe tailc vbn vss vss sg13_lv_nmos w=4u l=2u ng=2 $ two vbn units, 2 uA
-XMa da centre tailc vss sg13_lv_nmos w=32u l=1u ng=4 $ deep weak inversion for gm
-XMb db vcmo tailc vss sg13_lv_nmos w=32u l=1u ng=4 $ matches XMa
-XMla da da vdd vdd sg13_lv_pmos w=2u l=2u $ diode load
-XMlb db db vdd vdd sg13_lv_pmos w=2u l=2u $ matches XMla
-XMm vctl da vdd vdd sg13_lv_pmos w=2u l=2u $ mirrors XMla into the control diode
-XMc vctl vctl vss vss sg13_lv_nmos w=6u l=24u $ replica of one control sink
+XMe tailc pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ two units, 2 uA
+XMa da centre tailc vdd sg13_lv_pmos w=16u l=2u ng=4 $ near moderate inversion, trims the loop gain for phase margin
+XMb vctl sr tailc vdd sg13_lv_pmos w=16u l=2u ng=4 $ matches XMa
+XMla da da vss vss sg13_lv_nmos w=6u l=24u $ matches XMc, so both halves of the pair see one drain voltage
+XMc vctl vctl vss vss sg13_lv_nmos w=6u l=24u $ replica of one control sink, 1 uA at balance
 .ends ota_cmfb
 
 .subckt ota vdd vss vip vin vop von vcmo vbp vbpc vbn vbnc

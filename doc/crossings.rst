@@ -85,39 +85,39 @@ Results
      - 5.858
    * - ota_dc
      - ota_gain_db
-     - 58.04
-     - 61.26
-     - 53.99
-     - 56.29
-     - 59.37
+     - 66.69
+     - 68.37
+     - 64.83
+     - 66.49
+     - 67.01
    * - ota_dc
      - gain_swing_high_db
-     - 58.0
-     - 61.24
-     - 53.71
-     - 56.26
-     - 59.32
+     - 66.56
+     - 68.3
+     - 63.65
+     - 66.35
+     - 66.88
    * - ota_dc
      - pcas_high_margin_mv
-     - 116.7
-     - 253.5
-     - -20.7
-     - 122.0
-     - 111.6
+     - 109.1
+     - 251.2
+     - -34.0
+     - 117.3
+     - 101.9
    * - ota_dc
      - ncas_low_margin_mv
-     - 70.64
-     - 101.4
-     - 33.59
-     - 76.36
-     - 67.41
+     - 77.55
+     - 103.3
+     - 46.07
+     - 80.39
+     - 76.56
    * - ota_dc
      - vocm_mv
-     - -5.447
-     - 1.592
-     - -14.24
-     - -1.633
-     - -8.754
+     - 2.657
+     - 4.411
+     - 0.03174
+     - 3.81
+     - 1.479
    * - icm_dc
      - vincm_mv
      - 0.3825
@@ -248,11 +248,11 @@ at 8.43 us (ss_cold_high) and 8.58 us (ff_wcs) against 7.85 us at tt, and the th
 13.4 us transient, which the deck sizes for 550 kHz/uA. The ring was still oscillating, so this is the bench's
 window and not a stopped ring. The 1 uA and 2 uA points of those runs are lost with it.
 
-ota_dc at ff_hot_low leaves the PMOS cascode of the OTA held at +0.3 V differential output 21 mV short of
-saturation by the kit's estimate (pcas_high_margin_mv = −20.7). The open-loop gain there at that swing is still
-53.7 dB, against 52 dB at ff_hot in the Architecture, Error and noise budget, so the estimate is pessimistic. The
-ota_dc figures are from the present OTA. The first OTA was 38 mV short there. Narrower cascodes that clear it cost
-the top current source its margin and lowered the gain at swing, so the case is kept as a note and not mended.
+ota_dc at ff_hot_low leaves the PMOS cascode of the OTA held at +0.3 V differential output 34 mV short of
+saturation by the kit's estimate (pcas_high_margin_mv = −34.0). The open-loop gain at that swing is still 63.6 dB,
+against 52 dB at ff_hot in the Architecture, Error and noise budget, so the case is kept as a note and not mended.
+Narrower cascodes that clear it cost the top current source its margin. The ota_dc figures are from the present
+OTA, with the follower-buffered common-mode sense. The first OTA was 38 mV short at this crossing.
 
 Every other block keeps its operating point. The DAC unit current stays within 0.4% of 250 nA, the trim steps
 lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_cold_high) and 0.87

@@ -176,3 +176,13 @@ plan must answer. The fix is part of the design, and the last column names the r
        other. Each common mode stays with its own servo, the ring runs near its balanced frequency, and the loop
        starts from its middle code at release.
      - startup row at every corner (``make long`` outside CI)
+   * - 25
+     - Common modes after power-up. The DAC sources come up before the sink gate, the input servo can move the
+       sink current only 23% either side of balance, the resistive common-mode sense lags the outputs by several
+       microseconds, and the output loop's static error is -13.7 mV at ff_hot, so both common modes were still 12
+       to 96 mV off 13 us after power-up.
+     - serious
+     - The input servo dumps every input finger and degenerates its pair with a resistor between split tails. The
+       output sense is buffered by followers and averages through 3 MOhm, and the error pair's tail copy is
+       cascoded.
+     - cm_startup block bench at every corner; startup row (``make long`` outside CI)

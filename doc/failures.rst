@@ -224,6 +224,12 @@ out the ring and the readout, so it runs in seconds. It shows three causes:
 3. The common-mode feedback's static error at ff_hot is -13.7 mV (ota_dc), more than the 10 mV that the start-up
    row allows.
 
-Widening the servo's range (every input finger dumped, 1.625 uA tails) brought the input common mode within
-10 mV by 7 us in cm_startup at ss_cold. The output loop needs a sense without the resistors' memory and more gain,
-and the startup row stays open until then.
+The servo now has two 0.8125 uA tails a side with a 100 kOhm resistor between their sources, and every input
+finger is dumped, so it can move the sink current over its whole tail while the resistor holds its small-signal
+gain. Followers on vop, von and vcmo (0.5 uA each) buffer the common-mode sense, which averages through 3 MOhm and
+600 fF into a PMOS error pair. The sense no longer loads the outputs, so the OTA gain rose by 8 to 11 dB, and the
+error pair's tail copy is cascoded near the reference diode's drain voltage, which had made the static error. The
+OTA draws 13.1 uA and the servo 3.3 uA at tt, 3.1 uA more than before. cm_startup now gives input and output
+common-mode errors at 10 us of -3.2 and -3.6 mV at tt, +4.8 and -8.5 mV at ss_cold and -6.5 and -6.5 mV at ff_hot,
+against 48 mV and more before, with peaks of 250 to 370 mV (input) and 106 to 173 mV (output) in the first
+microseconds. The ss_cold output and both ff_hot errors leave little room under the 10 mV of the startup row.

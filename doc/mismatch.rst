@@ -31,10 +31,10 @@ Figure                Corner   Mean     Sigma    Worst
 ===================== ======== ======== ======== ==========
 OTA offset (mV)       tt       -0.003   0.218    -0.520
 OTA offset (mV)       ss_cold  -0.004   0.217    -0.512
-OTA offset (mV)       ff_hot   -0.002   0.218    -0.523
-OTA DC gain (dB)      tt       58.03    0.078    57.87
-OTA DC gain (dB)      ss_cold  60.97    0.079    60.82
-OTA DC gain (dB)      ff_hot   54.21    0.074    54.06
+OTA offset (mV)       ff_hot   -0.002   0.219    -0.524
+OTA DC gain (dB)      tt       66.67    0.063    66.56
+OTA DC gain (dB)      ss_cold  67.96    0.060    67.86
+OTA DC gain (dB)      ff_hot   65.27    0.060    65.17
 Untrimmed offset (nA) tt       0.58     6.66     14.73
 Untrimmed offset (nA) ss_cold  0.64     7.45     16.99
 Untrimmed offset (nA) ff_hot   0.52     5.82     12.31
@@ -46,15 +46,16 @@ Against the budget
 =============================== ============= ================================ ========
 Row                             Limit         Result                           Status
 =============================== ============= ================================ ========
-OTA offset sigma, every corner  at most 0.25  0.217 to 0.218 mV                met
-OTA DC gain, ff_hot             at least 52   54.06 dB in the lowest sample    met
+OTA offset sigma, every corner  at most 0.25  0.217 to 0.219 mV                met
+OTA DC gain, ff_hot             at least 52   65.17 dB in the lowest sample    met
 Untrimmed offset, every sample  -75 to +80    -13.4 to +17.0 nA                met
 =============================== ============= ================================ ========
 
-The OTA offset reaches the input through the mixer's 200 kΩ, so a sigma of 0.218 mV gives a differential input
+The OTA offset reaches the input through the mixer's 200 kΩ, so a sigma of 0.219 mV gives a differential input
 of about 2.2 nA (0.067% FS) against the 2.5 nA (0.077%) that the budget allows. The input-open trim search cannot
-see this part of the offset. The OTA figures are from the present OTA, whose input pair has 384 µm² a device and
-whose folding sinks have 784 µm² a stack. The first OTA, with 144 µm² input devices, gave a sigma of 0.396 to
+see this part of the offset. The OTA figures are from the present OTA, whose input pair has 384 µm² a device,
+whose folding sinks have 784 µm² a stack, and whose common-mode sense is buffered by followers, so that it no
+longer loads the outputs. The first OTA, with 144 µm² input devices, gave a sigma of 0.396 to
 0.399 mV and missed the budget by about 60%.
 
 The trim adds s·5 nA for codes s from -16 to +15, a range of -80 to +75 nA, so it cancels untrimmed offsets from

@@ -42,7 +42,7 @@ the previous landed CI run on the schematic and must be read again from the next
 | linearity | at most 1% FS | none | | | | open: tool |
 | startup | at most 10 us | not settled in 14 us | tt | extracted array | make long | open: tool, slow common modes |
 | offset_trimmed | within 0.5% FS | none | | | | open: tool |
-| sndr | at least 48 dB | 60.0 dB | ff_hot (60.6 tt, 60.5 ss_cold) | model | model bench, transistor part left out | open: tool, the bench's transistor run stops in CI |
+| sndr | at least 48 dB | 59.8 dB | ff_hot (60.9 tt, 60.2 ss_cold) | model | model bench, transistor part left out | open: tool, the bench's transistor run stops in CI |
 | model_agreement | at most 1% FS | none | | | | open: tool |
 | sar_bench, sar_reset | 0, 0 | 0 of 21 cases, 0 | | logic and model in Icarus | signoff sim | met |
 | flow_violations | 0 | 0 | | routed trim_sar | signoff sim | met |
@@ -80,22 +80,22 @@ linearity runs were stopped unfinished after about 70 CPU minutes each.
 The model (model/madder.sv, parameters from block benches at each corner) gives the SNDR row. The quantizer's
 figures below come from `signoff sim signoff/madder.toml gm_ring --corner CORNER` (schematic) and from the model
 bench run with MADDER_MODEL_SKIP_TRANSISTOR=1, which leaves out the transistor run and so exits non-zero after
-printing the model's figures.
+printing the model's figures (present circuit, 340 to 460 CPU-s a corner).
 
 | Corner | Balanced ring | Ring at the whole gm current | Loop coefficient, gm_ring | Loop coefficient, model | SNDR, model |
 |---|---|---|---|---|---|
-| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 60.6 dB |
-| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 60.5 dB |
-| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 60.0 dB |
+| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 60.9 dB |
+| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 60.2 dB |
+| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 59.8 dB |
 
-At the ends of the unit-current adjustment the model gives 61.6, 60.7 and 59.6 dB (u = -8) and 62.1, 61.8 and
-60.8 dB (u = +7) at tt, ss_cold and ff_hot. doc/datasheet.md is the user guide, with the trim procedure, the error
+At the ends of the unit-current adjustment the model gives 62.2, 60.3 and 59.5 dB (u = -8) and 61.6, 61.5 and
+61.1 dB (u = +7) at tt, ss_cold and ff_hot. doc/datasheet.md is the user guide, with the trim procedure, the error
 budget of the trimmed offset, the power and the area.
 
 ### Mismatch
 
 `make mismatch` (schematic, 30 samples at each corner) gives an OTA input offset sigma of 0.218 mV at tt, 0.217 mV
-at ss_cold and 0.218 mV at ff_hot, within the corrected budget of 0.25 mV, and a lowest OTA gain of 54.1 dB at
+at ss_cold and 0.219 mV at ff_hot, within the corrected budget of 0.25 mV, and a lowest OTA gain of 65.2 dB at
 ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
 of 6.7, 7.5 and 5.8 nA and lies between -13.4 and +17.0 nA in all 90 samples, well inside the trim range.
 doc/mismatch.rst has the tables.
@@ -134,14 +134,14 @@ Each leaf block is one hand-written SPICE subcircuit in circuits/, with the reas
 | File | Block |
 |---|---|
 | bias.spice | cascoded mirrors from iref, the unit-current adjustment, vcmi and vcmo |
-| ota.spice | folded-cascode OTA with PMOS inputs and resistive-averaging common-mode feedback |
+| ota.spice | folded-cascode OTA with PMOS inputs and follower-buffered resistive-averaging common-mode feedback |
 | integrator.spice | the OTA, two 10 pF cap_cmim integrating capacitors and the reset switches (parent level) |
 | gm.spice | NMOS pair with split 1 uA tails and rppd degeneration, one drain mirrored 1.6:1 into ictl |
 | ring.spice | 13 current-starved inverters with weak long-channel phase buffers |
 | readout.spice | sg13g2 standard cells: phase and hold flip-flops, XOR marks, overload override, make-before-break switch drive |
 | dac.spice | 13 cascoded PMOS unit cells with steering switches, two NMOS sinks |
 | trim.spice | binary-weighted 5 nA PMOS sources steered into inp, inn or a dump |
-| icm.spice | input common-mode servo with two PMOS pairs driving the sink gate vsink |
+| icm.spice | input common-mode servo with two degenerated PMOS pairs driving the sink gate vsink |
 | madder.spice | the whole modulator (parent level) |
 
 The specification names rsil resistors. At 7 Ohm/sq the 16 MOhm sense resistors of the common-mode feedback
@@ -234,8 +234,8 @@ search returns -7 against the +37 nA bench offset.
 | tests/faults/cmfb_bypass_dropped.patch (CMFB bypass capacitors left out) | pm_common_mode, 50.2 deg at ss_cold |
 | tests/faults/trim_sar_sign_reversed.patch (a trial bit kept above midscale) | sar_bench, 17 failing cases |
 | tests/faults/dac_vbu_strap_off_by_one.patch (a unit half's gate strap missing) | LVS of the DAC array |
-| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: on the present circuit it lowers the model's SNDR at ff_hot only from 60.0 to 57.8 dB, so the sndr row would not catch it |
-| tests/faults/gm_degeneration_short.patch (the gm degeneration drawn 3.73 um for 37.3 um) | not entered: it lowers the model's SNDR at ss_cold from 60.5 to 40.5 dB (loop coefficient 2.24), but in CI the model command exits non-zero without it (see signoff/pending) |
+| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: it lowered the model's SNDR at ff_hot only from 60.0 to 57.8 dB (circuit before the OTA resize), so the sndr row would not catch it |
+| tests/faults/gm_degeneration_short.patch (the gm degeneration drawn 3.73 um for 37.3 um) | not entered: it lowered the model's SNDR at ss_cold from 60.5 to 40.5 dB (loop coefficient 2.24, circuit before the OTA resize), but in CI the model command exits non-zero without it (see signoff/pending) |
 
 ## Reference
 

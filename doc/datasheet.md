@@ -53,9 +53,9 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | From | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 60.6 dB | 60.5 dB | 60.0 dB | model | model bench, transistor part left out |
-| SNDR at u = -8 | reported | 61.6 dB | 60.7 dB | 59.6 dB | model | same |
-| SNDR at u = +7 | reported | 62.1 dB | 61.8 dB | 60.8 dB | model | same |
+| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 60.9 dB | 60.2 dB | 59.8 dB | model | model bench, transistor part left out |
+| SNDR at u = -8 | reported | 62.2 dB | 60.3 dB | 59.5 dB | model | same |
+| SNDR at u = +7 | reported | 61.6 dB | 61.5 dB | 61.1 dB | model | same |
 | Loop coefficient (model fit) | 0.45 to 1.3 | 0.77 | 0.80 | 0.73 | model parameters from block benches | same |
 | Loop coefficient (gm_ring slope) | 0.45 to 1.3 | 0.78 | 0.88 | 0.67 | schematic | `signoff sim signoff/madder.toml gm_ring` |
 | Ring frequency at balance | about 640 kHz | 641 kHz | 686 kHz | 585 kHz | schematic | gm_ring |
@@ -78,9 +78,10 @@ only two levels of whole-modulator runs on the present circuit exist.
 
 ## Power
 
-The supply current is held at 50 uA at tt and 1.2 V. The budget is 35.5 uA: bias 6, OTA with its common-mode
-feedback 12, input common-mode servo 3, gm 4, ring 3, readout 4, DAC and trim 3.5. gm_ring at tt measures 3.9 uA
-in the gm and 3.1 uA in the ring (schematic).
+The supply current is held at 50 uA at tt and 1.2 V. The budget is 37 uA: bias 6, OTA with its common-mode
+feedback 13.5, input common-mode servo 3.5, gm 4, ring 3, readout 4, DAC and trim 3.5. At tt the block benches
+measure 13.1 uA in the OTA (ota_dc), 3.3 uA in the servo (icm_dc), 3.9 uA in the gm and 3.1 uA in the ring
+(gm_ring), all schematic.
 
 ## Trim procedure
 

@@ -120,18 +120,18 @@ Results
      - 1.479
    * - icm_dc
      - vincm_mv
-     - 0.3825
-     - 2.243
-     - -2.632
-     - 3.201
-     - -2.477
+     - -1.874
+     - -0.3933
+     - -3.29
+     - 0.2632
+     - -4.922
    * - icm_dc
      - sink_margin_mv
-     - 154.3
-     - 181.3
-     - 118
-     - 155.2
-     - 153.6
+     - 152.1
+     - 178.6
+     - 117.4
+     - 152.2
+     - 151.1
    * - gm_dc
      - gm_us
      - 7.085
@@ -149,31 +149,31 @@ Results
    * - ring_tune
      - f_1u
      - 3.799e+05
-     - void
+     - 3.529e+05
      - 4.016e+05
      - 4.193e+05
-     - void
+     - 3.455e+05
    * - ring_tune
      - kro_1u
      - 3.711e+11
-     - void
+     - 3.443e+11
      - 3.921e+11
      - 4.112e+11
-     - void
+     - 3.360e+11
    * - ring_tune
      - phases_500n
      - 13
-     - void
      - 13
      - 13
-     - void
+     - 13
+     - 13
    * - ring_tune
      - phases_2u
      - 13
-     - void
      - 13
      - 13
-     - void
+     - 13
+     - 13
    * - dac_dc
      - iunit_mean_na
      - 249.7
@@ -225,28 +225,26 @@ Results
      - 0.6984
    * - gm_ring
      - f_balanced
-     - not run
+     - 6.41e+05
      - 5.454e+05
      - 7.368e+05
-     - not run
-     - not run
+     - 6.775e+05
+     - 6.055e+05
    * - gm_ring
      - lambda
-     - not run
+     - 0.78
      - 0.692
      - 0.871
-     - not run
-     - not run
+     - 0.922
+     - 0.665
 
-A void entry is a run that signoff voided because a measure found nothing. The tt column of gm_ring was
-not run.
+The tt column of gm_ring is the gm_ring bench at tt in the README's quantizer table.
 
 Findings
 --------
-ring_tune gives no figures at ss_cold_high and ff_wcs. At 500 nA of ictl the second rising edge of p0 comes
-at 8.43 us (ss_cold_high) and 8.58 us (ff_wcs) against 7.85 us at tt, and the third falls after the end of the
-13.4 us transient, which the deck sizes for 550 kHz/uA. The ring was still oscillating, so this is the bench's
-window and not a stopped ring. The 1 uA and 2 uA points of those runs are lost with it.
+ring_tune first gave no figures at ss_cold_high and ff_wcs, because its window was sized for 550 kHz/uA and the
+third rise of p0 at 500 nA came after the end of the transient. The window is now sized for 300 kHz/uA, and the
+rerun gives 353 and 345 kHz at 1 uA there, with all 13 phases toggling at every current.
 
 ota_dc at ff_hot_low leaves the PMOS cascode of the OTA held at +0.3 V differential output 34 mV short of
 saturation by the kit's estimate (pcas_high_margin_mv = −34.0). The open-loop gain at that swing is still 63.6 dB,
@@ -255,11 +253,12 @@ Narrower cascodes that clear it cost the top current source its margin. The ota_
 OTA, with the follower-buffered common-mode sense. The first OTA was 38 mV short at this crossing.
 
 Every other block keeps its operating point. The DAC unit current stays within 0.4% of 250 nA, the trim steps
-lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_cold_high) and 0.87
-(ff_hot_low), inside the 0.45 to 1.3 of the Architecture, Loop budget.
+lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_cold_high), 0.87 (ff_hot_low),
+0.92 (ss_bcs) and 0.67 (ff_wcs), inside the 0.45 to 1.3 of the Architecture, Loop budget.
 
 Not run
 -------
 readout_dig was left out of make crossings because it costs about 700 CPU-s a corner. The readout block
-therefore has no crossing run. gm_ring (about 500 CPU-s a corner) ran at ss_cold_high and ff_hot_low only, and
-its ss_bcs and ff_wcs runs and its tt comparison were not made. The runs took about 4,300 CPU-s in all.
+therefore has no crossing run. The gm_ring runs at ss_bcs and ff_wcs took 528 and 614 CPU-s, and the ring_tune
+reruns 1,003 and 928 CPU-s. The ota_dc and icm_dc rows are from the present OTA and servo, and the other
+blocks' rows from the first make crossings run (about 4,300 CPU-s in all), whose bias, gm, ring, DAC and trim are unchanged since.

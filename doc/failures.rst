@@ -233,3 +233,5 @@ OTA draws 13.1 uA and the servo 3.3 uA at tt, 3.1 uA more than before. cm_startu
 common-mode errors at 10 us of -3.2 and -3.6 mV at tt, +4.8 and -8.5 mV at ss_cold and -6.5 and -6.5 mV at ff_hot,
 against 48 mV and more before, with peaks of 250 to 370 mV (input) and 106 to 173 mV (output) in the first
 microseconds. The ss_cold output and both ff_hot errors leave little room under the 10 mV of the startup row.
+In the start-up runs of the whole modulator (make long configuration, 14 us) the loop now settles in 6.01 us at
+tt, 9.42 us at ss_cold and 5.03 us at ff_hot, inside the 10 us of the row.

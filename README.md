@@ -33,16 +33,16 @@ the previous landed CI run on the schematic and must be read again from the next
 |---|---|---|---|---|---|---|
 | dac_unit_sigma_extracted | at most 2% | 0.76% | tt | extracted array, bias copied in the bench | `signoff run signoff/dac.toml` | met |
 | dac_unit_sigma | at most 2% | 0.98% | ss_cold | schematic | CI | met |
-| pm_differential | at least 55 deg | 83.5 deg | tt, input open | schematic | CI | met |
-| pm_common_mode | at least 55 deg | 94.9 deg | ff_hot, mixer attached | schematic | CI | met |
-| pm_input_cm | at least 55 deg | 109.8 deg | ff_hot, mixer attached | schematic | CI | met |
-| transfer | at most 2% FS | 0.104% FS | tt only, -0.4 FS (0.012% at 0), previous circuit | extracted array | make long (below) | open: tool |
-| single_toggle | at most 1 | 1 | tt only, previous circuit | extracted array | make long | open: tool |
-| supply_current | at most 50 uA | 32.2 uA | tt, zero input, previous circuit | extracted array | make long | open: tool |
+| pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | `signoff sim signoff/madder.toml loops` at each corner | met |
+| pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | loops, as above | met |
+| pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | loops, as above | met |
+| transfer | at most 2% FS | 0.029% FS | tt, -0.4 FS (0.015% at 0); +0.4 FS and other corners not finished | extracted array | make long (below) | open: tool |
+| single_toggle | at most 1 | 1 | tt, -0.4 FS and 0 | extracted array | make long | open: tool |
+| supply_current | at most 50 uA | 32.5 uA before the common-mode change; the OTA and the servo now draw 3.1 uA more (ota_dc, icm_dc) | tt, zero input | extracted array | make long | open: tool |
 | linearity | at most 1% FS | none | | | | open: tool |
-| startup | at most 10 us | not settled in 14 us | tt | extracted array | make long | open: tool, slow common modes |
+| startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make long | open: tool (met outside CI) |
 | offset_trimmed | within 0.5% FS | none | | | | open: tool |
-| sndr | at least 48 dB | 59.8 dB | ff_hot (60.9 tt, 60.2 ss_cold) | model | model bench, transistor part left out | open: tool, the bench's transistor run stops in CI |
+| sndr | at least 48 dB | 58.9 dB | ff_hot (61.9 tt, 60.5 ss_cold) | model | model bench, transistor part left out | open: tool, the bench's transistor run stops in CI |
 | model_agreement | at most 1% FS | none | | | | open: tool |
 | sar_bench, sar_reset | 0, 0 | 0 of 21 cases, 0 | | logic and model in Icarus | signoff sim | met |
 | flow_violations | 0 | 0 | | routed trim_sar | signoff sim | met |
@@ -52,44 +52,49 @@ the previous landed CI run on the schematic and must be read again from the next
 
 ngspice with the kit's OSDI PSP cannot run the whole modulator within the CI budget. Second-order gear stops with
 "timestep too small" after a NaN in PSP, and the runs that it finishes flip flip-flop states in mid-period.
-First-order gear with reltol = 1e-4, the configuration's option set, gives valid runs at about 93 CPU-s for each
-simulated microsecond. doc/failures.rst records the three attempts to do better. In CI each whole-modulator run
-therefore stops on a budget of 4,000 time points (about 8 CPU minutes), fails its measurement with that reason,
-and stands in signoff/pending. `make long` runs the same benches with a budget of 999,999 time points.
+First-order gear with reltol = 1e-4, the configuration's option set, gives valid runs at 150 to 200 CPU-s for each
+simulated microsecond on the present circuit, whose ring runs through reset. doc/failures.rst records the attempts
+to do better. In CI each whole-modulator run therefore stops on a budget of 4,000 time points (about 1.5 us, still
+inside reset), fails its measurement with that reason, and stands in signoff/pending. `make long` runs the same
+benches with a budget of 999,999 time points.
 
-The transfer figures below were taken on the previous revision of the circuit, with a 1:1 gm mirror and the DAC
-switches driven by an OR2 and a NOR2, and must be taken again on the present one. The start-up run on the present
-circuit at tt (2,603 CPU-s) did not settle within its 14 us: both common modes were still 18 to 25 mV off at the
-end (doc/failures.rst). Transfer runs at 0 and +0.4 FS on the present circuit were stopped unfinished after
-about 70 CPU minutes each, to leave the machine to CI.
+The figures below come from that configuration (`signoff sim signoff/long/madder.toml BENCH --corner CORNER --at
+level=LEVEL --at points=999999`), with the DAC array extracted and every other block schematic. A transfer run
+waits 24 samples after reset release and measures 32, corrected for the integrator's charge, and took 75 to 100
+CPU minutes with the machine shared by about ten simulations. The transfer runs were made on the circuit of this
+revision except the common-mode loops, which were changed afterwards (the follower-buffered CMFB sense and the
+servo's split tails). The start-up runs are of the present circuit.
 
-The transfer figures above come from that configuration (`signoff sim signoff/long/madder.toml transfer --corner
-tt --at level=-0.4,-0.2,0,0.2,0.4 --at points=999999`), 24 samples of settling and a window of 32 corrected for
-the integrator's charge. Each run took about 140 CPU minutes with the machine shared by 10 to 12 simulations.
+| Run | Corner | Plain mean | Correction | Corrected mean | Error | Toggles | Supply | Late changes | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| transfer -0.4 FS | tt | 3.9062 | -0.0081 | 3.8981 | 0.029% FS | 1 | 30.35 uA | 0 | 4,411 s |
+| transfer 0 | tt | 6.5000 | +0.0010 | 6.5010 | 0.015% FS | 1 | 32.53 uA | 0 | 5,958 s |
 
-| Level | Plain mean | Correction | Corrected mean | Error | Toggles | Supply | Late changes |
-|---|---|---|---|---|---|---|---|
-| -0.4 FS | 3.8750 | +0.0182 | 3.8932 | 0.104% FS | 1 | 30.05 uA | 0 |
-| -0.2 FS | refused: the 8 codes before the window average 5.750, the window 5.219 | | | | | | |
-| 0 | 6.5000 | -0.0008 | 6.4992 | 0.012% FS | 1 | 32.19 uA | 0 |
+| Run | Corner | settle_us | CPU |
+|---|---|---|---|
+| startup | tt | 6.01 us | 2,959 s |
+| startup | ss_cold | 9.42 us | 2,849 s |
+| startup | ff_hot | 5.03 us | 2,893 s |
 
-The -0.2 FS run is kept as a miss: its limit cycle moves the 8-sample mean by more than the 0.5 code that the
-settling check allows. The +0.2 and +0.4 FS runs had not finished when this revision was made. The five 128-cycle
-linearity runs were stopped unfinished after about 70 CPU minutes each.
+The transfer runs at +0.4 FS (tt, and ff_hot), the halving check (tt, +0.4 FS, maximum step 4 ns) and every run
+at ss_cold had not finished when this revision was made. The five 128-cycle linearity runs need about four CPU
+hours each and were not run on the present circuit. On the previous circuit (1:1 gm mirror, the DAC switches
+driven by an OR2 and a NOR2, no integrator reset) the transfer runs gave 0.104% FS at -0.4 FS and 0.012% FS at zero
+input, and the -0.2 FS run was refused by the settling check (its 8-sample mean moved by more than 0.5 code).
 
 The model (model/madder.sv, parameters from block benches at each corner) gives the SNDR row. The quantizer's
 figures below come from `signoff sim signoff/madder.toml gm_ring --corner CORNER` (schematic) and from the model
 bench run with MADDER_MODEL_SKIP_TRANSISTOR=1, which leaves out the transistor run and so exits non-zero after
-printing the model's figures (present circuit, 340 to 460 CPU-s a corner).
+printing the model's figures (present circuit, 390 to 500 CPU-s a corner).
 
 | Corner | Balanced ring | Ring at the whole gm current | Loop coefficient, gm_ring | Loop coefficient, model | SNDR, model |
 |---|---|---|---|---|---|
-| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 60.9 dB |
-| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 60.2 dB |
-| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 59.8 dB |
+| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 61.9 dB |
+| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 60.5 dB |
+| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 58.9 dB |
 
-At the ends of the unit-current adjustment the model gives 62.2, 60.3 and 59.5 dB (u = -8) and 61.6, 61.5 and
-61.1 dB (u = +7) at tt, ss_cold and ff_hot. doc/datasheet.md is the user guide, with the trim procedure, the error
+At the ends of the unit-current adjustment the model gives 61.7, 59.8 and 59.2 dB (u = -8) and 61.9, 61.7 and
+60.5 dB (u = +7) at tt, ss_cold and ff_hot. doc/datasheet.md is the user guide, with the trim procedure, the error
 budget of the trimmed offset, the power and the area.
 
 ### Mismatch
@@ -102,14 +107,19 @@ doc/mismatch.rst has the tables.
 
 ### CPU budget of CI
 
+Each whole-modulator run stops on its budget of 4,000 time points, which costs 4 to 5 CPU minutes (transfer at
+tt, signoff sim with the CI configuration, three runs side by side: 13.4 CPU minutes).
+
 | Bench | Runs | CPU each |
 |---|---|---|
-| transfer | 9 | about 8 min, stopped by its time-point budget |
-| linearity | 1 command, 5 runs | about 8 min each |
-| startup | 3 | about 8 min |
-| trim | 3 commands | DC runs, the model's extraction at 1.2 V and 27 C and its search (about 8 min), then one whole-modulator run of about 8 min |
-| model | 3 commands | 10 to 15 min of block runs and the model, then a whole-modulator run of about 8 min |
-| loops, dacunit, sar, flow, the DAC array's DRC, LVS and extraction | | a few minutes together |
+| transfer | 9 | 4 to 5 min, stopped by its time-point budget |
+| linearity | 1 command, 5 runs | 4 to 5 min each, stopped the same way |
+| startup | 3 | 4 to 5 min, stopped the same way |
+| trim | 3 commands | the model's extraction at 1.2 V and 27 C and its search (about 8 min), then one whole-modulator run stopped the same way |
+| model | 3 commands | 6 to 8 min of block runs and the model, then one whole-modulator run stopped the same way |
+| loops, dacunit, sar, flow, the DAC array's DRC, LVS and extraction, and the planted faults | | a few minutes together |
+
+The last full CI run measured here (revision 2c0ba7d, before the integrator reset) took 25 minutes of wall time on 8 cores, with an empty HOME.
 
 ## Ports
 
@@ -231,7 +241,7 @@ search returns -7 against the +37 nA bench offset.
 
 | Patch | Caught by |
 |---|---|
-| tests/faults/cmfb_bypass_dropped.patch (CMFB bypass capacitors left out) | pm_common_mode, 50.2 deg at ss_cold |
+| tests/faults/cmfb_bypass_dropped.patch (CMFB sense bypass capacitors left out) | pm_common_mode, 50.1 deg at tt and 38.1 deg at ff_hot |
 | tests/faults/trim_sar_sign_reversed.patch (a trial bit kept above midscale) | sar_bench, 17 failing cases |
 | tests/faults/dac_vbu_strap_off_by_one.patch (a unit half's gate strap missing) | LVS of the DAC array |
 | tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: it lowered the model's SNDR at ff_hot only from 60.0 to 57.8 dB (circuit before the OTA resize), so the sndr row would not catch it |

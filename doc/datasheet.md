@@ -53,9 +53,9 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | From | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 60.9 dB | 60.2 dB | 59.8 dB | model | model bench, transistor part left out |
-| SNDR at u = -8 | reported | 62.2 dB | 60.3 dB | 59.5 dB | model | same |
-| SNDR at u = +7 | reported | 61.6 dB | 61.5 dB | 61.1 dB | model | same |
+| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 61.9 dB | 60.5 dB | 58.9 dB | model | model bench, transistor part left out |
+| SNDR at u = -8 | reported | 61.7 dB | 59.8 dB | 59.2 dB | model | same |
+| SNDR at u = +7 | reported | 61.9 dB | 61.7 dB | 60.5 dB | model | same |
 | Loop coefficient (model fit) | 0.45 to 1.3 | 0.77 | 0.80 | 0.73 | model parameters from block benches | same |
 | Loop coefficient (gm_ring slope) | 0.45 to 1.3 | 0.78 | 0.88 | 0.67 | schematic | `signoff sim signoff/madder.toml gm_ring` |
 | Ring frequency at balance | about 640 kHz | 641 kHz | 686 kHz | 585 kHz | schematic | gm_ring |

@@ -36,8 +36,8 @@ the previous landed CI run on the schematic and must be read again from the next
 | pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | `signoff sim signoff/madder.toml loops` at each corner | met |
 | pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | loops, as above | met |
 | pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | loops, as above | met |
-| transfer | at most 2% FS | 0.029% FS | tt, -0.4 FS (0.015% at 0); +0.4 FS and other corners not finished | extracted array | make long (below) | open: tool |
-| single_toggle | at most 1 | 1 | tt, -0.4 FS and 0 | extracted array | make long | open: tool |
+| transfer | at most 2% FS | 0.417% FS | ff_hot, +0.4 FS (tt: 0.029, 0.015 and 0.124% at -0.4, 0 and +0.4 FS); ss_cold and the rest of ff_hot not run | extracted array | make long (below) | open: tool |
+| single_toggle | at most 1 | 1 | tt at -0.4, 0 and +0.4 FS, ff_hot at +0.4 FS | extracted array | make long | open: tool |
 | supply_current | at most 50 uA | 32.5 uA before the common-mode change; the OTA and the servo now draw 3.1 uA more (ota_dc, icm_dc) | tt, zero input | extracted array | make long | open: tool |
 | linearity | at most 1% FS | none | | | | open: tool |
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make long | open: tool (met outside CI) |
@@ -60,7 +60,7 @@ benches with a budget of 999,999 time points.
 
 The figures below come from that configuration (`signoff sim signoff/long/madder.toml BENCH --corner CORNER --at
 level=LEVEL --at points=999999`), with the DAC array extracted and every other block schematic. A transfer run
-waits 24 samples after reset release and measures 32, corrected for the integrator's charge, and took 75 to 100
+waits 24 samples after reset release and measures 32, corrected for the integrator's charge, and took 73 to 122
 CPU minutes with the machine shared by about ten simulations. The transfer runs were made on the circuit of this
 revision except the common-mode loops, which were changed afterwards (the follower-buffered CMFB sense and the
 servo's split tails). The start-up runs are of the present circuit.
@@ -69,6 +69,9 @@ servo's split tails). The start-up runs are of the present circuit.
 |---|---|---|---|---|---|---|---|---|---|
 | transfer -0.4 FS | tt | 3.9062 | -0.0081 | 3.8981 | 0.029% FS | 1 | 30.35 uA | 0 | 4,411 s |
 | transfer 0 | tt | 6.5000 | +0.0010 | 6.5010 | 0.015% FS | 1 | 32.53 uA | 0 | 5,958 s |
+| transfer +0.4 FS | tt | 9.1250 | -0.0169 | 9.1081 | 0.124% FS | 1 | 33.78 uA | 0 | 7,317 s |
+| transfer +0.4 FS, maximum step 4 ns | tt | 9.1250 | -0.0169 | 9.1081 | 0.124% FS | 1 | 33.78 uA | 0 | 7,250 s |
+| transfer +0.4 FS | ff_hot | 9.0625 | +0.0104 | 9.0729 | 0.417% FS | 1 | 38.69 uA | 0 | 7,332 s |
 
 | Run | Corner | settle_us | CPU |
 |---|---|---|---|
@@ -76,9 +79,11 @@ servo's split tails). The start-up runs are of the present circuit.
 | startup | ss_cold | 9.42 us | 2,849 s |
 | startup | ff_hot | 5.03 us | 2,893 s |
 
-The transfer runs at +0.4 FS (tt, and ff_hot), the halving check (tt, +0.4 FS, maximum step 4 ns) and every run
-at ss_cold had not finished when this revision was made. The five 128-cycle linearity runs need about four CPU
-hours each and were not run on the present circuit. On the previous circuit (1:1 gm mirror, the DAC switches
+Halving the maximum step from 8 to 4 ns moved the corrected mean at tt and +0.4 FS by 0.00002 code, and the first
+20 codes after reset release (6, 7, 9, 10, 12, 10, 8, 8, 8, 8, 10, 10, 10, 10, 8, 8, 9, 9, 10, 10) were the same
+in both runs. The run with reltol divided by 10 was not made, so the halving check stays open. The transfer runs
+at ss_cold, at ff_hot below +0.4 FS, and the five 128-cycle linearity runs (about four CPU hours each) were not
+run on the present circuit. On the previous circuit (1:1 gm mirror, the DAC switches
 driven by an OR2 and a NOR2, no integrator reset) the transfer runs gave 0.104% FS at -0.4 FS and 0.012% FS at zero
 input, and the -0.2 FS run was refused by the settling check (its 8-sample mean moved by more than 0.5 code).
 

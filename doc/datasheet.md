@@ -63,6 +63,10 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | DAC unit sigma, 30 samples | at most 2% | 0.76% | | | extracted array | `signoff run signoff/dac.toml` |
 | Make-before-break lead of the DAC switch gates, rising and falling mark | positive | 150 and 209 ps | 249 and 351 ps | 100 and 137 ps | schematic | `signoff sim signoff/madder.toml readout_drive` |
 | Net excess charge of one cell over a rise and a fall, through the readout drive | error below 0.05% FS | -0.008 fC (0.013% FS) | -0.023 fC (0.038% FS) | -0.004 fC (0.007% FS) | extracted array, readout schematic | `signoff sim signoff/madder.toml dac_drive` |
+| Start-up, power-up to a settled loop at zero input | at most 10 us | 6.01 us | 9.42 us | 5.03 us | whole modulator, DAC extracted | make long configuration, startup |
+| Mean-code error at +0.4 FS | at most 2% FS | 0.124% FS | not run | 0.417% FS | whole modulator, DAC extracted, before the common-mode change | make long configuration, transfer |
+| Supply current at zero input | at most 50 uA | 32.5 uA, about 35.6 uA with the present OTA and servo | | | whole modulator, DAC extracted | make long configuration, transfer |
+| OTA input offset, sigma of 30 samples | at most 0.25 mV | 0.218 mV | 0.217 mV | 0.219 mV | schematic | make mismatch |
 
 The transfer, linearity, supply current, start-up and trimmed-offset rows come from whole-modulator transistor
 runs. They cannot finish inside CI (see the README, Whole-modulator runs), and their figures outside CI are in the
@@ -73,8 +77,9 @@ which the model adds at its input.
 
 ![Model spectrum](model_spectrum.png)
 
-The spectrum is the model's at ff_hot, the worst corner. No transfer plot is given yet, because
-only two levels of whole-modulator runs on the present circuit exist.
+The spectrum is the model's at ff_hot, the worst corner. No transfer plot is given yet, because the
+whole-modulator runs of the present circuit cover only -0.4, 0 and +0.4 FS at tt and +0.4 FS at ff_hot. Their
+mean codes are within 0.42% FS of ideal (README, Whole-modulator runs).
 
 ## Power
 

@@ -124,7 +124,11 @@ tt, signoff sim with the CI configuration, three runs side by side: 13.4 CPU min
 | model | 3 commands | 6 to 8 min of block runs and the model, then one whole-modulator run stopped the same way |
 | loops, dacunit, sar, flow, the DAC array's DRC, LVS and extraction, and the planted faults | | a few minutes together |
 
-The last full CI run measured here (revision 2c0ba7d, before the integrator reset) took 25 minutes of wall time on 8 cores, with an empty HOME.
+The last full CI run measured here (.ci/run on a clean clone of revision eedd0f5, empty HOME, 8 cores, with three
+other simulations on the machine for its first 14 minutes) took 45 minutes 44 s of wall time and 182 CPU minutes.
+The madder configuration's rows took 1,563 s and its planted faults 1,129 s. Under the CMFB fault the loops deck at
+ss_cold with the mixer attached finds no operating point by gmin or source stepping and spends about 20 minutes in
+ngspice's transient operating point, which is most of the faults' time.
 
 ## Ports
 

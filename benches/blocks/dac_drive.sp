@@ -2,6 +2,8 @@ dac drive: charge per switching event of one DAC cell through the readout drive
 
 * conditions
 .param tclk=488.28125n tfirst=50n
+.csparam tclk={tclk}
+.csparam tfirst={tfirst}
 
 * supply, clock and reset through source impedances
 Vdd vdd 0 {vdd}
@@ -54,7 +56,7 @@ tran 1p 1.05u 0 50p
 let idiff = i(Vinp) - i(Vinn)
 
 * rising mark, window 3 ns before to 20 ns after the clock edge
-let t0 = 488.28125n + 50n - 3n
+let t0 = tclk + tfirst - 3n
 let t0b = t0 + 2n
 let t1 = t0 + 23n
 let t1a = t1 - 2n
@@ -67,7 +69,7 @@ let qr = (qsum - ia*(tmid - t0) - ib*(t1 - tmid))*1e15
 let iur = (ia - ib)*1e9/2
 
 * falling mark, same window at the next edge
-let t2 = t0 + 488.28125n
+let t2 = t0 + tclk
 let t2b = t2 + 2n
 let t3 = t2 + 23n
 let t3a = t3 - 2n

@@ -3,14 +3,18 @@ madder transfer: mean code, toggles and supply current at a DC input level
 .include ../circuits/madder.spice
 
 * conditions
-.param level=0 offset=0 settle=24 samples=32 tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 iu0=0 iu1=0 iu2=0 iu3=0
+.param level=0 offset=0 settle=10 samples=8 tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 iu0=0 iu1=0 iu2=0 iu3=0
 .param tclk=488.28125n release=1u tstop='release+(settle+samples+3)*tclk'
 * an overdrive holds the input past level until step_at, for the overload runs
 .param overdrive=0 step_at='release+(settle-12)*tclk'
-* maximum step, checked by halving
-.param tmax=8n
-* time-point budget, the run's share of the CI budget; make long raises it
-.param points=4000
+* maximum step and relative tolerance, checked by the step check; reltol=0 keeps the configuration's
+.param tmax=8n reltol=0
+.csparam reltol={reltol}
+
+* time-point budget
+* CI runs the supply-current case (zero input at 1.2 V) to completion and stops every other run after about a
+* CPU-minute, because a finished run costs 30 to 60 CPU-minutes. make verify sets a budget no run reaches.
+.param points={abs(level) < 1e-9 ? (abs(vdd - 1.2) < 1e-9 ? 999999 : 300) : 300}
 .csparam points={points}
 
 * supply and reference
@@ -82,29 +86,40 @@ Cdn11 dn11 0 5f
 Cd12 d12 0 5f
 Cdn12 dn12 0 5f
 
-* integrating capacitor replica, read for the charge correction
+* integrating capacitor replica, charged with 100 fC, read for the charge correction
 XCref cref 0 cap_cmim w=82u l=82u
 Icref 0 cref pwl(0 0 1n 1u 100n 1u 101n 0)
+
+* unit-cell replica on the DAC's own bias, its current read for the charge correction
+* The drain is held at the virtual grounds' 0.35 V and the switch is on.
+XMura urs xdut.vbu vdd vdd sg13_lv_pmos w=1u l=8u
+XMurb urs xdut.vbu vdd vdd sg13_lv_pmos w=1u l=8u
+XMurc urk xdut.vbuc urs vdd sg13_lv_pmos w=1u l=0.5u
+XMurs urd 0 urk vdd sg13_lv_pmos w=0.3u l=0.13u
+Vur urd 0 0.35
 
 * marks, phases, integrator outputs, override and supply current for the post script
 .tran 0.5n {tstop} 0 {tmax}
 
 * start the ring from alternate levels rather than its balanced operating point
 .ic v(xdut.xring.s0)=0 v(xdut.xring.s1)={vdd} v(xdut.xring.s2)=0 v(xdut.xring.s3)={vdd} v(xdut.xring.s4)=0 v(xdut.xring.s5)={vdd} v(xdut.xring.s6)=0 v(xdut.xring.s7)={vdd} v(xdut.xring.s8)=0 v(xdut.xring.s9)={vdd} v(xdut.xring.s10)=0 v(xdut.xring.s11)={vdd} v(xdut.xring.s12)=0
-.save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12) v(xdut.vop) v(xdut.von) v(xdut.xread.override) i(vdd) v(cref)
+.save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12) v(xdut.vop) v(xdut.von) v(xdut.xread.override) i(vdd) v(cref) i(vur)
 .meas tran input_level param='level'
 .meas tran settle_samples param='settle'
 .meas tran measured_samples param='samples'
 .meas tran iu_code param='iu0+2*iu1+4*iu2-8*iu3'
 .meas tran planned_stop param='tstop'
 .meas tran point_budget param='points'
-.meas tran vcref find v(cref) at=200n
-.meas tran cint param='1u*100n/vcref'
+.meas tran reltol_set param='reltol'
+.meas tran step_limit param='tmax'
 .control
+if $&reltol > 0
+  option reltol=$&reltol
+end
 stop after $&points
 run
 set filetype=binary
-write transfer.raw v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12) v(xdut.vop) v(xdut.von) v(xdut.xread.override) i(vdd)
+write transfer.raw v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12) v(xdut.vop) v(xdut.von) v(xdut.xread.override) i(vdd) v(cref) i(vur)
 quit
 .endc
 .end

@@ -18,6 +18,11 @@ CHECKED_BEFORE = 8
 DRIFT_LIMIT = 0.5
 CORRECTION_LIMIT = 2.0
 
+# The deck charges its Cint replica with 100 fC by 101 ns, and its unit-cell replica sits on the DAC's bias.
+REPLICA_CHARGE = 100e-15
+REPLICA_READ = 200e-9
+UNIT_SPREAD = 0.25
+
 
 class Transfer(NamedTuple):
     mean: float
@@ -27,6 +32,9 @@ class Transfer(NamedTuple):
     plain: float
     correction: float
     late_changes: int
+    unit: float
+    cint: float
+    vod_mean: float
 
 
 def vector(vectors, *names):
@@ -73,23 +81,43 @@ def release_time(time, reset, vdd):
     return rising[0]
 
 
-def measure(folder, vdd, raw_name="transfer.raw"):
-    """Corrected mean code, level, toggles, supply current, plain mean, correction and late changes of a run."""
+def replica_capacitance(time, charged):
+    """Cint from the replica capacitor's voltage after its known charge."""
+    if time[-1] < REPLICA_READ:
+        raise codes.MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the Cint replica is read")
+    volts = float(np.interp(REPLICA_READ, time, charged))
+    if not volts > 0:
+        raise codes.MeasureError(f"the Cint replica reads {volts:g} V, where a positive voltage was expected")
+    return REPLICA_CHARGE / volts
+
+
+def replica_unit(time, current, start, stop, nominal):
+    """The unit-cell replica's mean current over the window, refused far from the unit-current code's value."""
+    unit = codes.mean_between(time, current, start, stop)
+    if not abs(unit / nominal - 1) <= UNIT_SPREAD:
+        raise codes.MeasureError(f"the unit-cell replica carries {unit * 1e9:.2f} nA, more than {UNIT_SPREAD:.0%} "
+                                 f"from the {nominal * 1e9:.2f} nA of its unit-current code")
+    return unit
+
+
+def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, correction_limit=CORRECTION_LIMIT):
+    """Corrected mean code and the other figures of a run, over the deck's window or a given one."""
     # read the settings that the deck printed
     log = (folder / "run.log").read_text(errors="replace")
     level = logged_value(log, "input_level")
-    settle = logged_integer(log, "settle_samples", CHECKED_BEFORE)
-    count = logged_integer(log, "measured_samples", 1)
-    cint = logged_value(log, "cint")
-    if not cint > 0:
-        raise codes.MeasureError(f"cint is {cint:g} F in the run log, where a positive capacitance was expected")
-    unit = codes.unit_current(logged_integer(log, "iu_code", -8, 7))
+    planned = logged_integer(log, "settle_samples", CHECKED_BEFORE), logged_integer(log, "measured_samples", 1)
+    settle = planned[0] if settle is None else settle
+    count = planned[1] if count is None else count
+    if settle < CHECKED_BEFORE or count < 1:
+        raise codes.MeasureError(f"a window of {count} samples after {settle} is too short to check")
+    nominal = codes.unit_current(logged_integer(log, "iu_code", -8, 7))
     print(f"reading {raw_name} for level {level:g}, {settle} settling and {count} measured samples", file=sys.stderr)
 
     # find the launch edges after reset
     vectors = rawfile.read(folder / raw_name)
     time = vectors["time"]
     check_complete(log, time)
+    cint = replica_capacitance(time, vector(vectors, "cref"))
     release = release_time(time, vector(vectors, "rst_n"), vdd)
     edges = codes.launch_edges(time, vector(vectors, "clk"), vdd, after=release)
     marks = [vector(vectors, f"d{cell}") for cell in range(codes.CELLS)]
@@ -131,18 +159,20 @@ def measure(folder, vdd, raw_name="transfer.raw"):
         raise codes.MeasureError(f"the loop is still settling: the {CHECKED_BEFORE} codes before the window average "
                                  f"{before:.3f} and the window {plain:.3f}")
 
-    # add the charge that the window left on the integrating capacitors
+    # add the charge that the window left on the integrating capacitors, at the run's own unit current
+    unit = replica_unit(time, vector(vectors, "i(vur)", "vur#branch"), start, stop, nominal)
     vod_start, vod_stop = np.interp([start, stop], time, vod)
     correction = codes.charge_correction(vod_start, vod_stop, cint, unit, (stop - start) / count, count)
     print(f"window {start * 1e6:.4f} to {stop * 1e6:.4f} us, vop - von from {vod_start * 1e3:.2f} "
-          f"to {vod_stop * 1e3:.2f} mV", file=sys.stderr)
-    if abs(correction) > CORRECTION_LIMIT:
-        raise codes.MeasureError(f"the charge correction is {correction:.3f} codes, more than {CORRECTION_LIMIT:g}")
+          f"to {vod_stop * 1e3:.2f} mV, unit current {unit * 1e9:.2f} nA, Cint {cint * 1e12:.3f} pF", file=sys.stderr)
+    if abs(correction) > correction_limit:
+        raise codes.MeasureError(f"the charge correction is {correction:.3f} codes, more than {correction_limit:g}")
 
     # count toggles from reset on, and average the supply over the window
     toggles = codes.toggles_per_sample(time, phases, vdd, edges)
     supply = -codes.mean_between(time, vector(vectors, "i(vdd)", "vdd#branch"), start, stop)
-    return Transfer(plain + correction, level, toggles, supply, plain, correction, len(late))
+    vod_mean = codes.mean_between(time, vod, start, stop)
+    return Transfer(plain + correction, level, toggles, supply, plain, correction, len(late), unit, cint, vod_mean)
 
 
 def main():
@@ -160,6 +190,9 @@ def main():
     print(f"error_pct = {codes.error_pct(run.mean, run.level):.6f}")
     print(f"toggles_max = {run.toggles}")
     print(f"idd_ua = {run.supply * 1e6:.4f}")
+    print(f"unit_na = {run.unit * 1e9:.4f}")
+    print(f"cint_pf = {run.cint * 1e12:.5f}")
+    print(f"vod_mean_mv = {run.vod_mean * 1e3:.5f}")
     return 0
 
 

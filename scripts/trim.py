@@ -16,7 +16,9 @@ import transfer  # noqa: E402
 
 FULL_SCALE = 3.25e-6
 TRIM_STEP = 5e-9
-TRIMMED_SAMPLES = 64
+TRIMMED_SAMPLES = 8
+# The correction is only as good as the unit current it divides by, so a larger one is refused here.
+CORRECTION_LIMIT = 0.5
 SEARCH_VDD = 1.2
 SEARCH_TEMPERATURE = 27.0
 # The input is open during a search, so the model's mixer resistance is a teraohm, as in the search bench.
@@ -112,14 +114,18 @@ def main():
         settings |= modulator.trim_bits(code)
         deck = modulator.write_deck(folder / "trimmed", "trimmed offset", header, netlist, body, settings)
         modulator.run_all([deck])
-        mean = transfer.measure(deck.parent, vdd).mean
+        run = transfer.measure(deck.parent, vdd, correction_limit=CORRECTION_LIMIT)
     except (KeyError, ValueError, modulator.RunError, model.ModelError, sar.BenchError, codes.MeasureError,
             rawfile.RawError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"untrimmed_pct = {circuit_offset / FULL_SCALE * 100:.6f}")
     print(f"trim_code = {code}")
-    print(f"offset_pct = {(mean - codes.MIDSCALE) / codes.MIDSCALE * 100:.6f}")
+    print(f"code_plain = {run.plain:.6f}")
+    print(f"code_correction = {run.correction:.6f}")
+    print(f"code_mean = {run.mean:.6f}")
+    print(f"late_changes = {run.late_changes}")
+    print(f"offset_pct = {(run.mean - codes.MIDSCALE) / codes.MIDSCALE * 100:.6f}")
     return 0
 
 

@@ -46,12 +46,14 @@ def repeat(pattern, count):
 
 
 def synthetic_run(folder, raw_writer, stream, level, settle=SETTLE, samples=SAMPLES, ring_hz=512e3, glitches=None,
-                  late=None, override=(), vod=(0.0, 0.0), iu_code=0, leave_out=(), planned_stop=None):
+                  late=None, override=(), vod=(0.0, 0.0), iu_code=0, leave_out=(), planned_stop=None, unit=None,
+                  cint=CINT):
     """A transfer run whose marks follow the code stream from the first launch edge after release.
 
     late (cell, sample, delay) moves one mark change away from its launch edge, override lists the samples in
-    which the override is set, vod holds vop - von at the edges that bound the window, and glitches gives the
-    instants of 20 ns pulses on each phase of a stopped ring.
+    which the override is set, vod holds vop - von at the edges that bound the window, glitches gives the
+    instants of 20 ns pulses on each phase of a stopped ring, and unit is the replica's current (by default the
+    nominal current of iu_code).
     """
     time = np.arange(0, RELEASE + (settle + samples + 4) * PERIOD, STEP)
     vectors = {"time": time, "v(clk)": clock_wave(time), "v(rst_n)": ramped(time, [RELEASE], [VDD])}
@@ -92,11 +94,15 @@ def synthetic_run(folder, raw_writer, stream, level, settle=SETTLE, samples=SAMP
     phase = ((time - PERIOD / 2) % PERIOD) / PERIOD
     vectors["i(vdd)"] = -(20e-6 + 10e-6 * (phase < 0.25))
 
+    # replicas: 100 fC on Cint by 101 ns, and the unit cell's current
+    vectors["v(cref)"] = np.interp(time, [0.0, 101e-9], [0.0, 100e-15 / cint])
+    vectors["i(vur)"] = np.full_like(time, 250e-9 * (32 + iu_code) / 32 if unit is None else unit)
+
     for name in leave_out:
         vectors.pop(f"v({name})", None)
+        vectors.pop(name, None)
     raw_writer(folder / "transfer.raw", vectors)
-    logged = {"input_level": level, "settle_samples": settle, "measured_samples": samples, "cint": CINT,
-              "iu_code": iu_code, "planned_stop": time[-1] if planned_stop is None else planned_stop,
+    logged = {"input_level": level, "settle_samples": settle, "measured_samples": samples, "iu_code": iu_code, "planned_stop": time[-1] if planned_stop is None else planned_stop,
               "point_budget": 6000}
     log = "Doing analysis at TEMP = 27\n" + "".join(f"{name:<20}=  {value:.6e}\n" for name, value in logged.items()
                                                      if name not in leave_out)
@@ -107,9 +113,9 @@ def run_post(folder):
     return run_script("transfer.py", folder, VDD)
 
 
-def expected_correction(vod_start, vod_stop, iu_code, samples=SAMPLES):
-    unit = 250e-9 * (32 + iu_code) / 32
-    return CINT * (vod_stop - vod_start) / (2 * unit * PERIOD * samples)
+def expected_correction(vod_start, vod_stop, iu_code, samples=SAMPLES, unit=None, cint=CINT):
+    unit = 250e-9 * (32 + iu_code) / 32 if unit is None else unit
+    return cint * (vod_stop - vod_start) / (2 * unit * PERIOD * samples)
 
 
 def test_zero_input_alternating_codes(tmp_path, raw_writer):
@@ -163,6 +169,53 @@ def test_one_code_of_correction_from_a_known_charge(tmp_path, raw_writer):
     assert code == 0
     assert figures["code_correction"] == pytest.approx(1.0, abs=1e-6)
     assert figures["code_mean"] == pytest.approx(7.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("unit", [262.5e-9, 237.5e-9])
+def test_the_correction_divides_by_the_replica_unit_current(tmp_path, raw_writer, unit):
+    # 5% off nominal either way, with a correction near one code
+    vod = (-0.2, -0.2 + 0.0244140625 * 16)
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=vod, samples=16, unit=unit)
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["unit_na"] == pytest.approx(unit * 1e9)
+    assert figures["code_correction"] == pytest.approx(250e-9 / unit, abs=1e-6)
+    assert figures["code_correction"] == pytest.approx(expected_correction(*vod, 0, samples=16, unit=unit), abs=1e-6)
+
+
+def test_the_correction_scales_with_the_replica_cint(tmp_path, raw_writer):
+    vod = (0.0, 0.0244140625 * 16)
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=vod, samples=16, cint=5e-12)
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["cint_pf"] == pytest.approx(5.0)
+    assert figures["code_correction"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("unit", [125e-9, 400e-9, -250e-9])
+def test_a_replica_unit_current_far_from_its_code_fails(tmp_path, raw_writer, unit):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, unit=unit)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "unit-cell replica" in message
+
+
+def test_a_shorter_window_of_a_longer_run(tmp_path, raw_writer):
+    stream = repeat([6, 7], SETTLE + 8) + repeat([9, 10], 200)
+    synthetic_run(tmp_path, raw_writer, stream, 0.0, samples=64)
+    assert transfer.measure(tmp_path, VDD, settle=SETTLE, count=8).plain == pytest.approx(6.5)
+    with pytest.raises(codes.MeasureError, match="too short"):
+        transfer.measure(tmp_path, VDD, settle=4, count=8)
+
+
+@pytest.mark.parametrize("limit, passes", [(0.5, False), (1.5, True)])
+def test_a_tighter_correction_limit(tmp_path, raw_writer, limit, passes):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=(-0.5, -0.5 + 0.0244140625 * 16), samples=16)
+    if passes:
+        assert transfer.measure(tmp_path, VDD, correction_limit=limit).correction == pytest.approx(1.0, abs=1e-6)
+    else:
+        with pytest.raises(codes.MeasureError, match="more than 0.5"):
+            transfer.measure(tmp_path, VDD, correction_limit=limit)
 
 
 @pytest.mark.parametrize("vod", [(-0.4, 0.4), (0.4, -0.4)])
@@ -264,8 +317,8 @@ def test_toggles_take_the_worst_phase_in_either_order(tmp_path, raw_writer, once
     assert figures["toggles_max"] == 4
 
 
-@pytest.mark.parametrize("name", ["input_level", "settle_samples", "measured_samples", "cint", "iu_code",
-                                  "planned_stop", "xdut.vop", "xdut.von", "xdut.xread.override"])
+@pytest.mark.parametrize("name", ["input_level", "settle_samples", "measured_samples", "iu_code", "planned_stop",
+                                  "xdut.vop", "xdut.von", "xdut.xread.override", "cref", "i(vur)"])
 def test_a_missing_value_or_vector_fails(tmp_path, raw_writer, name):
     synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, leave_out=[name])
     code, figures, message = run_post(tmp_path)
@@ -273,8 +326,7 @@ def test_a_missing_value_or_vector_fails(tmp_path, raw_writer, name):
     assert name in message
 
 
-@pytest.mark.parametrize("line", ["iu_code = 8", "iu_code = 2.5", "cint = 0", "settle_samples = 4",
-                                  "measured_samples = 0"])
+@pytest.mark.parametrize("line", ["iu_code = 8", "iu_code = 2.5", "settle_samples = 4", "measured_samples = 0"])
 def test_a_log_value_out_of_range_fails(tmp_path, raw_writer, line):
     synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0)
     name = line.split()[0]
@@ -302,6 +354,16 @@ def test_a_run_stopped_by_its_point_budget_fails(tmp_path, raw_writer):
     assert "budget of 6000 time points" in message and "200.000 us" in message
 
 
+def test_a_dead_cint_replica_fails(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0)
+    vectors = rawfile.read(tmp_path / "transfer.raw")
+    vectors["v(cref)"] = np.zeros_like(vectors["time"])
+    raw_writer(tmp_path / "transfer.raw", vectors)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "Cint replica" in message
+
+
 def test_measure_returns_named_figures(tmp_path, raw_writer):
     synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.2, vod=(0.0, 0.1))
     run = transfer.measure(tmp_path, VDD)
@@ -309,6 +371,7 @@ def test_measure_returns_named_figures(tmp_path, raw_writer):
     assert run.plain == pytest.approx(6.5)
     assert run.mean == pytest.approx(6.5 + expected_correction(0.0, 0.1, 0))
     assert run.toggles == 1 and run.late_changes == 0
+    assert run.vod_mean == pytest.approx(0.05, abs=1e-4)
 
 
 def test_truncated_raw_file_fails(tmp_path, raw_writer):
@@ -321,8 +384,7 @@ def test_truncated_raw_file_fails(tmp_path, raw_writer):
 
 
 def test_missing_raw_file_fails(tmp_path):
-    (tmp_path / "run.log").write_text("input_level = 0\nsettle_samples = 32\nmeasured_samples = 128\n"
-                                      "cint = 1e-11\niu_code = 0\n")
+    (tmp_path / "run.log").write_text("input_level = 0\nsettle_samples = 32\nmeasured_samples = 128\niu_code = 0\n")
     code, figures, message = run_post(tmp_path)
     assert code != 0 and not figures
     assert "cannot read" in message

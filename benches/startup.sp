@@ -6,8 +6,10 @@ madder start-up: supply and reference ramp, reset release, settling at zero inpu
 .param tclk=488.28125n ramp=1u release=1u tstop=14u
 * maximum step, checked by halving
 .param tmax=8n
-* time-point budget, the run's share of the CI budget; make long raises it
-.param points=4000
+* time-point budget
+* A finished run costs about 50 CPU-minutes, so CI stops it after about one, and make verify sets a budget that no
+* run reaches.
+.param points=300
 .csparam points={points}
 
 * supply and reference ramp together
@@ -68,17 +70,17 @@ Cdn11 dn11 0 5f
 Cd12 d12 0 5f
 Cdn12 dn12 0 5f
 
-* marks and common modes for the post script
+* marks, override and common modes for the post script
 .tran 0.5n {tstop} 0 {tmax}
 
 .meas tran planned_stop param='tstop'
 .meas tran point_budget param='points'
-.save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.vcmi) v(xdut.vcmo)
+.save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.vcmi) v(xdut.vcmo) v(xdut.xread.override)
 .control
 stop after $&points
 run
 set filetype=binary
-write startup.raw v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.vcmi) v(xdut.vcmo)
+write startup.raw v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(inp) v(inn) v(xdut.vop) v(xdut.von) v(xdut.vcmi) v(xdut.vcmo) v(xdut.xread.override)
 quit
 .endc
 .end

@@ -8,7 +8,7 @@ PERIOD = 488.28125e-9
 RELEASE = 1e-6
 
 
-def synthetic_startup(folder, raw_writer, stuck=False, input_cm_step=0.0, planned_stop=None):
+def synthetic_startup(folder, raw_writer, stuck=False, input_cm_step=0.0, planned_stop=None, late_override=None):
     time = np.arange(0, 14e-6, 2e-9)
     clock_start = RELEASE + PERIOD / 2
     clock = np.where(((time - clock_start) % PERIOD) < PERIOD / 2, VDD, 0.0) * (time >= clock_start)
@@ -26,6 +26,10 @@ def synthetic_startup(folder, raw_writer, stuck=False, input_cm_step=0.0, planne
     vectors["v(xdut.von)"] = 0.58 + 0.1 * settling
     vectors["v(xdut.vcmi)"] = np.full_like(time, 0.35)
     vectors["v(xdut.vcmo)"] = np.full_like(time, 0.60)
+
+    # override set through reset and cleared just after the tenth launch edge, or late by the given delay
+    cleared = edges[10] + (1e-9 if late_override is None else late_override)
+    vectors["v(xdut.xread.override)"] = np.where(time < cleared, VDD, 0.0)
     raw_writer(folder / "startup.raw", vectors)
     stop = time[-1] if planned_stop is None else planned_stop
     (folder / "run.log").write_text(f"planned_stop = {stop:.9e}\npoint_budget = 6000\n")
@@ -63,3 +67,16 @@ def test_a_run_stopped_by_its_point_budget_fails(tmp_path, raw_writer):
     code, figures, message = run_post(tmp_path)
     assert code != 0 and not figures
     assert "short of the 20.000 us" in message
+
+
+def test_an_override_clearing_in_mid_period_fails(tmp_path, raw_writer):
+    synthetic_startup(tmp_path, raw_writer, late_override=150e-9)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "1 late changes, the first of override" in message
+
+
+def test_an_override_clearing_just_after_its_edge_passes(tmp_path, raw_writer):
+    synthetic_startup(tmp_path, raw_writer, late_override=3e-9)
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0 and "settle_us" in figures

@@ -34,13 +34,13 @@ UNIT_ENDS = (-8, 7)
 BOLTZMANN = 1.380649e-23
 THERMAL_TOLERANCE = 0.1
 PARALLEL = 2
-SKIP_VARIABLE = "MADDER_MODEL_SKIP_TRANSISTOR"
 MODEL_SOURCES = ["model/madder.sv", "model/madder_tb.sv"]
 
 # DC grid of the transconductor sweep, and the steps of the two ring transients, in volts of vop - von.
 # The ring runs only at a few steps, because a transient costs about 10 CPU-s per simulated us. Its frequency
 # per ampere of ictl is interpolated between them, and ictl comes from the DC grid.
-GRID = [round(-0.3 + 0.025 * index, 3) for index in range(37)]
+GRID_START, GRID_STEP, GRID_POINTS = -0.3, 0.025, 37
+GRID = [round(GRID_START + GRID_STEP * index, 3) for index in range(GRID_POINTS)]
 RING_STEPS = ([-0.1], [0.0, 0.15, 0.6])
 RING_SETTLE = 0.3e-6
 RING_PERIODS = 2.2
@@ -156,11 +156,13 @@ def feedback_parameters(values):
     return {"units": units, "scales": scales, "offset": offset, "weights": weights, "cint": values["cint"]}
 
 
-def sweep_control(grid):
+def sweep_control(start, step, count):
     """Control lines of the transconductor DC sweep, printing ictl at each vod."""
-    lines = [".control"]
-    for index, vod in enumerate(grid):
-        lines += [f"alter vdiff dc = {vod}", "op", f"let ictl_{index} = i(vsense)", f"print ictl_{index}"]
+    # One DC sweep starts each point from the last, which converged where separate operating points did not
+    # (with the degeneration a tenth of its size, at vod = 0.175 V at tt).
+    lines = [".control", f"dc vdiff {start} {start + step * (count - 1) + step / 2} {step}", "let ictl = i(vsense)"]
+    for index in range(count):
+        lines += [f"let ictl_{index} = ictl[{index}]", f"print ictl_{index}"]
     return lines + ["quit", ".endc"]
 
 
@@ -316,7 +318,7 @@ def extract(folder, header, netlist, vdd, temperature, parallel=PARALLEL):
 
     # transconductor sweep and OTA gain
     decks = {"sweep": modulator.write_deck(folder / "sweep", "ictl sweep", header, netlist,
-                                           ring_body + ["Vdiff vdiff 0 dc 0"] + sweep_control(GRID), {}),
+                                           ring_body + ["Vdiff vdiff 0 dc 0"] + sweep_control(GRID_START, GRID_STEP, GRID_POINTS), {}),
              "ota": modulator.write_deck(folder / "ota", "ota gain", header, netlist,
                                          modulator.deck_body("benches/blocks/ota_dc.sp"), {})}
     logs = run_limited([spice_job(name, deck) for name, deck in decks.items()], parallel)
@@ -354,34 +356,47 @@ def extract(folder, header, netlist, vdd, temperature, parallel=PARALLEL):
     return feedback, list(GRID), list(ring_freq), gain, noise["inoise_total"]
 
 
+def prepare(folder, header, netlist, vdd, temperature, seed):
+    """Block runs at the corner, the model's parameter file, the loop coefficient they give, and the model built."""
+    feedback, ring_vod, ring_freq, gain, noise_rms = extract(folder, header, netlist, vdd, temperature)
+    parameters = folder / "madder_parameters.txt"
+    lines = parameter_lines(feedback, ring_vod, ring_freq, gain, noise_rms, seed)
+    parameters.write_text("\n".join(lines) + "\n")
+    mean_unit = float(np.mean(feedback["units"]))
+    print(f"model: unit current {mean_unit * 1e9:.2f} nA mean, offset {feedback['offset'] * 1e9:.2f} nA, "
+          f"OTA gain {20 * np.log10(gain):.1f} dB, Cint {feedback['cint'] * 1e12:.3f} pF, in-band noise "
+          f"{noise_rms * 1e9:.3f} nA rms (estimate from .noise)", file=sys.stderr)
+    expected = loop_coefficient(ring_vod, ring_freq, mean_unit, feedback["cint"])
+
+    # compile the model
+    executable = folder / "model.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(executable)] + [str(ROOT / source) for source in MODEL_SOURCES],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
+    return parameters, executable, expected
+
+
+def level_job(folder, executable, parameters):
+    return model_job("level", folder, executable, parameters, MEAN_SAMPLES,
+                     {"level": f"{AGREEMENT_LEVEL * FULL_SCALE:.9e}"})
+
+
+def corner_settings():
+    """Folder, supply, temperature and seed of the corner that signoff runs."""
+    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+            1 + int(os.environ.get("SIGNOFF_SEED") or 0))
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        seed = 1 + int(os.environ.get("SIGNOFF_SEED") or 0)
-        points = modulator.point_budget(sys.argv)
+        folder, vdd, temperature, seed = corner_settings()
         header, netlist = modulator.environment_files()
+        parameters, executable, expected = prepare(folder, header, netlist, vdd, temperature, seed)
 
-        # extract the parameters at the corner
-        feedback, ring_vod, ring_freq, gain, noise_rms = extract(folder, header, netlist, vdd, temperature)
-        parameters = folder / "madder_parameters.txt"
-        lines = parameter_lines(feedback, ring_vod, ring_freq, gain, noise_rms, seed)
-        parameters.write_text("\n".join(lines) + "\n")
-        mean_unit = float(np.mean(feedback["units"]))
-        print(f"model: unit current {mean_unit * 1e9:.2f} nA mean, offset {feedback['offset'] * 1e9:.2f} nA, "
-              f"OTA gain {20 * np.log10(gain):.1f} dB, Cint {feedback['cint'] * 1e12:.3f} pF, in-band noise "
-              f"{noise_rms * 1e9:.3f} nA rms (estimate from .noise)", file=sys.stderr)
-        expected = loop_coefficient(ring_vod, ring_freq, mean_unit, feedback["cint"])
-
-        # compile and run the model
-        executable = folder / "model.vvp"
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(executable)] + [str(ROOT / source) for source in MODEL_SOURCES],
-                                  capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
+        # run the model: the tone at u = 0 and at both ends of the unit-current range, and the +0.4 FS level
         jobs = [model_job("tone", folder, executable, parameters, TONE_SAMPLES, tone_settings(0)),
-                model_job("level", folder, executable, parameters, MEAN_SAMPLES,
-                          {"level": f"{AGREEMENT_LEVEL * FULL_SCALE:.9e}"})]
+                level_job(folder, executable, parameters)]
         jobs += [model_job(f"tone_u{code:+d}", folder, executable, parameters, TONE_SAMPLES, tone_settings(code))
                  for code in UNIT_ENDS]
         runs = run_limited(jobs)
@@ -406,25 +421,7 @@ def main():
         print(f"sndr_u{name}_db = {figure:.4f}")
         print(f"lambda_u{name} = {coefficient:.6f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model: simulations so far took {used.ru_utime + used.ru_stime:.0f} CPU-s", file=sys.stderr)
-    sys.stdout.flush()
-
-    # compare with the whole modulator at the same corner and level
-    if os.environ.get(SKIP_VARIABLE):
-        print(f"model: agreement_pct was not measured, because {SKIP_VARIABLE} is set", file=sys.stderr)
-        return 1
-    try:
-        body = modulator.deck_body("benches/transfer.sp")
-        deck = modulator.write_deck(folder / "transistor", "model agreement", header, netlist, body,
-                                    {"level": AGREEMENT_LEVEL, "points": points})
-        modulator.run_all([deck])
-        measured = transfer.measure(deck.parent, vdd).mean
-    except (modulator.RunError, codes.MeasureError, rawfile.RawError, OSError) as error:
-        print(f"model: the whole-modulator run at +{AGREEMENT_LEVEL:g} FS failed, so agreement_pct is not measured: "
-              f"{error}", file=sys.stderr)
-        return 1
-    print(f"code_mean_transistor = {measured:.6f}")
-    print(f"agreement_pct = {abs(model_mean - measured) / codes.MIDSCALE * 100:.6f}")
+    print(f"model: simulations took {used.ru_utime + used.ru_stime:.0f} CPU-s", file=sys.stderr)
     return 0
 
 

@@ -258,18 +258,19 @@ def test_model_rotation_shapes_mismatch(simulator):
     assert stream.mean() == pytest.approx(6.5 + 1.3e-6 / (2 * mean_unit), abs=0.003)
 
 
-def test_bench_refuses_outside_signoff(tmp_path):
-    print("checking that the model bench fails without the files that signoff hands it")
+def test_benches_refuse_outside_signoff(tmp_path):
+    print("checking that the model and agreement benches fail without the files that signoff hands them")
     environment = {"PATH": "/usr/bin:/bin:/usr/local/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
                    "SIGNOFF_TEMP": "27"}
-    done = subprocess.run(["python3", str(ROOT / "scripts" / "model.py"), "4000"], env=environment,
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "SIGNOFF_HEADER is not set" in done.stderr
-    assert "sndr_db" not in done.stdout
+    for script, arguments in (("model.py", []), ("agreement.py", ["300"])):
+        done = subprocess.run(["python3", str(ROOT / "scripts" / script)] + arguments, env=environment,
+                              capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "SIGNOFF_HEADER is not set" in done.stderr
+        assert "sndr_db" not in done.stdout and "agreement_pct" not in done.stdout
 
-    # a missing time-point budget fails too
-    done = subprocess.run(["python3", str(ROOT / "scripts" / "model.py")], env=environment, capture_output=True,
+    # the agreement bench fails without its time-point budget too
+    done = subprocess.run(["python3", str(ROOT / "scripts" / "agreement.py")], env=environment, capture_output=True,
                           text=True)
     assert done.returncode != 0
     assert "time-point budget" in done.stderr

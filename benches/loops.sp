@@ -63,10 +63,15 @@ Rholdn vop inn 10meg
 * With the 1.6:1 gm mirror the op failed at tt with the mixer attached unless ictl starts near its balance.
 .nodeset v(vop)=0.6 v(von)=0.6 v(inp)=0.35 v(inn)=0.35 v(gatep)=0.35 v(gaten)=0.35 v(mix)=0.35 v(ictl)=0.45
 .options itl1=1000
+* Gmin stepping never converged here, while source stepping always did, so go straight to source stepping.
+.options gminsteps=0
 
 .control
 * Each loop takes two runs (Tian), a series voltage and then a shunt current at its break.
 * The margin is the worse of the first and the last unity crossing.
+* Reset before each run, so that each operating point starts afresh as the first one does. Started from the
+* previous solution, source stepping failed at ss_cold with the CMFB bypass left out, and ngspice then spent
+* about 20 minutes in a transient operating point with the ring oscillating.
 
 * operating point of the outputs
 op
@@ -74,6 +79,7 @@ let out_diff_mv = 1000*(v(vop) - v(von))
 print out_diff_mv
 
 * differential loop
+reset
 alter vbrk_p acmag=1
 alter vbrk_n acmag=1
 ac dec 40 1 1e9
@@ -85,6 +91,7 @@ let ota_gain_db = db(ota_gain[0])
 print ota_gain_db
 alter vbrk_p acmag=0
 alter vbrk_n acmag=0
+reset
 alter iinj_p acmag=1
 alter iinj_n acmag=1
 ac dec 40 1 1e9
@@ -106,10 +113,12 @@ alter iinj_p acmag=0
 alter iinj_n acmag=0
 
 * output common-mode loop
+reset
 alter vbrk_cm acmag=1
 ac dec 40 1 1e9
 let tv_cm = -v(vctl_cmfb)/v(vctl_core)
 alter vbrk_cm acmag=0
+reset
 alter iinj_cm acmag=1
 ac dec 40 1 1e9
 let il_cm = -i(vbrk_cm)
@@ -129,10 +138,12 @@ print fc_cm pm_cm_deg
 alter iinj_cm acmag=0
 
 * input common-mode loop
+reset
 alter vbrk_icm acmag=1
 ac dec 40 1 1e9
 let tv_icm = -v(vsink_icm)/v(vsink_dac)
 alter vbrk_icm acmag=0
+reset
 alter iinj_icm acmag=1
 ac dec 40 1 1e9
 let il_icm = -i(vbrk_icm)

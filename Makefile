@@ -9,6 +9,7 @@ BLOCK_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune gm_ring readout_dig reado
 LONG := signoff/long/madder.toml
 # time points for one whole-modulator run outside CI, more than any run needs
 POINTS := 999999
+VERIFY_JOBS ?= $(shell nproc)
 
 MISMATCH := signoff/mismatch/madder.toml
 SAMPLES := 30
@@ -22,7 +23,7 @@ CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout picture build unit signoff test sim blocks long overload crossings mismatch pending clean
+.PHONY: all layout picture build unit signoff test sim blocks verify overload crossings mismatch pending clean
 
 all: test
 
@@ -51,7 +52,7 @@ pending:
 
 test: unit signoff pending
 
-# whole modulator at the typical corner, zero input and +0.4 FS, with the time first-order gear needs
+# whole modulator at the typical corner, zero input and +0.4 FS, run to completion
 sim:
 	$(SIGNOFF) sim $(LONG) transfer --corner tt --at level=0,0.4 --at points=$(POINTS)
 
@@ -59,30 +60,24 @@ sim:
 blocks:
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/madder.toml $$bench --corner $(CORNER) --schematic || exit 1; done
 
-# whole-modulator rows outside CI at the typical corner, figures and CPU time in runs/long.txt
-long:
-	mkdir -p runs
-	{ date -u; \
-	  /usr/bin/time -f "linearity: %U CPU-s, %e s wall" $(SIGNOFF) sim $(LONG) linearity --corner tt -D points=$(POINTS); \
-	  for bench in transfer startup; do \
-	    /usr/bin/time -f "$$bench: %U CPU-s, %e s wall" $(SIGNOFF) sim $(LONG) $$bench --corner tt --at points=$(POINTS); \
-	  done; \
-	} 2>&1 | tee runs/long.txt
+# whole-modulator runs to completion, side by side, one core each, recorded in runs/verify.txt
+verify: layout
+	$(PYTHON) scripts/verify.py --jobs $(VERIFY_JOBS)
 
 # overload recovery and unit-current extremes, recorded in runs/overload.txt
 overload:
 	mkdir -p runs
 	{ date -u; \
 	  for corner in ss_cold ff_hot; do \
-	    $(SIGNOFF) sim $(LONG) transfer --corner $$corner --at level=0.9 --at points=$(POINTS); \
-	    $(SIGNOFF) sim $(LONG) transfer --corner $$corner --at level=0.9 --at overdrive=0.3 --at points=$(POINTS); \
+	    $(SIGNOFF) sim $(LONG) transfer --corner $$corner --at level=0.9 --at settle=24 --at samples=32 --at points=$(POINTS); \
+	    $(SIGNOFF) sim $(LONG) transfer --corner $$corner --at level=0.9 --at overdrive=0.3 --at settle=24 --at samples=32 --at points=$(POINTS); \
 	  done; \
-	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu3=1 --at points=$(POINTS); \
-	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu0=1 --at iu1=1 --at iu2=1 --at points=$(POINTS); \
+	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu3=1 --at settle=24 --at samples=32 --at points=$(POINTS); \
+	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu0=1 --at iu1=1 --at iu2=1 --at settle=24 --at samples=32 --at points=$(POINTS); \
 	} 2>&1 | tee runs/overload.txt
 
 # recipes that pipe through tee keep the status of the command before it
-long overload mismatch crossings: .SHELLFLAGS := -o pipefail -c
+overload mismatch crossings: .SHELLFLAGS := -o pipefail -c
 
 # mismatch samples of the OTA offset and gain and of the untrimmed offset, every corner, in runs/mismatch.txt
 mismatch:

@@ -1,0 +1,104 @@
+import pytest
+
+import agreement
+import verify
+
+CONFIGURATION = {"late_changes": 0, "toggles": 1, "supply": 34.0e-6, "vod_mean": 0.120, "short_mean": 9.1000,
+                 "long_mean": 9.1050}
+
+
+def test_an_equal_run_passes_the_step_check():
+    assert verify.step_check(CONFIGURATION, dict(CONFIGURATION)) == []
+
+
+@pytest.mark.parametrize("change, found", [
+    ({"late_changes": 2}, "2 late changes"),
+    ({"toggles": 2}, "toggles_max 2 against 1"),
+    ({"supply": 34.4e-6}, "supply 34.400 against 34.000 uA"),
+    ({"supply": 33.6e-6}, "supply 33.600 against 34.000 uA"),
+    ({"vod_mean": 0.1235}, "mean vop - von 123.500 against 120.000 mV"),
+    ({"vod_mean": 0.1165}, "mean vop - von 116.500 against 120.000 mV"),
+])
+def test_the_step_check_names_what_moved(change, found):
+    assert verify.step_check(CONFIGURATION, CONFIGURATION | change) == [found]
+
+
+@pytest.mark.parametrize("change", [{"supply": 34.3e-6}, {"supply": 33.7e-6}, {"vod_mean": 0.1229},
+                                    {"vod_mean": 0.1171}])
+def test_the_step_check_allows_what_a_code_sequence_moves(change):
+    assert verify.step_check(CONFIGURATION, CONFIGURATION | change) == []
+
+
+def test_the_step_check_compares_against_the_configuration_in_both_orders():
+    other = CONFIGURATION | {"toggles": 2, "vod_mean": 0.130}
+    assert len(verify.step_check(CONFIGURATION, other)) == 2
+    assert len(verify.step_check(other, CONFIGURATION)) == 2
+
+
+@pytest.mark.parametrize("short, passes", [(9.1000, True), (9.1149, True), (9.1151, False), (9.0949, False)])
+def test_the_window_check(short, passes):
+    found = verify.window_check(CONFIGURATION | {"short_mean": short})
+    assert (found == []) == passes
+
+
+@pytest.mark.parametrize("model_mean, transistor_mean, expected", [(9.1, 9.1, 0.0), (9.165, 9.1, 1.0),
+                                                                    (9.1, 9.165, 1.0), (6.5, 3.25, 50.0)])
+def test_agreement_in_per_cent_of_full_scale(model_mean, transistor_mean, expected):
+    assert agreement.agreement_pct(model_mean, transistor_mean) == pytest.approx(expected)
+
+
+def test_circuit_hashes_follow_the_netlist_and_the_header(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt a\n.ends\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run\n.lib models tt\n.include cells.spice\nV1 a 0 1\n")
+    header, netlist = verify.circuit_hashes(deck)
+    deck.write_text("* run\n.lib models tt\n.include cells.spice\nV1 a 0 2\n")
+    assert verify.circuit_hashes(deck) == (header, netlist)
+    deck.write_text("* run\n.lib models ss\n.include cells.spice\nV1 a 0 1\n")
+    assert verify.circuit_hashes(deck) == (verify.circuit_hashes(deck)[0], netlist)
+    assert verify.circuit_hashes(deck)[0] != header
+    (tmp_path / "cells.spice").write_text(".subckt a\nR1 1 2 1k\n.ends\n")
+    assert verify.circuit_hashes(deck)[1] != netlist
+
+
+def test_circuit_hashes_of_a_command_deck(tmp_path):
+    (tmp_path / "header.spice").write_text(".lib models tt\n")
+    (tmp_path / "netlist.spice").write_text(".subckt a\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* deck\n.include {tmp_path / 'header.spice'}\n.include {tmp_path / 'netlist.spice'}\n")
+    header, netlist = verify.circuit_hashes(deck)
+    (tmp_path / "netlist.spice").write_text(".subckt b\n.ends\n")
+    assert verify.circuit_hashes(deck) == (header, verify.circuit_hashes(deck)[1])
+    assert verify.circuit_hashes(deck)[1] != netlist
+
+
+def test_a_deck_without_its_includes_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\nV1 a 0 1\n")
+    with pytest.raises(verify.VerifyError, match="no header and netlist"):
+        verify.circuit_hashes(deck)
+
+
+def test_printed_figures_of_a_command(tmp_path):
+    job = verify.Job("trim_tt", "trim", "tt", {})
+    (tmp_path / "signoff.log").write_text("trim tt: untrimmed_pct=0.1, trim_code=-7.0, offset_pct=-0.02\n"
+                                          "Not a sign-off.\n")
+    assert verify.printed(tmp_path, job) == {"untrimmed_pct": 0.1, "trim_code": -7.0, "offset_pct": -0.02}
+
+
+@pytest.mark.parametrize("log", ["trim tt: the post of bench trim exited with 1\n", "", "trim ff_hot: offset_pct=1\n"])
+def test_a_command_that_printed_no_figures_fails(tmp_path, log):
+    (tmp_path / "signoff.log").write_text(log)
+    with pytest.raises(verify.VerifyError, match="no figures"):
+        verify.printed(tmp_path, verify.Job("trim_tt", "trim", "tt", {}))
+
+
+def test_a_job_that_never_ran_is_recorded_so(tmp_path):
+    record = verify.measure(verify.Job("startup_tt", "startup", "tt", {}), tmp_path)
+    assert record["failure"] == "not run"
+
+
+def test_the_longest_runs_come_first():
+    names = [job.name for job in verify.jobs()]
+    assert names[:2] == ["step_reltol", "step_configuration"]
+    assert len(names) == len(set(names)) == 21

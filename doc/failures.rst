@@ -235,3 +235,23 @@ against 48 mV and more before, with peaks of 250 to 370 mV (input) and 106 to 17
 microseconds. The ss_cold output and both ff_hot errors leave little room under the 10 mV of the startup row.
 In the start-up runs of the whole modulator (make long configuration, 14 us) the loop now settles in 6.01 us at
 tt, 9.42 us at ss_cold and 5.03 us at ff_hot, inside the 10 us of the row.
+
+Loops operating point with the common-mode bypass left out
+----------------------------------------------------------
+Every ac analysis computes its own operating point, and the loops deck makes seven of them. With the common-mode
+sense bypass capacitors left out (the planted fault cmfb_bypass_dropped) the first operating point at ss_cold with
+the mixer attached converged by source stepping, but the second, started from the first one's solution, failed
+gmin and source stepping. ngspice then spent about 20 minutes in a transient operating point with the ring
+oscillating, and on a busy machine the run passed its time-out, so the fault counted as not caught. The deck now
+resets the circuit before each ac analysis, so that each operating point starts afresh as the first one does, and
+goes straight to source stepping, because gmin stepping never converged in this deck. At ss_cold with the fault
+both mixer cases then finish in about 50 CPU-s each (signoff sim, six runs in 306 CPU-s). The clean circuit gives
+the same margins as before (tt: 79.3, 85.6 and 88.6 degrees with the input open).
+
+Transconductor sweep under a short degeneration
+-----------------------------------------------
+The model bench took ictl at 37 levels of vop - von as 37 separate operating points. With the degeneration
+resistor a tenth of its length (the planted fault gm_degeneration_short) the point at +0.175 V failed gmin, source
+stepping and the transient operating point at tt, and the model bench stopped there. The levels are now one DC
+sweep, which starts each point from the last. It converged at every point in 2.4 CPU-s under the fault, and on the
+present circuit it gives the same ictl to within 1e-4.

@@ -3,7 +3,9 @@ Design review
 
 The plan of the modulator was reviewed before any circuit was designed, by reviewers who were given only the
 requirements and the plan and who worked concrete cases through it. A second reading of the plan and the
-specification added cases 11 to 15. Each case below failed on the plan as first written, or is a hazard the
+specification added cases 11 to 15. Cases 16 to 25 come from the review of the revised plan after the first
+circuit, and cases 26 to 38 from the review of the verification plan, made once the model, the trim search and the
+drawn array stood and the whole-modulator rows were still open. Each case below failed on the plan as first written, or is a hazard the
 plan must answer. The fix is part of the design, and the last column names the row or run that shows it.
 
 .. list-table::
@@ -116,8 +118,8 @@ plan must answer. The fix is part of the design, and the last column names the r
      - serious
      - The budget is written bench by bench in the README. Transfer, trim and model runs take a short window
        corrected for the integrator's charge. The linearity row stays open with a 'tool:' reason, and
-       ``make long`` runs the same benches outside CI with the time they need.
-     - README (CPU budget); ``make long``
+       ``make verify`` runs the same benches to completion outside CI.
+     - README (CPU budget); ``make verify``
    * - 17
      - A pending bench still runs, so a whole-modulator run that neither finishes nor stops can hold CI for
        hours.
@@ -131,7 +133,8 @@ plan must answer. The fix is part of the design, and the last column names the r
      - The transfer measurement prints the plain mean, the correction and the corrected mean, and fails when
        the correction exceeds 2 codes, when the override is set in the window or in the 8 samples before it,
        or when the 8-sample mean before the window lies more than 0.5 code from the window's mean. Vod is read
-       at the launch edges that bound the window, with the corner's own Cint from a replica in the bench.
+       at the launch edges that bound the window, with the run's own Cint and unit current from replicas in the
+       bench.
      - unit tests in tests/test_transfer.py (known charge step, 10-code step, override in and before the
        window, correction over 2 codes)
    * - 19
@@ -151,7 +154,7 @@ plan must answer. The fix is part of the design, and the last column names the r
      - A halving check at 0.005 code passes a corrected mean almost by construction.
      - moderate
      - The halving check also requires the first 20 codes after reset release to agree.
-     - not run yet (needs a finished run at tt and +0.4 FS with the step halved and reltol divided by 10)
+     - superseded by the step check of case 32
    * - 22
      - The whole-modulator mismatch run was made conditional on the budget.
      - moderate
@@ -175,7 +178,7 @@ plan must answer. The fix is part of the design, and the last column names the r
      - While rst_n is low, switches short the virtual grounds to each other and the integrator outputs to each
        other. Each common mode stays with its own servo, the ring runs near its balanced frequency, and the loop
        starts from its middle code at release.
-     - startup row at every corner (``make long`` outside CI)
+     - startup row at every corner (``make verify`` outside CI)
    * - 25
      - Common modes after power-up. The DAC sources come up before the sink gate, the input servo can move the
        sink current only 23% either side of balance, the resistive common-mode sense lags the outputs by several
@@ -185,4 +188,90 @@ plan must answer. The fix is part of the design, and the last column names the r
      - The input servo dumps every input finger and degenerates its pair with a resistor between split tails. The
        output sense is buffered by followers and averages through 3 MOhm, and the error pair's tail copy is
        cascoded.
-     - cm_startup block bench at every corner; startup row (``make long`` outside CI)
+     - cm_startup block bench at every corner; startup row (``make verify`` outside CI)
+   * - 26
+     - The model meets its SNDR row at every corner, but the model command also ran a whole-modulator run at
+       +0.4 FS, which stops on its CI budget, and a command that exits non-zero voids every figure it printed.
+     - serious
+     - The model bench runs the block benches and the model alone. A separate agreement bench compares the model
+       with one whole-modulator run.
+     - sndr and sndr_stretch in CI; the planted fault gm_degeneration_short, caught by sndr
+   * - 27
+     - Looser option sets are a lottery. First-order gear with reltol 1e-3 finished at tt in less than half the
+       time of reltol 1e-4 but stopped on a NaN at ss_cold and ff_hot, and other loosened sets stopped at tt.
+     - serious
+     - The configuration keeps reltol 1e-4. Whole-modulator figures come from runs to completion outside CI, and
+       a failed run is recorded, never rerun with a looser set.
+     - ``make verify`` (runs/verify.txt)
+   * - 28
+     - CI spent most of its time on more than 20 whole-modulator runs that cannot finish (4 to 5 CPU-minutes each),
+       and the CMFB fault spent about 20 minutes in one transient operating point, so CI failed on a busy machine.
+     - serious
+     - Stopped runs cost about one CPU-minute (300 time points). The loops deck resets before each ac analysis and
+       goes straight to source stepping. CI's wall and CPU time are recorded.
+     - README (CPU budget of CI); doc/failures.rst (loops operating point)
+   * - 29
+     - The transistor figures were of older circuits, and linearity, the trimmed offset, the agreement and
+       transfer at ss_cold had no figure at all.
+     - serious
+     - ``make verify`` and ``make linearity`` on the present circuit, and a figure counts only from a finished
+       run of the present circuit.
+     - runs/verify.txt, README results table
+   * - 30
+     - A transfer run settled for 24 samples although the loop locks within about 4 after the integrator reset.
+     - moderate
+     - Reset, 10 samples of lock and settling guard, and a window of at least 8 samples.
+     - the short-window comparison of the step check (8 against 32 samples of one run)
+   * - 31
+     - ``make verify`` and ``make linearity`` together are over 40 CPU-hours, and the +0.4 FS linearity level
+       alone is longer than a session.
+     - serious
+     - Linearity gets a target of its own. ``make verify`` takes the short window for the agreement too, and
+       runs the reltol/10 case on a short deck.
+     - CPU and wall time of each run in runs/verify.txt
+   * - 32
+     - The halving check cannot fail, because charge balance pins the corrected mean to within about 0.004 code
+       between two valid runs.
+     - serious
+     - The step check compares what a time step can move: late changes (none), toggles_max (equal), the supply
+       current (within 1%) and the window's mean vop - von (within 3 mV), between the configuration's run and
+       runs with reltol divided by 10 and with the maximum step halved. The corrected means are printed for the
+       record.
+     - ``make verify`` step check, and tests/test_verify.py
+   * - 33
+     - A mend reruns one bench at one corner while the other figures stay from the unmended circuit.
+     - serious
+     - Each record carries hashes of the model header and of the netlist that its run read. The README takes a
+       figure only while the netlist hash matches the present circuit.
+     - runs/verify.txt and the README results table
+   * - 34
+     - Two 'tool:' reasons were untrue. The supply-current run fits CI, and the stopped runs were said to stop
+       inside reset when they stopped after release.
+     - serious
+     - The transfer run at tt and zero input finishes in CI, so supply_current is judged there. Each reason says
+       where its CI run stops.
+     - supply_current in CI; signoff/pending
+   * - 35
+     - With 8 settling samples the override check falls on the first sample after release, in which the override
+       is still set about one time in four, so every run at that corner is refused.
+     - serious
+     - 10 settling samples.
+     - transfer and trim runs at every corner
+   * - 36
+     - The correction divided by the nominal unit current. With the unit current 2.5% off and a correction of 1.3
+       codes the error is 0.0325 code, the whole trimmed-offset limit.
+     - moderate
+     - The correction takes the run's own unit current from a replica cell on the DAC's bias, and the trim bench
+       refuses a correction above 0.5 code.
+     - tests/test_transfer.py (replica currents 5% either side of nominal, a tighter limit); offset_trimmed
+   * - 37
+     - The error budget still counted a 256-sample measurement (0.12%), which the build no longer makes.
+     - minor
+     - The corrected window's residue, about 0.005 code (0.08%). The budget sums to 0.45%.
+     - datasheet error budget
+   * - 38
+     - CI's CPU time grows with the agreement bench and the SNDR fault, which repeat the model's block runs.
+     - minor
+     - The agreement bench runs its whole-modulator run first and stops when that run stops. CI's CPU time is
+       recorded and kept within what a 2-core machine finishes in 120 minutes.
+     - README (CPU budget of CI)

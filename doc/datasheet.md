@@ -109,8 +109,8 @@ error budget of the trimmed offset is therefore:
 | OTA input offset, sigma at most 0.25 mV, Vos/100 kOhm through the mixer | 0.077% FS |
 | Ring-centre shift through the OTA gain (at least 52 dB at ff_hot) and the mixer | 0.063% FS |
 | Offset drift from 1.2 V and 27 C to any corner | 0.15% FS |
-| Measurement of the trimmed offset, 256 samples | 0.12% FS |
-| Sum | 0.49% FS against 0.5% FS |
+| Residue of the charge-corrected measurement window, about 0.005 code | 0.08% FS |
+| Sum | 0.45% FS against 0.5% FS |
 
 ## Area
 

@@ -255,3 +255,20 @@ resistor a tenth of its length (the planted fault gm_degeneration_short) the poi
 stepping and the transient operating point at tt, and the model bench stopped there. The levels are now one DC
 sweep, which starts each point from the last. It converged at every point in 2.4 CPU-s under the fault, and on the
 present circuit it gives the same ictl to within 1e-4.
+
+Charge on the input nodes at the edges of a short window
+--------------------------------------------------------
+The charge correction assumes that, at each launch edge, all the charge delivered so far sits on Cint, so that
+vop - von tells it. It does not. The OTA's open-loop gain at the loop's own frequencies is only some tens, and
+the virtual grounds move by up to +-9 mV differentially (startup run at tt, make verify), so part of each
+sample's charge is still on the input nodes when the next edge comes. A least-squares fit of the per-sample steps
+of vop - von in the +0.4 FS transfer runs (make verify, tt and ff_hot) gives 52% and 49% of a sample's charge in
+its own step and 35% and 37% in the next one, with an rms residual of 0.002 code. Over 8 samples this leaves an
+error of about a third of a code times the difference between the code before the window and the window's last
+code, divided by 8: up to 0.06 code. Moving the window of the tt run by one or two samples moved the corrected
+mean between 9.037 and 9.161, while the fit's balance point, the code at which vop - von would stand still, is
+9.0929 against the 9.0934 that the run's own unit current gives (ff_hot: 9.0761 against 9.0768). The modulator
+itself is exact to 0.001 code there. The 8-sample corrected mean is therefore good to about 0.06 code (0.9% FS),
+enough for the transfer row's 2% but not for the trimmed offset's 0.5% or a 1% agreement, and the window or the
+correction has to change before those rows can rest on it. The fit was made by hand on the two runs and is not
+part of the benches.

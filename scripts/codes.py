@@ -149,3 +149,24 @@ def settled_from(codes_stream, input_cm_error, output_cm_error, target=MIDSCALE,
     if count - first < tail:
         raise MeasureError(f"the loop never settled: only {count - first} good samples at the end of the run")
     return int(first)
+
+
+def balance_point(stream, steps, least_gain=0.3, most_gain=1.5, residual_limit=0.05, condition_limit=1e3):
+    """The code at which the integrator would stand still, from the steps of vop - von over each sample.
+
+    steps[k] is the change over sample k in codes (2 Iu Ts / Cint a code). A sample's charge reaches the
+    integrator partly within the sample and partly in the next one, so each step is fitted as
+    now * (balance - code[k]) + later * (balance - code[k - 1]). Returns (balance, now, later, rms residual).
+    """
+    stream, steps = np.asarray(stream, float), np.asarray(steps, float)
+    if len(stream) != len(steps) or len(stream) < 7 or not np.all(np.isfinite(steps)):
+        raise MeasureError("a balance fit needs seven or more samples with a finite step each")
+    design = np.column_stack([-stream[1:], -stream[:-1], np.ones(len(stream) - 1)])
+    if np.linalg.cond(design) > condition_limit:
+        raise MeasureError("the codes vary too little to fit the integrator's steps")
+    (now, later, constant), *_ = np.linalg.lstsq(design, steps[1:], rcond=None)
+    residual = float(np.sqrt(np.mean((design @ [now, later, constant] - steps[1:]) ** 2)))
+    if not least_gain <= now + later <= most_gain or residual > residual_limit:
+        raise MeasureError(f"the integrator's steps do not fit a one-sample lag (gains {now:.3f} and {later:.3f}, "
+                           f"rms residual {residual:.4f} code)")
+    return float(constant / (now + later)), float(now), float(later), residual

@@ -22,6 +22,8 @@ CORRECTION_LIMIT = 2.0
 REPLICA_CHARGE = 100e-15
 REPLICA_READ = 200e-9
 UNIT_SPREAD = 0.25
+# The first samples after release carry the hold flip-flops' reset state, so a balance fit starts after them.
+BALANCE_FIRST = 2
 
 
 class Transfer(NamedTuple):
@@ -173,6 +175,23 @@ def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, corre
     supply = -codes.mean_between(time, vector(vectors, "i(vdd)", "vdd#branch"), start, stop)
     vod_mean = codes.mean_between(time, vod, start, stop)
     return Transfer(plain + correction, level, toggles, supply, plain, correction, len(late), unit, cint, vod_mean)
+
+
+def balance(folder, vdd, first=BALANCE_FIRST, raw_name="transfer.raw"):
+    """The fitted balance code of a run, with its two gains and rms residual, from sample first on."""
+    vectors = rawfile.read(folder / raw_name)
+    time = vectors["time"]
+    release = release_time(time, vector(vectors, "rst_n"), vdd)
+    edges = codes.launch_edges(time, vector(vectors, "clk"), vdd, after=release)
+    stream = codes.sample_codes(time, [vector(vectors, f"d{cell}") for cell in range(codes.CELLS)], vdd, edges)
+    if len(stream) < first + 7:
+        raise codes.MeasureError(f"{len(stream)} samples after reset, too few for a balance fit from sample {first}")
+    edges = edges[first:len(stream) + 1]
+    unit = codes.mean_between(time, vector(vectors, "i(vur)", "vur#branch"), edges[0], edges[-1])
+    cint = replica_capacitance(time, vector(vectors, "cref"))
+    vod = np.interp(edges, time, vector(vectors, "xdut.vop") - vector(vectors, "xdut.von"))
+    steps = np.diff(vod) * cint / (2 * unit * np.diff(edges))
+    return codes.balance_point(stream[first:], steps)
 
 
 def main():

@@ -102,9 +102,12 @@ def run_jobs(selected, parallel):
 
 
 def digest(*paths):
+    """A hash of the files' lines other than comments, since signoff heads each netlist with the bench's name."""
     hashed = hashlib.sha256()
     for path in paths:
-        hashed.update(Path(path).read_bytes())
+        for line in Path(path).read_text().splitlines():
+            if not line.lstrip().startswith("*"):
+                hashed.update(line.encode() + b"\n")
     return hashed.hexdigest()[:12]
 
 
@@ -159,6 +162,7 @@ def measure(job, out):
                 run = transfer.measure(case, vdd, settle=job.settings.get("settle"), count=count)
                 record |= {f"{prefix}{name}": value for name, value in run._asdict().items()}
             record["error_pct"] = codes.error_pct(record["mean"], record["level"])
+            record |= balance_record(case, vdd, record["level"])
         elif job.bench == "startup":
             record["header"], record["netlist"] = circuit_hashes(case / "run.sp")
             vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (case / "run.sp").read_text())[1])
@@ -169,9 +173,23 @@ def measure(job, out):
             decks = sorted(case.glob("*/deck.sp"))
             deck = case / "trimmed" / "deck.sp" if job.bench == "trim" else decks[0]
             record["header"], record["netlist"] = circuit_hashes(deck)
+            if job.bench == "trim":
+                vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", Path(re.findall(r"(?m)^\.include\s+(\S+)",
+                                                                                 deck.read_text())[0]).read_text())[1])
+                record |= balance_record(deck.parent, vdd, 0.0)
     except (VerifyError, codes.MeasureError, rawfile.RawError, OSError, TypeError, ValueError) as error:
         record["failure"] = str(error)
     return record
+
+
+def balance_record(folder, vdd, level):
+    """The fitted balance code of a finished run and its distance from ideal, or why the fit was refused."""
+    try:
+        balance, now, later, residual = transfer.balance(folder, vdd)
+    except codes.MeasureError as error:
+        return {"balance_failure": str(error)}
+    return {"balance": balance, "balance_now": now, "balance_later": later, "balance_residual": residual,
+            "balance_error_pct": (balance - codes.ideal_code(level)) / codes.MIDSCALE * 100}
 
 
 def step_check(configuration, other, supply_tolerance=SUPPLY_TOLERANCE, vod_tolerance=VOD_TOLERANCE):
@@ -209,11 +227,20 @@ def write_record(selected):
             return "not run"
         return f"{record['cpu_s']:.0f} CPU-s, {record['wall_s']:.0f} s wall"
 
+    def balance_columns(record):
+        if "balance" not in record:
+            refusals.append(f"{record['name']}: balance fit refused: {record.get('balance_failure', 'not made')}")
+            return f"{'refused':>8} {'':>8}"
+        return f"{record['balance']:>8.4f} {record['balance_error_pct']:>+8.3f}"
+
+    refusals = []
+
     def fail_line(record):
         return f"{record['name']:<24} {record['corner']:<8} FAILED: {record['failure']} ({cost(record)})"
 
     header = (f"{'run':<24} {'corner':<8} {'level':>6} {'plain':>8} {'correct':>8} {'mean':>8} {'error%':>7} "
-              f"{'toggles':>7} {'idd_uA':>7} {'unit_nA':>7} {'late':>4} {'netlist':>12}  cost")
+              f"{'toggles':>7} {'idd_uA':>7} {'unit_nA':>7} {'late':>4} {'balance':>8} {'bal_err%':>8} "
+              f"{'netlist':>12}  cost")
     lines += ["## transfer and step check", header]
     for record in records.values():
         if not record["name"].startswith(("transfer", "step")):
@@ -224,7 +251,7 @@ def write_record(selected):
         lines.append(f"{record['name']:<24} {record['corner']:<8} {record['level']:>+6.2f} {record['plain']:>8.4f} "
                      f"{record['correction']:>+8.4f} {record['mean']:>8.4f} {record['error_pct']:>7.3f} "
                      f"{record['toggles']:>7d} {record['supply'] * 1e6:>7.3f} {record['unit'] * 1e9:>7.2f} "
-                     f"{record['late_changes']:>4d} {record['netlist']:>12}  {cost(record)}")
+                     f"{record['late_changes']:>4d} {balance_columns(record)} {record['netlist']:>12}  {cost(record)}")
 
     lines += ["", "## startup", f"{'run':<24} {'corner':<8} {'settle_us':>9} {'late':>4} {'netlist':>12}  cost"]
     for record in records.values():
@@ -234,18 +261,18 @@ def write_record(selected):
                          f"{record['late_changes']:>4d} {record['netlist']:>12}  {cost(record)}")
 
     lines += ["", "## trim", f"{'run':<24} {'corner':<8} {'untrim%':>8} {'code':>4} {'plain':>8} {'correct':>8} "
-              f"{'mean':>8} {'offset%':>8} {'late':>4} {'netlist':>12}  cost"]
+              f"{'mean':>8} {'offset%':>8} {'late':>4} {'balance':>8} {'bal_off%':>8} {'netlist':>12}  cost"]
     for record in records.values():
         if record["name"].startswith("trim"):
             lines.append(fail_line(record) if "failure" in record else
                          f"{record['name']:<24} {record['corner']:<8} {record['untrimmed_pct']:>+8.4f} "
                          f"{record['trim_code']:>+4.0f} {record['code_plain']:>8.4f} {record['code_correction']:>+8.4f} "
                          f"{record['code_mean']:>8.4f} {record['offset_pct']:>+8.4f} {record['late_changes']:>4.0f} "
-                         f"{record['netlist']:>12}  {cost(record)}")
+                         f"{balance_columns(record)} {record['netlist']:>12}  {cost(record)}")
 
     lines += ["", "## model and agreement at +0.4 FS",
               f"{'corner':<8} {'sndr_dB':>8} {'lambda':>7} {'model':>8} {'transistor':>10} {'agree%':>7} "
-              f"{'netlist':>12}  cost"]
+              f"{'balance':>8} {'agree_bal%':>10} {'netlist':>12}  cost"]
     for corner in CORNERS:
         model, level = records[f"model_{corner}"], records[f"transfer_{corner}_{AGREEMENT_LEVEL:+.1f}"]
         if "failure" in model or "failure" in level:
@@ -253,6 +280,8 @@ def write_record(selected):
             continue
         lines.append(f"{corner:<8} {model['sndr_db']:>8.2f} {model['lambda']:>7.3f} {model['code_mean_model']:>8.4f} "
                      f"{level['mean']:>10.4f} {agreement.agreement_pct(model['code_mean_model'], level['mean']):>7.3f} "
+                     f"{level.get('balance', float('nan')):>8.4f} "
+                     f"{agreement.agreement_pct(model['code_mean_model'], level.get('balance', float('nan'))):>10.3f} "
                      f"{model['netlist']:>12}  {cost(model)}")
 
     lines += ["", "## step check at tt and +0.4 FS, 12 samples after 10"]
@@ -275,6 +304,14 @@ def write_record(selected):
         lines.append(f"short window: {'passes' if not failures else 'FAILS: ' + failures[0]} (corrected mean "
                      f"{configuration['short_mean']:.4f} over {SHORT_SAMPLES}, {configuration['long_mean']:.4f} "
                      f"over {LONG_SAMPLES})")
+    lines += ["", "## balance fits",
+              "balance is the code at which vop - von would stand still, fitted over the samples from the third after",
+              "release, each step taken as a share of its own sample's charge and a share of the last sample's"]
+    for record in records.values():
+        if "balance" in record:
+            lines.append(f"{record['name']:<24} shares {record['balance_now']:.3f} and {record['balance_later']:.3f}, "
+                         f"rms residual {record['balance_residual']:.4f} code")
+    lines += refusals
     total = sum(record.get("cpu_s", 0) for record in records.values())
     longest = max(records.values(), key=lambda record: record.get("cpu_s", 0))
     lines += ["", f"total {total:.0f} CPU-s; longest run {longest['name']}, {cost(longest)}"]

@@ -197,3 +197,46 @@ def test_mean_outside_the_run_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(codes.MeasureError):
         codes.mean_between(time, time, 0.5e-6, 2e-6)
+
+
+def lagged_steps(stream, balance, now, later):
+    stream = np.asarray(stream, float)
+    steps = np.zeros(len(stream))
+    steps[1:] = now * (balance - stream[1:]) + later * (balance - stream[:-1])
+    return steps
+
+
+@pytest.mark.parametrize("balance, now, later", [(9.0929, 0.52, 0.35), (3.2471, 0.35, 0.52), (6.5, 1.0, 0.0)])
+def test_balance_point_of_lagged_steps(balance, now, later):
+    stream = [9, 8, 8, 10, 11, 10, 9, 8, 8, 10, 9, 9, 10, 9, 9, 8, 9, 9, 10, 10]
+    stream = [code - round(9.0929 - balance) for code in stream]
+    found = codes.balance_point(stream, lagged_steps(stream, balance, now, later))
+    assert found[0] == pytest.approx(balance, abs=1e-9)
+    assert found[1:3] == pytest.approx((now, later), abs=1e-9)
+
+
+def test_balance_point_is_not_the_plain_mean():
+    stream = [9, 9, 10, 9, 9, 9, 10, 9, 9, 8, 10, 9]
+    found = codes.balance_point(stream, lagged_steps(stream, 9.4, 0.5, 0.4))
+    assert found[0] == pytest.approx(9.4) and abs(np.mean(stream) - 9.4) > 0.2
+
+
+def test_balance_point_refuses_codes_that_only_alternate():
+    stream = [6, 7] * 10
+    with pytest.raises(codes.MeasureError, match="vary too little"):
+        codes.balance_point(stream, lagged_steps(stream, 6.5, 0.5, 0.4))
+
+
+def test_balance_point_refuses_steps_that_do_not_fit():
+    stream = [9, 8, 8, 10, 11, 10, 9, 8, 8, 10, 9, 9]
+    steps = lagged_steps(stream, 9.1, 0.5, 0.4)
+    steps[5] += 0.5
+    with pytest.raises(codes.MeasureError, match="do not fit"):
+        codes.balance_point(stream, steps)
+
+
+@pytest.mark.parametrize("stream, steps", [([9, 8, 10], [0, 1, -1]), ([9, 8, 10, 9, 9, 8, 10, 9], [0.0] * 7),
+                                           ([9, 8, 10, 9, 9, 8, 10, 9], [0, 1, np.nan, 0, 0, 0, 1, 0])])
+def test_balance_point_refuses_short_or_garbled_input(stream, steps):
+    with pytest.raises(codes.MeasureError, match="seven or more"):
+        codes.balance_point(stream, steps)

@@ -402,3 +402,27 @@ def test_raw_reader_takes_ascii_and_binary(tmp_path, raw_writer):
 def test_raw_reader_refuses_a_garbled_header():
     with pytest.raises(rawfile.RawError, match="garbled variable line"):
         rawfile.read(ROOT / "tests" / "cases" / "cut_raw_header.txt")
+
+
+def test_balance_of_a_run_whose_integrator_lags(tmp_path, raw_writer):
+    stream = [6, 8, 8, 10, 11, 10, 9, 8, 8, 10, 9, 9, 10, 9, 9, 8, 9, 9, 10, 10] + repeat([9, 9, 10], 180)
+    synthetic_run(tmp_path, raw_writer, stream, 0.4, settle=10, samples=8)
+    vectors = rawfile.read(tmp_path / "transfer.raw")
+    time = vectors["time"]
+
+    # vop - von at each launch edge from a sample's charge, 55% within it and 35% in the next one
+    code_volts = 2 * 250e-9 * PERIOD / CINT
+    steps = [code_volts * (0.55 * (9.1 - now) + 0.35 * (9.1 - before)) for before, now in zip(stream, stream[1:])]
+    at_edges = np.concatenate(([0.0, 0.0], np.cumsum(steps)))
+    vod = np.interp(time, LAUNCHES[:len(at_edges)], at_edges)
+    vectors["v(xdut.vop)"], vectors["v(xdut.von)"] = 0.6 + vod / 2, 0.6 - vod / 2
+    raw_writer(tmp_path / "transfer.raw", vectors)
+    balance, now, later, residual = transfer.balance(tmp_path, VDD)
+    assert balance == pytest.approx(9.1, abs=1e-4)
+    assert (now, later) == pytest.approx((0.55, 0.35), abs=1e-3)
+
+
+def test_balance_refuses_a_run_without_its_unit_replica(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, leave_out=["i(vur)"])
+    with pytest.raises(codes.MeasureError, match="no vector i\\(vur\\)"):
+        transfer.balance(tmp_path, VDD)

@@ -57,6 +57,8 @@ def test_circuit_hashes_follow_the_netlist_and_the_header(tmp_path):
     deck.write_text("* run\n.lib models ss\n.include cells.spice\nV1 a 0 1\n")
     assert verify.circuit_hashes(deck) == (verify.circuit_hashes(deck)[0], netlist)
     assert verify.circuit_hashes(deck)[0] != header
+    (tmp_path / "cells.spice").write_text("* The cells of bench other\n.subckt a\n.ends\n")
+    assert verify.circuit_hashes(deck)[1] == netlist
     (tmp_path / "cells.spice").write_text(".subckt a\nR1 1 2 1k\n.ends\n")
     assert verify.circuit_hashes(deck)[1] != netlist
 

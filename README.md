@@ -200,8 +200,8 @@ then prints signoff/pending. Other targets:
 
 | Target | What it runs |
 |---|---|
-| make sim | the whole modulator at the typical corner, zero input and +0.4 FS, with the time-point budget of make long |
-| make long | linearity, transfer and start-up at the typical corner outside CI, recorded in runs/long.txt |
+| make sim | the whole modulator at the typical corner, zero input and +0.4 FS, run to completion |
+| make verify | every whole-modulator bench but linearity run to completion at tt, ss_cold and ff_hot, side by side with one core each (VERIFY_JOBS, all cores by default), recorded in runs/verify.txt |
 | make layout | the DAC array, drawn by layout/dac.tcl into build/layout/dac.gds (doc/dac_layout.png is made by make picture) |
 | make blocks | every block bench at one corner (CORNER=tt by default) |
 | make overload | power-up at +0.9 FS, a step from +1.2 to +0.9 FS at ss_cold and ff_hot, and the unit-current extremes at ff_hot, recorded in runs/overload.txt |
@@ -212,25 +212,27 @@ then prints signoff/pending. Other targets:
 
 | Bench | Kind | Prints | Rows |
 |---|---|---|---|
-| transfer | deck benches/transfer.sp, post scripts/transfer.py | code_mean, error_pct, toggles_max, idd_ua | transfer, single_toggle, supply_current |
+| transfer | deck benches/transfer.sp, post scripts/transfer.py | code_plain, code_correction, code_mean, error_pct, toggles_max, idd_ua, unit_na, late_changes | transfer, single_toggle, supply_current |
 | linearity | command scripts/linearity.py | inl_pct | linearity |
 | dacunit | deck benches/dacunit.sp | iunit_na | dac_unit_sigma |
 | loops | deck benches/loops.sp | pm_dm_deg, pm_cm_deg, pm_icm_deg, ota_gain_db | pm_differential, pm_common_mode, pm_input_cm |
 | startup | deck benches/startup.sp, post scripts/startup.py | settle_us | startup |
-| trim | command scripts/trim.py | untrimmed_pct, trim_code, offset_pct | offset_trimmed, offset_untrimmed |
-| model | command scripts/model.py | sndr_db, lambda, code_mean_model, agreement_pct | sndr, sndr_stretch, model_agreement |
+| trim | command scripts/trim.py | untrimmed_pct, trim_code, code_plain, code_correction, offset_pct | offset_trimmed, offset_untrimmed |
+| model | command scripts/model.py | sndr_db, lambda, code_mean_model, sndr and lambda at u = -8 and +7 | sndr, sndr_stretch |
+| agreement | command scripts/agreement.py | code_mean_transistor, code_mean_model, agreement_pct | model_agreement |
 | sar | command scripts/sar.py | failures, reset_unknowns | sar_bench, sar_reset |
 | flow | command flow/flow.py | violations, setup_slack_ns, hold_slack_ns, area_um2 | flow_violations, setup_slack, hold_slack |
 | dacunit (signoff/dac.toml) | deck benches/dacunit_array.sp on the extracted array | iunit_na | dac_unit_sigma_extracted |
 
-Whole-modulator decks release reset at 1 us, wait 24 samples and measure 32 (128 for linearity, 64 for the
-trimmed offset). The post script samples d0..d12 three quarters of a clock period after each rising clock edge,
-adds the integrator's charge at the window's two edges to the mean (with Cint from a replica capacitor in the
-bench), and refuses the run when the correction exceeds 2 codes, when the override is set in the window or the 8
-samples before it, when the loop has not settled, when any mark or the override changes more than 5 ns after a
-clock edge, or when the time-point budget ended the run. Toggles are counted from reset release. The trim bench
-adds a known offset current at the input (+37 nA at tt, -33 nA at ss_cold, +29 nA at ff_hot), so that a reversed
-or dead trim would show.
+Whole-modulator decks release reset at 1 us, wait 10 samples and measure 8 (128 for linearity). The post script
+samples d0..d12 three quarters of a clock period after each rising clock edge and adds the integrator's charge at
+the window's two edges to the mean. It takes Cint from a replica capacitor in the bench and the unit current from a
+replica unit cell on the DAC's own bias, averaged over the window. It refuses the run when the correction exceeds 2
+codes (0.5 in the trim bench), when the override is set in the window or the 8 samples before it, when the loop has
+not settled, when any mark or the override changes more than 5 ns after a clock edge, or when the time-point
+budget ended the run. The start-up bench refuses late changes the same way. Toggles are counted from reset
+release. The trim bench adds a known offset current at the input (+37 nA at tt, -33 nA at ss_cold, +29 nA at
+ff_hot), so that a reversed or dead trim would show.
 
 ## Layout, logic and model
 
@@ -250,11 +252,11 @@ search returns -7 against the +37 nA bench offset.
 
 | Patch | Caught by |
 |---|---|
-| tests/faults/cmfb_bypass_dropped.patch (CMFB sense bypass capacitors left out) | pm_common_mode, 50.1 deg at tt and 38.1 deg at ff_hot |
+| tests/faults/cmfb_bypass_dropped.patch (CMFB sense bypass capacitors left out) | pm_common_mode: 50.1 deg at tt, 47.8 deg at ss_cold and 38.1 deg at ff_hot (worst mixer case each, schematic, `signoff sim` of loops on a patched copy, 306 CPU-s for the six runs) |
+| tests/faults/gm_degeneration_short.patch (the gm degeneration drawn 3.73 um for 37.3 um) | sndr: the model gives 38.7 dB at ss_cold with a loop coefficient of 2.24, 51.9 dB at tt and 61.3 dB at ff_hot (model bench on a patched copy, 2,796 CPU-s for the three corners on a busy machine) |
 | tests/faults/trim_sar_sign_reversed.patch (a trial bit kept above midscale) | sar_bench, 17 failing cases |
 | tests/faults/dac_vbu_strap_off_by_one.patch (a unit half's gate strap missing) | LVS of the DAC array |
-| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: it lowered the model's SNDR at ff_hot only from 60.0 to 57.8 dB (circuit before the OTA resize), so the sndr row would not catch it |
-| tests/faults/gm_degeneration_short.patch (the gm degeneration drawn 3.73 um for 37.3 um) | not entered: it lowered the model's SNDR at ss_cold from 60.5 to 40.5 dB (loop coefficient 2.24, circuit before the OTA resize), but in CI the model command exits non-zero without it (see signoff/pending) |
+| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: on the circuit before the OTA resize it lowered the model's SNDR at ff_hot only from 60.0 to 57.8 dB, so the sndr row would not catch it |
 
 ## Reference
 

@@ -270,5 +270,5 @@ mean between 9.037 and 9.161, while the fit's balance point, the code at which v
 9.0929 against the 9.0934 that the run's own unit current gives (ff_hot: 9.0761 against 9.0768). The modulator
 itself is exact to 0.001 code there. The 8-sample corrected mean is therefore good to about 0.06 code (0.9% FS),
 enough for the transfer row's 2% but not for the trimmed offset's 0.5% or a 1% agreement, and the window or the
-correction has to change before those rows can rest on it. The fit was made by hand on the two runs and is not
-part of the benches.
+correction has to change before those rows can rest on it. make verify records the fitted balance code beside
+each corrected mean (runs/verify.txt, scripts/verify.py), while the rows still read the corrected mean.

@@ -149,9 +149,10 @@ First-order gear with reltol = 1e-4 is the one option set whose runs finish with
 modulator at tt and zero input it reached 7.3 us in 6,000 accepted time points and 680 CPU-s (93 CPU-s for each
 simulated microsecond, signoff sim of transfer with the CI configuration). A transfer run of 24 samples of
 settling and a window of 32 (30 us) then needs about 46 CPU minutes, and a linearity run of 128 cycles (77 us)
-about two hours. The whole-modulator rows therefore stay open with a 'tool:' reason, each run in CI stops on a
-budget of 4,000 time points (about 8 CPU minutes), and ``make long`` runs the same benches with the time that
-they need.
+about two hours. The whole-modulator rows therefore stay open with a 'tool:' reason, and each run in CI stopped
+on a budget of 4,000 time points (about 8 CPU minutes) while a make target ran the same benches with the time
+that they need. Today CI finishes the transfer run at tt and zero input, stops every other one after 300 time
+points, and ``make verify`` runs them all to completion.
 
 Ring balanced near 400 kHz
 --------------------------

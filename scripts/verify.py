@@ -102,13 +102,13 @@ def run_jobs(selected, parallel):
 
 
 def digest(*paths):
-    """A hash of the files' lines other than comments, since signoff heads each netlist with the bench's name."""
-    hashed = hashlib.sha256()
-    for path in paths:
-        for line in Path(path).read_text().splitlines():
-            if not line.lstrip().startswith("*"):
-                hashed.update(line.encode() + b"\n")
-    return hashed.hexdigest()[:12]
+    """A hash of the files' lines other than comments, in sorted order.
+
+    signoff heads each netlist with the bench's name and orders the cells by bench, so neither may change the hash.
+    """
+    lines = sorted(line for path in paths for line in Path(path).read_text().splitlines()
+                   if line.strip() and not line.lstrip().startswith("*"))
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:12]
 
 
 def circuit_hashes(deck):

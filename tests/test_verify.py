@@ -63,6 +63,15 @@ def test_circuit_hashes_follow_the_netlist_and_the_header(tmp_path):
     assert verify.circuit_hashes(deck)[1] != netlist
 
 
+def test_the_netlist_hash_ignores_the_order_of_cells(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(".subckt a\nR1 1 2 1k\n.ends\n.subckt b\nC1 1 2 1p\n.ends\n")
+    second.write_text("* other bench\n.subckt b\nC1 1 2 1p\n.ends\n.subckt a\nR1 1 2 1k\n.ends\n")
+    assert verify.digest(first) == verify.digest(second)
+    second.write_text(".subckt b\nC1 1 2 2p\n.ends\n.subckt a\nR1 1 2 1k\n.ends\n")
+    assert verify.digest(first) != verify.digest(second)
+
+
 def test_circuit_hashes_of_a_command_deck(tmp_path):
     (tmp_path / "header.spice").write_text(".lib models tt\n")
     (tmp_path / "netlist.spice").write_text(".subckt a\n.ends\n")

@@ -26,81 +26,87 @@ phases rotate around the ring, the DAC cells rotate too, which gives data-weight
 ## Results
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make test` on this revision ends in SIGNOFF
-OPEN: every row that fails is listed in signoff/pending, and nothing is signed off. Figures marked "CI" come from
-the previous landed CI run on the schematic and must be read again from the next one.
+OPEN: every row that fails is listed in signoff/pending, and nothing is signed off. "CI" in the table is the run of
+.ci/run on a clean clone of this revision described under CPU budget of CI. "make verify" is runs/verify.txt, whose
+runs all read the netlist with hash 4561d89f2dea (the present circuit, with the DAC array extracted and every other
+block schematic).
 
 | Row | Limit | Worst | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|
-| dac_unit_sigma_extracted | at most 2% | 0.76% | tt | extracted array, bias copied in the bench | `signoff run signoff/dac.toml` | met |
-| dac_unit_sigma | at most 2% | 0.98% | ss_cold | schematic | CI | met |
-| pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | `signoff sim signoff/madder.toml loops` at each corner | met |
-| pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | loops, as above | met |
-| pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | loops, as above | met |
-| transfer | at most 2% FS | 0.417% FS | ff_hot, +0.4 FS (tt: 0.029, 0.015 and 0.124% at -0.4, 0 and +0.4 FS); ss_cold and the rest of ff_hot not run | extracted array | make long (below) | open: tool |
-| single_toggle | at most 1 | 1 | tt at -0.4, 0 and +0.4 FS, ff_hot at +0.4 FS | extracted array | make long | open: tool |
-| supply_current | at most 50 uA | 32.5 uA before the common-mode change; the OTA and the servo now draw 3.1 uA more (ota_dc, icm_dc) | tt, zero input | extracted array | make long | open: tool |
-| linearity | at most 1% FS | none | | | | open: tool |
-| startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make long | open: tool (met outside CI) |
-| offset_trimmed | within 0.5% FS | none | | | | open: tool |
-| sndr | at least 48 dB | 58.9 dB | ff_hot (61.9 tt, 60.5 ss_cold) | model | model bench, transistor part left out | open: tool, the bench's transistor run stops in CI |
-| model_agreement | at most 1% FS | none | | | | open: tool |
-| sar_bench, sar_reset | 0, 0 | 0 of 21 cases, 0 | | logic and model in Icarus | signoff sim | met |
-| flow_violations | 0 | 0 | | routed trim_sar | signoff sim | met |
-| setup_slack, hold_slack | at least 0 ns | 383.75 ns, 0.113 ns | slow, fast | routed trim_sar, 5% derate | signoff sim | met |
+| dac_unit_sigma_extracted | at most 2% | 0.76% | tt | extracted array, bias copied in the bench | CI, signoff/dac.toml | met |
+| dac_unit_sigma | at most 2% | 1.11% | ss_cold | schematic | CI | met |
+| pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | CI | met |
+| pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | CI | met |
+| pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | CI | met |
+| transfer | at most 2% FS | 0.96% FS | tt, +0.4 FS (ss_cold 0.79, ff_hot 0.45; zero input 0.00, 0.65, 0.27; -0.4 FS: see below) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
+| single_toggle | at most 1 | 1 | every finished run | extracted array | make verify; CI at tt and zero input | open: tool |
+| supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
+| linearity | at most 1% FS | none | | | not run on the present circuit | open: tool |
+| startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |
+| offset_trimmed | within 0.5% FS | TRIM_WORST | TRIM_WHERE | extracted array | make verify | open: tool |
+| offset_untrimmed (reported) | none | UNTRIM | | extracted array at 1.2 V and 27 C | make verify | open: tool |
+| sndr | at least 48 dB | 58.8 dB | ff_hot (61.3 tt, 60.6 ss_cold) | model | CI | met |
+| sndr_stretch | at least 54 dB | 58.8 dB | ff_hot | model | CI | met (stretch) |
+| model_agreement | at most 1% FS | 0.86% FS | tt (0.82 ss_cold, 0.82 ff_hot), model of CI against the +0.4 FS transfer runs | model, extracted array | CI and make verify | open: tool |
+| sar_bench, sar_reset | 0, 0 | 0, 0 | | logic and model in Icarus | CI | met |
+| flow_violations | 0 | 0 | | routed trim_sar | CI | met |
+| setup_slack, hold_slack | at least 0 ns | 383.75 ns, 0.113 ns | slow, fast | routed trim_sar, 5% derate | CI | met |
+
+The transfer, trimmed-offset and agreement figures are charge-corrected means over 8 samples, which are good to
+about 0.06 code (0.9% FS) on this circuit (below). The balance codes of the same runs put the +0.4 FS errors at
+0.11% (tt), 0.03% (ss_cold) and 0.37% FS (ff_hot), mostly the unit current's own error, and the model within
+0.006% FS of the transistors at every corner.
 
 ### Whole-modulator runs
 
-ngspice with the kit's OSDI PSP cannot run the whole modulator within the CI budget. Second-order gear stops with
-"timestep too small" after a NaN in PSP, and the runs that it finishes flip flip-flop states in mid-period.
-First-order gear with reltol = 1e-4, the configuration's option set, gives valid runs at 150 to 200 CPU-s for each
-simulated microsecond on the present circuit, whose ring runs through reset. doc/failures.rst records the attempts
-to do better. In CI each whole-modulator run therefore stops on a budget of 4,000 time points (about 1.5 us, still
-inside reset), fails its measurement with that reason, and stands in signoff/pending. `make long` runs the same
-benches with a budget of 999,999 time points.
+ngspice with the kit's OSDI PSP gives valid whole-modulator runs only with first-order gear and reltol = 1e-4, the
+configuration's option set. Second-order gear stops with "timestep too small" after a NaN in PSP or flips
+flip-flop states in mid-period, and every looser first-order set stopped on a NaN at some corner (doc/failures.rst).
+On the present circuit a run costs 300 to 450 CPU-s for each simulated microsecond, the most at the highest codes,
+so a transfer run (1 us of reset, 10 samples of lock and settling guard, 8 measured and 3 spare, 11.25 us) takes
+60 to 85 CPU minutes and a start-up run (14 us) about 77. CI runs one of them to completion, the transfer run at
+tt and zero input, which gives supply_current and shows the whole circuit working. Every other whole-modulator run
+in CI stops after 300 time points (about 70 CPU-s, 0.14 to 0.18 us into the 1 us reset), fails its measurement with
+that reason, and stands in signoff/pending.
 
-The figures below come from that configuration (`signoff sim signoff/long/madder.toml BENCH --corner CORNER --at
-level=LEVEL --at points=999999`), with the DAC array extracted and every other block schematic. A transfer run
-waits 24 samples after reset release and measures 32, corrected for the integrator's charge, and took 73 to 122
-CPU minutes with the machine shared by about ten simulations. The transfer runs were made on the circuit of this
-revision except the common-mode loops, which were changed afterwards (the follower-buffered CMFB sense and the
-servo's split tails). The start-up runs are of the present circuit.
+`make verify` runs the whole-modulator benches to completion with signoff/long/madder.toml, side by side with one
+core and one folder each, the longest first, and writes runs/verify.txt: each run's plain mean, correction,
+corrected mean, error, toggles, supply current, unit current, late changes, the hashes of the model header and
+netlist that it read, and its CPU and wall time. It also fits each run's balance code, the code at which vop - von
+would stand still, from the run's own per-sample steps of vop - von (scripts/codes.py, balance_point).
 
-| Run | Corner | Plain mean | Correction | Corrected mean | Error | Toggles | Supply | Late changes | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| transfer -0.4 FS | tt | 3.9062 | -0.0081 | 3.8981 | 0.029% FS | 1 | 30.35 uA | 0 | 4,411 s |
-| transfer 0 | tt | 6.5000 | +0.0010 | 6.5010 | 0.015% FS | 1 | 32.53 uA | 0 | 5,958 s |
-| transfer +0.4 FS | tt | 9.1250 | -0.0169 | 9.1081 | 0.124% FS | 1 | 33.78 uA | 0 | 7,317 s |
-| transfer +0.4 FS, maximum step 4 ns | tt | 9.1250 | -0.0169 | 9.1081 | 0.124% FS | 1 | 33.78 uA | 0 | 7,250 s |
-| transfer +0.4 FS | ff_hot | 9.0625 | +0.0104 | 9.0729 | 0.417% FS | 1 | 38.69 uA | 0 | 7,332 s |
+The runs of this revision (runs/verify.txt, seven at a time on the 8-core machine, which CI shared for 95 minutes
+of them):
 
-| Run | Corner | settle_us | CPU |
-|---|---|---|---|
-| startup | tt | 6.01 us | 2,959 s |
-| startup | ss_cold | 9.42 us | 2,849 s |
-| startup | ff_hot | 5.03 us | 2,893 s |
+VERIFY_TABLE
 
-Halving the maximum step from 8 to 4 ns moved the corrected mean at tt and +0.4 FS by 0.00002 code, and the first
-20 codes after reset release (6, 7, 9, 10, 12, 10, 8, 8, 8, 8, 10, 10, 10, 10, 8, 8, 9, 9, 10, 10) were the same
-in both runs. The run with reltol divided by 10 was not made, so the halving check stays open. The transfer runs
-at ss_cold, at ff_hot below +0.4 FS, and the five 128-cycle linearity runs (about four CPU hours each) were not
-run on the present circuit. On the previous circuit (1:1 gm mirror, the DAC switches
-driven by an OR2 and a NOR2, no integrator reset) the transfer runs gave 0.104% FS at -0.4 FS and 0.012% FS at zero
-input, and the -0.2 FS run was refused by the settling check (its 8-sample mean moved by more than 0.5 code).
+The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to
+4 ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
+configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
+16.731 mV in both, and the same corrected mean of 9.0727. STEP_RELTOL The configuration's run also measures 32
+samples, and its corrected mean over the short window (9.0374) differs from the one over 32 samples (9.0820) by
+0.045 code, more than the 0.01 code that the check allows, so the short window fails the check.
 
-The model (model/madder.sv, parameters from block benches at each corner) gives the SNDR row. The quantizer's
-figures below come from `signoff sim signoff/madder.toml gm_ring --corner CORNER` (schematic) and from the model
-bench run with MADDER_MODEL_SKIP_TRANSISTOR=1, which leaves out the transistor run and so exits non-zero after
-printing the model's figures (present circuit, 390 to 500 CPU-s a corner).
+The charge-corrected mean over a short window is not as exact as it was taken to be. Part of each sample's charge
+is still on the input nodes at the window's edges, because the OTA's open-loop gain at the loop's own frequencies
+is only some tens, and over 8 samples this moves the corrected mean by up to about 0.06 code (0.9% FS) with the
+window's placement (doc/failures.rst). That leaves the transfer row's 2% in reach, but not the trimmed offset's 0.5%
+or a 1% agreement. The balance codes agree with the ideal code of each run's own unit current to about 0.001 code,
+so the modulator itself is accurate there. The rows still read the corrected mean.
+
+The model (model/madder.sv, parameters from block benches at each corner) gives the SNDR rows in CI. The
+quantizer's figures below come from `signoff sim signoff/madder.toml gm_ring --corner CORNER` (schematic) and from
+the model bench (CI, with the DAC array extracted).
 
 | Corner | Balanced ring | Ring at the whole gm current | Loop coefficient, gm_ring | Loop coefficient, model | SNDR, model |
 |---|---|---|---|---|---|
-| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 61.9 dB |
-| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 60.5 dB |
-| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 58.9 dB |
+| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 61.3 dB |
+| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 60.6 dB |
+| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 58.8 dB |
 
-At the ends of the unit-current adjustment the model gives 61.7, 59.8 and 59.2 dB (u = -8) and 61.9, 61.7 and
-60.5 dB (u = +7) at tt, ss_cold and ff_hot. doc/datasheet.md is the user guide, with the trim procedure, the error
-budget of the trimmed offset, the power and the area.
+At the ends of the unit-current adjustment the model gives 61.2, 60.2 and 59.2 dB (u = -8) and 62.0, 61.9 and
+60.5 dB (u = +7) at tt, ss_cold and ff_hot (CI). doc/datasheet.md is the user guide, with the trim procedure, the error budget of the trimmed offset,
+the power and the area.
 
 ### Mismatch
 
@@ -108,27 +114,11 @@ budget of the trimmed offset, the power and the area.
 at ss_cold and 0.219 mV at ff_hot, within the corrected budget of 0.25 mV, and a lowest OTA gain of 65.2 dB at
 ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
 of 6.7, 7.5 and 5.8 nA and lies between -13.4 and +17.0 nA in all 90 samples, well inside the trim range.
-doc/mismatch.rst has the tables.
+doc/mismatch.rst has the tables. The trimmed offset of whole-modulator mismatch samples has not been run.
 
 ### CPU budget of CI
 
-Each whole-modulator run stops on its budget of 4,000 time points, which costs 4 to 5 CPU minutes (transfer at
-tt, signoff sim with the CI configuration, three runs side by side: 13.4 CPU minutes).
-
-| Bench | Runs | CPU each |
-|---|---|---|
-| transfer | 9 | 4 to 5 min, stopped by its time-point budget |
-| linearity | 1 command, 5 runs | 4 to 5 min each, stopped the same way |
-| startup | 3 | 4 to 5 min, stopped the same way |
-| trim | 3 commands | the model's extraction at 1.2 V and 27 C and its search (about 8 min), then one whole-modulator run stopped the same way |
-| model | 3 commands | 6 to 8 min of block runs and the model, then one whole-modulator run stopped the same way |
-| loops, dacunit, sar, flow, the DAC array's DRC, LVS and extraction, and the planted faults | | a few minutes together |
-
-The last full CI run measured here (.ci/run on a clean clone of revision eedd0f5, empty HOME, 8 cores, with three
-other simulations on the machine for its first 14 minutes) took 45 minutes 44 s of wall time and 182 CPU minutes.
-The madder configuration's rows took 1,563 s and its planted faults 1,129 s. Under the CMFB fault the loops deck at
-ss_cold with the mixer attached finds no operating point by gmin or source stepping and spends about 20 minutes in
-ngspice's transient operating point, which is most of the faults' time.
+CI_TEXT
 
 ## Ports
 

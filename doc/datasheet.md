@@ -47,46 +47,52 @@ current raises the code.
 ## Characteristics
 
 Every figure names its corner, whether it comes from the model, the schematic or the extracted DAC array, and
-the run that made it. Runs named "CI" are `signoff run signoff/madder.toml` on the revision of this datasheet.
+the run that made it. Runs named "CI" are `signoff run signoff/madder.toml` on the revision of this datasheet, and
+"make verify" is runs/verify.txt of the same revision (netlist hash 655ccdd044e7).
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
 85 C, bcs).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | From | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 61.9 dB | 60.5 dB | 58.9 dB | model | model bench, transistor part left out |
-| SNDR at u = -8 | reported | 61.7 dB | 59.8 dB | 59.2 dB | model | same |
-| SNDR at u = +7 | reported | 61.9 dB | 61.7 dB | 60.5 dB | model | same |
+| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 61.3 dB | 60.6 dB | 58.8 dB | model | CI, model bench |
+| SNDR at u = -8 | reported | 61.2 dB | 60.2 dB | 59.2 dB | model | same |
+| SNDR at u = +7 | reported | 62.0 dB | 61.9 dB | 60.5 dB | model | same |
 | Loop coefficient (model fit) | 0.45 to 1.3 | 0.77 | 0.80 | 0.73 | model parameters from block benches | same |
 | Loop coefficient (gm_ring slope) | 0.45 to 1.3 | 0.78 | 0.88 | 0.67 | schematic | `signoff sim signoff/madder.toml gm_ring` |
 | Ring frequency at balance | about 640 kHz | 641 kHz | 686 kHz | 585 kHz | schematic | gm_ring |
 | Ring frequency, whole gm current | above fs/2 = 1.024 MHz | 1.38 MHz | 1.47 MHz | 1.23 MHz | schematic | gm_ring |
-| DAC unit sigma, 30 samples | at most 2% | 0.76% | | | extracted array | `signoff run signoff/dac.toml` |
+| DAC unit sigma, 30 samples | at most 2% | 0.76% | | | extracted array | CI, signoff/dac.toml |
+| DAC unit sigma, 30 samples | at most 2% | | 1.11% | | schematic | CI |
 | Make-before-break lead of the DAC switch gates, rising and falling mark | positive | 150 and 209 ps | 249 and 351 ps | 100 and 137 ps | schematic | `signoff sim signoff/madder.toml readout_drive` |
 | Net excess charge of one cell over a rise and a fall, through the readout drive | error below 0.05% FS | -0.008 fC (0.013% FS) | -0.023 fC (0.038% FS) | -0.004 fC (0.007% FS) | extracted array, readout schematic | `signoff sim signoff/madder.toml dac_drive` |
-| Start-up, power-up to a settled loop at zero input | at most 10 us | 6.01 us | 9.42 us | 5.03 us | whole modulator, DAC extracted | make long configuration, startup |
-| Mean-code error at +0.4 FS | at most 2% FS | 0.124% FS | not run | 0.417% FS | whole modulator, DAC extracted, before the common-mode change | make long configuration, transfer |
-| Supply current at zero input | at most 50 uA | 32.5 uA, about 35.6 uA with the present OTA and servo | | | whole modulator, DAC extracted | make long configuration, transfer |
+| Start-up, power-up to a settled loop at zero input | at most 10 us | 6.01 us | 9.42 us | 5.03 us | whole modulator, DAC extracted | make verify, startup |
+| Mean-code error at +0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.96% FS | 0.79% FS | 0.45% FS | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at +0.4 FS, balance code | reported | 0.11% FS | 0.03% FS | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | 0.65% FS | 0.27% FS | whole modulator, DAC extracted | make verify, transfer |
+| Supply current at zero input | at most 50 uA | 36.09 uA | 34.22 uA | 40.64 uA | whole modulator, DAC extracted | CI at tt, make verify |
 | OTA input offset, sigma of 30 samples | at most 0.25 mV | 0.218 mV | 0.217 mV | 0.219 mV | schematic | make mismatch |
 
-The transfer, linearity, supply current, start-up and trimmed-offset rows come from whole-modulator transistor
-runs. They cannot finish inside CI (see the README, Whole-modulator runs), and their figures outside CI are in the
-README with the run and CPU time of each. The thermal noise of the clocked circuit is an estimate from .noise,
-which the model adds at its input.
+The transfer, linearity, start-up and trimmed-offset rows come from whole-modulator transistor runs, which cannot
+finish inside CI except the one at tt and zero input (see the README, Whole-modulator runs). Their figures outside
+CI are in the README with the run and CPU time of each. A corrected mean of 8 samples is good to about 0.06 code
+(0.9% FS) on this circuit, because some of each sample's charge is still on the input nodes at the window's edges.
+The balance code, fitted from each run's own integrator steps, does not have that error, and puts the mean-code
+errors at +0.4 FS mostly down to the unit current's own error (250.6, 249.8 and 252.3 nA at tt, ss_cold and
+ff_hot). The thermal noise of the clocked circuit is an estimate from .noise, which the model adds at its input.
 
 ![Ring frequency against control current](ring_curve.png)
 
 ![Model spectrum](model_spectrum.png)
 
-The spectrum is the model's at ff_hot, the worst corner. No transfer plot is given yet, because the
-whole-modulator runs of the present circuit cover only -0.4, 0 and +0.4 FS at tt and +0.4 FS at ff_hot. Their
-mean codes are within 0.42% FS of ideal (README, Whole-modulator runs).
+The spectrum is the model's at ff_hot, the worst corner (CI, 58.8 dB). No transfer plot is given yet, because the linearity runs have not been made on the present
+circuit.
 
 ## Power
 
 The supply current is held at 50 uA at tt and 1.2 V. The budget is 37 uA: bias 6, OTA with its common-mode
 feedback 13.5, input common-mode servo 3.5, gm 4, ring 3, readout 4, DAC and trim 3.5. At tt the block benches
 measure 13.1 uA in the OTA (ota_dc), 3.3 uA in the servo (icm_dc), 3.9 uA in the gm and 3.1 uA in the ring
-(gm_ring), all schematic.
+(gm_ring), all schematic. The whole modulator draws 36.09 uA at tt and zero input (CI, DAC extracted).
 
 ## Trim procedure
 

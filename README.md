@@ -118,7 +118,32 @@ doc/mismatch.rst has the tables. The trimmed offset of whole-modulator mismatch 
 
 ### CPU budget of CI
 
-CI_TEXT
+CI finishes one whole-modulator run, the transfer run at tt and zero input (3,886 CPU-s in make verify), and stops
+every other one after 300 time points at about 70 CPU-s each. The rest of its time goes to the model's block runs
+(the model bench at three corners, the trim bench's extraction at three corners, and the gm fault's model bench at
+three corners), the loops bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and
+its flow, and the DAC array's DRC, LVS and extraction.
+
+The CI run recorded here is .ci/run on a clean clone of revision 6b190f4 (the same circuit and benches as this
+revision; later commits changed documents, open-item reasons, and the record's netlist hash and its test), with an empty HOME,
+no ../shared beside it and CI=true. It shared the 8-core machine with seven make verify runs for its whole
+length, so its times are those of a busy machine:
+
+| Part | Time |
+|---|---|
+| whole run | 6,255 s wall, 12,459 CPU-s |
+| pytest | 227 passed in 48 s |
+| signoff/dac.toml | SIGNOFF PASS, under a minute |
+| signoff/madder.toml rows | 4,957 s, 11 of 17 items met, every failing item on the pending list |
+| signoff/madder.toml faults | 1,216 s, 3 of 3 caught |
+| verdict | SIGNOFF OPEN |
+
+The 60-minute aim of CI on 8 cores is not met, because the one finished transfer run alone takes about 65
+CPU-minutes. On a 2-core machine the 12,459 CPU-s come to about 105 minutes against the 120-minute limit, with
+little margin. In this run the trim bench's extraction stalled in its second ring transient at every corner and
+reached the bench's 75-minute time-out, which cost about an hour of wall time and part of the CPU time above. The
+same deck, rerun alone afterwards, took 533 CPU-s, and the cause was not found. The trim rows are pending in any
+case.
 
 ## Ports
 

@@ -27,8 +27,8 @@ phases rotate around the ring, the DAC cells rotate too, which gives data-weight
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make test` on this revision ends in SIGNOFF
 OPEN: every row that fails is listed in signoff/pending, and nothing is signed off. "CI" in the table is the run of
-.ci/run on a clean clone of this revision described under CPU budget of CI. "make verify" is runs/verify.txt, whose
-runs all read the netlist with hash 4561d89f2dea (the present circuit, with the DAC array extracted and every other
+.ci/run on a clean clone of revision 6b190f4 described under CPU budget of CI. "make verify" is runs/verify.txt, whose
+runs all read the netlist with hash 655ccdd044e7 (the present circuit, with the DAC array extracted and every other
 block schematic).
 
 | Row | Limit | Worst | Corner | From | Run | Status |
@@ -54,20 +54,20 @@ block schematic).
 
 The transfer, trimmed-offset and agreement figures are charge-corrected means over 8 samples, which are good to
 about 0.06 code (0.9% FS) on this circuit (below). The balance codes of the same runs put the +0.4 FS errors at
-0.11% (tt), 0.03% (ss_cold) and 0.37% FS (ff_hot), mostly the unit current's own error, and the model within
-0.006% FS of the transistors at every corner.
+0.11% (tt), 0.03% (ss_cold) and 0.37% FS (ff_hot), mostly the unit current's own error, and the model (CI's model bench)
+within 0.006% FS of the transistors at every corner.
 
 ### Whole-modulator runs
 
 ngspice with the kit's OSDI PSP gives valid whole-modulator runs only with first-order gear and reltol = 1e-4, the
-configuration's option set. Second-order gear stops with "timestep too small" after a NaN in PSP or flips
-flip-flop states in mid-period, and every looser first-order set stopped on a NaN at some corner (doc/failures.rst).
-On the present circuit a run costs 300 to 450 CPU-s for each simulated microsecond, the most at the highest codes,
-so a transfer run (1 us of reset, 10 samples of lock and settling guard, 8 measured and 3 spare, 11.25 us) takes
-60 to 85 CPU minutes and a start-up run (14 us) about 77. CI runs one of them to completion, the transfer run at
-tt and zero input, which gives supply_current and shows the whole circuit working. Every other whole-modulator run
-in CI stops after 300 time points (about 70 CPU-s, 0.14 to 0.18 us into the 1 us reset), fails its measurement with
-that reason, and stands in signoff/pending.
+configuration's option set. Second-order gear stops with "timestep too small" after a NaN in PSP or flips flip-flop
+states in mid-period, and every looser first-order set stopped on a NaN at some corner (doc/failures.rst). On the
+present circuit a run costs 300 to 450 CPU-s for each simulated microsecond, the most at the highest codes, so a
+transfer run (1 us of reset, 10 samples of lock and settling guard, 8 measured and 3 spare, 11.25 us) takes 65 to
+85 CPU minutes and a start-up run (14 us) 74 to 77. CI runs one of them to completion, the transfer run at tt and
+zero input, which gives supply_current and shows the whole circuit working. Every other whole-modulator run in CI
+stops after 300 time points (about 70 CPU-s, 0.140 to 0.153 us into the 1 us reset for transfer, 0.86 to 1.04 us
+into the supply ramp for start-up), fails its measurement with that reason, and stands in signoff/pending.
 
 `make verify` runs the whole-modulator benches to completion with signoff/long/madder.toml, side by side with one
 core and one folder each, the longest first, and writes runs/verify.txt: each run's plain mean, correction,

@@ -271,7 +271,7 @@ search returns -7 against the +37 nA bench offset.
 | tests/faults/gm_degeneration_short.patch (the gm degeneration drawn 3.73 um for 37.3 um) | sndr: the model gives 38.7 dB at ss_cold with a loop coefficient of 2.24, 51.9 dB at tt and 61.3 dB at ff_hot (model bench on a patched copy, 2,796 CPU-s for the three corners on a busy machine) |
 | tests/faults/trim_sar_sign_reversed.patch (a trial bit kept above midscale) | sar_bench, 17 failing cases |
 | tests/faults/dac_vbu_strap_off_by_one.patch (a unit half's gate strap missing) | LVS of the DAC array |
-| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: on the circuit before the OTA resize it lowered the model's SNDR at ff_hot only from 60.0 to 57.8 dB, so the sndr row would not catch it |
+| tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: on an earlier circuit it moved the model's SNDR too little for the sndr row to catch, and it has not been measured on the present one |
 
 ## Reference
 

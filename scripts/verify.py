@@ -152,6 +152,10 @@ def measure(job, out):
     record |= json.loads(status.read_text())
     try:
         case = case_folder(out, job.bench)
+        stopped = re.search(r"(?m)^.*timestep too small.*$", (case / "run.log").read_text(errors="replace")
+                            if (case / "run.log").exists() else "", re.IGNORECASE)
+        if stopped:
+            raise VerifyError(f"ngspice stopped: {stopped[0].strip()}")
         if job.bench == "transfer":
             record["header"], record["netlist"] = circuit_hashes(case / "run.sp")
             vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (case / "run.sp").read_text())[1])

@@ -113,3 +113,14 @@ def test_the_longest_runs_come_first():
     names = [job.name for job in verify.jobs()]
     assert names[:2] == ["step_reltol", "step_configuration"]
     assert len(names) == len(set(names)) == 21
+
+
+def test_a_run_that_ngspice_stopped_is_recorded_with_its_cause(tmp_path):
+    case = tmp_path / "sim" / "spec" / "transfer" / "ss_cold_level_-0.4"
+    case.mkdir(parents=True)
+    (case / "run.log").write_text('doAnalyses: TRAN:  Timestep too small; time = 9.92498e-06, timestep = 1e-20: '
+                                  'trouble with node "iref"\nrun simulation(s) aborted\n')
+    (tmp_path / "job.json").write_text('{"cpu_s": 3174, "wall_s": 3525, "exit": 1}')
+    record = verify.measure(verify.Job("transfer_ss_cold_-0.4", "transfer", "ss_cold", {"level": -0.4}), tmp_path)
+    assert record["failure"].startswith("ngspice stopped: doAnalyses: TRAN:  Timestep too small; time = 9.92498e-06")
+    assert record["cpu_s"] == 3174

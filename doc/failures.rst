@@ -278,7 +278,7 @@ A NaN stop under first-order gear
 ---------------------------------
 First-order gear with reltol 1e-4 had finished every whole-modulator run tried on the present circuit, but the
 transfer run at ss_cold and -0.4 FS in make verify stopped with "Timestep too small; time = 9.92498e-06, timestep
-= 1e-20: trouble with node iref" after 3,174 CPU-s, 0.84 samples short of its window's end. It is recorded as
+= 1e-20: trouble with node iref" after 3,174 CPU-s, 85 ns before the end of its measurement window. It is recorded as
 failed in runs/verify.txt and has not been rerun. The other eight transfer runs, the three start-up runs and the
 runs of the step check finished. A continuation from a checkpoint of the node voltages with a slightly different
 maximum step passed such a stop once on an older circuit (kit and tool notes, First-order gear on the present

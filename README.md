@@ -38,8 +38,8 @@ block schematic).
 | pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | CI | met |
 | pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | CI | met |
 | pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | CI | met |
-| transfer | at most 2% FS | 0.96% FS | tt, +0.4 FS (ss_cold 0.79, ff_hot 0.45; zero input 0.00, 0.65, 0.27; -0.4 FS: see below) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
-| single_toggle | at most 1 | 1 | every finished run | extracted array | make verify; CI at tt and zero input | open: tool |
+| transfer | at most 2% FS | 0.96% FS | tt, +0.4 FS (ss_cold 0.79, ff_hot 0.45; zero input 0.00, 0.65, 0.27; -0.4 FS 0.29 tt, 0.27 ff_hot; the ss_cold -0.4 FS run stopped on a NaN at 9.92 us) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
+| single_toggle | at most 1 | 1 | every finished run (eight of nine) | extracted array | make verify; CI at tt and zero input | open: tool |
 | supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
 | linearity | at most 1% FS | none | | | not run on the present circuit | open: tool |
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |

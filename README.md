@@ -43,8 +43,8 @@ block schematic).
 | supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
 | linearity | at most 1% FS | none | | | not run on the present circuit | open: tool |
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |
-| offset_trimmed | within 0.5% FS | TRIM_WORST | TRIM_WHERE | extracted array | make verify | open: tool |
-| offset_untrimmed (reported) | none | UNTRIM | | extracted array at 1.2 V and 27 C | make verify | open: tool |
+| offset_trimmed | within 0.5% FS | TRIM_WORST |  | extracted array | make verify | open: tool |
+| offset_untrimmed (reported) | none | UNTRIM_FIG | | extracted array at 1.2 V and 27 C | make verify | open: tool |
 | sndr | at least 48 dB | 58.8 dB | ff_hot (61.3 tt, 60.6 ss_cold) | model | CI | met |
 | sndr_stretch | at least 54 dB | 58.8 dB | ff_hot | model | CI | met (stretch) |
 | model_agreement | at most 1% FS | 0.86% FS | tt (0.82 ss_cold, 0.82 ff_hot), model of CI against the +0.4 FS transfer runs | model, extracted array | CI and make verify | open: tool |
@@ -75,17 +75,43 @@ corrected mean, error, toggles, supply current, unit current, late changes, the 
 netlist that it read, and its CPU and wall time. It also fits each run's balance code, the code at which vop - von
 would stand still, from the run's own per-sample steps of vop - von (scripts/codes.py, balance_point).
 
-The runs of this revision (runs/verify.txt, seven at a time on the 8-core machine, which CI shared for 95 minutes
-of them):
+The runs of this revision (runs/verify.txt, seven at a time on the 8-core machine, which the recorded CI run
+shared for 104 minutes):
 
-VERIFY_TABLE
+| Run | Corner | Plain mean | Correction | Corrected mean | Error | Balance code | Toggles | Supply | Unit current | Late changes | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| transfer +0.4 FS | tt | 9.0000 | +0.0374 | 9.0374 | 0.962% FS | 9.0929 | 1 | 37.34 uA | 250.64 nA | 0 | 4,870 |
+| transfer +0.4 FS | ss_cold | 9.0000 | +0.0487 | 9.0487 | 0.789% FS | 9.1019 | 1 | 35.18 uA | 249.79 nA | 0 | 5,104 |
+| transfer +0.4 FS | ff_hot | 9.1250 | +0.0042 | 9.1292 | 0.450% FS | 9.0761 | 1 | 42.43 uA | 252.25 nA | 0 | 4,882 |
+| transfer +0.0 FS | tt | 6.5000 | +0.0002 | 6.5002 | 0.002% FS | 6.5001 | 1 | 36.09 uA | 250.64 nA | 0 | 3,886 |
+| transfer +0.0 FS | ss_cold | 6.5000 | -0.0423 | 6.4577 | 0.651% FS | 6.5001 | 1 | 34.22 uA | 249.79 nA | 0 | 4,276 |
+| transfer +0.0 FS | ff_hot | 6.3750 | +0.1075 | 6.4825 | 0.270% FS | 6.5001 | 1 | 40.64 uA | 252.25 nA | 0 | 3,941 |
+| transfer -0.4 FS | tt | 4.0000 | -0.0810 | 3.9190 | 0.292% FS | 3.9076 | 1 | 33.97 uA | 250.64 nA | 0 | 3,397 |
+| transfer -0.4 FS | ss_cold | failed: ngspice stopped: doAnalyses: TRAN:  Timestep too small; time = 9.92498e-06, timestep = 1e-20: trouble with node "iref" | | | | | | | | | |
+| transfer -0.4 FS | ff_hot | 3.8750 | +0.0423 | 3.9173 | 0.266% FS | 3.9244 | 1 | 37.82 uA | 252.25 nA | 0 | 3,382 |
 
-The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to
-4 ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
+| Run | Corner | Result | Late changes | CPU-s |
+|---|---|---|---|---|
+| step_reltol | tt | not finished in this session |  |  |
+| step_configuration | tt | corrected mean 9.0727 over 12 samples, balance code 9.0929 | 0 | 9,778 |
+| startup | tt | settled at 6.00 us | 0 | 4,633 |
+| startup | ss_cold | settled at 9.42 us | 0 | 4,586 |
+| startup | ff_hot | settled at 5.03 us | 0 | 4,449 |
+| step_tmax | tt | corrected mean 9.0727 over 12 samples, balance code 9.0930 | 0 | 5,571 |
+| trim | tt | not finished in this session | | |
+| trim | ss_cold | not finished in this session | | |
+| trim | ff_hot | not finished in this session | | |
+| model | tt | SNDR 61.3 dB, +0.4 FS mean 9.0930 | | 841 |
+| model | ss_cold | SNDR 60.6 dB, +0.4 FS mean 9.1023 | | 920 |
+| model | ff_hot | SNDR 58.8 dB, +0.4 FS mean 9.0762 | | 728 |
+
+The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to 4
+ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
 configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
-16.731 mV in both, and the same corrected mean of 9.0727. STEP_RELTOL The configuration's run also measures 32
-samples, and its corrected mean over the short window (9.0374) differs from the one over 32 samples (9.0820) by
-0.045 code, more than the 0.01 code that the check allows, so the short window fails the check.
+16.731 mV in both, and the same corrected mean of 9.0727. The run with reltol divided by 10 had not finished when
+this revision was made (over 13,000 CPU-s by then), so that half of the check is open. The configuration's run also
+measures 32 samples, and its corrected mean over the short window (9.0374) differs from the one over 32 samples
+(9.0820) by 0.045 code, more than the 0.01 code that the check allows, so the short window fails the check.
 
 The charge-corrected mean over a short window is not as exact as it was taken to be. Part of each sample's charge
 is still on the input nodes at the window's edges, because the OTA's open-loop gain at the loop's own frequencies

@@ -43,8 +43,8 @@ block schematic).
 | supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
 | linearity | at most 1% FS | none | | | not run on the present circuit | open: tool |
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |
-| offset_trimmed | within 0.5% FS | TRIM_WORST |  | extracted array | make verify | open: tool |
-| offset_untrimmed (reported) | none | UNTRIM_FIG | | extracted array at 1.2 V and 27 C | make verify | open: tool |
+| offset_trimmed | within 0.5% FS | -0.088% FS (balance code -0.101%), trim code -8 against the +37 nA bench offset | tt only; ss_cold and ff_hot not finished in this session | extracted array | make verify | open: tool |
+| offset_untrimmed (reported) | none | 0.000% FS at tt (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
 | sndr | at least 48 dB | 58.8 dB | ff_hot (61.3 tt, 60.6 ss_cold) | model | CI | met |
 | sndr_stretch | at least 54 dB | 58.8 dB | ff_hot | model | CI | met (stretch) |
 | model_agreement | at most 1% FS | 0.86% FS | tt (0.82 ss_cold, 0.82 ff_hot), model of CI against the +0.4 FS transfer runs | model, extracted array | CI and make verify | open: tool |
@@ -98,7 +98,7 @@ shared for 104 minutes):
 | startup | ss_cold | settled at 9.42 us | 0 | 4,586 |
 | startup | ff_hot | settled at 5.03 us | 0 | 4,449 |
 | step_tmax | tt | corrected mean 9.0727 over 12 samples, balance code 9.0930 | 0 | 5,571 |
-| trim | tt | not finished in this session | | |
+| trim | tt | untrimmed +0.000% FS, code -8, corrected mean 6.4943 (-0.088% FS), balance code 6.4934 (-0.101% FS) | 0 | 4,877 |
 | trim | ss_cold | not finished in this session | | |
 | trim | ff_hot | not finished in this session | | |
 | model | tt | SNDR 61.3 dB, +0.4 FS mean 9.0930 | | 841 |
@@ -109,7 +109,7 @@ The step check compares the configuration's run at tt and +0.4 FS with a run who
 ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
 configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
 16.731 mV in both, and the same corrected mean of 9.0727. The run with reltol divided by 10 had not finished when
-this revision was made (over 13,000 CPU-s by then), so that half of the check is open. The configuration's run also
+this revision was made (over 13,900 CPU-s by then), so that half of the check is open. The configuration's run also
 measures 32 samples, and its corrected mean over the short window (9.0374) differs from the one over 32 samples
 (9.0820) by 0.045 code, more than the 0.01 code that the check allows, so the short window fails the check.
 

@@ -82,6 +82,18 @@ def late_changes(time, outputs, edges, vdd, allowance=LATE_ALLOWANCE):
     return sorted(found)
 
 
+def refuse_late_changes(time, marks, override, edges, vdd):
+    """Fail a run in which a mark or the override changes long after its launch edge, naming the first change."""
+    late = late_changes(time, list(marks) + [override], edges, vdd)
+    if late:
+        instant, index = late[0]
+        name = f"d{index}" if index < CELLS else "override"
+        preceding = edges[np.searchsorted(edges, instant, side="right") - 1]
+        raise MeasureError(f"{len(late)} late changes, the first of {name} at {instant * 1e6:.4f} us, "
+                           f"{(instant - preceding) * 1e9:.1f} ns after its launch edge")
+    return late
+
+
 def toggles_per_sample(time, phases, vdd, edges):
     """The most crossings that any phase makes between two clock edges."""
     worst = 0

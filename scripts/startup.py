@@ -24,11 +24,7 @@ def settle_time(folder, vdd):
     marks = [vector(vectors, f"d{cell}") for cell in range(codes.CELLS)]
 
     # refuse a run in which the simulator flipped a flip-flop in mid-period
-    late = codes.late_changes(time, marks + [vector(vectors, "xdut.xread.override")], edges, vdd)
-    if late:
-        instant, index = late[0]
-        name = f"d{index}" if index < codes.CELLS else "override"
-        raise codes.MeasureError(f"{len(late)} late changes, the first of {name} at {instant * 1e6:.4f} us")
+    codes.refuse_late_changes(time, marks, vector(vectors, "xdut.xread.override"), edges, vdd)
     stream = codes.sample_codes(time, marks, vdd, edges)
     instants = edges[:-1] + 0.75 * np.diff(edges)
 

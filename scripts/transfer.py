@@ -129,13 +129,7 @@ def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, corre
 
     # Refuse a run in which a mark or the override changes long after its launch edge. The flip-flops change only
     # just after a launch edge, and a later change is a state that the simulator flipped in mid-period.
-    late = codes.late_changes(time, marks + [override], edges, vdd)
-    if late:
-        instant, index = late[0]
-        name = f"d{index}" if index < codes.CELLS else "override"
-        preceding = edges[np.searchsorted(edges, instant, side="right") - 1]
-        raise codes.MeasureError(f"{len(late)} late changes, the first of {name} at {instant * 1e6:.4f} us, "
-                                 f"{(instant - preceding) * 1e9:.1f} ns after its launch edge")
+    late = codes.refuse_late_changes(time, marks, override, edges, vdd)
 
     # sample the codes and cut the window
     stream = codes.sample_codes(time, marks, vdd, edges)

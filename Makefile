@@ -50,7 +50,23 @@ signoff: build
 pending:
 	@echo "open items in signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
-test: unit signoff pending
+# The unit tests and every configuration side by side, since the madder configuration alone holds the longest run;
+# each log is printed whole once all have ended, and any failure fails the target.
+TEST_LOGS := build/test
+test: build
+	@rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
+	{ $(PYTHON) -m pytest -q tests > $(TEST_LOGS)/unit.log 2>&1; echo $$? > $(TEST_LOGS)/unit.status; } & \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { echo "signoff run $$config"; $(SIGNOFF) run $$config; echo $$? > $(TEST_LOGS)/$$name.status; } \
+	    > $(TEST_LOGS)/$$name.log 2>&1 & \
+	done; \
+	wait; failed=0; \
+	for log in $(TEST_LOGS)/unit.log $(patsubst signoff/%.toml,$(TEST_LOGS)/%.log,$(CONFIGS)); do \
+	  cat $$log; status=$${log%.log}.status; \
+	  if [ "$$(cat $$status 2>/dev/null)" != 0 ]; then echo "FAILED: $$log (status $$(cat $$status 2>/dev/null || echo missing))"; failed=1; fi; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$failed
 
 # whole modulator at the typical corner, zero input and +0.4 FS, run to completion
 sim:

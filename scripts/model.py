@@ -33,17 +33,22 @@ UNIT_CODES = range(-8, 8)
 UNIT_ENDS = (-8, 7)
 BOLTZMANN = 1.380649e-23
 THERMAL_TOLERANCE = 0.1
-PARALLEL = 2
+PARALLEL = 3
 MODEL_SOURCES = ["model/madder.sv", "model/madder_tb.sv"]
 
-# DC grid of the transconductor sweep, and the steps of the two ring transients, in volts of vop - von.
-# The ring runs only at a few steps, because a transient costs about 10 CPU-s per simulated us. Its frequency
-# per ampere of ictl is interpolated between them, and ictl comes from the DC grid.
+# DC grid of the transconductor sweep, and the steps of the ring transients, in volts of vop - von.
+# The ring runs only at a few steps, because under the configuration's option set a transient costs about 32 CPU-s
+# per simulated us (429 CPU-s for 13.5 us at tt). Its frequency per ampere of ictl is interpolated between them,
+# and ictl comes from the DC grid.
 GRID_START, GRID_STEP, GRID_POINTS = -0.3, 0.025, 37
 GRID = [round(GRID_START + GRID_STEP * index, 3) for index in range(GRID_POINTS)]
-RING_STEPS = ([-0.1], [0.0, 0.15, 0.6])
+# Three transients run side by side, of about equal length.
+RING_STEPS = ([-0.1], [0.0], [0.15, 0.6])
 RING_SETTLE = 0.3e-6
-RING_PERIODS = 2.2
+# A window of 1.2 periods at the least gain holds one whole period of at least one phase: every phase rises once a
+# period, and no two rising edges of the ring are more than 2/13 of a period apart.
+RING_PERIODS = 1.2
+PHASES = 13
 # Slower than any corner in hertz per ampere, so that every window holds two whole periods.
 RING_GAIN_LEAST = 0.2e12
 
@@ -195,8 +200,9 @@ def ring_source(schedule):
 
 def ring_transient(schedule):
     """Source, analysis and output lines of a ring transient."""
+    phases = " ".join(f"v(p{index})" for index in range(PHASES))
     return ring_source(schedule) + [f".tran 2n {schedule[-1][3]:.6e} 0 10n", ".control", "run", "set filetype=binary",
-                                    "write ring.raw v(p0) v(vdiff) i(vsense)", "quit", ".endc"]
+                                    f"write ring.raw {phases} v(vdiff) i(vsense)", "quit", ".endc"]
 
 
 def ring_curve(grid, currents, steps, frequencies):
@@ -208,15 +214,24 @@ def ring_curve(grid, currents, steps, frequencies):
     return np.maximum(0.0, gain * currents)
 
 
-def ring_frequencies(time, p0, vdd, schedule):
-    """Mean frequency of p0 over whole periods inside each step's measuring window."""
+def ring_frequencies(time, phases, vdd, schedule):
+    """Mean frequency over the whole periods of every phase inside each step's measuring window.
+
+    Each phase that rises twice or more gives whole periods; their count over their summed length is the frequency.
+    Whole periods only, because p0 carries more load than the other phases and its edges are spaced unequally.
+    """
     frequencies = []
-    rising = codes.crossings(time, p0, vdd / 2, +1)
+    rising = [codes.crossings(time, phase, vdd / 2, +1) for phase in phases]
     for vod, _, begin, end in schedule:
-        inside = rising[(rising >= begin) & (rising <= end)]
-        if len(inside) < 2:
-            raise ModelError(f"p0 rises {len(inside)} times in the step at vod = {vod:g} V, where 2 or more are needed")
-        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        periods, length = 0, 0.0
+        for edges in rising:
+            inside = edges[(edges >= begin) & (edges <= end)]
+            if len(inside) >= 2:
+                periods += len(inside) - 1
+                length += inside[-1] - inside[0]
+        if periods == 0:
+            raise ModelError(f"no phase rises twice in the step at vod = {vod:g} V, where one whole period is needed")
+        frequencies.append(periods / length)
     return frequencies
 
 
@@ -340,8 +355,11 @@ def extract(folder, header, netlist, vdd, temperature, parallel=PARALLEL):
     steps, frequencies = [], []
     for index, schedule in enumerate(schedules):
         vectors = rawfile.read(decks[f"ring{index}"].parent / "ring.raw")
-        frequencies += ring_frequencies(vectors["time"], transfer.vector(vectors, "p0"), vdd, schedule)
+        phases = [transfer.vector(vectors, f"p{phase}") for phase in range(PHASES)]
+        frequencies += ring_frequencies(vectors["time"], phases, vdd, schedule)
         steps += [step[0] for step in schedule]
+    if list(steps) != sorted(steps):
+        raise ModelError(f"the ring steps {steps} are not in rising order")
     for vod, frequency in zip(steps, frequencies):
         print(f"model: ring at vod {vod * 1e3:+.0f} mV runs at {frequency / 1e3:.2f} kHz", file=sys.stderr)
     ring_freq = ring_curve(GRID, currents, steps, frequencies)

@@ -36,6 +36,7 @@ LONG_SAMPLES = 32
 SHORT_SAMPLES = 8
 STEP_RELTOL = 1e-5
 STEP_TMAX = "4n"
+RETRY_TMAX = "7.9n"
 SUPPLY_TOLERANCE = 0.01
 VOD_TOLERANCE = 3e-3
 WINDOW_TOLERANCE = 0.01
@@ -63,6 +64,9 @@ def jobs():
     listed += [Job("step_tmax", "transfer", "tt", step | {"samples": STEP_SAMPLES, "tmax": STEP_TMAX})]
     listed += [Job(f"transfer_{corner}_{level:+.1f}", "transfer", corner, {"level": level})
                for level in sorted(LEVELS, reverse=True) if level <= 0 for corner in CORNERS]
+    # the ss_cold -0.4 FS run stopped on "timestep too small" at 9.925 us; the same run with a step ceiling of 7.9 ns
+    # in place of 8 ns, a tighter setting, as a stop is retried (kit notes, first-order gear on the present circuit)
+    listed += [Job("transfer_ss_cold_-0.4_tmax7.9n", "transfer", "ss_cold", {"level": -0.4, "tmax": RETRY_TMAX})]
     listed += [Job(f"trim_{corner}", "trim", corner, {}) for corner in CORNERS]
     listed += [Job(f"model_{corner}", "model", corner, {}) for corner in CORNERS]
     return listed

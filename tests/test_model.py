@@ -87,30 +87,43 @@ def test_printed_values():
             model.printed_values(log, [name])
 
 
-def square_wave(schedule, frequencies, vdd=1.2, step=2e-9):
-    """A p0 waveform that runs at each step's frequency, its phase continuous across the steps."""
+def ring_waves(schedule, frequencies, vdd=1.2, step=2e-9, start=0.0):
+    """The 13 phases of a ring that runs at each step's frequency, continuous across the steps.
+
+    Each stage lags the one before by 1/26 of a period and inverts, as in the ring; start shifts the first phase.
+    """
     time = np.arange(0, schedule[-1][3], step)
     rate = np.zeros_like(time)
-    for (_, start, _, _), frequency in zip(schedule, frequencies):
-        rate[time >= start] = frequency
-    phase = np.cumsum(rate) * step
-    return time, vdd * (np.sin(2 * np.pi * phase) > 0)
+    for (_, begin, _, _), frequency in zip(schedule, frequencies):
+        rate[time >= begin] = frequency
+    cycles = np.cumsum(rate) * step + start
+    phases = [vdd * (np.sin(2 * np.pi * (cycles - index / 26 + 0.5 * (index % 2))) > 0) for index in range(model.PHASES)]
+    return time, phases
 
 
 def test_ring_frequencies_known_answer():
-    print("measuring a synthetic p0 with known frequency steps")
+    print("measuring a synthetic ring with known frequency steps")
     steps = [-0.1, 0.0, 0.1]
     for frequencies in ([400e3, 640e3, 900e3], [450e3, 580e3, 1000e3]):
         schedule = model.ring_schedule(steps, [frequency / 0.37e12 for frequency in frequencies])
-        time, p0 = square_wave(schedule, frequencies)
-        assert model.ring_frequencies(time, p0, 1.2, schedule) == pytest.approx(frequencies, rel=2e-3)
+        time, phases = ring_waves(schedule, frequencies)
+        assert model.ring_frequencies(time, phases, 1.2, schedule) == pytest.approx(frequencies, rel=2e-3)
+
+
+def test_ring_frequencies_at_the_least_gain():
+    print("a ring at exactly the least hertz per ampere, so each window is 1.2 periods, from several starting phases")
+    steps, frequencies = [-0.1, 0.0], [400e3, 640e3]
+    schedule = model.ring_schedule(steps, [frequency / model.RING_GAIN_LEAST for frequency in frequencies])
+    for start in np.linspace(0, 1, 7, endpoint=False):
+        time, phases = ring_waves(schedule, frequencies, step=1e-9, start=start)
+        assert model.ring_frequencies(time, phases, 1.2, schedule) == pytest.approx(frequencies, rel=2e-3)
 
 
 def test_ring_frequencies_refuse_stopped_ring():
     schedule = model.ring_schedule([-0.1, 0.0], [1e-6, 1e-6])
-    time, p0 = square_wave(schedule, [400e3, 10e3])
+    time, phases = ring_waves(schedule, [400e3, 10e3])
     with pytest.raises(model.ModelError, match="vod = 0"):
-        model.ring_frequencies(time, p0, 1.2, schedule)
+        model.ring_frequencies(time, phases, 1.2, schedule)
 
 
 def test_ring_schedule_refuses_dead_transconductor():

@@ -133,10 +133,12 @@ plan must answer. The fix is part of the design, and the last column names the r
      - The transfer measurement prints the plain mean, the correction and the corrected mean, and fails when
        the correction exceeds 2 codes, when the override is set in the window or in the 8 samples before it,
        or when the 8-sample mean before the window lies more than 0.5 code from the window's mean. Vod is read
-       at the launch edges that bound the window, with the run's own Cint and unit current from replicas in the
-       bench.
-     - unit tests in tests/test_transfer.py (known charge step, 10-code step, override in and before the
-       window, correction over 2 codes)
+       at the launch edges that bound the window. The charge that the window left behind takes the shares of a
+       sample's charge that show in its own step of vop - von and in the next, fitted over the run's own steps
+       (codes.lagged_correction), and a run whose steps do not fit or whose codes vary too little is refused.
+     - unit tests in tests/test_transfer.py and tests/test_codes.py (balance codes above and below the window's
+       mean at four pairs of shares, one code of correction, the codes that bound the window taken in the right
+       order, a 10-code step, override in and before the window, correction over 2 codes, a refused fit)
    * - 19
      - The search takes the circuit's offset from a DC bench, near zero on corner models, so the trimmed run
        would read the bench's known offset itself.
@@ -261,13 +263,17 @@ plan must answer. The fix is part of the design, and the last column names the r
      - The correction divided by the nominal unit current. With the unit current 2.5% off and a correction of 1.3
        codes the error is 0.0325 code, the whole trimmed-offset limit.
      - moderate
-     - The correction takes the run's own unit current from a replica cell on the DAC's bias, and the trim bench
+     - The correction's shares are fitted in the same units as the window's step of vop - von, so the unit
+       current and Cint cancel out of it. The run's own unit current (a replica cell on the DAC's bias) and Cint
+       (a replica capacitor) are still read, and a replica far from its code refuses the run. The trim bench
        refuses a correction above 0.5 code.
-     - tests/test_transfer.py (replica currents 5% either side of nominal, a tighter limit); offset_trimmed
+     - tests/test_transfer.py (replica currents 5% either side of nominal and a Cint of half size give the
+       balance code exactly, a tighter limit); offset_trimmed
    * - 37
      - The error budget still counted a 256-sample measurement (0.12%), which the build no longer makes.
      - minor
-     - The corrected window's residue, about 0.005 code (0.08%). The budget sums to 0.45%.
+     - The corrected window's residue. The 8-, 12- and 32-sample corrected means of one run agree within 0.0002
+       code (make verify); the budget keeps 0.005 code (0.08%) for it and sums to 0.45%.
      - datasheet error budget
    * - 38
      - CI's CPU time grows with the agreement bench and the SNDR fault, which repeat the model's block runs.

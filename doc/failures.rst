@@ -269,17 +269,44 @@ error of about a third of a code times the difference between the code before th
 code, divided by 8: up to 0.06 code. Moving the window of the tt run by one or two samples moved the corrected
 mean between 9.037 and 9.161, while the fit's balance point, the code at which vop - von would stand still, is
 9.0929 against the 9.0934 that the run's own unit current gives (ff_hot: 9.0761 against 9.0768). The modulator
-itself is exact to 0.001 code there. The 8-sample corrected mean is therefore good to about 0.06 code (0.9% FS),
-enough for the transfer row's 2% but not for the trimmed offset's 0.5% or a 1% agreement, and the window or the
-correction has to change before those rows can rest on it. make verify records the fitted balance code beside
-each corrected mean (runs/verify.txt, scripts/verify.py), while the rows still read the corrected mean.
+itself is exact to 0.001 code there. The 8-sample corrected mean was therefore good to about 0.06 code (0.9% FS),
+enough for the transfer row's 2% but not for the trimmed offset's 0.5% or a 1% agreement.
+
+Fix: the correction now takes the lag into account (scripts/codes.py, lagged_correction). The same fit, made over
+every sample of the run from the third after release, gives the two shares; the window's change of vop - von,
+less the later share times the difference between the window's last code and the code before it, divided by the
+sum of the shares, is the charge that the window left behind. The unit current and Cint cancel out of it, because
+the shares are fitted in the same units. On the runs of make verify the corrected mean of the configuration's run
+at tt and +0.4 FS is 9.0932 over 8 samples, 9.0930 over 12 and 9.0930 over 32, where the plain correction gave
+9.0374, 9.0727 and 9.0820. The shares come out as 0.52 and 0.35 at tt, 0.55 and 0.34 at ss_cold and 0.49 and 0.37
+at ff_hot in every run, with rms residuals of 0.0006 to 0.0018 code. A run whose codes vary too little to fit the
+shares (a pure 6-7 alternation from the first sample) is refused rather than corrected with a guess; every run of
+make verify had enough variation while the loop settled after release (condition numbers of 33 to 220).
 
 A NaN stop under first-order gear
 ---------------------------------
 First-order gear with reltol 1e-4 had finished every whole-modulator run tried on the present circuit, but the
 transfer run at ss_cold and -0.4 FS in make verify stopped with "Timestep too small; time = 9.92498e-06, timestep
-= 1e-20: trouble with node iref" after 3,174 CPU-s, 85 ns before the end of its measurement window. It is recorded as
-failed in runs/verify.txt and has not been rerun. The other eight transfer runs, the three start-up runs and the
-runs of the step check finished. A continuation from a checkpoint of the node voltages with a slightly different
-maximum step passed such a stop once on an older circuit (kit and tool notes, First-order gear on the present
-circuit), and is the next thing to try.
+= 1e-20: trouble with node iref" after 3,174 CPU-s, 85 ns before the end of its measurement window. The same run
+with a maximum step of 7.9 ns in place of 8 ns, a tighter setting, stopped earlier, at 4.16455 us, on the same node
+(1,300 CPU-s). Both are recorded as failed in runs/verify.txt. The other eight transfer runs, the three start-up
+runs and the runs of the step check finished. iref is the reference current's pin, which the benches feed from
+an ideal 1 uA source beside 1 GOhm, with no capacitance of its own; the reference diode's gate is then the only
+thing that holds the node when the solver fails there. The cause is not proven. The next things to try are a
+source capacitance on iref in the benches, as a real reference pin has, and a continuation from a checkpoint of
+the node voltages, which passed such a stop once on an older circuit (kit and tool notes, First-order gear on the
+present circuit). Either changes the runs that every other figure came from, so neither was made here.
+
+Trim bench time-out in CI
+-------------------------
+In the CI run of revision 6b190f4 the trim bench passed its 75-minute limit (25 minutes with a patience of 3) at
+every corner. It was taken for a stall in the extraction's second ring transient. It was slowness: under the
+configuration's option set the ring transients cost about 32 CPU-s per simulated microsecond (429 CPU-s for the
+13.5 us transient at tt, run alone), the model's block runs repeat at three corners in each of the model, trim and
+agreement benches, and the machine was shared with seven make verify runs. The ring frequency is now measured over
+one whole period of any of the 13 phases rather than over two periods of p0, which halves each step's window, and
+the steps run as three transients side by side. The model bench at tt then took 500 CPU-s and 359 s wall in place
+of 841 CPU-s and 594 s. The four ring frequencies agree with the old measurement to 6e-5 (418.39, 669.30, 1046.17
+and 1438.06 kHz against 418.38, 669.34, 1046.19 and 1438.05 kHz) and the loop coefficient to 1e-4 (0.77191 against
+0.772), yet the SNDR of the 16,384-sample tone moved from 61.3 to 60.2 dB: that is the spread of a single tone run
+of the model, not a change of the circuit.

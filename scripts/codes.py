@@ -120,9 +120,20 @@ def unit_current(code):
     return UNIT_CURRENT * (32 + round(code)) / 32
 
 
-def charge_correction(vod_start, vod_end, cint, unit, period, count):
-    """Codes to add to the mean of count samples for the charge that they left on the integrating capacitors."""
-    return cint * (vod_end - vod_start) / (2 * unit * period * count)
+def lagged_correction(delta, now, later, before, last, count):
+    """Codes to add to the mean of count samples for the charge that the window left behind.
+
+    delta is the change of vop - von over the window in codes (2 Iu Ts / Cint a code). A sample's charge shows in
+    vop - von as now times it in its own step and later times it in the next (balance_point), so at each edge the
+    last sample's later share is still on its way, on the input nodes. With before the code of the sample before
+    the window and last the window's last code, the integrator's state plus that share changes by
+    (now + later) * (count * balance - sum of the window's codes) over the window, which gives
+    balance - mean = (delta - later * (last - before)) / ((now + later) * count).
+    With now = 1 and later = 0 this is the plain charge correction.
+    """
+    if not now + later > 0 or count < 1:
+        raise MeasureError(f"no correction from gains {now:.3f} and {later:.3f} over {count} samples")
+    return (delta - later * (last - before)) / ((now + later) * count)
 
 
 def ideal_code(level):

@@ -37,6 +37,9 @@ class Transfer(NamedTuple):
     unit: float
     cint: float
     vod_mean: float
+    now: float
+    later: float
+    fit_residual: float
 
 
 def vector(vectors, *names):
@@ -155,12 +158,19 @@ def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, corre
         raise codes.MeasureError(f"the loop is still settling: the {CHECKED_BEFORE} codes before the window average "
                                  f"{before:.3f} and the window {plain:.3f}")
 
-    # add the charge that the window left on the integrating capacitors, at the run's own unit current
+    # Add the charge that the window left on the integrating capacitors and the input nodes. The steps of
+    # vop - von over every sample from the third after release give the shares of a sample's charge that show in
+    # its own step and the next (codes.balance_point); a code is 2 Iu Ts / Cint at the run's own unit current.
     unit = replica_unit(time, vector(vectors, "i(vur)", "vur#branch"), start, stop, nominal)
-    vod_start, vod_stop = np.interp([start, stop], time, vod)
-    correction = codes.charge_correction(vod_start, vod_stop, cint, unit, (stop - start) / count, count)
+    at_edges = np.interp(edges[:len(stream) + 1], time, vod)
+    steps = np.diff(at_edges) * cint / (2 * unit * np.diff(edges[:len(stream) + 1]))
+    _, now, later, residual = codes.balance_point(stream[BALANCE_FIRST:], steps[BALANCE_FIRST:])
+    vod_start, vod_stop = at_edges[settle], at_edges[settle + count]
+    delta = (vod_stop - vod_start) * cint / (2 * unit * (stop - start) / count)
+    correction = codes.lagged_correction(delta, now, later, stream[settle - 1], stream[settle + count - 1], count)
     print(f"window {start * 1e6:.4f} to {stop * 1e6:.4f} us, vop - von from {vod_start * 1e3:.2f} "
-          f"to {vod_stop * 1e3:.2f} mV, unit current {unit * 1e9:.2f} nA, Cint {cint * 1e12:.3f} pF", file=sys.stderr)
+          f"to {vod_stop * 1e3:.2f} mV, unit current {unit * 1e9:.2f} nA, Cint {cint * 1e12:.3f} pF, "
+          f"shares {now:.3f} now and {later:.3f} later (rms residual {residual:.4f} code)", file=sys.stderr)
     if abs(correction) > correction_limit:
         raise codes.MeasureError(f"the charge correction is {correction:.3f} codes, more than {correction_limit:g}")
 
@@ -168,7 +178,8 @@ def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, corre
     toggles = codes.toggles_per_sample(time, phases, vdd, edges)
     supply = -codes.mean_between(time, vector(vectors, "i(vdd)", "vdd#branch"), start, stop)
     vod_mean = codes.mean_between(time, vod, start, stop)
-    return Transfer(plain + correction, level, toggles, supply, plain, correction, len(late), unit, cint, vod_mean)
+    return Transfer(plain + correction, level, toggles, supply, plain, correction, len(late), unit, cint, vod_mean,
+                    now, later, residual)
 
 
 def balance(folder, vdd, first=BALANCE_FIRST, raw_name="transfer.raw"):
@@ -206,6 +217,8 @@ def main():
     print(f"unit_na = {run.unit * 1e9:.4f}")
     print(f"cint_pf = {run.cint * 1e12:.5f}")
     print(f"vod_mean_mv = {run.vod_mean * 1e3:.5f}")
+    print(f"share_now = {run.now:.5f}")
+    print(f"share_later = {run.later:.5f}")
     return 0
 
 

@@ -17,7 +17,7 @@ import transfer  # noqa: E402
 FULL_SCALE = 3.25e-6
 TRIM_STEP = 5e-9
 TRIMMED_SAMPLES = 8
-# The correction is only as good as the unit current it divides by, so a larger one is refused here.
+# The correction is only as good as the fitted shares of the integrator's steps, so a larger one is refused here.
 CORRECTION_LIMIT = 0.5
 SEARCH_VDD = 1.2
 SEARCH_TEMPERATURE = 27.0

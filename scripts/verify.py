@@ -19,6 +19,7 @@ import modulator  # noqa: E402
 import rawfile  # noqa: E402
 import startup  # noqa: E402
 import transfer  # noqa: E402
+import trim  # noqa: E402
 
 ROOT = modulator.ROOT
 CONFIG = "signoff/long/madder.toml"
@@ -184,6 +185,11 @@ def measure(job, out):
             if job.bench == "trim":
                 vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", Path(re.findall(r"(?m)^\.include\s+(\S+)",
                                                                                  deck.read_text())[0]).read_text())[1])
+                # the trimmed run measured again from its raw file by the present transfer post
+                run = transfer.measure(deck.parent, vdd, correction_limit=trim.CORRECTION_LIMIT)
+                record |= {"code_plain": run.plain, "code_correction": run.correction, "code_mean": run.mean,
+                           "offset_pct": (run.mean - codes.MIDSCALE) / codes.MIDSCALE * 100,
+                           "late_changes": run.late_changes}
                 record |= balance_record(deck.parent, vdd, 0.0)
     except (VerifyError, codes.MeasureError, rawfile.RawError, OSError, TypeError, ValueError) as error:
         record["failure"] = str(error)
@@ -225,6 +231,7 @@ def write_record(selected):
     records = {job.name: measure(job, FOLDER / job.name) for job in selected}
     lines = ["# Whole-modulator runs to completion, written by scripts/verify.py (make verify)",
              f"# {CONFIG}: DAC array extracted, other blocks schematic, the configuration's option set",
+             "# every figure is measured by the present scripts from the run's folder under build/verify when the record is written",
              f"# written {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}", ""]
     hashes = sorted({record["netlist"] for record in records.values() if "netlist" in record})
     lines.append(f"netlist hashes: {', '.join(hashes) or 'none'}")

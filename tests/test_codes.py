@@ -116,12 +116,34 @@ def test_unit_current_follows_its_twos_complement_code():
             codes.unit_current(code)
 
 
-def test_charge_correction_of_one_code():
-    # 2 Iu Ts / Cint is 24.414 mV for a code over each sample
-    step = 2 * 250e-9 * PERIOD / 10e-12
-    assert codes.charge_correction(0.1, 0.1 + 128 * step, 10e-12, 250e-9, PERIOD, 128) == pytest.approx(1.0)
-    assert codes.charge_correction(0.1 + 16 * step, 0.1, 10e-12, 250e-9, PERIOD, 16) == pytest.approx(-1.0)
-    assert codes.charge_correction(0.2, 0.2, 10e-12, 250e-9, PERIOD, 16) == 0
+def test_lagged_correction_of_one_code():
+    print("with all of a sample's charge in its own step, a window step of 128 codes over 128 samples is one code")
+    assert codes.lagged_correction(128.0, 1.0, 0.0, 6, 7, 128) == pytest.approx(1.0)
+    assert codes.lagged_correction(-16.0, 1.0, 0.0, 6, 7, 16) == pytest.approx(-1.0)
+    assert codes.lagged_correction(0.0, 1.0, 0.0, 6, 6, 16) == 0
+
+
+def test_lagged_correction_against_a_simulated_integrator():
+    print("an integrator that takes 0.5 of each sample's charge at once and 0.35 a sample later")
+    rng = np.random.default_rng(3)
+    stream = rng.integers(5, 9, 60).astype(float)
+    balance, now, later = 6.73, 0.5, 0.35
+    gap = balance - stream
+    steps = now * gap[1:] + later * gap[:-1]
+    state = np.concatenate([[0.0], np.cumsum(steps)])
+    for first, count in ((10, 8), (20, 32), (5, 1)):
+        delta = state[first + count - 1] - state[first - 1]
+        window = stream[first:first + count]
+        correction = codes.lagged_correction(delta, now, later, stream[first - 1], window[-1], count)
+        assert window.mean() + correction == pytest.approx(balance, abs=1e-12)
+        swapped = codes.lagged_correction(delta, now, later, window[-1], stream[first - 1], count)
+        assert window[-1] == stream[first - 1] or abs(window.mean() + swapped - balance) > 0.01
+
+
+@pytest.mark.parametrize("now, later, count", [(0.0, 0.0, 8), (-0.5, 0.2, 8), (0.5, 0.3, 0)])
+def test_lagged_correction_refuses_no_gain_or_no_samples(now, later, count):
+    with pytest.raises(codes.MeasureError, match="no correction"):
+        codes.lagged_correction(1.0, now, later, 6, 7, count)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

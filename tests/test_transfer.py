@@ -20,6 +20,11 @@ RAMP = 5e-9
 # launch edges after release at 1 us
 LAUNCHES = PERIOD * np.arange(3, 400)
 
+# shares of a sample's charge in its own step of vop - von and in the next, near the circuit's at tt
+SHARES = (0.55, 0.35)
+# codes of the first samples after release, as the loop settles
+HEAD = [3, 10, 5, 8, 6, 7, 6, 8, 5, 7, 7, 6]
+
 
 def ramped(time, instants, levels, first=0.0):
     """A waveform that moves to each new level over a ramp centred on its instant."""
@@ -46,20 +51,23 @@ def repeat(pattern, count):
 
 
 def synthetic_run(folder, raw_writer, stream, level, settle=SETTLE, samples=SAMPLES, ring_hz=512e3, glitches=None,
-                  late=None, override=(), vod=(0.0, 0.0), iu_code=0, leave_out=(), planned_stop=None, unit=None,
-                  cint=CINT):
+                  late=None, override=(), balance=None, shares=SHARES, iu_code=0, leave_out=(), planned_stop=None,
+                  unit=None, cint=CINT, head=HEAD):
     """A transfer run whose marks follow the code stream from the first launch edge after release.
 
-    late (cell, sample, delay) moves one mark change away from its launch edge, override lists the samples in
-    which the override is set, vod holds vop - von at the edges that bound the window, glitches gives the
-    instants of 20 ns pulses on each phase of a stopped ring, and unit is the replica's current (by default the
-    nominal current of iu_code).
+    The first samples are head, a settling sequence as after a real reset. late (cell, sample, delay) moves one
+    mark change away from its launch edge, override lists the samples in which the override is set, glitches
+    gives the instants of 20 ns pulses on each phase of a stopped ring, and unit is the replica's current (by
+    default the nominal current of iu_code), which is also the current of the DAC's cells. vop - von integrates
+    the difference between balance (by default the window's mean code) and the codes, each sample's charge
+    split between its own step and the next by shares.
     """
     time = np.arange(0, RELEASE + (settle + samples + 4) * PERIOD, STEP)
     vectors = {"time": time, "v(clk)": clock_wave(time), "v(rst_n)": ramped(time, [RELEASE], [VDD])}
 
     # marks, each change 1 ns after its launch edge
-    stream = list(stream) + repeat([6], len(LAUNCHES) - len(stream))
+    stream = list(head) + list(stream)[len(head):]
+    stream += repeat([6], len(LAUNCHES) - len(stream))
     for cell in range(13):
         changes = LAUNCHES + 1e-9
         if late and late[0] == cell:
@@ -83,10 +91,13 @@ def synthetic_run(folder, raw_writer, stream, level, settle=SETTLE, samples=SAMP
                 phase[pulse] = VDD - phase[pulse]
             vectors[f"v(xdut.p{index})"] = phase
 
-    # integrator outputs, ramping between the edges that bound the window
-    start, stop = LAUNCHES[settle], LAUNCHES[settle + samples]
-    fraction = np.clip((time - start - 0.3 * PERIOD) / (stop - start - 0.6 * PERIOD), 0, 1)
-    differential = vod[0] + (vod[1] - vod[0]) * fraction
+    # integrator outputs: each sample moves vop - von by its share of the charge, in the middle of the period
+    unit = 250e-9 * (32 + iu_code) / 32 if unit is None else unit
+    balance = np.mean(stream[settle:settle + samples]) if balance is None else balance
+    gap = balance - np.array(stream, float)
+    moves = shares[0] * gap + shares[1] * np.concatenate([[gap[0]], gap[:-1]])
+    levels = np.concatenate([[0.0], np.cumsum(moves)]) * 2 * unit * PERIOD / cint
+    differential = ramped(time, LAUNCHES + PERIOD / 2, levels[1:], first=levels[0])
     vectors["v(xdut.vop)"] = 0.6 + differential / 2
     vectors["v(xdut.von)"] = 0.6 - differential / 2
 
@@ -96,7 +107,7 @@ def synthetic_run(folder, raw_writer, stream, level, settle=SETTLE, samples=SAMP
 
     # replicas: 100 fC on Cint by 101 ns, and the unit cell's current
     vectors["v(cref)"] = np.interp(time, [0.0, 101e-9], [0.0, 100e-15 / cint])
-    vectors["i(vur)"] = np.full_like(time, 250e-9 * (32 + iu_code) / 32 if unit is None else unit)
+    vectors["i(vur)"] = np.full_like(time, unit)
 
     for name in leave_out:
         vectors.pop(f"v({name})", None)
@@ -111,11 +122,6 @@ def synthetic_run(folder, raw_writer, stream, level, settle=SETTLE, samples=SAMP
 
 def run_post(folder):
     return run_script("transfer.py", folder, VDD)
-
-
-def expected_correction(vod_start, vod_stop, iu_code, samples=SAMPLES, unit=None, cint=CINT):
-    unit = 250e-9 * (32 + iu_code) / 32 if unit is None else unit
-    return cint * (vod_stop - vod_start) / (2 * unit * PERIOD * samples)
 
 
 def test_zero_input_alternating_codes(tmp_path, raw_writer):
@@ -147,49 +153,54 @@ def test_negative_level_is_not_read_as_positive(tmp_path, raw_writer):
     assert figures["error_pct"] == pytest.approx(0.15 / 6.5 * 100)
 
 
-@pytest.mark.parametrize("vod, iu_code", [((0.05, 0.15), 3), ((0.15, 0.05), -5), ((-0.2, 0.1), 0)])
-def test_charge_on_the_integrators_corrects_the_mean(tmp_path, raw_writer, vod, iu_code):
-    synthetic_run(tmp_path, raw_writer, repeat([6, 7, 7, 6, 7], 200), 0.0, vod=vod, iu_code=iu_code)
+@pytest.mark.parametrize("balance, shares, iu_code", [(6.75, (0.55, 0.35), 3), (6.45, (1.0, 0.0), -5),
+                                                      (6.0, (0.3, 0.6), 0), (7.1, (0.49, 0.37), 7)])
+def test_the_correction_finds_the_balance_code(tmp_path, raw_writer, balance, shares, iu_code):
+    print(f"a window whose codes average below or above a balance code of {balance}, shares {shares}")
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7, 7, 6, 7], 200), 0.0, balance=balance, shares=shares,
+                  iu_code=iu_code)
     code, figures, _ = run_post(tmp_path)
     assert code == 0
     plain = np.mean(repeat([6, 7, 7, 6, 7], SETTLE + SAMPLES)[SETTLE:])
-    correction = expected_correction(*vod, iu_code)
-    assert abs(correction) > 0.01
+    assert abs(balance - plain) > 0.05
     assert figures["code_plain"] == pytest.approx(plain, abs=1e-6)
-    assert figures["code_correction"] == pytest.approx(correction, abs=1e-6)
-    assert np.sign(figures["code_correction"]) == np.sign(vod[1] - vod[0])
-    assert figures["code_mean"] == pytest.approx(plain + correction, abs=1e-6)
-    assert figures["error_pct"] == pytest.approx(abs(plain + correction - 6.5) / 6.5 * 100, abs=1e-4)
+    assert figures["code_correction"] == pytest.approx(balance - plain, abs=1e-6)
+    assert figures["code_mean"] == pytest.approx(balance, abs=1e-6)
+    assert figures["share_now"] == pytest.approx(shares[0], abs=1e-6)
+    assert figures["share_later"] == pytest.approx(shares[1], abs=1e-6)
+    assert figures["error_pct"] == pytest.approx(abs(balance - 6.5) / 6.5 * 100, abs=1e-4)
 
 
-def test_one_code_of_correction_from_a_known_charge(tmp_path, raw_writer):
-    # 2 Iu Ts / Cint is 24.414 mV of vop - von for each code over each sample at the nominal unit current
-    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=(-0.5, -0.5 + 0.0244140625 * 16), samples=16)
+def test_one_code_of_correction(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, balance=7.5, samples=16)
     code, figures, _ = run_post(tmp_path)
     assert code == 0
     assert figures["code_correction"] == pytest.approx(1.0, abs=1e-6)
     assert figures["code_mean"] == pytest.approx(7.5, abs=1e-6)
 
 
-@pytest.mark.parametrize("unit", [262.5e-9, 237.5e-9])
-def test_the_correction_divides_by_the_replica_unit_current(tmp_path, raw_writer, unit):
-    # 5% off nominal either way, with a correction near one code
-    vod = (-0.2, -0.2 + 0.0244140625 * 16)
-    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=vod, samples=16, unit=unit)
+@pytest.mark.parametrize("samples", [15, 16])
+def test_the_share_still_on_its_way_is_taken_from_the_right_codes(tmp_path, raw_writer, samples):
+    print("the window's last code and the code before it differ (15) or agree (16); a swap of the two would show")
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, balance=6.8, samples=samples, shares=(0.5, 0.4))
+    run = transfer.measure(tmp_path, VDD)
+    assert run.mean == pytest.approx(6.8, abs=1e-6)
+    stream = repeat([6, 7], SETTLE + samples)
+    before, last = stream[SETTLE - 1], stream[SETTLE + samples - 1]
+    delta = (run.correction * 0.9 * samples) + 0.4 * (last - before)
+    swapped = codes.lagged_correction(delta, 0.5, 0.4, last, before, samples)
+    assert abs(swapped - run.correction) == pytest.approx(0 if last == before else 2 * 0.4 / (0.9 * samples), abs=1e-6)
+
+
+@pytest.mark.parametrize("unit, cint", [(262.5e-9, CINT), (237.5e-9, CINT), (250e-9, 5e-12)])
+def test_the_correction_holds_at_any_unit_current_and_cint(tmp_path, raw_writer, unit, cint):
+    print("the shares are fitted in the same units as the window's step, so the replicas' scale cancels")
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, balance=7.3, samples=16, unit=unit, cint=cint)
     code, figures, _ = run_post(tmp_path)
     assert code == 0
     assert figures["unit_na"] == pytest.approx(unit * 1e9)
-    assert figures["code_correction"] == pytest.approx(250e-9 / unit, abs=1e-6)
-    assert figures["code_correction"] == pytest.approx(expected_correction(*vod, 0, samples=16, unit=unit), abs=1e-6)
-
-
-def test_the_correction_scales_with_the_replica_cint(tmp_path, raw_writer):
-    vod = (0.0, 0.0244140625 * 16)
-    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=vod, samples=16, cint=5e-12)
-    code, figures, _ = run_post(tmp_path)
-    assert code == 0
-    assert figures["cint_pf"] == pytest.approx(5.0)
-    assert figures["code_correction"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["cint_pf"] == pytest.approx(cint * 1e12)
+    assert figures["code_mean"] == pytest.approx(7.3, abs=1e-6)
 
 
 @pytest.mark.parametrize("unit", [125e-9, 400e-9, -250e-9])
@@ -202,7 +213,7 @@ def test_a_replica_unit_current_far_from_its_code_fails(tmp_path, raw_writer, un
 
 def test_a_shorter_window_of_a_longer_run(tmp_path, raw_writer):
     stream = repeat([6, 7], SETTLE + 8) + repeat([9, 10], 200)
-    synthetic_run(tmp_path, raw_writer, stream, 0.0, samples=64)
+    synthetic_run(tmp_path, raw_writer, stream, 0.0, samples=64, balance=6.5)
     assert transfer.measure(tmp_path, VDD, settle=SETTLE, count=8).plain == pytest.approx(6.5)
     with pytest.raises(codes.MeasureError, match="too short"):
         transfer.measure(tmp_path, VDD, settle=4, count=8)
@@ -210,7 +221,7 @@ def test_a_shorter_window_of_a_longer_run(tmp_path, raw_writer):
 
 @pytest.mark.parametrize("limit, passes", [(0.5, False), (1.5, True)])
 def test_a_tighter_correction_limit(tmp_path, raw_writer, limit, passes):
-    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=(-0.5, -0.5 + 0.0244140625 * 16), samples=16)
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, balance=7.5, samples=16)
     if passes:
         assert transfer.measure(tmp_path, VDD, correction_limit=limit).correction == pytest.approx(1.0, abs=1e-6)
     else:
@@ -218,13 +229,30 @@ def test_a_tighter_correction_limit(tmp_path, raw_writer, limit, passes):
             transfer.measure(tmp_path, VDD, correction_limit=limit)
 
 
-@pytest.mark.parametrize("vod", [(-0.4, 0.4), (0.4, -0.4)])
-def test_a_correction_above_two_codes_fails(tmp_path, raw_writer, vod):
-    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, vod=vod, iu_code=-8, samples=16)
-    assert abs(expected_correction(*vod, -8, samples=16)) > 2
+@pytest.mark.parametrize("balance", [9.0, 4.0])
+def test_a_correction_above_two_codes_fails(tmp_path, raw_writer, balance):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, balance=balance, iu_code=-8, samples=16)
     code, figures, message = run_post(tmp_path)
     assert code != 0 and not figures
     assert "charge correction" in message
+
+
+def test_codes_too_regular_to_fit_fail(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0, head=[])
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "vary too little" in message
+
+
+def test_an_integrator_that_does_not_follow_the_codes_fails(tmp_path, raw_writer):
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.0)
+    vectors = rawfile.read(tmp_path / "transfer.raw")
+    wobble = 0.05 * np.sin(2 * np.pi * vectors["time"] / (7.3 * PERIOD))
+    vectors["v(xdut.vop)"] = vectors["v(xdut.vop)"] + wobble
+    raw_writer(tmp_path / "transfer.raw", vectors)
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and not figures
+    assert "do not fit" in message
 
 
 def test_a_loop_still_settling_fails(tmp_path, raw_writer):
@@ -365,13 +393,17 @@ def test_a_dead_cint_replica_fails(tmp_path, raw_writer):
 
 
 def test_measure_returns_named_figures(tmp_path, raw_writer):
-    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.2, vod=(0.0, 0.1))
+    synthetic_run(tmp_path, raw_writer, repeat([6, 7], 200), 0.2, balance=6.6)
     run = transfer.measure(tmp_path, VDD)
     assert run.level == pytest.approx(0.2)
     assert run.plain == pytest.approx(6.5)
-    assert run.mean == pytest.approx(6.5 + expected_correction(0.0, 0.1, 0))
+    assert run.mean == pytest.approx(6.6)
     assert run.toggles == 1 and run.late_changes == 0
-    assert run.vod_mean == pytest.approx(0.05, abs=1e-4)
+    vectors = rawfile.read(tmp_path / "transfer.raw")
+    vod = vectors["v(xdut.vop)"] - vectors["v(xdut.von)"]
+    inside = (vectors["time"] >= LAUNCHES[SETTLE]) & (vectors["time"] <= LAUNCHES[SETTLE + SAMPLES])
+    assert abs(run.vod_mean) > 0.1
+    assert run.vod_mean == pytest.approx(vod[inside].mean(), rel=1e-3)
 
 
 def test_truncated_raw_file_fails(tmp_path, raw_writer):
@@ -406,7 +438,7 @@ def test_raw_reader_refuses_a_garbled_header():
 
 def test_balance_of_a_run_whose_integrator_lags(tmp_path, raw_writer):
     stream = [6, 8, 8, 10, 11, 10, 9, 8, 8, 10, 9, 9, 10, 9, 9, 8, 9, 9, 10, 10] + repeat([9, 9, 10], 180)
-    synthetic_run(tmp_path, raw_writer, stream, 0.4, settle=10, samples=8)
+    synthetic_run(tmp_path, raw_writer, stream, 0.4, settle=10, samples=8, head=[])
     vectors = rawfile.read(tmp_path / "transfer.raw")
     time = vectors["time"]
 

@@ -27,9 +27,9 @@ phases rotate around the ring, the DAC cells rotate too, which gives data-weight
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make test` on this revision ends in SIGNOFF
 OPEN: every row that fails is listed in signoff/pending, and nothing is signed off. "CI" in the table is the run of
-.ci/run on a clean clone of revision 6b190f4 described under CPU budget of CI. "make verify" is runs/verify.txt, whose
-runs all read the netlist with hash 655ccdd044e7 (the present circuit, with the DAC array extracted and every other
-block schematic).
+.ci/run on a clean clone described under CPU budget of CI. "make verify" is runs/verify.txt, whose runs all read the
+netlist with hash 655ccdd044e7 (the present circuit, with the DAC array extracted and every other block schematic);
+its figures are measured from each run's raw file by the present post scripts.
 
 | Row | Limit | Worst | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|
@@ -38,36 +38,38 @@ block schematic).
 | pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | CI | met |
 | pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | CI | met |
 | pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | CI | met |
-| transfer | at most 2% FS | 0.96% FS | tt, +0.4 FS (ss_cold 0.79, ff_hot 0.45; zero input 0.00, 0.65, 0.27; -0.4 FS 0.29 tt, 0.27 ff_hot; the ss_cold -0.4 FS run stopped on a NaN at 9.92 us) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
+| transfer | at most 2% FS | 0.37% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 at each corner; -0.4 FS: 0.12 tt; the ss_cold -0.4 FS run stopped on a NaN at 9.92 us, and again at 4.16 us with a 7.9 ns step) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
 | single_toggle | at most 1 | 1 | every finished run (eight of nine) | extracted array | make verify; CI at tt and zero input | open: tool |
 | supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
 | linearity | at most 1% FS | none | | | not run on the present circuit | open: tool |
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |
-| offset_trimmed | within 0.5% FS | -0.088% FS (balance code -0.101%), trim code -8 against the +37 nA bench offset | tt only; ss_cold and ff_hot not finished in this session | extracted array | make verify | open: tool |
-| offset_untrimmed (reported) | none | 0.000% FS at tt (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
-| sndr | at least 48 dB | 58.8 dB | ff_hot (61.3 tt, 60.6 ss_cold) | model | CI | met |
-| sndr_stretch | at least 54 dB | 58.8 dB | ff_hot | model | CI | met (stretch) |
-| model_agreement | at most 1% FS | 0.86% FS | tt (0.82 ss_cold, 0.82 ff_hot), model of CI against the +0.4 FS transfer runs | model, extracted array | CI and make verify | open: tool |
+| offset_trimmed | within 0.5% FS | -0.100% FS, trim code -8 against the +37 nA bench offset | tt (+0.067% ss_cold with code +7, -0.040% ff_hot with code -6) | extracted array | make verify | open: tool |
+| offset_untrimmed (reported) | none | 0.000% FS at each corner (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
+| sndr | at least 48 dB | CI_SNDR | CI_SNDR_CORNERS | model | CI | met |
+| sndr_stretch | at least 54 dB | CI_SNDR_WORST | CI_SNDR_WORST_CORNER | model | CI | met (stretch) |
+| model_agreement | at most 1% FS | 0.004% FS | ss_cold (0.003 tt, 0.003 ff_hot), model against the +0.4 FS transfer run of the same corner | model, extracted array | make verify | open: tool |
 | sar_bench, sar_reset | 0, 0 | 0, 0 | | logic and model in Icarus | CI | met |
 | flow_violations | 0 | 0 | | routed trim_sar | CI | met |
 | setup_slack, hold_slack | at least 0 ns | 383.75 ns, 0.113 ns | slow, fast | routed trim_sar, 5% derate | CI | met |
 
-The transfer, trimmed-offset and agreement figures are charge-corrected means over 8 samples, which are good to
-about 0.06 code (0.9% FS) on this circuit (below). The balance codes of the same runs put the +0.4 FS errors at
-0.11% (tt), 0.03% (ss_cold) and 0.37% FS (ff_hot), mostly the unit current's own error, and the model (CI's model bench)
-within 0.006% FS of the transistors at every corner.
+The transfer, trimmed-offset and agreement figures are charge-corrected means over 8 samples. The correction
+takes into account that part of each sample's charge reaches the integrator only in the next sample (below), and
+the corrected means over 8, 12 and 32 samples of one run agree within 0.0002 code. The errors that remain are
+mostly the unit current's own: the runs' unit-cell replicas carry 250.6, 249.8 and 252.3 nA at tt, ss_cold and
+ff_hot.
 
 ### Whole-modulator runs
 
 ngspice with the kit's OSDI PSP gives valid whole-modulator runs only with first-order gear and reltol = 1e-4, the
 configuration's option set. Second-order gear stops with "timestep too small" after a NaN in PSP or flips flip-flop
 states in mid-period, and every looser first-order set stopped on a NaN at some corner (doc/failures.rst). On the
-present circuit a run costs 300 to 450 CPU-s for each simulated microsecond, the most at the highest codes, so a
-transfer run (1 us of reset, 10 samples of lock and settling guard, 8 measured and 3 spare, 11.25 us) takes 65 to
-85 CPU minutes and a start-up run (14 us) 74 to 77. CI runs one of them to completion, the transfer run at tt and
-zero input, which gives supply_current and shows the whole circuit working. Every other whole-modulator run in CI
-stops after 300 time points (about 70 CPU-s, 0.140 to 0.153 us into the 1 us reset for transfer, 0.86 to 1.04 us
-into the supply ramp for start-up), fails its measurement with that reason, and stands in signoff/pending.
+present circuit a run costs 300 to 450 CPU-s for each simulated microsecond, the most at the highest codes. A
+transfer run is 1 us of reset, 10 samples of lock and settling guard, 8 measured and one spare period, 10.28 us;
+make verify's runs, made with three spare periods (11.25 us), took 56 to 85 CPU-minutes, and a start-up run (14 us)
+74 to 77. CI runs one of them to completion, the transfer run at tt and zero input, which gives supply_current and
+shows the whole circuit working. Every other whole-modulator run in CI stops after 300 time points (about 70 CPU-s,
+0.140 to 0.153 us into the 1 us reset for transfer, 0.86 to 1.04 us into the supply ramp for start-up), fails its
+measurement with that reason, and stands in signoff/pending.
 
 `make verify` runs the whole-modulator benches to completion with signoff/long/madder.toml, side by side with one
 core and one folder each, the longest first, and writes runs/verify.txt: each run's plain mean, correction,
@@ -75,50 +77,55 @@ corrected mean, error, toggles, supply current, unit current, late changes, the 
 netlist that it read, and its CPU and wall time. It also fits each run's balance code, the code at which vop - von
 would stand still, from the run's own per-sample steps of vop - von (scripts/codes.py, balance_point).
 
-The runs of this revision (runs/verify.txt, seven at a time on the 8-core machine, which the recorded CI run
-shared for 104 minutes):
+The runs of the present circuit (runs/verify.txt; seven or eight at a time on the 8-core machine, which the CI run
+of revision 6b190f4 shared for 104 minutes; 83,216 CPU-s in all, the longest the 32-sample step-check run at 9,778
+CPU-s and 11,444 s wall):
 
 | Run | Corner | Plain mean | Correction | Corrected mean | Error | Balance code | Toggles | Supply | Unit current | Late changes | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| transfer +0.4 FS | tt | 9.0000 | +0.0374 | 9.0374 | 0.962% FS | 9.0929 | 1 | 37.34 uA | 250.64 nA | 0 | 4,870 |
-| transfer +0.4 FS | ss_cold | 9.0000 | +0.0487 | 9.0487 | 0.789% FS | 9.1019 | 1 | 35.18 uA | 249.79 nA | 0 | 5,104 |
-| transfer +0.4 FS | ff_hot | 9.1250 | +0.0042 | 9.1292 | 0.450% FS | 9.0761 | 1 | 42.43 uA | 252.25 nA | 0 | 4,882 |
-| transfer +0.0 FS | tt | 6.5000 | +0.0002 | 6.5002 | 0.002% FS | 6.5001 | 1 | 36.09 uA | 250.64 nA | 0 | 3,886 |
-| transfer +0.0 FS | ss_cold | 6.5000 | -0.0423 | 6.4577 | 0.651% FS | 6.5001 | 1 | 34.22 uA | 249.79 nA | 0 | 4,276 |
-| transfer +0.0 FS | ff_hot | 6.3750 | +0.1075 | 6.4825 | 0.270% FS | 6.5001 | 1 | 40.64 uA | 252.25 nA | 0 | 3,941 |
-| transfer -0.4 FS | tt | 4.0000 | -0.0810 | 3.9190 | 0.292% FS | 3.9076 | 1 | 33.97 uA | 250.64 nA | 0 | 3,397 |
-| transfer -0.4 FS | ss_cold | failed: ngspice stopped: doAnalyses: TRAN:  Timestep too small; time = 9.92498e-06, timestep = 1e-20: trouble with node "iref" | | | | | | | | | |
-| transfer -0.4 FS | ff_hot | 3.8750 | +0.0423 | 3.9173 | 0.266% FS | 3.9244 | 1 | 37.82 uA | 252.25 nA | 0 | 3,382 |
+| transfer +0.4 FS | tt | 9.0000 | +0.0932 | 9.0932 | 0.105% FS | 9.0929 | 1 | 37.34 uA | 250.64 nA | 0 | 4,870 |
+| transfer +0.4 FS | ss_cold | 9.0000 | +0.1020 | 9.1020 | 0.031% FS | 9.1019 | 1 | 35.18 uA | 249.79 nA | 0 | 5,104 |
+| transfer +0.4 FS | ff_hot | 9.1250 | -0.0490 | 9.0760 | 0.369% FS | 9.0761 | 1 | 42.43 uA | 252.25 nA | 0 | 4,882 |
+| transfer +0.0 FS | tt | 6.5000 | +0.0002 | 6.5002 | 0.003% FS | 6.5001 | 1 | 36.09 uA | 250.64 nA | 0 | 3,886 |
+| transfer +0.0 FS | ss_cold | 6.5000 | -0.0002 | 6.4998 | 0.002% FS | 6.5001 | 1 | 34.22 uA | 249.79 nA | 0 | 4,276 |
+| transfer +0.0 FS | ff_hot | 6.3750 | +0.1251 | 6.5001 | 0.002% FS | 6.5001 | 1 | 40.64 uA | 252.25 nA | 0 | 3,941 |
+| transfer -0.4 FS | tt | 4.0000 | -0.0925 | 3.9075 | 0.115% FS | 3.9076 | 1 | 33.97 uA | 250.64 nA | 0 | 3,397 |
+| transfer -0.4 FS | ss_cold | failed: timestep too small at 9.92498 us, trouble with node iref | | | | | | | | | 3,174 |
+| transfer -0.4 FS, 7.9 ns step | ss_cold | failed: timestep too small at 4.16455 us, trouble with node iref | | | | | | | | | 1,300 |
+| transfer -0.4 FS | ff_hot | 3.8750 | +0.0493 | 3.9243 | 0.373% FS | 3.9244 | 1 | 37.82 uA | 252.25 nA | 0 | 3,382 |
 
 | Run | Corner | Result | Late changes | CPU-s |
 |---|---|---|---|---|
-| step_reltol | tt | not finished in this session |  |  |
-| step_configuration | tt | corrected mean 9.0727 over 12 samples, balance code 9.0929 | 0 | 9,778 |
+| step_reltol | tt | STEP_RELTOL_RESULT |  |  |
+| step_configuration | tt | corrected mean 9.0930 over 12 samples (9.0932 over 8, 9.0930 over 32), balance code 9.0929 | 0 | 9,778 |
+| step_tmax | tt | corrected mean 9.0931 over 12 samples, balance code 9.0930 | 0 | 5,571 |
 | startup | tt | settled at 6.00 us | 0 | 4,633 |
 | startup | ss_cold | settled at 9.42 us | 0 | 4,586 |
 | startup | ff_hot | settled at 5.03 us | 0 | 4,449 |
-| step_tmax | tt | corrected mean 9.0727 over 12 samples, balance code 9.0930 | 0 | 5,571 |
-| trim | tt | untrimmed +0.000% FS, code -8, corrected mean 6.4943 (-0.088% FS), balance code 6.4934 (-0.101% FS) | 0 | 4,877 |
-| trim | ss_cold | not finished in this session | | |
-| trim | ff_hot | not finished in this session | | |
-| model | tt | SNDR 61.3 dB, +0.4 FS mean 9.0930 | | 841 |
-| model | ss_cold | SNDR 60.6 dB, +0.4 FS mean 9.1023 | | 920 |
-| model | ff_hot | SNDR 58.8 dB, +0.4 FS mean 9.0762 | | 728 |
+| trim | tt | untrimmed +0.000% FS, code -8, corrected mean 6.4935 (-0.100% FS) | 0 | 4,877 |
+| trim | ss_cold | untrimmed +0.000% FS, code +7, corrected mean 6.5044 (+0.067% FS) | 0 | 4,984 |
+| trim | ff_hot | untrimmed +0.000% FS, code -6, corrected mean 6.4974 (-0.040% FS) | 0 | 4,772 |
+| model | tt | SNDR 60.2 dB, +0.4 FS mean 9.0930, agreement 0.003% FS | | 472 |
+| model | ss_cold | SNDR 61.2 dB, +0.4 FS mean 9.1023, agreement 0.004% FS | | 496 |
+| model | ff_hot | SNDR 59.7 dB, +0.4 FS mean 9.0762, agreement 0.003% FS | | 384 |
+
+The model runs are of the present model bench; the others were made before the model's ring measurement and the
+transfer deck's end changed (neither touches the circuit or the measured window).
 
 The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to 4
 ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
 configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
-16.731 mV in both, and the same corrected mean of 9.0727. The run with reltol divided by 10 had not finished when
-this revision was made (over 13,900 CPU-s by then), so that half of the check is open. The configuration's run also
-measures 32 samples, and its corrected mean over the short window (9.0374) differs from the one over 32 samples
-(9.0820) by 0.045 code, more than the 0.01 code that the check allows, so the short window fails the check.
+16.731 mV in both, and corrected means of 9.0931 and 9.0930. STEP_RELTOL_TEXT The configuration's run also measures
+32 samples, and its corrected mean over the short window (9.0932) agrees with the one over 32 samples (9.0930)
+within 0.0002 code, inside the 0.01 code that the check allows.
 
-The charge-corrected mean over a short window is not as exact as it was taken to be. Part of each sample's charge
-is still on the input nodes at the window's edges, because the OTA's open-loop gain at the loop's own frequencies
-is only some tens, and over 8 samples this moves the corrected mean by up to about 0.06 code (0.9% FS) with the
-window's placement (doc/failures.rst). That leaves the transfer row's 2% in reach, but not the trimmed offset's 0.5%
-or a 1% agreement. The balance codes agree with the ideal code of each run's own unit current to about 0.001 code,
-so the modulator itself is accurate there. The rows still read the corrected mean.
+Part of each sample's charge is still on the input nodes at the next launch edge, because the OTA's open-loop gain
+at the loop's own frequencies is only some tens. A least-squares fit of each run's per-sample steps of vop - von
+finds 0.52, 0.55 and 0.49 of a sample's charge in its own step and 0.35, 0.34 and 0.37 in the next at tt, ss_cold
+and ff_hot, with rms residuals of 0.0006 to 0.0018 code. A correction that assumed all of it on Cint was good only
+to about 0.06 code over 8 samples (doc/failures.rst). The correction now takes the charge still on its way into
+account (scripts/codes.py, lagged_correction), with the shares fitted over every sample of the run from the third
+after release; a run whose steps do not fit, or whose codes vary too little to fit them, is refused.
 
 The model (model/madder.sv, parameters from block benches at each corner) gives the SNDR rows in CI. The
 quantizer's figures below come from `signoff sim signoff/madder.toml gm_ring --corner CORNER` (schematic) and from
@@ -236,8 +243,9 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the unit tests of the measurement scripts, then `signoff run` on each configuration in signoff/,
-then prints signoff/pending. Other targets:
+`make test` runs the unit tests of the measurement scripts and `signoff run` on each configuration in signoff/ side
+by side, prints each log whole once all have ended (build/test/), fails if any of them failed, and then prints
+signoff/pending. Other targets:
 
 | Target | What it runs |
 |---|---|
@@ -253,7 +261,7 @@ then prints signoff/pending. Other targets:
 
 | Bench | Kind | Prints | Rows |
 |---|---|---|---|
-| transfer | deck benches/transfer.sp, post scripts/transfer.py | code_plain, code_correction, code_mean, error_pct, toggles_max, idd_ua, unit_na, late_changes | transfer, single_toggle, supply_current |
+| transfer | deck benches/transfer.sp, post scripts/transfer.py | code_plain, code_correction, code_mean, error_pct, toggles_max, idd_ua, unit_na, cint_pf, share_now, share_later, late_changes | transfer, single_toggle, supply_current |
 | linearity | command scripts/linearity.py | inl_pct | linearity |
 | dacunit | deck benches/dacunit.sp | iunit_na | dac_unit_sigma |
 | loops | deck benches/loops.sp | pm_dm_deg, pm_cm_deg, pm_icm_deg, ota_gain_db | pm_differential, pm_common_mode, pm_input_cm |
@@ -265,13 +273,17 @@ then prints signoff/pending. Other targets:
 | flow | command flow/flow.py | violations, setup_slack_ns, hold_slack_ns, area_um2 | flow_violations, setup_slack, hold_slack |
 | dacunit (signoff/dac.toml) | deck benches/dacunit_array.sp on the extracted array | iunit_na | dac_unit_sigma_extracted |
 
-Whole-modulator decks release reset at 1 us, wait 10 samples and measure 8 (128 for linearity). The post script
-samples d0..d12 three quarters of a clock period after each rising clock edge and adds the integrator's charge at
-the window's two edges to the mean. It takes Cint from a replica capacitor in the bench and the unit current from a
-replica unit cell on the DAC's own bias, averaged over the window. It refuses the run when the correction exceeds 2
-codes (0.5 in the trim bench), when the override is set in the window or the 8 samples before it, when the loop has
-not settled, when any mark or the override changes more than 5 ns after a clock edge, or when the time-point
-budget ended the run. The start-up bench refuses late changes the same way. Toggles are counted from reset
+Whole-modulator decks release reset at 1 us, wait 10 samples and measure 8 (128 for linearity), and end one
+period after the window. The post script samples d0..d12 three quarters of a clock period after each rising clock
+edge and adds the charge that the window left behind to the mean: the change of vop - von over the window, in
+codes of 2 Iu Ts / Cint, less the share of the last sample's charge still on its way, divided by the share of a
+sample's charge that reaches vop - von. The shares come from a fit of the run's own per-sample steps of vop - von.
+It reads Cint from a replica capacitor in the bench and the unit current from a replica unit cell on the DAC's own
+bias, averaged over the window (both cancel out of the correction, and a replica far from its code refuses the
+run). It refuses the run when the correction exceeds 2 codes (0.5 in the trim bench), when the steps of vop - von do
+not fit the shares, when the override is set in the window or the 8 samples before it, when the loop has not
+settled, when any mark or the override changes more than 5 ns after a clock edge, or when the time-point budget
+ended the run. The start-up bench refuses late changes the same way. Toggles are counted from reset
 release. The trim bench adds a known offset current at the input (+37 nA at tt, -33 nA at ss_cold, +29 nA at
 ff_hot), so that a reversed or dead trim would show.
 
@@ -286,8 +298,7 @@ rtl/trim_sar.sv searches the trim code with the input open. It starts on a start
 through a modulator reset, waits 32 samples, decides five bits on sums of 128 codes after 16 discarded, and then
 compares s-1, s and s+1 over sums of 256. It routes to 8,417 um2 of cells in a 200 x 200 um die. The trim bench takes its code from one
 run of this search in Icarus around the model, whose parameters are extracted at the corner's process with 1.2 V
-and 27 C, and whose input offset is the circuit's own untrimmed offset plus the bench's known offset. At tt the
-search returns -7 against the +37 nA bench offset.
+and 27 C, and whose input offset is the circuit's own untrimmed offset plus the bench's known offset. At tt the search returns -8 against the +37 nA bench offset (make verify).
 
 ## Planted faults
 

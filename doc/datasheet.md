@@ -66,25 +66,27 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | Make-before-break lead of the DAC switch gates, rising and falling mark | positive | 150 and 209 ps | 249 and 351 ps | 100 and 137 ps | schematic | `signoff sim signoff/madder.toml readout_drive` |
 | Net excess charge of one cell over a rise and a fall, through the readout drive | error below 0.05% FS | -0.008 fC (0.013% FS) | -0.023 fC (0.038% FS) | -0.004 fC (0.007% FS) | extracted array, readout schematic | `signoff sim signoff/madder.toml dac_drive` |
 | Start-up, power-up to a settled loop at zero input | at most 10 us | 6.01 us | 9.42 us | 5.03 us | whole modulator, DAC extracted | make verify, startup |
-| Mean-code error at +0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.96% FS | 0.79% FS | 0.45% FS | whole modulator, DAC extracted | make verify, transfer |
-| Mean-code error at +0.4 FS, balance code | reported | 0.11% FS | 0.03% FS | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
-| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | 0.65% FS | 0.27% FS | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at +0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.11% FS | 0.03% FS | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | 0.00% FS | 0.00% FS | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.12% FS | no figure: the run stopped on a NaN | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
+| Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | -0.100% FS (code -8) | +0.067% FS (code +7) | -0.040% FS (code -6) | whole modulator, DAC extracted | make verify, trim |
+| Model against the transistors at +0.4 FS | at most 1% FS | 0.003% FS | 0.004% FS | 0.003% FS | model and whole modulator | make verify, model and transfer |
 | Supply current at zero input | at most 50 uA | 36.09 uA | 34.22 uA | 40.64 uA | whole modulator, DAC extracted | CI at tt, make verify |
 | OTA input offset, sigma of 30 samples | at most 0.25 mV | 0.218 mV | 0.217 mV | 0.219 mV | schematic | make mismatch |
 
 The transfer, linearity, start-up and trimmed-offset rows come from whole-modulator transistor runs, which cannot
 finish inside CI except the one at tt and zero input (see the README, Whole-modulator runs). Their figures outside
-CI are in the README with the run and CPU time of each. A corrected mean of 8 samples is good to about 0.06 code
-(0.9% FS) on this circuit, because some of each sample's charge is still on the input nodes at the window's edges.
-The balance code, fitted from each run's own integrator steps, does not have that error, and puts the mean-code
-errors at +0.4 FS mostly down to the unit current's own error (250.6, 249.8 and 252.3 nA at tt, ss_cold and
-ff_hot). The thermal noise of the clocked circuit is an estimate from .noise, which the model adds at its input.
+CI are in the README with the run and CPU time of each. Some of each sample's charge is still on the input nodes
+at the next clock edge (about 0.35 of it), and the corrected mean takes that into account with shares fitted from
+each run's own integrator steps; over 8, 12 and 32 samples of one run it agrees within 0.0002 code. The mean-code
+errors that remain are mostly the unit current's own (250.6, 249.8 and 252.3 nA at tt, ss_cold and ff_hot). The
+thermal noise of the clocked circuit is an estimate from .noise, which the model adds at its input.
 
 ![Ring frequency against control current](ring_curve.png)
 
 ![Model spectrum](model_spectrum.png)
 
-The spectrum is the model's at ff_hot, the worst corner (CI, 58.8 dB). No transfer plot is given yet, because the linearity runs have not been made on the present
+The spectrum is the model's at ff_hot, the worst corner in make verify (59.7 dB, runs/verify.txt). No transfer plot is given yet, because the linearity runs have not been made on the present
 circuit.
 
 ## Power
@@ -115,7 +117,7 @@ error budget of the trimmed offset is therefore:
 | OTA input offset, sigma at most 0.25 mV, Vos/100 kOhm through the mixer | 0.077% FS |
 | Ring-centre shift through the OTA gain (at least 52 dB at ff_hot) and the mixer | 0.063% FS |
 | Offset drift from 1.2 V and 27 C to any corner | 0.15% FS |
-| Residue of the charge-corrected measurement window, about 0.005 code | 0.08% FS |
+| Residue of the charge-corrected window, allowed 0.005 code (8, 12 and 32 samples of one run agree within 0.0002) | 0.08% FS |
 | Sum | 0.45% FS against 0.5% FS |
 
 ## Area

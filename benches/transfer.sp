@@ -4,8 +4,8 @@ madder transfer: mean code, toggles and supply current at a DC input level
 
 * conditions
 .param level=0 offset=0 settle=10 samples=8 tr0=0 tr1=0 tr2=0 tr3=0 tr4=0 iu0=0 iu1=0 iu2=0 iu3=0
-* The run ends a period after the window's last launch edge, where the correction reads vop - von.
-.param tclk=488.28125n release=1u tstop='release+(settle+samples+1)*tclk'
+* The run ends 0.3 of a period after the window's last launch edge, where the correction reads vop - von.
+.param tclk=488.28125n release=1u tstop='release+(settle+samples+0.75)*tclk'
 * an overdrive holds the input past level until step_at, for the overload runs
 .param overdrive=0 step_at='release+(settle-12)*tclk'
 * maximum step and relative tolerance, checked by the step check; reltol=0 keeps the configuration's

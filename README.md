@@ -64,7 +64,7 @@ ngspice with the kit's OSDI PSP gives valid whole-modulator runs only with first
 configuration's option set. Second-order gear stops with "timestep too small" after a NaN in PSP or flips flip-flop
 states in mid-period, and every looser first-order set stopped on a NaN at some corner (doc/failures.rst). On the
 present circuit a run costs 300 to 450 CPU-s for each simulated microsecond, the most at the highest codes. A
-transfer run is 1 us of reset, 10 samples of lock and settling guard, 8 measured and one spare period, 10.28 us;
+transfer run is 1 us of reset, 10 samples of lock and settling guard, 8 measured and 0.3 of a period after the window, 10.16 us;
 make verify's runs, made with three spare periods (11.25 us), took 56 to 85 CPU-minutes, and a start-up run (14 us)
 74 to 77. CI runs one of them to completion, the transfer run at tt and zero input, which gives supply_current and
 shows the whole circuit working. Every other whole-modulator run in CI stops after 300 time points (about 70 CPU-s,

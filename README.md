@@ -45,8 +45,8 @@ its figures are measured from each run's raw file by the present post scripts.
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |
 | offset_trimmed | within 0.5% FS | -0.100% FS, trim code -8 against the +37 nA bench offset | tt (+0.067% ss_cold with code +7, -0.040% ff_hot with code -6) | extracted array | make verify | open: tool |
 | offset_untrimmed (reported) | none | 0.000% FS at each corner (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
-| sndr | at least 48 dB | CI_SNDR | CI_SNDR_CORNERS | model | CI | met |
-| sndr_stretch | at least 54 dB | CI_SNDR_WORST | CI_SNDR_WORST_CORNER | model | CI | met (stretch) |
+| sndr | at least 48 dB | 59.7 dB | ff_hot (60.2 tt, 61.2 ss_cold) | model | CI | met |
+| sndr_stretch | at least 54 dB | 59.7 dB | ff_hot | model | CI | met (stretch) |
 | model_agreement | at most 1% FS | 0.004% FS | ss_cold (0.003 tt, 0.003 ff_hot), model against the +0.4 FS transfer run of the same corner | model, extracted array | make verify | open: tool |
 | sar_bench, sar_reset | 0, 0 | 0, 0 | | logic and model in Icarus | CI | met |
 | flow_violations | 0 | 0 | | routed trim_sar | CI | met |
@@ -64,10 +64,10 @@ ngspice with the kit's OSDI PSP gives valid whole-modulator runs only with first
 configuration's option set. Second-order gear stops with "timestep too small" after a NaN in PSP or flips flip-flop
 states in mid-period, and every looser first-order set stopped on a NaN at some corner (doc/failures.rst). On the
 present circuit a run costs 300 to 450 CPU-s for each simulated microsecond, the most at the highest codes. A
-transfer run is 1 us of reset, 10 samples of lock and settling guard, 8 measured and 0.3 of a period after the window, 10.16 us;
-make verify's runs, made with three spare periods (11.25 us), took 56 to 85 CPU-minutes, and a start-up run (14 us)
-74 to 77. CI runs one of them to completion, the transfer run at tt and zero input, which gives supply_current and
-shows the whole circuit working. Every other whole-modulator run in CI stops after 300 time points (about 70 CPU-s,
+transfer run is 1 us of reset, 10 samples of lock and settling guard, 8 measured and 0.3 of a period after the
+window, 10.16 us in all; make verify's runs, made with three spare periods (11.25 us), took 56 to 85 CPU-minutes,
+and a start-up run (14 us) 74 to 77. CI runs one of them to completion, the transfer run at tt and zero input,
+which gives supply_current and shows the whole circuit working. Every other whole-modulator run in CI stops after 300 time points (about 70 CPU-s,
 0.140 to 0.153 us into the 1 us reset for transfer, 0.86 to 1.04 us into the supply ramp for start-up), fails its
 measurement with that reason, and stands in signoff/pending.
 
@@ -96,7 +96,7 @@ CPU-s and 11,444 s wall):
 
 | Run | Corner | Result | Late changes | CPU-s |
 |---|---|---|---|---|
-| step_reltol | tt | STEP_RELTOL_RESULT |  |  |
+| step_reltol | tt | not finished: over 6,800 CPU-s when this revision was made, and still running | | |
 | step_configuration | tt | corrected mean 9.0930 over 12 samples (9.0932 over 8, 9.0930 over 32), balance code 9.0929 | 0 | 9,778 |
 | step_tmax | tt | corrected mean 9.0931 over 12 samples, balance code 9.0930 | 0 | 5,571 |
 | startup | tt | settled at 6.00 us | 0 | 4,633 |
@@ -115,7 +115,7 @@ transfer deck's end changed (neither touches the circuit or the measured window)
 The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to 4
 ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
 configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
-16.731 mV in both, and corrected means of 9.0931 and 9.0930. STEP_RELTOL_TEXT The configuration's run also measures
+16.731 mV in both, and corrected means of 9.0931 and 9.0930. The run with reltol divided by 10 had not finished when this revision was made (it ran beside the CI run, and had passed 6,800 CPU-s), so that half of the check is open. The configuration's run also measures
 32 samples, and its corrected mean over the short window (9.0932) agrees with the one over 32 samples (9.0930)
 within 0.0002 code, inside the 0.01 code that the check allows.
 
@@ -133,12 +133,13 @@ the model bench (CI, with the DAC array extracted).
 
 | Corner | Balanced ring | Ring at the whole gm current | Loop coefficient, gm_ring | Loop coefficient, model | SNDR, model |
 |---|---|---|---|---|---|
-| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 61.3 dB |
-| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 60.6 dB |
-| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 58.8 dB |
+| tt | 641 kHz | 1.38 MHz | 0.78 | 0.77 | 60.2 dB |
+| ss_cold | 686 kHz | 1.47 MHz | 0.88 | 0.80 | 61.2 dB |
+| ff_hot | 585 kHz | 1.23 MHz | 0.67 | 0.73 | 59.7 dB |
 
-At the ends of the unit-current adjustment the model gives 61.2, 60.2 and 59.2 dB (u = -8) and 62.0, 61.9 and
-60.5 dB (u = +7) at tt, ss_cold and ff_hot (CI). doc/datasheet.md is the user guide, with the trim procedure, the error budget of the trimmed offset,
+At the ends of the unit-current adjustment the model gives 61.9, 59.9 and 59.7 dB (u = -8) and 61.7, 61.2 and
+61.5 dB (u = +7) at tt, ss_cold and ff_hot (CI). A single 16,384-sample tone run of the model moves by about 1 dB
+with changes as small as 6e-5 in the ring frequencies (doc/failures.rst, Trim bench time-out in CI). doc/datasheet.md is the user guide, with the trim procedure, the error budget of the trimmed offset,
 the power and the area.
 
 ### Mismatch
@@ -151,32 +152,29 @@ doc/mismatch.rst has the tables. The trimmed offset of whole-modulator mismatch 
 
 ### CPU budget of CI
 
-CI finishes one whole-modulator run, the transfer run at tt and zero input (3,886 CPU-s in make verify), and stops
-every other one after 300 time points at about 70 CPU-s each. The rest of its time goes to the model's block runs
-(the model bench at three corners, the trim bench's extraction at three corners, and the gm fault's model bench at
-three corners), the loops bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and
-its flow, and the DAC array's DRC, LVS and extraction.
+CI finishes one whole-modulator run, the transfer run at tt and zero input, and stops every other one after 300
+time points at about 70 CPU-s each. The rest of its time goes to the model's block runs (the model bench at three
+corners, the trim bench's extraction at three corners, and the gm fault's model bench at three corners), the loops
+bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and its flow, and the DAC
+array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
-The CI run recorded here is .ci/run on a clean clone of revision 6b190f4 (the same circuit and benches as this
-revision; later commits changed documents, open-item reasons, and the record's netlist hash and its test), with an empty HOME,
-no ../shared beside it and CI=true. It shared the 8-core machine with seven make verify runs for its whole
-length, so its times are those of a busy machine:
+The CI run recorded here is .ci/run on a clean clone of revision 2f2b61d (the same circuit, benches and scripts as
+this revision; later commits changed documents only), with an empty HOME, no ../shared beside it and CI=true, on
+the 8-core machine with one make verify run (the reltol/10 step-check run) beside it:
 
 | Part | Time |
 |---|---|
-| whole run | 6,255 s wall, 12,459 CPU-s |
-| pytest | 227 passed in 48 s |
+| whole run | 3,553 s wall (59.2 minutes), 8,564 CPU-s (8,515 user, 50 system) |
+| pytest | 239 passed in 72 s |
 | signoff/dac.toml | SIGNOFF PASS, under a minute |
-| signoff/madder.toml rows | 4,957 s, 11 of 17 items met, every failing item on the pending list |
-| signoff/madder.toml faults | 1,216 s, 3 of 3 caught |
+| signoff/madder.toml rows | 3,200 s, 11 of 17 items met, every failing item on the pending list |
+| the transfer run at tt and zero input | 3,197 s wall, code mean 6.5002, supply 36.09 uA, one toggle at most, no late change |
+| signoff/madder.toml faults | 345 s, 3 of 3 caught |
 | verdict | SIGNOFF OPEN |
 
-The 60-minute aim of CI on 8 cores is not met, because the one finished transfer run alone takes about 65
-CPU-minutes. On a 2-core machine the 12,459 CPU-s come to about 105 minutes against the 120-minute limit, with
-little margin. In this run the trim bench's extraction stalled in its second ring transient at every corner and
-reached the bench's 75-minute time-out, which cost about an hour of wall time and part of the CPU time above. The
-same deck, rerun alone afterwards, took 533 CPU-s, and the cause was not found. The trim rows are pending in any
-case.
+The one finished transfer run sets the length of CI: the rows take as long as it does, and the faults follow. On a
+2-core machine the 8,564 CPU-s come to about 71 minutes if both cores are kept busy, inside the 120-minute limit,
+and the transfer run needs one of the two cores for its 53 minutes.
 
 ## Ports
 
@@ -305,7 +303,7 @@ and 27 C, and whose input offset is the circuit's own untrimmed offset plus the 
 | Patch | Caught by |
 |---|---|
 | tests/faults/cmfb_bypass_dropped.patch (CMFB sense bypass capacitors left out) | pm_common_mode: 50.1 deg at tt, 47.8 deg at ss_cold and 38.1 deg at ff_hot (worst mixer case each, schematic, `signoff sim` of loops on a patched copy, 306 CPU-s for the six runs) |
-| tests/faults/gm_degeneration_short.patch (the gm degeneration drawn 3.73 um for 37.3 um) | sndr: the model gives 38.7 dB at ss_cold with a loop coefficient of 2.24, 51.9 dB at tt and 61.3 dB at ff_hot (model bench on a patched copy, 2,796 CPU-s for the three corners on a busy machine) |
+| tests/faults/gm_degeneration_short.patch (the gm degeneration drawn 3.73 um for 37.3 um) | sndr: the model gives 39.9 dB at ss_cold, and at most 60.9 dB at the other corners (CI, whose faults check took 345 s for all three faults) |
 | tests/faults/trim_sar_sign_reversed.patch (a trial bit kept above midscale) | sar_bench, 17 failing cases |
 | tests/faults/dac_vbu_strap_off_by_one.patch (a unit half's gate strap missing) | LVS of the DAC array |
 | tests/faults/ring_load_transposed.patch (a ring stage load of 6.4 um for 4.6 um) | not entered: on an earlier circuit it moved the model's SNDR too little for the sndr row to catch, and it has not been measured on the present one |

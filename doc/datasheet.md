@@ -54,9 +54,9 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | From | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 61.3 dB | 60.6 dB | 58.8 dB | model | CI, model bench |
-| SNDR at u = -8 | reported | 61.2 dB | 60.2 dB | 59.2 dB | model | same |
-| SNDR at u = +7 | reported | 62.0 dB | 61.9 dB | 60.5 dB | model | same |
+| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 60.2 dB | 61.2 dB | 59.7 dB | model | CI, model bench |
+| SNDR at u = -8 | reported | 61.9 dB | 59.9 dB | 59.7 dB | model | same |
+| SNDR at u = +7 | reported | 61.7 dB | 61.2 dB | 61.5 dB | model | same |
 | Loop coefficient (model fit) | 0.45 to 1.3 | 0.77 | 0.80 | 0.73 | model parameters from block benches | same |
 | Loop coefficient (gm_ring slope) | 0.45 to 1.3 | 0.78 | 0.88 | 0.67 | schematic | `signoff sim signoff/madder.toml gm_ring` |
 | Ring frequency at balance | about 640 kHz | 641 kHz | 686 kHz | 585 kHz | schematic | gm_ring |
@@ -86,7 +86,7 @@ thermal noise of the clocked circuit is an estimate from .noise, which the model
 
 ![Model spectrum](model_spectrum.png)
 
-The spectrum is the model's at ff_hot, the worst corner in make verify (59.7 dB, runs/verify.txt). No transfer plot is given yet, because the linearity runs have not been made on the present
+The spectrum is the model's at ff_hot, the worst corner (59.7 dB, make verify's model run, which CI repeats to the same figure). No transfer plot is given yet, because the linearity runs have not been made on the present
 circuit.
 
 ## Power

@@ -96,7 +96,7 @@ CPU-s and 11,444 s wall):
 
 | Run | Corner | Result | Late changes | CPU-s |
 |---|---|---|---|---|
-| step_reltol | tt | not finished: over 6,800 CPU-s when this revision was made, and still running | | |
+| step_reltol | tt | not finished: still running after 15,300 CPU-s, when this revision was made | | |
 | step_configuration | tt | corrected mean 9.0930 over 12 samples (9.0932 over 8, 9.0930 over 32), balance code 9.0929 | 0 | 9,778 |
 | step_tmax | tt | corrected mean 9.0931 over 12 samples, balance code 9.0930 | 0 | 5,571 |
 | startup | tt | settled at 6.00 us | 0 | 4,633 |
@@ -115,7 +115,7 @@ transfer deck's end changed (neither touches the circuit or the measured window)
 The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to 4
 ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
 configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
-16.731 mV in both, and corrected means of 9.0931 and 9.0930. The run with reltol divided by 10 had not finished when this revision was made (it ran beside the CI run, and had passed 6,800 CPU-s), so that half of the check is open. The configuration's run also measures
+16.731 mV in both, and corrected means of 9.0931 and 9.0930. The run with reltol divided by 10 had not finished when this revision was made (it ran beside the CI run, and was still running after 15,300 CPU-s), so that half of the check is open. The configuration's run also measures
 32 samples, and its corrected mean over the short window (9.0932) agrees with the one over 32 samples (9.0930)
 within 0.0002 code, inside the 0.01 code that the check allows.
 

@@ -163,7 +163,7 @@ def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, corre
     # its own step and the next (codes.balance_point); a code is 2 Iu Ts / Cint at the run's own unit current.
     unit = replica_unit(time, vector(vectors, "i(vur)", "vur#branch"), start, stop, nominal)
     at_edges = np.interp(edges[:len(stream) + 1], time, vod)
-    steps = np.diff(at_edges) * cint / (2 * unit * np.diff(edges[:len(stream) + 1]))
+    steps = step_codes(at_edges, edges[:len(stream) + 1], cint, unit)
     _, now, later, residual = codes.balance_point(stream[BALANCE_FIRST:], steps[BALANCE_FIRST:])
     vod_start, vod_stop = at_edges[settle], at_edges[settle + count]
     delta = (vod_stop - vod_start) * cint / (2 * unit * (stop - start) / count)
@@ -182,6 +182,11 @@ def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, corre
                     now, later, residual)
 
 
+def step_codes(at_edges, edges, cint, unit):
+    """The change of vop - von over each sample, in codes of 2 Iu Ts / Cint."""
+    return np.diff(at_edges) * cint / (2 * unit * np.diff(edges))
+
+
 def balance(folder, vdd, first=BALANCE_FIRST, raw_name="transfer.raw"):
     """The fitted balance code of a run, with its two gains and rms residual, from sample first on."""
     vectors = rawfile.read(folder / raw_name)
@@ -195,8 +200,7 @@ def balance(folder, vdd, first=BALANCE_FIRST, raw_name="transfer.raw"):
     unit = codes.mean_between(time, vector(vectors, "i(vur)", "vur#branch"), edges[0], edges[-1])
     cint = replica_capacitance(time, vector(vectors, "cref"))
     vod = np.interp(edges, time, vector(vectors, "xdut.vop") - vector(vectors, "xdut.von"))
-    steps = np.diff(vod) * cint / (2 * unit * np.diff(edges))
-    return codes.balance_point(stream[first:], steps)
+    return codes.balance_point(stream[first:], step_codes(vod, edges, cint, unit))
 
 
 def main():

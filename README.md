@@ -159,7 +159,8 @@ bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the lo
 array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
 The CI run recorded here is .ci/run on a clean clone of revision 2f2b61d (the same circuit, benches and scripts as
-this revision; later commits changed documents only), with an empty HOME, no ../shared beside it and CI=true, on
+this revision; later commits changed documents, and moved one formula of scripts/transfer.py into a helper that
+both of its users call, which leaves runs/verify.txt unchanged), with an empty HOME, no ../shared beside it and CI=true, on
 the 8-core machine with one make verify run (the reltol/10 step-check run) beside it:
 
 | Part | Time |

@@ -310,3 +310,13 @@ of 841 CPU-s and 594 s. The four ring frequencies agree with the old measurement
 and 1438.06 kHz against 418.38, 669.34, 1046.19 and 1438.05 kHz) and the loop coefficient to 1e-4 (0.77191 against
 0.772), yet the SNDR of the 16,384-sample tone moved from 61.3 to 60.2 dB: that is the spread of a single tone run
 of the model, not a change of the circuit.
+
+The reltol/10 run of the step check
+-----------------------------------
+The step check's run with reltol divided by 10 (make verify, tt, +0.4 FS, 12 samples after 10; 15,734 CPU-s)
+finished with no late change, one toggle at most and a supply of 37.315 uA against 37.280 uA, but its mean vop -
+von over the 12 samples is 21.740 mV against 16.731 mV in the configuration's run, 5.0 mV apart where the check
+allows 3 mV. The cause is the code sequence: the smaller step changed which codes the loop chose (plain mean
+9.2500 against 9.1667), and the integrator's mean over a short window follows the sequence by more than the 2 mV
+that the check's bound took for it. The corrected means agree (9.0926 against 9.0930) and so do the balance codes
+(9.0929 in both). No fix is made: the check is not eased, and the step_check item stays open.

@@ -78,8 +78,8 @@ netlist that it read, and its CPU and wall time. It also fits each run's balance
 would stand still, from the run's own per-sample steps of vop - von (scripts/codes.py, balance_point).
 
 The runs of the present circuit (runs/verify.txt; seven or eight at a time on the 8-core machine, which the CI run
-of revision 6b190f4 shared for 104 minutes; 83,216 CPU-s in all, the longest the 32-sample step-check run at 9,778
-CPU-s and 11,444 s wall):
+of revision 6b190f4 shared for 104 minutes; 98,950 CPU-s in all, the longest the reltol/10 step-check run at 15,734
+CPU-s and 16,492 s wall):
 
 | Run | Corner | Plain mean | Correction | Corrected mean | Error | Balance code | Toggles | Supply | Unit current | Late changes | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ CPU-s and 11,444 s wall):
 
 | Run | Corner | Result | Late changes | CPU-s |
 |---|---|---|---|---|
-| step_reltol | tt | not finished: still running after 15,300 CPU-s, when this revision was made | | |
+| step_reltol | tt | corrected mean 9.0926 over 12 samples (plain 9.2500), balance code 9.0929, mean vop - von 21.740 mV | 0 | 15,734 |
 | step_configuration | tt | corrected mean 9.0930 over 12 samples (9.0932 over 8, 9.0930 over 32), balance code 9.0929 | 0 | 9,778 |
 | step_tmax | tt | corrected mean 9.0931 over 12 samples, balance code 9.0930 | 0 | 5,571 |
 | startup | tt | settled at 6.00 us | 0 | 4,633 |
@@ -115,8 +115,13 @@ transfer deck's end changed (neither touches the circuit or the measured window)
 The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to 4
 ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
 configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
-16.731 mV in both, and corrected means of 9.0931 and 9.0930. The run with reltol divided by 10 had not finished when this revision was made (it ran beside the CI run, and was still running after 15,300 CPU-s), so that half of the check is open. The configuration's run also measures
-32 samples, and its corrected mean over the short window (9.0932) agrees with the one over 32 samples (9.0930)
+16.731 mV in both, and corrected means of 9.0931 and 9.0930. The run with reltol divided by 10 fails the check:
+it has no late change, toggles 1 and 1 and a supply of 37.315 against 37.280 uA, but its mean vop - von over the
+12 samples is 21.740 mV against 16.731 mV, 5.0 mV apart where 3 mV is allowed. Its code sequence differs (plain
+mean 9.2500 against 9.1667), and the corrected means agree (9.0926 against 9.0930, balance codes 9.0929 in both),
+so the smaller step moved the loop's sequence, not its mean; the check's window mean of vop - von follows the
+sequence further than the 2 mV that the check's bound assumed. The row stays open. The configuration's run also
+measures 32 samples, and its corrected mean over the short window (9.0932) agrees with the one over 32 samples (9.0930)
 within 0.0002 code, inside the 0.01 code that the check allows.
 
 Part of each sample's charge is still on the input nodes at the next launch edge, because the OTA's open-loop gain

@@ -23,7 +23,7 @@ CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout picture build unit signoff test sim blocks verify overload crossings mismatch pending clean
+.PHONY: all layout picture build unit signoff test sim blocks verify linearity overload crossings mismatch pending clean
 
 all: test
 
@@ -80,6 +80,14 @@ blocks:
 verify: layout
 	$(PYTHON) scripts/verify.py --jobs $(VERIFY_JOBS)
 
+# the five linearity levels at tt, side by side, continued from the checkpoints in runs/linearity/ where a run
+# stopped earlier; recorded in runs/linearity.txt
+linearity: layout
+	mkdir -p build/linearity
+	$(SIGNOFF) sim $(LONG) linearity_runs --corner tt -j 1 --out build/linearity/sim -D points=$(POINTS) \
+	  2>&1 | tee -a build/linearity/sim.log
+	$(PYTHON) scripts/linearity_report.py
+
 # overload recovery and unit-current extremes, recorded in runs/overload.txt
 overload:
 	mkdir -p runs
@@ -93,7 +101,7 @@ overload:
 	} 2>&1 | tee runs/overload.txt
 
 # recipes that pipe through tee keep the status of the command before it
-overload mismatch crossings: .SHELLFLAGS := -o pipefail -c
+linearity overload mismatch crossings: .SHELLFLAGS := -o pipefail -c
 
 # mismatch samples of the OTA offset and gain and of the untrimmed offset, every corner, in runs/mismatch.txt
 mismatch:

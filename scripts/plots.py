@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import codes  # noqa: E402
 import spectrum  # noqa: E402
 
 POINTS = ["m200m", "m100m", "m25m", "zero", "p25m", "p100m", "p200m", "max"]
@@ -80,11 +81,56 @@ def plot_spectrum(codes_path, corner, tone, band, target):
     print(f"wrote {target}", file=sys.stderr)
 
 
+def linearity_points(text):
+    """(levels, corrected means) of the 'figures:' lines of runs/linearity.txt, in level order."""
+    found = re.findall(r"(?m)^\s*figures: level=(\S+) .*\bcode_mean=(\S+)", text)
+    if len(found) < 3:
+        raise PlotError(f"runs/linearity.txt has {len(found)} finished levels, where a line needs three or more")
+    try:
+        pairs = sorted((float(level), float(mean)) for level, mean in found)
+    except ValueError:
+        raise PlotError("a garbled figures line in runs/linearity.txt") from None
+    levels, means = (np.array(values) for values in zip(*pairs))
+    if len(set(levels)) != len(levels):
+        raise PlotError("runs/linearity.txt gives one level twice")
+    return levels, means
+
+
+def plot_linearity(record, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    text = Path(record).read_text(errors="replace")
+    levels, means = linearity_points(text)
+    hashes = re.search(r"(?m)^netlist hashes: (.*)$", text)
+    slope, offset = np.polyfit(levels, means, 1)
+    error = (means - (offset + slope * levels)) / codes.MIDSCALE * 100
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.6), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    line = np.linspace(-0.5, 0.5, 3)
+    upper.plot(line, codes.ideal_code(line), color="grey", linestyle="--", linewidth=0.8, label="ideal")
+    upper.plot(levels, means, marker="o", linestyle="none", label="corrected mean, schematic")
+    upper.set_ylabel("mean code")
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    upper.set_title(f"Transfer at tt, 128 samples a level (netlist {hashes[1] if hashes else '?'})", fontsize=9)
+    lower.plot(levels, error, marker="o")
+    lower.axhline(0, color="grey", linewidth=0.8)
+    lower.set_xlabel("input (FS)")
+    lower.set_ylabel("from best line (% FS)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}", file=sys.stderr)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ring", nargs=2, action="append", metavar=("CORNER", "OUTPUT"), default=[],
                         help="gm_ring output of one corner")
     parser.add_argument("--codes", nargs=2, metavar=("CORNER", "CODES"), help="the model's tone codes")
+    parser.add_argument("--linearity", metavar="RECORD", help="runs/linearity.txt")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     folder = Path(arguments.out)
@@ -93,6 +139,8 @@ def main():
             plot_ring(arguments.ring, folder / "ring_curve.png")
         if arguments.codes:
             plot_spectrum(arguments.codes[1], arguments.codes[0], 10e3, 50e3, folder / "model_spectrum.png")
+        if arguments.linearity:
+            plot_linearity(arguments.linearity, folder / "transfer_curve.png")
     except (PlotError, spectrum.SpectrumError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

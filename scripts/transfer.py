@@ -98,7 +98,11 @@ def replica_capacitance(time, charged):
 
 def replica_unit(time, current, start, stop, nominal):
     """The unit-cell replica's mean current over the window, refused far from the unit-current code's value."""
-    unit = codes.mean_between(time, current, start, stop)
+    return checked_unit(codes.mean_between(time, current, start, stop), nominal)
+
+
+def checked_unit(unit, nominal):
+    """A unit-cell replica current, refused far from the unit-current code's value."""
     if not abs(unit / nominal - 1) <= UNIT_SPREAD:
         raise codes.MeasureError(f"the unit-cell replica carries {unit * 1e9:.2f} nA, more than {UNIT_SPREAD:.0%} "
                                  f"from the {nominal * 1e9:.2f} nA of its unit-current code")
@@ -134,45 +138,18 @@ def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, corre
     # just after a launch edge, and a later change is a state that the simulator flipped in mid-period.
     late = codes.refuse_late_changes(time, marks, override, edges, vdd)
 
-    # sample the codes and cut the window
+    # sample the codes and check the window
     stream = codes.sample_codes(time, marks, vdd, edges)
-    window = codes.measured_window(stream, settle, count)
-    plain = float(window.mean())
+    instants = codes.sample_instants(edges)
+    plain = checked_window(stream, np.interp(instants, time, override) > vdd / 2, instants, settle, count)
     start, stop = edges[settle], edges[settle + count]
 
-    # check the override over the window and the samples before it
-    first = settle - CHECKED_BEFORE
-    instants = codes.sample_instants(edges)[first:settle + count]
-    held = np.flatnonzero(np.interp(instants, time, override) > vdd / 2)
-    if len(held):
-        sample = first + held[0]
-        if sample >= settle:
-            where = f"sample {sample - settle} of the window"
-        else:
-            where = f"{settle - sample} samples before the window"
-        raise codes.MeasureError(f"the override is set at {instants[held[0]] * 1e6:.4f} us, {where}")
-
-    # check that the loop had settled before the window
-    before = float(stream[first:settle].mean())
-    if abs(before - plain) > DRIFT_LIMIT:
-        raise codes.MeasureError(f"the loop is still settling: the {CHECKED_BEFORE} codes before the window average "
-                                 f"{before:.3f} and the window {plain:.3f}")
-
-    # Add the charge that the window left on the integrating capacitors and the input nodes. The steps of
-    # vop - von over every sample from the third after release give the shares of a sample's charge that show in
-    # its own step and the next (codes.balance_point); a code is 2 Iu Ts / Cint at the run's own unit current.
+    # Add the charge that the window left on the integrating capacitors and the input nodes, at the run's own unit
+    # current.
     unit = replica_unit(time, vector(vectors, "i(vur)", "vur#branch"), start, stop, nominal)
     at_edges = np.interp(edges[:len(stream) + 1], time, vod)
-    steps = step_codes(at_edges, edges[:len(stream) + 1], cint, unit)
-    _, now, later, residual = codes.balance_point(stream[BALANCE_FIRST:], steps[BALANCE_FIRST:])
-    vod_start, vod_stop = at_edges[settle], at_edges[settle + count]
-    delta = (vod_stop - vod_start) * cint / (2 * unit * (stop - start) / count)
-    correction = codes.lagged_correction(delta, now, later, stream[settle - 1], stream[settle + count - 1], count)
-    print(f"window {start * 1e6:.4f} to {stop * 1e6:.4f} us, vop - von from {vod_start * 1e3:.2f} "
-          f"to {vod_stop * 1e3:.2f} mV, unit current {unit * 1e9:.2f} nA, Cint {cint * 1e12:.3f} pF, "
-          f"shares {now:.3f} now and {later:.3f} later (rms residual {residual:.4f} code)", file=sys.stderr)
-    if abs(correction) > correction_limit:
-        raise codes.MeasureError(f"the charge correction is {correction:.3f} codes, more than {correction_limit:g}")
+    correction, now, later, residual = window_correction(stream, at_edges, edges, cint, unit, settle, count,
+                                                         correction_limit)
 
     # count toggles from reset on, and average the supply over the window
     toggles = codes.toggles_per_sample(time, phases, vdd, edges)
@@ -180,6 +157,47 @@ def measure(folder, vdd, raw_name="transfer.raw", settle=None, count=None, corre
     vod_mean = codes.mean_between(time, vod, start, stop)
     return Transfer(plain + correction, level, toggles, supply, plain, correction, len(late), unit, cint, vod_mean,
                     now, later, residual)
+
+
+def checked_window(stream, held, instants, settle, count):
+    """The plain mean of the window, refused where the override is set in it or in the samples before it, or where
+    the loop was still settling; held and instants are the override and the instant of each sample."""
+    window = codes.measured_window(stream, settle, count)
+    plain = float(window.mean())
+    first = settle - CHECKED_BEFORE
+    found = np.flatnonzero(held[first:settle + count])
+    if len(found):
+        sample = first + found[0]
+        if sample >= settle:
+            where = f"sample {sample - settle} of the window"
+        else:
+            where = f"{settle - sample} samples before the window"
+        raise codes.MeasureError(f"the override is set at {instants[sample] * 1e6:.4f} us, {where}")
+    before = float(stream[first:settle].mean())
+    if abs(before - plain) > DRIFT_LIMIT:
+        raise codes.MeasureError(f"the loop is still settling: the {CHECKED_BEFORE} codes before the window average "
+                                 f"{before:.3f} and the window {plain:.3f}")
+    return plain
+
+
+def window_correction(stream, at_edges, edges, cint, unit, settle, count, limit=CORRECTION_LIMIT):
+    """(correction, now, later, rms residual) of the window, from vop - von at the launch edges.
+
+    The steps of vop - von over every sample from the third after release give the shares of a sample's charge
+    that show in its own step and the next (codes.balance_point); a code is 2 Iu Ts / Cint.
+    """
+    steps = step_codes(at_edges, edges[:len(stream) + 1], cint, unit)
+    _, now, later, residual = codes.balance_point(stream[BALANCE_FIRST:], steps[BALANCE_FIRST:])
+    vod_start, vod_stop = at_edges[settle], at_edges[settle + count]
+    start, stop = edges[settle], edges[settle + count]
+    delta = (vod_stop - vod_start) * cint / (2 * unit * (stop - start) / count)
+    correction = codes.lagged_correction(delta, now, later, stream[settle - 1], stream[settle + count - 1], count)
+    print(f"window {start * 1e6:.4f} to {stop * 1e6:.4f} us, vop - von from {vod_start * 1e3:.2f} "
+          f"to {vod_stop * 1e3:.2f} mV, unit current {unit * 1e9:.2f} nA, Cint {cint * 1e12:.3f} pF, "
+          f"shares {now:.3f} now and {later:.3f} later (rms residual {residual:.4f} code)", file=sys.stderr)
+    if abs(correction) > limit:
+        raise codes.MeasureError(f"the charge correction is {correction:.3f} codes, more than {limit:g}")
+    return correction, now, later, residual
 
 
 def step_codes(at_edges, edges, cint, unit):

@@ -12,7 +12,6 @@ figures() sums the pieces of each interval and gives the same figures as transfe
 piece, with the same checks.
 """
 
-import re
 import sys
 from pathlib import Path
 

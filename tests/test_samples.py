@@ -97,3 +97,34 @@ def test_an_override_before_the_window_is_refused(tmp_path, raw_writer):
     rows = table(rawfile.read(tmp_path / "transfer.raw"), CUTS)
     with pytest.raises(codes.MeasureError, match="4 samples before the window"):
         samples.figures(rows, 10, 32, codes.unit_current(0))
+
+
+def test_the_level_table_is_built_from_the_segments_raw_files(run, tmp_path, raw_writer, monkeypatch):
+    import linearity_runs
+
+    folder, vectors = run
+    monkeypatch.setattr(linearity_runs, "RECORD", tmp_path / "record")
+    monkeypatch.setattr(linearity_runs, "FOLDER", tmp_path / "build")
+    (tmp_path / "record").mkdir()
+    parts = chunks(vectors, CUTS[:2])
+    rows = []
+    for number, part in enumerate(parts, 1):
+        start = float(part["time"][0])
+        segment = tmp_path / "build" / "level+0.0" / f"segment{number:02d}"
+        segment.mkdir(parents=True)
+        (segment / "deck.sp").write_text(f"* segment\n.param segment_start={start!r}\n.end\n")
+        raw_writer(segment / "segment.raw", part | {"time": part["time"] - start})
+        rows.append({"segment": str(number), "tmax": "8n",
+                     "status": "complete" if number == len(parts) else "finished"})
+    found = linearity_runs.update_table("level+0.0", rows, None)
+    whole = transfer.measure(folder, VDD)
+    assert samples.figures(found, 10, 32, codes.unit_current(0)).mean == pytest.approx(whole.mean, rel=1e-9)
+    again = samples.read_table(tmp_path / "record" / "level+0.0.samples")
+    assert samples.codes_so_far(again) == samples.codes_so_far(found)
+
+    # rows once written stay when the raw files are gone; a segment without rows and without a raw file fails
+    for part in (tmp_path / "build" / "level+0.0").glob("*/segment.raw"):
+        part.unlink()
+    assert samples.codes_so_far(linearity_runs.update_table("level+0.0", rows, None)) == samples.codes_so_far(found)
+    with pytest.raises(linearity_runs.RunsError, match="raw file is gone"):
+        linearity_runs.update_table("level+0.0", rows + [{"segment": "4", "tmax": "8n", "status": "finished"}], 1.0)

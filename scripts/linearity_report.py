@@ -35,6 +35,7 @@ def level_report(level):
     checkpoint_time = checkpoint.read_checkpoint(checkpoint_file)[0] if checkpoint_file.exists() else None
     rows = runs.update_table(name, finished, checkpoint_time)
     result["codes"] = samples.codes_so_far(rows)
+    result["late"] = sum(row["late"] for row in rows if row["kind"] == "piece")
     result["cpu_s"] = sum(float(row["cpu_s"]) for row in all_rows)
     result["wall_s"] = sum(float(row["wall_s"]) for row in all_rows)
     result["netlist"] = all_rows[0]["netlist"]
@@ -106,6 +107,7 @@ def main():
             lines.append(f"  total {report['cpu_s']:.0f} CPU-s, {report['wall_s']:.0f} s wall")
         if "codes" in report:
             lines.append(f"  codes so far ({len(report['codes'])}): {' '.join(str(code) for code in report['codes'])}")
+            lines.append(f"  late changes so far: {report['late']}")
         if "figures" in report:
             run = report["figures"]
             lines.append(f"  figures: level={report['level']:+.2f} code_plain={run.plain:.6f} "

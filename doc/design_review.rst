@@ -218,7 +218,7 @@ plan must answer. The fix is part of the design, and the last column names the r
      - serious
      - ``make verify`` and ``make linearity`` on the present circuit, and a figure counts only from a finished
        run of the present circuit.
-     - runs/verify.txt, README results table
+     - runs/verify.txt, runs/linearity.txt, README results table
    * - 30
      - A transfer run settled for 24 samples although the loop locks within about 4 after the integrator reset.
      - moderate
@@ -228,9 +228,12 @@ plan must answer. The fix is part of the design, and the last column names the r
      - ``make verify`` and ``make linearity`` together are over 40 CPU-hours, and the +0.4 FS linearity level
        alone is longer than a session.
      - serious
-     - Linearity gets a target of its own. ``make verify`` takes the short window for the agreement too, and
-       runs the reltol/10 case on a short deck.
-     - CPU and wall time of each run in runs/verify.txt
+     - Linearity gets a target of its own, ``make linearity``, whose levels run in segments of 8 samples, each
+       continued from a committed checkpoint of its node voltages with the netlist hash, so that a level can
+       span sessions. ``make verify`` takes the short window for the agreement too, and runs the reltol/10 case
+       on a short deck.
+     - CPU and wall time of each run in runs/verify.txt and of each segment in runs/linearity.txt; the
+       continuation check in runs/linearity.txt
    * - 32
      - The halving check cannot fail, because charge balance pins the corrected mean to within about 0.004 code
        between two valid runs.

@@ -147,6 +147,41 @@ At the ends of the unit-current adjustment the model gives 61.9, 59.9 and 59.7 d
 with changes as small as 6e-5 in the ring frequencies (doc/failures.rst, Trim bench time-out in CI). doc/datasheet.md is the user guide, with the trim procedure, the error budget of the trimmed offset,
 the power and the area.
 
+### Linearity
+
+`make linearity` runs the linearity bench's five levels (-0.4, -0.2, 0, +0.2 and +0.4 FS, each 1 us of reset, 10
+samples of lock and settling guard and 128 measured, 68.75 us in all) at tt on the present circuit, with the DAC
+array extracted and the configuration's option set, side by side with one core each, the +0.4 FS level first
+(signoff/long/madder.toml, bench linearity_runs). A level costs about 190 CPU-s for each simulated microsecond at
+-0.4 FS and about 350 at +0.4 FS, so the upper levels do not fit one session, and each level runs in segments of
+8 samples (scripts/linearity_runs.py, scripts/checkpoint.py):
+
+- A segment saves every named node (985 of them). When it ends, the checkpoint is the accepted time point of its
+  last clock interval, inside the clock's high plateau or the low plateau before the sample instant, at which the
+  ring's stages, its taps and the phases are farthest from mid-supply.
+- The next segment starts from those node voltages with .ic (the models' internal nodes, named with #, are left to
+  the operating point), with the clock in the same phase, reset released, the input at its level and the Cint
+  replica's charging source off, since its charge is in the checkpoint. A segment that stops is retried once from
+  the same checkpoint with a 7.9 ns maximum step, a tighter setting; a second stop ends the level and is recorded.
+- The checkpoint, one line for each segment (its span, CPU and wall time, maximum step, netlist and header
+  hashes) and each segment's sampled records go to runs/linearity/ as text, with their generator named. The
+  records are the code and the override at each sample instant, vop - von at each launch edge, and for each part
+  of a clock interval inside a segment the integrals of the supply current, the unit-cell replica's current and
+  vop - von, each phase's crossings, and the mark or override changes more than 5 ns after the interval's launch
+  edge (scripts/samples.py). A later `make linearity` goes on from the checkpoints whose netlist hash matches the
+  present circuit; those of another circuit are void, and their levels start again from power-up.
+- scripts/linearity_report.py sums the records into the transfer post's figures, with the same refusals
+  (tests/test_samples.py checks that a synthetic run cut into segments gives the figures of the run in one piece),
+  and writes runs/linearity.txt: each level's plain mean, correction, corrected mean, late changes, how it was
+  made and its CPU time, and inl_pct once all five levels are complete.
+
+Continuation check (runs/linearity.txt): the first 16 samples of the -0.4 FS level were also run in one piece, to
+9.3848 us (1,748 CPU-s). Against the segmented run, continued once at 5.1823 us, vop - von at the end differs by
+0.11 uV, the largest difference of any node is 0.57 mV (an internal node of the readout's switch drive), and the codes
+of all 16 samples are identical.
+
+LINEARITY_STATE
+
 ### Mismatch
 
 `make mismatch` (schematic, 30 samples at each corner) gives an OTA input offset sigma of 0.218 mV at tt, 0.217 mV
@@ -163,24 +198,26 @@ corners, the trim bench's extraction at three corners, and the gm fault's model 
 bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and its flow, and the DAC
 array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
-The CI run recorded here is .ci/run on a clean clone of revision 2f2b61d (the same circuit, benches and scripts as
-this revision; later commits changed documents, and moved one formula of scripts/transfer.py into a helper that
-both of its users call, which leaves runs/verify.txt unchanged), with an empty HOME, no ../shared beside it and CI=true, on
-the 8-core machine with one make verify run (the reltol/10 step-check run) beside it:
+The CI run recorded here is .ci/run on a clean clone of revision 670e6f8 (the same circuit, benches and scripts as
+this revision; later commits changed documents and the records in runs/), with an empty HOME, no ../shared beside
+it and CI=true, on the 8-core machine with the five make linearity runs beside it:
 
 | Part | Time |
 |---|---|
-| whole run | 3,553 s wall (59.2 minutes), 8,564 CPU-s (8,515 user, 50 system) |
-| pytest | 239 passed in 72 s |
+| whole run | 2,982 s wall (49.7 minutes), 6,748 CPU-s (6,698 user, 50 system) |
+| pytest | 284 passed in 70 s |
 | signoff/dac.toml | SIGNOFF PASS, under a minute |
-| signoff/madder.toml rows | 3,200 s, 11 of 17 items met, every failing item on the pending list |
-| the transfer run at tt and zero input | 3,197 s wall, code mean 6.5002, supply 36.09 uA, one toggle at most, no late change |
-| signoff/madder.toml faults | 345 s, 3 of 3 caught |
+| signoff/madder.toml rows | 2,706 s, 11 of 17 items met, every failing item on the pending list |
+| the transfer run at tt and zero input | 2,703 s wall, code mean 6.5002, supply 36.09 uA, one toggle at most, no late change |
+| signoff/madder.toml faults | 265 s, 3 of 3 caught |
 | verdict | SIGNOFF OPEN |
 
+The CI run before it, of revision 2f2b61d on the same circuit with one make verify run beside it, took 3,553 s
+wall and 8,564 CPU-s, 3,197 s of them the transfer run at tt and zero input.
+
 The one finished transfer run sets the length of CI: the rows take as long as it does, and the faults follow. On a
-2-core machine the 8,564 CPU-s come to about 71 minutes if both cores are kept busy, inside the 120-minute limit,
-and the transfer run needs one of the two cores for its 53 minutes.
+2-core machine the 6,748 to 8,564 CPU-s of the two runs come to 56 to 71 minutes if both cores are kept busy,
+inside the 120-minute limit, and the transfer run needs one of the two cores for its 45 to 53 minutes.
 
 ## Ports
 
@@ -255,6 +292,7 @@ signoff/pending. Other targets:
 |---|---|
 | make sim | the whole modulator at the typical corner, zero input and +0.4 FS, run to completion |
 | make verify | every whole-modulator bench but linearity run to completion at tt, ss_cold and ff_hot, side by side with one core each (VERIFY_JOBS, all cores by default), recorded in runs/verify.txt |
+| make linearity | the five linearity levels at tt in segments, side by side with one core each, each continued from its committed checkpoint in runs/linearity/ where one matches the present netlist, recorded in runs/linearity.txt |
 | make layout | the DAC array, drawn by layout/dac.tcl into build/layout/dac.gds (doc/dac_layout.png is made by make picture) |
 | make blocks | every block bench at one corner (CORNER=tt by default) |
 | make overload | power-up at +0.9 FS, a step from +1.2 to +0.9 FS at ss_cold and ff_hot, and the unit-current extremes at ff_hot, recorded in runs/overload.txt |
@@ -267,6 +305,7 @@ signoff/pending. Other targets:
 |---|---|---|---|
 | transfer | deck benches/transfer.sp, post scripts/transfer.py | code_plain, code_correction, code_mean, error_pct, toggles_max, idd_ua, unit_na, cint_pf, share_now, share_later, late_changes | transfer, single_toggle, supply_current |
 | linearity | command scripts/linearity.py | inl_pct | linearity |
+| linearity_runs (signoff/long/madder.toml only) | command scripts/linearity_runs.py, then scripts/linearity_report.py | runs/linearity.txt | linearity, outside CI |
 | dacunit | deck benches/dacunit.sp | iunit_na | dac_unit_sigma |
 | loops | deck benches/loops.sp | pm_dm_deg, pm_cm_deg, pm_icm_deg, ota_gain_db | pm_differential, pm_common_mode, pm_input_cm |
 | startup | deck benches/startup.sp, post scripts/startup.py | settle_us | startup |

@@ -81,12 +81,13 @@ verify: layout
 	$(PYTHON) scripts/verify.py --jobs $(VERIFY_JOBS)
 
 # the five linearity levels at tt, side by side, continued from the checkpoints in runs/linearity/ where a run
-# stopped earlier; recorded in runs/linearity.txt
+# stopped earlier; recorded in runs/linearity.txt, with the transfer curve in doc/transfer_curve.png
 linearity: layout
 	mkdir -p build/linearity
 	$(SIGNOFF) sim $(LONG) linearity_runs --corner tt -j 1 --out build/linearity/sim -D points=$(POINTS) \
 	  2>&1 | tee -a build/linearity/sim.log
 	$(PYTHON) scripts/linearity_report.py
+	$(PYTHON) scripts/plots.py --linearity runs/linearity.txt
 
 # overload recovery and unit-current extremes, recorded in runs/overload.txt
 overload:

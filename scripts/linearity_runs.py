@@ -286,6 +286,9 @@ def run(points, check):
             launch(item, retry)
         elif not item.done:
             launch(item)
+    complete = [item for item in levels if item.rows and item.rows[-1]["status"] == "complete"]
+    print(f"levels_complete = {len(complete)}")
+    print(f"levels_ended_otherwise = {len(levels) - len(complete)}")
     return 0
 
 

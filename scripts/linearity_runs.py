@@ -29,7 +29,10 @@ LEVELS = [0.4, 0.2, 0.0, -0.2, -0.4]  # the most expensive first
 SETTLE = 10
 SAMPLES = codes.MEASURED_SAMPLES
 SEGMENT_SAMPLES = 8
-RETRY_TMAX = "7.9n"
+# After a stop the segment is tried again from the same checkpoint with these maximum steps in turn, each tighter
+# than the configuration's 8 ns; a level stops for good when the last of them stops too.
+STEP = "8n"
+RETRIES = ["7.9n", "4n"]
 CHECK_LEVEL = -0.4
 CHECK_SEGMENTS = 2
 RECORD = ROOT / "runs" / "linearity"
@@ -46,6 +49,19 @@ class RunsError(Exception):
 
 def level_name(level):
     return f"level{level:+.1f}"
+
+
+def next_step(tmax):
+    """The maximum step of the next try after a stop with tmax, or None after the last."""
+    order = [STEP] + RETRIES
+    position = order.index(tmax) if tmax in order else len(order)
+    return order[position + 1] if position + 1 < len(order) else None
+
+
+def segment_folder(name, number, tmax):
+    """Where a segment ran with a maximum step; the first retry's folder keeps its older name."""
+    suffix = "" if tmax in (None, STEP) else "_retry" if tmax == RETRIES[0] else f"_tmax{tmax}"
+    return FOLDER / name / f"segment{number:02d}{suffix}"
 
 
 def read_segments(path):
@@ -97,15 +113,14 @@ def update_table(name, rows_finished, checkpoint_time):
         number = int(row["segment"])
         if number in have:
             continue
-        folder = FOLDER / name / f"segment{number:02d}{'_retry' if row['tmax'] == RETRY_TMAX else ''}"
+        folder = segment_folder(name, number, row["tmax"])
         if not (folder / "segment.raw").exists():
             raise RunsError(f"{name}: segment {number} has no rows and its raw file is gone from {folder}")
         if row["status"] == "complete":
             stop = None
         elif position + 1 < len(rows_finished):
             following = rows_finished[position + 1]
-            stop = segment_start(FOLDER / name / (f"segment{int(following['segment']):02d}"
-                                                      + ("_retry" if following["tmax"] == RETRY_TMAX else "")))
+            stop = segment_start(segment_folder(name, int(following["segment"]), following["tmax"]))
         else:
             stop = checkpoint_time
         earlier = samples.edge_times(rows)
@@ -134,9 +149,11 @@ class Level:
             self.checkpoint.unlink(missing_ok=True)
             rows = []
         self.rows = [row for row in rows if row["status"] in ("finished", "complete")]
-        self.done = bool(rows) and rows[-1]["status"] in ("complete", "failed")
-        # a segment that stopped and whose retry did not end is retried again
-        self.retry = RETRY_TMAX if rows and rows[-1]["status"] == "stopped" else None
+        # a segment that stopped is tried again with the next maximum step, while one is left
+        last = rows[-1] if rows else {}
+        self.retry = next_step(last["tmax"]) if last.get("status") in ("stopped", "failed") else None
+        self.done = last.get("status") == "complete" or (last.get("status") in ("stopped", "failed")
+                                                         and self.retry is None)
 
     def settings(self, tmax=None):
         values = {"level": self.level, "settle": SETTLE, "samples": SAMPLES, "points": self.context["points"]}
@@ -157,8 +174,7 @@ class Level:
             body = checkpoint.continuation_body(body, start, voltages, context["tclk"])
         stop = "tstop" if final else f"{checkpoint.segment_stop(index, context['tclk'], context['release']):.12e}"
         body = checkpoint.replace_line(body, ".tran ", ".tran 0.5n {segment_stop-segment_start} 0 {tmax}")
-        suffix = "_retry" if tmax else ""
-        folder = FOLDER / self.name / f"segment{number:02d}{suffix}"
+        folder = segment_folder(self.name, number, tmax)
         deck = modulator.write_deck(folder, f"linearity at {self.level:+.1f} FS, segment {number}",
                                     context["header_file"], context["netlist_file"], body,
                                     self.settings(tmax) | {"segment_start": f"{start!r}", "segment_stop": stop})
@@ -169,7 +185,7 @@ class Level:
         log = (deck.parent / "run.log").read_text(errors="replace")
         failure = modulator.FAILURE.search(log)
         row = {"segment": number, "start_us": f"{start * 1e6:.6f}", "cpu_s": f"{usage:.0f}", "wall_s": f"{wall:.0f}",
-               "tmax": tmax or "8n", "date": time.strftime("%Y-%m-%d"), "netlist": self.context["netlist"],
+               "tmax": tmax or STEP, "date": time.strftime("%Y-%m-%d"), "netlist": self.context["netlist"],
                "header": self.context["header"]}
         comments = [f"linearity run at {self.level:+.1f} FS, tt, {SETTLE} settling and {SAMPLES} measured samples, "
                     f"one line for each segment; written by {GENERATOR}"]
@@ -177,14 +193,11 @@ class Level:
             reason = failure[0] if failure else "no segment.raw"
             stopped = re.findall(r"(?m)^.*(?:timestep too small|simulation interrupted).*$", log)
             row |= {"status": "failed", "reason": re.sub(r"\s+", "_", (stopped[-1] if stopped else reason).strip())}
-            if not tmax:
-                # A stop is retried once from the same checkpoint with a step ceiling of 7.9 ns, a tighter setting.
-                row["status"] = "stopped"
-                append_segment(self.segments, row, comments)
-                return RETRY_TMAX
+            retry = next_step(tmax or STEP)
+            row["status"] = "stopped" if retry else "failed"
             append_segment(self.segments, row, comments)
-            self.done = True
-            return None
+            self.done = retry is None
+            return retry
         vectors = rawfile.read(deck.parent / "segment.raw")
         times = vectors["time"] + start
         if index is None:
@@ -229,7 +242,7 @@ def check_deck(context):
                                  "points": context["points"], "segment_start": "0.0", "segment_stop": f"{stop:.12e}"})
 
 
-def run(points, check):
+def run(points, check, chosen=LEVELS):
     """Run every level that is not complete, side by side, one ngspice thread each."""
     header_file, netlist_file = modulator.environment_files()
     body = modulator.deck_body("benches/transfer.sp")
@@ -246,7 +259,7 @@ def run(points, check):
     context["nodes"] = probe_nodes(context)
     print(f"linearity: netlist {netlist_hash}, header {header_hash}, {len(context['nodes'])} nodes saved",
           file=sys.stderr)
-    levels = [Level(level, context) for level in LEVELS]
+    levels = [Level(level, context) for level in chosen]
     running = {}
 
     def launch(item, tmax=None):
@@ -295,7 +308,13 @@ def run(points, check):
 def main():
     try:
         points = modulator.point_budget(sys.argv[:2])
-        return run(points, check="--check" in sys.argv[2:])
+        flags = sys.argv[2:]
+        chosen = LEVELS
+        if "--levels" in flags:
+            chosen = [float(value) for value in flags[flags.index("--levels") + 1].split(",")]
+            if not set(chosen) <= set(LEVELS):
+                raise RunsError(f"levels {chosen} are not all among {LEVELS}")
+        return run(points, check="--check" in flags, chosen=chosen)
     except (KeyError, ValueError, modulator.RunError, checkpoint.CheckpointError, rawfile.RawError,
             OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)

@@ -320,3 +320,17 @@ allows 3 mV. The cause is the code sequence: the smaller step changed which code
 9.2500 against 9.1667), and the integrator's mean over a short window follows the sequence by more than the 2 mV
 that the check's bound took for it. The corrected means agree (9.0926 against 9.0930) and so do the balance codes
 (9.0929 in both). No fix is made: the check is not eased, and the step_check item stays open.
+
+A NaN stop in the +0.4 FS linearity level
+-----------------------------------------
+The +0.4 FS level of make linearity (tt, the configuration's option set) stopped in its sixth segment, which had
+started from the checkpoint at 21.0788 us: "timestep too small ... trouble with node iref" at 21.7767 us, 48 ns
+after a launch edge. The same segment, tried again from the same checkpoint with a maximum step of 7.9 ns and
+then 4 ns (both tighter than the configuration's 8 ns), stopped at the same instant to the printed digit: near a
+clock edge the steps are set by the events, not by the ceiling, so all three tries followed one trajectory into
+the same NaN (kit and tool notes, First-order gear on the present circuit). The fix is the one those notes give
+for such a stop: the configuration's try was kept up to the quietest instant of its last whole clock interval
+before the stop (21.4026 us, after launch edge 41), and the level went on from a checkpoint there. The run from
+that checkpoint passed 21.7767 us. A continuation moves the trajectory by less than a microvolt on vop - von
+(the continuation check in runs/linearity.txt), which is enough to change the Newton iterates at the event, and
+changes no option. runs/linearity/level+0.4.segments keeps all four tries of the segment.

@@ -154,6 +154,46 @@ class Level:
         self.retry = next_step(last["tmax"]) if last.get("status") in ("stopped", "failed") else None
         self.done = last.get("status") == "complete" or (last.get("status") in ("stopped", "failed")
                                                          and self.retry is None)
+        if last.get("status") == "failed" and self.retry is None:
+            number = int(last["segment"])
+            self.cut_before_stop(number, segment_start(segment_folder(self.name, number, STEP)))
+
+    def cut_before_stop(self, number, start):
+        """After every maximum step has stopped at the same point, go on from a quiet instant before the stop.
+
+        The configuration's try of the segment is kept up to the quiet instant of its last whole clock interval
+        before the stop, and the level goes on from a checkpoint there, once for each segment. The run after it
+        then differs from the stopped one by what a continuation changes (runs/linearity.txt, continuation check).
+        """
+        if any(row["segment"] == str(number) and row.get("reason", "").startswith("cut") for row in
+               read_segments(self.segments)):
+            return
+        folder = segment_folder(self.name, number, STEP)
+        vectors = rawfile.read(folder / "segment.raw")
+        times = vectors["time"] + start
+        tclk, release = self.context["tclk"], self.context["release"]
+        index = max((found for found in range(SETTLE + SAMPLES)
+                     if checkpoint.rising_edge(found, tclk, release) + checkpoint.WINDOWS[0][0] * tclk > start
+                     and checkpoint.rising_edge(found, tclk, release) + checkpoint.END_FRACTION * tclk < times[-1]),
+                    default=None)
+        if index is None:
+            print(f"linearity: {self.name} segment {number} stopped before a whole clock interval", file=sys.stderr)
+            return
+        edge = checkpoint.rising_edge(index, tclk, release)
+        chosen = checkpoint.quiet_index(times, vectors, edge, tclk, self.context["vdd"])
+        voltages = {name: float(vectors[f"v({name})"][chosen]) for name in self.context["nodes"]}
+        checkpoint.write_checkpoint(self.checkpoint, float(times[chosen]), voltages, [
+            f"generator: {GENERATOR}, from the node voltages of segment {number}, cut before its stop",
+            f"level: {self.level:+.1f}", f"netlist: {self.context['netlist']}", f"header: {self.context['header']}",
+            f"after launch edge: {index}"])
+        row = {"segment": number, "start_us": f"{start * 1e6:.6f}", "cpu_s": "0", "wall_s": "0", "tmax": STEP,
+               "date": time.strftime("%Y-%m-%d"), "netlist": self.context["netlist"], "header": self.context["header"],
+               "stop_us": f"{times[chosen] * 1e6:.6f}", "status": "finished",
+               "reason": "cut_from_its_stopped_8n_try_at_the_last_quiet_instant_before_the_stop"}
+        append_segment(self.segments, row, [])
+        self.rows = [found for found in read_segments(self.segments) if found["status"] in ("finished", "complete")]
+        update_table(self.name, self.rows, float(times[chosen]))
+        self.done = False
 
     def settings(self, tmax=None):
         values = {"level": self.level, "settle": SETTLE, "samples": SAMPLES, "points": self.context["points"]}
@@ -197,6 +237,8 @@ class Level:
             row["status"] = "stopped" if retry else "failed"
             append_segment(self.segments, row, comments)
             self.done = retry is None
+            if self.done:
+                self.cut_before_stop(number, start)
             return retry
         vectors = rawfile.read(deck.parent / "segment.raw")
         times = vectors["time"] + start

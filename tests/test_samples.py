@@ -128,3 +128,14 @@ def test_the_level_table_is_built_from_the_segments_raw_files(run, tmp_path, raw
     assert samples.codes_so_far(linearity_runs.update_table("level+0.0", rows, None)) == samples.codes_so_far(found)
     with pytest.raises(linearity_runs.RunsError, match="raw file is gone"):
         linearity_runs.update_table("level+0.0", rows + [{"segment": "4", "tmax": "8n", "status": "finished"}], 1.0)
+
+
+def test_a_stopped_segment_is_tried_with_each_tighter_step_in_turn():
+    import linearity_runs
+
+    assert linearity_runs.next_step("8n") == "7.9n"
+    assert linearity_runs.next_step("7.9n") == "4n"
+    assert linearity_runs.next_step("4n") is None
+    assert linearity_runs.next_step("3n") is None
+    names = [linearity_runs.segment_folder("level+0.4", 6, step).name for step in ("8n", "7.9n", "4n")]
+    assert names == ["segment06", "segment06_retry", "segment06_tmax4n"]

@@ -41,7 +41,7 @@ its figures are measured from each run's raw file by the present post scripts.
 | transfer | at most 2% FS | 0.37% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 at each corner; -0.4 FS: 0.12 tt; the ss_cold -0.4 FS run stopped on a NaN at 9.92 us, and again at 4.16 us with a 7.9 ns step) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
 | single_toggle | at most 1 | 1 | every finished run (eight of nine) | extracted array | make verify; CI at tt and zero input | open: tool |
 | supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
-| linearity | at most 1% FS | none | | | not run on the present circuit | open: tool |
+| linearity | at most 1% FS | none yet: 2 of 5 levels complete (corrected means 3.9076 at -0.4 FS and 5.2038 at -0.2 FS, errors 0.117 and 0.059% FS) | tt | extracted array | make linearity (runs/linearity.txt), the other three levels continue from their checkpoints | open: tool |
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |
 | offset_trimmed | within 0.5% FS | -0.100% FS, trim code -8 against the +37 nA bench offset | tt (+0.067% ss_cold with code +7, -0.040% ff_hot with code -6) | extracted array | make verify | open: tool |
 | offset_untrimmed (reported) | none | 0.000% FS at each corner (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
@@ -180,7 +180,22 @@ Continuation check (runs/linearity.txt): the first 16 samples of the -0.4 FS lev
 0.11 uV, the largest difference of any node is 0.57 mV (an internal node of the readout's switch drive), and the codes
 of all 16 samples are identical.
 
-LINEARITY_STATE
+State of the runs (runs/linearity.txt, netlist 655ccdd044e7, schematic with the DAC array extracted):
+
+| Level | State | Plain mean | Correction | Corrected mean | Error | Late changes | Toggles | Segments | CPU-s | Wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -0.4 FS | complete | 3.8984 | +0.0092 | 3.9076 | 0.117% FS | 0 | 1 | 18 | 13,173 | 13,556 s |
+| -0.2 FS | complete | 5.2109 | -0.0071 | 5.2038 | 0.059% FS | 0 | 1 | 18 | 14,841 | 15,210 s |
+| 0 | to 55.98 of 68.75 us | | | | | 0 so far | | 14 | 14,114 | 14,502 s |
+| +0.2 FS | to 52.07 us | | | | | 0 so far | | 13 | 14,173 | 14,543 s |
+| +0.4 FS | to 44.48 us | | | | | 0 so far | | 11, one cut before a stop | 13,375 | 13,757 s |
+
+The three unfinished levels stopped with the machine's session; each goes on from its committed checkpoint at the
+next `make linearity`, and inl_pct is written once all five are complete. The +0.4 FS level stopped on a NaN at
+21.7767 us in its sixth segment, at the same instant with 8, 7.9 and 4 ns maximum steps, and went on from a quiet
+instant before the stop (doc/failures.rst, A NaN stop in the +0.4 FS linearity level). The cost was about 190
+CPU-s for each simulated microsecond at -0.4 FS, 215 at -0.2 FS, 250 at zero input, 270 at +0.2 FS and 300 at
++0.4 FS, with five runs and for a while CI sharing the 8-core machine.
 
 ### Mismatch
 

@@ -86,8 +86,11 @@ thermal noise of the clocked circuit is an estimate from .noise, which the model
 
 ![Model spectrum](model_spectrum.png)
 
-The spectrum is the model's at ff_hot, the worst corner (59.7 dB, make verify's model run, which CI repeats to the same figure). No transfer plot is given yet, because the linearity runs have not been made on the present
-circuit.
+The spectrum is the model's at ff_hot, the worst corner (59.7 dB, make verify's model run, which CI repeats to the same figure). No transfer curve and no
+straight-line error are given yet: of the five linearity levels (make linearity, tt, 128 samples each, schematic
+with the DAC array extracted, netlist 655ccdd044e7) two are complete, with corrected means of 3.9076 at -0.4 FS
+(0.117% FS from ideal) and 5.2038 at -0.2 FS (0.059% FS), and the other three go on from their checkpoints
+(runs/linearity.txt). scripts/plots.py draws doc/transfer_curve.png from that record once the levels are complete.
 
 ## Power
 

@@ -213,9 +213,11 @@ corners, the trim bench's extraction at three corners, and the gm fault's model 
 bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and its flow, and the DAC
 array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
-The CI run recorded here is .ci/run on a clean clone of revision 670e6f8 (the same circuit, benches and scripts as
-this revision; later commits changed documents and the records in runs/), with an empty HOME, no ../shared beside
-it and CI=true, on the 8-core machine with the five make linearity runs beside it:
+The CI run recorded here is .ci/run on a clean clone of revision 670e6f8 (the same circuit, benches and CI
+scripts as this revision; later commits changed documents, the records in runs/, the linearity pending row's
+reason, the make linearity target and scripts/linearity_runs.py with one more unit test, which `python3 -m pytest
+tests` passed here with the rest, 285 in all, outside a CI run), with an empty HOME, no ../shared beside it and
+CI=true, on the 8-core machine with the five make linearity runs beside it:
 
 | Part | Time |
 |---|---|

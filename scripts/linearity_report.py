@@ -27,7 +27,7 @@ GENERATOR = "scripts/linearity_report.py (make linearity)"
 def level_report(level):
     name = runs.level_name(level)
     all_rows = runs.read_segments(runs.RECORD / f"{name}.segments")
-    finished = [row for row in all_rows if row["status"] in ("finished", "complete")]
+    finished = runs.taken(all_rows)
     result = {"name": name, "level": level, "segments": all_rows, "finished": finished}
     if not all_rows:
         return result | {"state": "no segment finished"}
@@ -95,7 +95,7 @@ def main():
     means = []
     for report in reports:
         lines.append(f"## {report['name']}: {report['state']}")
-        made = [row for row in report["segments"]]
+        made = report["segments"]
         if made:
             joins = [row["start_us"] for row in report["finished"][1:]]
             lines.append(f"made in {len(report['finished'])} segments" + (

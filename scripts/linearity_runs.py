@@ -76,6 +76,11 @@ def read_segments(path):
     return rows
 
 
+def taken(rows):
+    """The segments that a level goes on from: finished, or complete at the run's end."""
+    return [row for row in rows if row["status"] in ("finished", "complete")]
+
+
 def append_segment(path, fields, comments):
     if not path.exists():
         path.write_text("".join(f"# {comment}\n" for comment in comments))
@@ -148,7 +153,7 @@ class Level:
             self.segments.unlink()
             self.checkpoint.unlink(missing_ok=True)
             rows = []
-        self.rows = [row for row in rows if row["status"] in ("finished", "complete")]
+        self.rows = taken(rows)
         # a segment that stopped is tried again with the next maximum step, while one is left
         last = rows[-1] if rows else {}
         self.retry = next_step(last["tmax"]) if last.get("status") in ("stopped", "failed") else None
@@ -179,31 +184,37 @@ class Level:
         if index is None:
             print(f"linearity: {self.name} segment {number} stopped before a whole clock interval", file=sys.stderr)
             return
-        edge = checkpoint.rising_edge(index, tclk, release)
+        stop = self.take_checkpoint(times, vectors, number, index, ", cut before its stop")
+        row = {"segment": number, "start_us": f"{start * 1e6:.6f}", "cpu_s": "0", "wall_s": "0", "tmax": STEP,
+               "date": time.strftime("%Y-%m-%d"), "netlist": self.context["netlist"], "header": self.context["header"],
+               "stop_us": f"{stop * 1e6:.6f}", "status": "finished",
+               "reason": "cut_from_its_stopped_8n_try_at_the_last_quiet_instant_before_the_stop"}
+        append_segment(self.segments, row, [])
+        self.rows = taken(read_segments(self.segments))
+        update_table(self.name, self.rows, stop)
+        self.done = False
+
+    def take_checkpoint(self, times, vectors, number, index, note=""):
+        """Write the node voltages at the quiet instant after launch edge index as the checkpoint; returns its time."""
+        tclk = self.context["tclk"]
+        edge = checkpoint.rising_edge(index, tclk, self.context["release"])
         chosen = checkpoint.quiet_index(times, vectors, edge, tclk, self.context["vdd"])
         voltages = {name: float(vectors[f"v({name})"][chosen]) for name in self.context["nodes"]}
         checkpoint.write_checkpoint(self.checkpoint, float(times[chosen]), voltages, [
-            f"generator: {GENERATOR}, from the node voltages of segment {number}, cut before its stop",
+            f"generator: {GENERATOR}, from the node voltages of segment {number}{note}",
             f"level: {self.level:+.1f}", f"netlist: {self.context['netlist']}", f"header: {self.context['header']}",
             f"after launch edge: {index}"])
-        row = {"segment": number, "start_us": f"{start * 1e6:.6f}", "cpu_s": "0", "wall_s": "0", "tmax": STEP,
-               "date": time.strftime("%Y-%m-%d"), "netlist": self.context["netlist"], "header": self.context["header"],
-               "stop_us": f"{times[chosen] * 1e6:.6f}", "status": "finished",
-               "reason": "cut_from_its_stopped_8n_try_at_the_last_quiet_instant_before_the_stop"}
-        append_segment(self.segments, row, [])
-        self.rows = [found for found in read_segments(self.segments) if found["status"] in ("finished", "complete")]
-        update_table(self.name, self.rows, float(times[chosen]))
-        self.done = False
+        return float(times[chosen])
 
     def settings(self, tmax=None):
         values = {"level": self.level, "settle": SETTLE, "samples": SAMPLES, "points": self.context["points"]}
         return values | ({"tmax": tmax} if tmax else {})
 
-    def next_deck(self, tmax=None, stop_index=None):
+    def next_deck(self, tmax=None):
         """Write the next segment's deck; returns (deck, segment number, start, stop index or None for the end)."""
         context = self.context
         number = len(self.rows) + 1
-        index = SEGMENT_SAMPLES * number if stop_index is None else stop_index
+        index = SEGMENT_SAMPLES * number
         final = index >= SETTLE + SAMPLES
         body = checkpoint.saving_body(context["body"], context["nodes"])
         start = 0.0
@@ -232,9 +243,9 @@ class Level:
         if failure or not (deck.parent / "segment.raw").exists():
             reason = failure[0] if failure else "no segment.raw"
             stopped = re.findall(r"(?m)^.*(?:timestep too small|simulation interrupted).*$", log)
-            row |= {"status": "failed", "reason": re.sub(r"\s+", "_", (stopped[-1] if stopped else reason).strip())}
             retry = next_step(tmax or STEP)
-            row["status"] = "stopped" if retry else "failed"
+            row |= {"status": "stopped" if retry else "failed",
+                    "reason": re.sub(r"\s+", "_", (stopped[-1] if stopped else reason).strip())}
             append_segment(self.segments, row, comments)
             self.done = retry is None
             if self.done:
@@ -243,22 +254,16 @@ class Level:
         vectors = rawfile.read(deck.parent / "segment.raw")
         times = vectors["time"] + start
         if index is None:
+            stop = None
             row |= {"stop_us": f"{times[-1] * 1e6:.6f}", "status": "complete"}
             self.done = True
         else:
-            edge = checkpoint.rising_edge(index, self.context["tclk"], self.context["release"])
-            chosen = checkpoint.quiet_index(times, vectors, edge, self.context["tclk"], self.context["vdd"])
-            voltages = {name: float(vectors[f"v({name})"][chosen]) for name in self.context["nodes"]}
-            checkpoint.write_checkpoint(self.checkpoint, float(times[chosen]), voltages, [
-                f"generator: {GENERATOR}, from the node voltages of segment {number}",
-                f"level: {self.level:+.1f}", f"netlist: {self.context['netlist']}", f"header: {self.context['header']}",
-                f"after launch edge: {index}"])
-            row |= {"stop_us": f"{times[chosen] * 1e6:.6f}", "status": "finished"}
+            stop = self.take_checkpoint(times, vectors, number, index)
+            row |= {"stop_us": f"{stop * 1e6:.6f}", "status": "finished"}
         append_segment(self.segments, row, comments)
-        self.rows = [r for r in read_segments(self.segments) if r["status"] in ("finished", "complete")]
+        self.rows = taken(read_segments(self.segments))
         # the segment's sampled records, so that the level's table never waits for the raw files of a session
-        checkpoint_time = checkpoint.read_checkpoint(self.checkpoint)[0] if index is not None else None
-        update_table(self.name, self.rows, checkpoint_time)
+        update_table(self.name, self.rows, stop)
         return None
 
 
@@ -357,8 +362,8 @@ def main():
             if not set(chosen) <= set(LEVELS):
                 raise RunsError(f"levels {chosen} are not all among {LEVELS}")
         return run(points, check="--check" in flags, chosen=chosen)
-    except (KeyError, ValueError, modulator.RunError, checkpoint.CheckpointError, rawfile.RawError,
-            OSError) as error:
+    except (KeyError, ValueError, RunsError, modulator.RunError, checkpoint.CheckpointError, rawfile.RawError,
+            samples.TableError, codes.MeasureError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
 

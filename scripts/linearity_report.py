@@ -20,7 +20,7 @@ import linearity_runs as runs  # noqa: E402
 import rawfile  # noqa: E402
 import samples  # noqa: E402
 
-REPORT = runs.ROOT / "runs" / "linearity.txt"
+REPORT = runs.REPORT
 GENERATOR = "scripts/linearity_report.py (make linearity)"
 
 
@@ -55,13 +55,17 @@ def level_report(level):
     return result
 
 
-def continuation_check():
+NOT_RUN = "continuation check: not run to its end in this build folder"
+
+
+def continuation_check(hashes=()):
     """The one-piece run of the check level's first segments against the same run continued once."""
     name = runs.level_name(runs.CHECK_LEVEL)
     whole_folder = runs.FOLDER / "continuation_check"
     second = runs.FOLDER / name / "segment02"
     if not (whole_folder / "segment.raw").exists() or not (second / "segment.raw").exists():
-        return "continuation check: not run to its end in this build folder"
+        earlier = runs.recorded_check(REPORT.read_text(errors="replace"), hashes) if REPORT.exists() else None
+        return earlier or NOT_RUN
     whole = runs.segment_vectors(whole_folder)
     continued = runs.segment_vectors(second)
     end = min(whole["time"][-1], continued["time"][-1])
@@ -78,7 +82,7 @@ def continuation_check():
     rows += samples.tabulate(continued, 2, runs.VDD, samples.edge_times(rows), release)
     two = samples.codes_so_far(rows)
     same = "identical" if one == two else f"different ({one} against {two})"
-    return (f"continuation check at {runs.CHECK_LEVEL:+.1f} FS: one run to {end * 1e6:.4f} us against the same run "
+    return (f"{runs.CHECK_PREFIX}{runs.CHECK_LEVEL:+.1f} FS: one run to {end * 1e6:.4f} us against the same run "
             f"continued once at {runs.segment_start(second) * 1e6:.4f} us; at the end vop - von differs by "
             f"{vod * 1e6:.2f} uV and the largest node difference is {difference[worst] * 1e3:.3f} mV ({worst}); "
             f"the codes of its {len(one)} samples are {same}")
@@ -121,7 +125,7 @@ def main():
         lines.append(f"inl_pct = {deviation:.4f} (straight-line fit of the five corrected means)")
     else:
         lines.append(f"inl_pct: not measured, {len(means)} of {len(reports)} levels complete")
-    lines += ["", continuation_check()]
+    lines += ["", continuation_check(hashes)]
     REPORT.write_text("\n".join(lines) + "\n")
     print(REPORT.read_text())
     return 0

@@ -37,6 +37,7 @@ CHECK_LEVEL = -0.4
 CHECK_SEGMENTS = 2
 RECORD = ROOT / "runs" / "linearity"
 FOLDER = ROOT / "build" / "linearity"
+REPORT = ROOT / "runs" / "linearity.txt"
 GENERATOR = "scripts/linearity_runs.py (make linearity)"
 TABLE_GENERATOR = "scripts/linearity_runs.py (make linearity) and scripts/linearity_report.py"
 # the linearity row is held at tt, 1.2 V
@@ -45,6 +46,22 @@ VDD = 1.2
 
 class RunsError(Exception):
     pass
+
+
+CHECK_PREFIX = "continuation check at "
+
+
+def recorded_check(text, hashes):
+    """The continuation check line of an earlier report of the same netlists, or None.
+
+    The check's raw files stay in the build folder of the session that ran it, so a later report carries its line
+    over from the report before it, as long as every level still runs the netlist that the check ran.
+    """
+    found = [line for line in text.splitlines() if line.startswith(CHECK_PREFIX)]
+    netlists = [line for line in text.splitlines() if line.startswith("netlist hashes: ")]
+    if len(found) != 1 or len(netlists) != 1 or not hashes:
+        return None
+    return found[0] if netlists[0] == f"netlist hashes: {', '.join(hashes)}" else None
 
 
 def level_name(level):
@@ -318,7 +335,8 @@ def run(points, check, chosen=LEVELS):
     for item in levels:
         if not item.done:
             launch(item, item.retry)
-    if check and not (FOLDER / "continuation_check" / "job.json").exists():
+    recorded = recorded_check(REPORT.read_text(errors="replace"), [netlist_hash]) if REPORT.exists() else None
+    if check and not recorded and not (FOLDER / "continuation_check" / "job.json").exists():
         deck = check_deck(context)
         process = modulator.start(deck)
         running[process.pid] = (None, deck, 0, 0.0, None, time.time(), None)

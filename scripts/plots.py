@@ -110,7 +110,8 @@ def plot_linearity(record, target):
                                           gridspec_kw={"height_ratios": [2, 1]})
     line = np.linspace(-0.5, 0.5, 3)
     upper.plot(line, codes.ideal_code(line), color="grey", linestyle="--", linewidth=0.8, label="ideal")
-    upper.plot(levels, means, marker="o", linestyle="none", label="corrected mean, schematic")
+    upper.plot(levels, means, marker="o", linestyle="none",
+               label="corrected mean, schematic with the DAC array extracted")
     upper.set_ylabel("mean code")
     upper.legend(fontsize=8)
     upper.grid(alpha=0.3)

@@ -110,12 +110,12 @@ def plot_linearity(record, target):
                                           gridspec_kw={"height_ratios": [2, 1]})
     line = np.linspace(-0.5, 0.5, 3)
     upper.plot(line, codes.ideal_code(line), color="grey", linestyle="--", linewidth=0.8, label="ideal")
-    upper.plot(levels, means, marker="o", linestyle="none",
-               label="corrected mean, schematic with the DAC array extracted")
+    upper.plot(levels, means, marker="o", linestyle="none", label="corrected mean")
     upper.set_ylabel("mean code")
-    upper.legend(fontsize=8)
+    upper.legend(fontsize=8, loc="upper left")
     upper.grid(alpha=0.3)
-    upper.set_title(f"Transfer at tt, 128 samples a level (netlist {hashes[1] if hashes else '?'})", fontsize=9)
+    upper.set_title("Transfer at tt, 128 samples a level, make linearity\n"
+                    f"schematic with the DAC array extracted, netlist {hashes[1] if hashes else '?'}", fontsize=9)
     lower.plot(levels, error, marker="o")
     lower.axhline(0, color="grey", linewidth=0.8)
     lower.set_xlabel("input (FS)")

@@ -226,14 +226,15 @@ plan must answer. The fix is part of the design, and the last column names the r
      - the short-window comparison of the step check (8 against 32 samples of one run)
    * - 31
      - ``make verify`` and ``make linearity`` together are over 40 CPU-hours, and the +0.4 FS linearity level
-       alone is longer than a session.
+       alone takes longer than six hours.
      - serious
      - Linearity gets a target of its own, ``make linearity``, whose levels run in segments of 8 samples, each
        continued from a committed checkpoint of its node voltages with the netlist hash, so that a level can
-       span sessions. ``make verify`` takes the short window for the agreement too, and runs the reltol/10 case
+       span several invocations. ``make verify`` takes the short window for the agreement too, and runs the reltol/10 case
        on a short deck.
      - CPU and wall time of each run in runs/verify.txt and of each segment in runs/linearity.txt; the
-       continuation check in runs/linearity.txt
+       continuation check in runs/linearity.txt; all five levels run to completion in 18 segments each, inl_pct
+       0.0012% FS (make linearity, netlist 655ccdd044e7, schematic with the DAC array extracted)
    * - 32
      - The halving check cannot fail, because charge balance pins the corrected mean to within about 0.004 code
        between two valid runs.

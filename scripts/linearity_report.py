@@ -3,7 +3,7 @@
 
 Each finished segment of make linearity (scripts/linearity_runs.py) is turned into rows of runs/linearity/LEVEL.samples
 from its raw file under build/linearity, cut at the instant where the next segment took over (scripts/samples.py).
-Rows once written stay, so a later session needs only the raw files of its own segments. A level whose run is
+Rows once written stay, so a later invocation needs only the raw files of its own segments. A level whose run is
 complete gets its figures; the others get the codes sampled so far. inl_pct is written once all five are complete.
 """
 
@@ -50,7 +50,7 @@ def level_report(level):
         result["state"] = f"failed in segment {last['segment']} from {last['start_us']} us: {last['reason']}"
     else:
         reached = float(finished[-1]["stop_us"]) if finished else 0.0
-        result["state"] = f"running or stopped by the session's end: {len(finished)} segments to {reached:.4f} us, " \
+        result["state"] = f"running, or stopped before its end: {len(finished)} segments to {reached:.4f} us, " \
                           f"checkpoint {checkpoint_file.relative_to(runs.ROOT)}"
     return result
 

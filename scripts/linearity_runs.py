@@ -54,7 +54,7 @@ CHECK_PREFIX = "continuation check at "
 def recorded_check(text, hashes):
     """The continuation check line of an earlier report of the same netlists, or None.
 
-    The check's raw files stay in the build folder of the session that ran it, so a later report carries its line
+    The check's raw files stay in the build folder of the invocation that ran it, so a later report carries its line
     over from the report before it, as long as every level still runs the netlist that the check ran.
     """
     found = [line for line in text.splitlines() if line.startswith(CHECK_PREFIX)]
@@ -279,7 +279,7 @@ class Level:
             row |= {"stop_us": f"{stop * 1e6:.6f}", "status": "finished"}
         append_segment(self.segments, row, comments)
         self.rows = taken(read_segments(self.segments))
-        # the segment's sampled records, so that the level's table never waits for the raw files of a session
+        # the segment's sampled records, so that the level's table never waits for the raw files of an earlier invocation
         update_table(self.name, self.rows, stop)
         return None
 

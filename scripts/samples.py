@@ -1,6 +1,6 @@
 """Per-sample records of a transfer run made in segments, and the transfer figures from them
 
-A run continued from checkpoints exists as segments whose raw files need not outlive the session that made them.
+A run continued from checkpoints exists as segments whose raw files need not outlive the invocation that made them.
 Each segment is turned into rows of text, appended to the level's table as soon as it ends:
   run     release time and the Cint replica's capacitance (first segment)
   edge    each launch edge after release, with vop - von there

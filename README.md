@@ -41,7 +41,7 @@ its figures are measured from each run's raw file by the present post scripts.
 | transfer | at most 2% FS | 0.37% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 at each corner; -0.4 FS: 0.12 tt; the ss_cold -0.4 FS run stopped on a NaN at 9.92 us, and again at 4.16 us with a 7.9 ns step) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
 | single_toggle | at most 1 | 1 | every finished run (eight of nine) | extracted array | make verify; CI at tt and zero input | open: tool |
 | supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
-| linearity | at most 1% FS | none yet: 2 of 5 levels complete (corrected means 3.9076 at -0.4 FS and 5.2038 at -0.2 FS, errors 0.117 and 0.059% FS) | tt | extracted array | make linearity (runs/linearity.txt), the other three levels continue from their checkpoints | open: tool |
+| linearity | at most 1% FS | 0.0012% FS (inl_pct, the largest distance of the five corrected means from their straight line; 3.9076, 5.2038, 6.5002, 7.7965 and 9.0929 at -0.4, -0.2, 0, +0.2 and +0.4 FS) | tt | extracted array | make linearity (runs/linearity.txt, netlist 655ccdd044e7), all five levels run to completion in segments | open: tool (met outside CI; in CI each level stops after 300 time points) |
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |
 | offset_trimmed | within 0.5% FS | -0.100% FS, trim code -8 against the +37 nA bench offset | tt (+0.067% ss_cold with code +7, -0.040% ff_hot with code -6) | extracted array | make verify | open: tool |
 | offset_untrimmed (reported) | none | 0.000% FS at each corner (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
@@ -153,16 +153,18 @@ the power and the area.
 samples of lock and settling guard and 128 measured, 68.75 us in all) at tt on the present circuit, with the DAC
 array extracted and the configuration's option set, side by side with one core each, the +0.4 FS level first
 (signoff/long/madder.toml, bench linearity_runs). A level costs about 190 CPU-s for each simulated microsecond at
--0.4 FS and about 350 at +0.4 FS, so the upper levels do not fit one session, and each level runs in segments of
-8 samples (scripts/linearity_runs.py, scripts/checkpoint.py):
+-0.4 FS and about 320 at +0.4 FS, up to six hours a level, so each level runs in segments of 8 samples, which a
+later invocation can continue (scripts/linearity_runs.py, scripts/checkpoint.py):
 
 - A segment saves every named node (985 of them). When it ends, the checkpoint is the accepted time point of its
   last clock interval, inside the clock's high plateau or the low plateau before the sample instant, at which the
   ring's stages, its taps and the phases are farthest from mid-supply.
 - The next segment starts from those node voltages with .ic (the models' internal nodes, named with #, are left to
   the operating point), with the clock in the same phase, reset released, the input at its level and the Cint
-  replica's charging source off, since its charge is in the checkpoint. A segment that stops is retried once from
-  the same checkpoint with a 7.9 ns maximum step, a tighter setting; a second stop ends the level and is recorded.
+  replica's charging source off, since its charge is in the checkpoint. A segment that stops is tried again from
+  the same checkpoint with a 7.9 ns and then a 4 ns maximum step, both tighter settings. When every try stops at
+  the same point, the configuration's try is kept up to the quietest instant of its last whole clock interval
+  before the stop, and the level goes on from a checkpoint there; every try is recorded.
 - The checkpoint, one line for each segment (its span, CPU and wall time, maximum step, netlist and header
   hashes) and each segment's sampled records go to runs/linearity/ as text, with their generator named. The
   records are the code and the override at each sample instant, vop - von at each launch edge, and for each part
@@ -173,29 +175,39 @@ array extracted and the configuration's option set, side by side with one core e
 - scripts/linearity_report.py sums the records into the transfer post's figures, with the same refusals
   (tests/test_samples.py checks that a synthetic run cut into segments gives the figures of the run in one piece),
   and writes runs/linearity.txt: each level's plain mean, correction, corrected mean, late changes, how it was
-  made and its CPU time, and inl_pct once all five levels are complete.
+  made and its CPU time, and inl_pct once all five levels are complete. scripts/plots.py then draws
+  doc/transfer_curve.png from that record.
 
 Continuation check (runs/linearity.txt): the first 16 samples of the -0.4 FS level were also run in one piece, to
 9.3848 us (1,748 CPU-s). Against the segmented run, continued once at 5.1823 us, vop - von at the end differs by
 0.11 uV, the largest difference of any node is 0.57 mV (an internal node of the readout's switch drive), and the codes
-of all 16 samples are identical.
+of all 16 samples are identical. The check's raw files stay in the build folder of the run that made it, so the
+report carries its line over from the report before while the netlist is the same, and make linearity runs the
+check again only when no report of the present netlist holds it.
 
-State of the runs (runs/linearity.txt, netlist 655ccdd044e7, schematic with the DAC array extracted):
+Results (runs/linearity.txt, netlist 655ccdd044e7, schematic with the DAC array extracted, all five levels run to
+completion, each in 18 segments continued from checkpoints):
 
-| Level | State | Plain mean | Correction | Corrected mean | Error | Late changes | Toggles | Segments | CPU-s | Wall |
-|---|---|---|---|---|---|---|---|---|---|---|
-| -0.4 FS | complete | 3.8984 | +0.0092 | 3.9076 | 0.117% FS | 0 | 1 | 18 | 13,173 | 13,556 s |
-| -0.2 FS | complete | 5.2109 | -0.0071 | 5.2038 | 0.059% FS | 0 | 1 | 18 | 14,841 | 15,210 s |
-| 0 | to 55.98 of 68.75 us | | | | | 0 so far | | 14 | 14,114 | 14,502 s |
-| +0.2 FS | to 52.07 us | | | | | 0 so far | | 13 | 14,173 | 14,543 s |
-| +0.4 FS | to 44.48 us | | | | | 0 so far | | 11, one cut before a stop | 13,375 | 13,757 s |
+| Level | Plain mean | Correction | Corrected mean | Error | Late changes | Toggles | CPU-s | Wall | CPU-s per us |
+|---|---|---|---|---|---|---|---|---|---|
+| -0.4 FS | 3.8984 | +0.0092 | 3.9076 | 0.117% FS | 0 | 1 | 13,173 | 13,556 s | 192 |
+| -0.2 FS | 5.2109 | -0.0071 | 5.2038 | 0.059% FS | 0 | 1 | 14,841 | 15,210 s | 216 |
+| 0 | 6.5000 | +0.0002 | 6.5002 | 0.003% FS | 0 | 1 | 17,776 | 18,164 s | 259 |
+| +0.2 FS | 7.8047 | -0.0082 | 7.7965 | 0.054% FS | 0 | 1 | 19,701 | 20,073 s | 287 |
+| +0.4 FS | 9.0938 | -0.0008 | 9.0929 | 0.109% FS | 0 | 1 | 22,000 | 22,384 s | 320 |
 
-The three unfinished levels stopped with the machine's session; each goes on from its committed checkpoint at the
-next `make linearity`, and inl_pct is written once all five are complete. The +0.4 FS level stopped on a NaN at
-21.7767 us in its sixth segment, at the same instant with 8, 7.9 and 4 ns maximum steps, and went on from a quiet
-instant before the stop (doc/failures.rst, A NaN stop in the +0.4 FS linearity level). The cost was about 190
-CPU-s for each simulated microsecond at -0.4 FS, 215 at -0.2 FS, 250 at zero input, 270 at +0.2 FS and 300 at
-+0.4 FS, with five runs and for a while CI sharing the 8-core machine.
+inl_pct, the largest distance of the five corrected means from their least-squares straight line, is 0.0012% FS
+against at most 1% FS (doc/transfer_curve.png). The line has a slope of 6.4816 codes for full scale, 0.28% below
+the ideal 6.5, and passes zero input at 6.5002; 0.26% of that gain error, which the errors from ideal above show,
+is the unit current's own (250.64 nA at tt against 250 nA). The means at +0.4 and -0.4 FS agree with make verify's
+8-sample transfer runs at tt (9.0932 and 3.9075) within 0.0003 code. The five runs took 87,491 CPU-s in all, in two
+invocations of make linearity on the 8-core machine, the second going on from the first one's checkpoints; the figures are from the schematic with the DAC array extracted, not from an
+extracted layout of the whole modulator.
+
+The +0.4 FS level stopped on a NaN at 21.7767 us in its sixth segment, at the same instant with 8, 7.9 and 4 ns
+maximum steps, and went on from a quiet instant before the stop (doc/failures.rst, A NaN stop in the +0.4 FS
+linearity level); no other segment stopped. The linearity row stays in signoff/pending with a 'tool:' reason,
+because in CI each level stops on its time-point budget.
 
 ### Mismatch
 

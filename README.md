@@ -225,28 +225,30 @@ corners, the trim bench's extraction at three corners, and the gm fault's model 
 bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and its flow, and the DAC
 array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
-The CI run recorded here is .ci/run on a clean clone of revision 670e6f8 (the same circuit, benches and CI
-scripts as this revision; later commits changed documents, the records in runs/, the linearity pending row's
-reason, the make linearity target and scripts/linearity_runs.py with one more unit test, which `python3 -m pytest
-tests` passed here with the rest, 285 in all, outside a CI run), with an empty HOME, no ../shared beside it and
-CI=true, on the 8-core machine with the five make linearity runs beside it:
+The CI run recorded here is .ci/run on a clean clone of revision 7877b27 (the same circuit, benches, CI scripts and
+tests as this revision; the commit after it changed only this section), with an empty HOME, no ../shared beside it
+and CI=true, on the 8-core machine with nothing else running:
 
 | Part | Time |
 |---|---|
-| whole run | 2,982 s wall (49.7 minutes), 6,748 CPU-s (6,698 user, 50 system) |
-| pytest | 284 passed in 70 s |
+| whole run | 3,598 s wall (59.97 minutes), 11,378 CPU-s (11,311 user, 67 system) |
+| pytest | 286 passed in 99 s |
 | signoff/dac.toml | SIGNOFF PASS, under a minute |
-| signoff/madder.toml rows | 2,706 s, 11 of 17 items met, every failing item on the pending list |
-| the transfer run at tt and zero input | 2,703 s wall, code mean 6.5002, supply 36.09 uA, one toggle at most, no late change |
-| signoff/madder.toml faults | 265 s, 3 of 3 caught |
+| signoff/madder.toml rows | 3,263 s, 11 of 17 items met, every failing item on the pending list |
+| the transfer run at tt and zero input | 3,261 s wall, code mean 6.5002, supply 36.09 uA, one toggle at most, no late change |
+| signoff/madder.toml faults | 325 s, 3 of 3 caught |
 | verdict | SIGNOFF OPEN |
 
-The CI run before it, of revision 2f2b61d on the same circuit with one make verify run beside it, took 3,553 s
-wall and 8,564 CPU-s, 3,197 s of them the transfer run at tt and zero input.
+That is 1 s inside the hour that the CI of the 8-core machine is held to. The run before it, of revision 670e6f8
+on the same circuit and CI with the five make linearity runs beside it, took 2,982 s wall and 6,748 CPU-s, 2,703 s
+of them the transfer run at tt and zero input; the run of 2f2b61d, with one make verify run beside it, took 3,553 s
+and 8,564 CPU-s. The machine of the recorded run was the slower one: its linearity segments too cost 15 to 25%
+more CPU-s for each simulated microsecond than those of the earlier runs (runs/linearity.txt), and no file that
+CI reads changed between 670e6f8 and 7877b27.
 
 The one finished transfer run sets the length of CI: the rows take as long as it does, and the faults follow. On a
-2-core machine the 6,748 to 8,564 CPU-s of the two runs come to 56 to 71 minutes if both cores are kept busy,
-inside the 120-minute limit, and the transfer run needs one of the two cores for its 45 to 53 minutes.
+2-core machine the 6,748 to 11,378 CPU-s of the three recorded runs come to 56 to 95 minutes if both cores are kept
+busy, inside the 120-minute limit, and the transfer run needs one of the two cores for its 45 to 54 minutes.
 
 ## Ports
 

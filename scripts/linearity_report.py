@@ -64,8 +64,7 @@ def continuation_check(hashes=()):
     whole_folder = runs.FOLDER / "continuation_check"
     second = runs.FOLDER / name / "segment02"
     if not (whole_folder / "segment.raw").exists() or not (second / "segment.raw").exists():
-        earlier = runs.recorded_check(REPORT.read_text(errors="replace"), hashes) if REPORT.exists() else None
-        return earlier or NOT_RUN
+        return runs.recorded_check(REPORT, hashes) or NOT_RUN
     whole = runs.segment_vectors(whole_folder)
     continued = runs.segment_vectors(second)
     end = min(whole["time"][-1], continued["time"][-1])

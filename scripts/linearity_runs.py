@@ -51,12 +51,15 @@ class RunsError(Exception):
 CHECK_PREFIX = "continuation check at "
 
 
-def recorded_check(text, hashes):
-    """The continuation check line of an earlier report of the same netlists, or None.
+def recorded_check(path, hashes):
+    """The continuation check line of the report at path if that report is of the same netlists, or None.
 
     The check's raw files stay in the build folder of the invocation that ran it, so a later report carries its line
     over from the report before it, as long as every level still runs the netlist that the check ran.
     """
+    if not path.exists():
+        return None
+    text = path.read_text(errors="replace")
     found = [line for line in text.splitlines() if line.startswith(CHECK_PREFIX)]
     netlists = [line for line in text.splitlines() if line.startswith("netlist hashes: ")]
     if len(found) != 1 or len(netlists) != 1 or not hashes:
@@ -279,7 +282,7 @@ class Level:
             row |= {"stop_us": f"{stop * 1e6:.6f}", "status": "finished"}
         append_segment(self.segments, row, comments)
         self.rows = taken(read_segments(self.segments))
-        # the segment's sampled records, so that the level's table never waits for the raw files of an earlier invocation
+        # the segment's sampled records, so that the level's table never waits for an earlier invocation's raw files
         update_table(self.name, self.rows, stop)
         return None
 
@@ -335,8 +338,8 @@ def run(points, check, chosen=LEVELS):
     for item in levels:
         if not item.done:
             launch(item, item.retry)
-    recorded = recorded_check(REPORT.read_text(errors="replace"), [netlist_hash]) if REPORT.exists() else None
-    if check and not recorded and not (FOLDER / "continuation_check" / "job.json").exists():
+    ran = (FOLDER / "continuation_check" / "job.json").exists()
+    if check and not ran and not recorded_check(REPORT, [netlist_hash]):
         deck = check_deck(context)
         process = modulator.start(deck)
         running[process.pid] = (None, deck, 0, 0.0, None, time.time(), None)

@@ -144,18 +144,25 @@ def test_a_stopped_segment_is_tried_with_each_tighter_step_in_turn():
 CHECK = "continuation check at -0.4 FS: one run to 9.3848 us against the same run continued once at 5.1823 us"
 
 
-def test_the_continuation_check_is_carried_over_only_for_the_same_netlist():
+def test_the_continuation_check_is_carried_over_only_for_the_same_netlist(tmp_path):
     import linearity_runs
 
+    def check(text, hashes):
+        path = tmp_path / "linearity.txt"
+        path.write_text(text)
+        return linearity_runs.recorded_check(path, hashes)
+
     report = f"# header\n\nnetlist hashes: 655ccdd044e7\n\n## level-0.4: complete\n\n{CHECK}\n"
-    assert linearity_runs.recorded_check(report, ["655ccdd044e7"]) == CHECK
-    assert linearity_runs.recorded_check(report, ["0123456789ab"]) is None
-    assert linearity_runs.recorded_check(report, []) is None
+    assert check(report, ["655ccdd044e7"]) == CHECK
+    assert check(report, ["0123456789ab"]) is None
+    assert check(report, []) is None
     # a report of two netlists, or with no check, one not run, or two checks, carries nothing over
     mixed = report.replace("655ccdd044e7", "655ccdd044e7, 0123456789ab")
-    assert linearity_runs.recorded_check(mixed, ["655ccdd044e7"]) is None
-    assert linearity_runs.recorded_check(report.replace(CHECK, ""), ["655ccdd044e7"]) is None
+    assert check(mixed, ["655ccdd044e7"]) is None
+    assert check(report.replace(CHECK, ""), ["655ccdd044e7"]) is None
     not_run = report.replace(CHECK, "continuation check: not run to its end in this build folder")
-    assert linearity_runs.recorded_check(not_run, ["655ccdd044e7"]) is None
-    assert linearity_runs.recorded_check(report + CHECK + "\n", ["655ccdd044e7"]) is None
-    assert linearity_runs.recorded_check("", ["655ccdd044e7"]) is None
+    assert check(not_run, ["655ccdd044e7"]) is None
+    assert check(report + CHECK + "\n", ["655ccdd044e7"]) is None
+    assert check("", ["655ccdd044e7"]) is None
+    # no report at all
+    assert linearity_runs.recorded_check(tmp_path / "missing.txt", ["655ccdd044e7"]) is None

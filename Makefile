@@ -18,8 +18,7 @@ JOBS ?= 2
 
 CROSSINGS := signoff/crossings/madder.toml
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
-# readout_dig is left out because it costs about 700 CPU-s a corner
-CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring
+CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring readout_dig
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -89,20 +88,13 @@ linearity: layout
 	$(PYTHON) scripts/linearity_report.py
 	$(PYTHON) scripts/plots.py --linearity runs/linearity.txt
 
-# overload recovery and unit-current extremes, recorded in runs/overload.txt
-overload:
-	mkdir -p runs
-	{ date -u; \
-	  for corner in ss_cold ff_hot; do \
-	    $(SIGNOFF) sim $(LONG) transfer --corner $$corner --at level=0.9 --at settle=24 --at samples=32 --at points=$(POINTS); \
-	    $(SIGNOFF) sim $(LONG) transfer --corner $$corner --at level=0.9 --at overdrive=0.3 --at settle=24 --at samples=32 --at points=$(POINTS); \
-	  done; \
-	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu3=1 --at settle=24 --at samples=32 --at points=$(POINTS); \
-	  $(SIGNOFF) sim $(LONG) transfer --corner ff_hot --at level=0 --at iu0=1 --at iu1=1 --at iu2=1 --at settle=24 --at samples=32 --at points=$(POINTS); \
-	} 2>&1 | tee runs/overload.txt
+# power-up beyond full scale, the step from +1.2 to +0.9 FS, the unit-current ends, the maximum stable input from
+# the model at each corner and its transistor check at tt, side by side, recorded in runs/overload.txt
+overload: layout
+	$(PYTHON) scripts/overload.py --jobs $(VERIFY_JOBS)
 
 # recipes that pipe through tee keep the status of the command before it
-linearity overload mismatch crossings: .SHELLFLAGS := -o pipefail -c
+linearity mismatch crossings: .SHELLFLAGS := -o pipefail -c
 
 # mismatch samples of the OTA offset and gain and of the untrimmed offset, every corner, in runs/mismatch.txt
 mismatch:
@@ -117,6 +109,7 @@ mismatch:
 	  $(PYTHON) signoff/mismatch/summary.py madder-mismatch offset_untrimmed $(SAMPLES) untrimmed_na:abs; \
 	  date -u; \
 	} 2>&1 | tee runs/mismatch.txt
+	$(PYTHON) scripts/trim_samples.py --jobs 5
 
 # block benches at the crossings of the specified ranges, schematic, figures and CPU time in runs/crossings.txt
 crossings:

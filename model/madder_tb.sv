@@ -16,8 +16,9 @@ module madder_tb;
     logic [12:0] d;
 
     real level, amplitude, frequency, window_start, window_end;
-    int trim, unit_code, settle, samples, file;
-    string codes_path;
+    int trim, unit_code, settle, samples, file, trace;
+    longint edges_before, edges_now;
+    string codes_path, trace_path;
 
     madder_model dut (.clk(clk), .rst_n(rst_n), .iin(iin), .tr(tr), .iu(iu), .d(d));
 
@@ -55,17 +56,32 @@ module madder_tb;
 
         file = $fopen(codes_path, "w");
         if (file == 0) $fatal(1, "madder_tb: cannot write %s", codes_path);
+        // With +trace=PATH, each sample also gives a line of its code, the ring edges in it and the override.
+        // A phase toggles twice in a sample exactly when the sample holds 14 or more ring edges.
+        trace = 0;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace = $fopen(trace_path, "w");
+            if (trace == 0) $fatal(1, "madder_tb: cannot write %s", trace_path);
+        end
         #(RELEASE) rst_n = 1'b1;
 
         // read each code just after its launch edge
         // vod is read there too, for the charge balance over the window.
         repeat (settle) @(posedge clk);
+        #1;
+        edges_before = longint'($floor(dut.events));
         for (int index = 0; index < samples; index++) begin
             @(posedge clk);
             #1;
             if (index == 0) window_start = dut.vod;
             $fdisplay(file, "%0d", $countones(d));
+            if (trace != 0) begin
+                edges_now = longint'($floor(dut.events));
+                $fdisplay(trace, "%0d %0d %0d", $countones(d), edges_now - edges_before, dut.override);
+                edges_before = edges_now;
+            end
         end
+        if (trace != 0) $fclose(trace);
         @(posedge clk);
         #1;
         window_end = dut.vod;

@@ -82,19 +82,26 @@ def command(job, out):
     return words
 
 
-def run_jobs(selected, parallel):
-    """Run the jobs side by side, at most parallel at once, each in its own folder with its CPU time saved."""
+def run_jobs(selected, parallel, folder=None, done=None, words=None):
+    """Run the jobs side by side, at most parallel at once, each in its own folder with its CPU time saved.
+
+    done() is called after each job ends (by default it rewrites runs/verify.txt), and words(job, out) gives the
+    command line (by default signoff sim of this configuration).
+    """
+    folder = FOLDER if folder is None else folder
+    done = (lambda: write_record(jobs())) if done is None else done
+    words = command if words is None else words
     waiting, running = list(selected), {}
     while waiting or running:
         while waiting and len(running) < parallel:
             job = waiting.pop(0)
-            out = FOLDER / job.name
+            out = folder / job.name
             out.mkdir(parents=True, exist_ok=True)
             log = open(out / "signoff.log", "w")
-            process = subprocess.Popen(command(job, out / "sim"), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+            process = subprocess.Popen(words(job, out / "sim"), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                        stdin=subprocess.DEVNULL)
             running[process.pid] = (job, out, time.time())
-            print(f"verify: started {job.name}", file=sys.stderr)
+            print(f"run: started {job.name}", file=sys.stderr)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
@@ -102,8 +109,8 @@ def run_jobs(selected, parallel):
         cpu = usage.ru_utime + usage.ru_stime
         (out / "job.json").write_text(json.dumps({"cpu_s": cpu, "wall_s": time.time() - started,
                                                   "exit": os.waitstatus_to_exitcode(status)}))
-        print(f"verify: {job.name} done after {cpu:.0f} CPU-s", file=sys.stderr)
-        write_record(jobs())
+        print(f"run: {job.name} done after {cpu:.0f} CPU-s", file=sys.stderr)
+        done()
 
 
 def digest(*paths):

@@ -5,14 +5,17 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import checkpoint  # noqa: E402
 import codes  # noqa: E402
 import modulator  # noqa: E402
 import rawfile  # noqa: E402
@@ -206,6 +209,273 @@ def measure(folder, vdd, raw_name="overload.raw"):
                     len(late))
 
 
+# A run that stops on "timestep too small" goes on from a checkpoint at a quiet instant before its stop, at most
+# this many times. The piece that stopped is run again to its stop with every named node saved, the node voltages
+# at the quiet instant of its last whole clock interval are the checkpoint, and the next piece starts from them with
+# the same options (scripts/checkpoint.py). The figures are measured on the pieces joined at the checkpoints.
+MOST_CUTS = 3
+RAW_NAMES = {"overload": "overload.raw", "transfer": "transfer.raw"}
+
+
+def stop_time(log):
+    """The time at which a run stopped on a too small time step, or None."""
+    found = re.findall(r"Timestep too small; time = (\S+?),", log, re.IGNORECASE)
+    return float(found[-1]) if found else None
+
+
+def deck_lines(case):
+    """The run's own deck, its netlist included by its whole path."""
+    text = (case / "run.sp").read_text()
+    if ".include cells.spice" not in text:
+        raise checkpoint.CheckpointError(f"{case / 'run.sp'} does not include cells.spice")
+    return text.replace(".include cells.spice", f".include {case / 'cells.spice'}").splitlines()
+
+
+def run_ngspice(folder, lines, out):
+    """Run a deck in its own folder with signoff's start-up file; returns (log, CPU-s)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(out / "sim" / "spice")}
+    started = time.time()
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        _, _, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    (folder / "job.json").write_text(json.dumps({"cpu_s": cpu, "wall_s": time.time() - started}))
+    return (folder / "run.log").read_text(errors="replace"), cpu
+
+
+def end_line(lines, raw_name):
+    index = [number for number, line in enumerate(lines) if line.startswith(f"write {raw_name} ")]
+    if len(index) != 1:
+        raise checkpoint.CheckpointError(f"the deck writes {raw_name} {len(index)} times, where once was expected")
+    return index[0]
+
+
+def probe_names(folder, lines, out, raw_name):
+    """Every named node of the circuit, from two time points with everything saved."""
+    lines = [line for line in lines if not line.startswith(".save ")]
+    lines[end_line(lines, raw_name)] = "write probe.raw"
+    lines = [line.replace("stop after $&points", "stop after 2") for line in lines]
+    lines.insert(lines.index(".control"), ".save all")
+    log, _ = run_ngspice(folder, lines, out)
+    if not (folder / "probe.raw").exists():
+        raise checkpoint.CheckpointError(f"the node probe in {folder} wrote no raw file")
+    return checkpoint.node_names(rawfile.read(folder / "probe.raw"))
+
+
+def saving_lines(lines, names, raw_name):
+    """The deck with every named node saved as well and the whole plot written to cut.raw."""
+    lines = list(lines)
+    lines[end_line(lines, raw_name)] = "write cut.raw"
+    control = lines.index(".control")
+    extra = [".save " + " ".join(f"v({name})" for name in names[first:first + 8]) for first in range(0, len(names), 8)]
+    return lines[:control] + extra + lines[control:]
+
+
+def clock_start(lines, tclk, release):
+    """The first rising edge of the deck's clock source: the overload deck's starts at release, the transfer deck's
+    at time 0."""
+    source = next((line for line in lines if line.startswith("Vclk ")), "")
+    for delay, start in (("{release+tclk/2}", release + tclk / 2), ("{tclk/2}", tclk / 2)):
+        if f"pulse(0 {{vdd}} {delay} " in source:
+            return start
+    raise checkpoint.CheckpointError(f"unknown clock source '{source}'")
+
+
+def whole_intervals(start, stop, first_edge, tclk):
+    """The launch edges of the whole clock intervals of a piece from start to stop: a quiet window after the edge
+    lies inside the piece and the piece runs past the end of the last window."""
+    count = int(np.floor((stop - first_edge - checkpoint.END_FRACTION * tclk) / tclk)) + 1
+    edges = [first_edge + index * tclk for index in range(max(count, 0))]
+    return [edge for edge in edges if edge + checkpoint.WINDOWS[0][0] * tclk > start]
+
+
+def quiet_checkpoint(vectors, start, vdd, names, first_edge, tclk, back=0):
+    """(time, voltages) at the quiet instant of the last whole clock interval of a piece that stopped, or of the
+    interval back intervals before it."""
+    times = vectors["time"] + start
+    edges = whole_intervals(times[0], times[-1], first_edge, tclk)
+    if len(edges) <= back:
+        raise checkpoint.CheckpointError(f"the piece from {start * 1e6:.4f} us stopped before {back + 1} whole clock "
+                                         f"interval{'s' if back else ''}")
+    chosen = checkpoint.quiet_index(times, vectors, edges[-1 - back], tclk, vdd)
+    return float(times[chosen]), {name: float(vectors[f"v({name})"][chosen]) for name in names}
+
+
+def continuation_lines(lines, start, voltages, tclk, first_edge, settings):
+    """The deck changed to go on from node voltages at an absolute time: supply and reference at their final values,
+    reset released, the clock in the same phase, the input at its level at that time and the replica's charge
+    source off."""
+    lines = [line for line in lines if not line.lower().startswith(".ic ")]
+    lines = checkpoint.replace_line(lines, "Vdd ", "Vdd vdd 0 {vdd}")
+    lines = checkpoint.replace_line(lines, "Iref ", "Iref vdd iref 1u")
+    # clock_source counts the phase from a rising edge at half a period
+    lines = checkpoint.replace_line(lines, "Vclk ", checkpoint.clock_source(start - first_edge + tclk / 2, tclk))
+    lines = checkpoint.replace_line(lines, "Vrst ", "Vrst rstsrc 0 {vdd}")
+    offset = "+offset/2" if "offset" in " ".join(line for line in lines if line.startswith("Iin ")) else ""
+    if settings.get("overdrive", 0) and start < settings["step_at"]:
+        lines = checkpoint.replace_line(lines, "Iin ", "Iin inn inp pwl(0 {(level+overdrive)*1.625u" + offset + "} "
+                                        "{step_at-segment_start} {(level+overdrive)*1.625u" + offset + "} "
+                                        "{step_at-segment_start+1n} {level*1.625u" + offset + "})")
+    else:
+        lines = checkpoint.replace_line(lines, "Iin ", "Iin inn inp {level*1.625u" + offset + "}")
+    lines = checkpoint.replace_line(lines, "Icref ", "Icref 0 cref 0")
+    lines = checkpoint.replace_line(lines, ".tran ", ".tran 0.5n {tstop-segment_start} 0 {tmax}")
+    names = sorted(voltages)
+    ics = [".ic " + " ".join(f"v({name})={voltages[name]:.12e}" for name in names[first:first + 6])
+           for first in range(0, len(names), 6)]
+    end = len(lines) - 1 if lines[-1].strip().lower() == ".end" else len(lines)
+    return lines[:end] + ics + [f".param segment_start={start!r}"] + lines[end:]
+
+
+def pieces_file(out):
+    return out / "pieces.json"
+
+
+def resume(job, vdd_of=None):
+    """Go on with a stopped run from checkpoints, up to MOST_CUTS times; returns the pieces' record."""
+    out = FOLDER / job.name
+    case = verify.case_folder(out, job.bench)
+    raw_name = RAW_NAMES[job.bench]
+    lines = deck_lines(case)
+    vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", "\n".join(lines))[1])
+    settings = dict(job.settings)
+    tclk, release = checkpoint.deck_timing(lines)
+    first_edge = clock_start(lines, tclk, release)
+    step_after = settings.get("step_after", settings.get("settle", 10) - 12)
+    settings["step_at"] = release + step_after * tclk
+    record = json.loads(pieces_file(out).read_text()) if pieces_file(out).exists() else {"pieces": []}
+    pieces = record["pieces"]
+    cuts = record.setdefault("cuts", {})
+    for index, piece in enumerate(pieces, 1):
+        piece.setdefault("parent", index - 1)
+        piece.setdefault("back", 0)
+        cuts.setdefault(str(index - 1), piece["cut"]) if piece["back"] == 0 else None
+    names = None
+
+    def trajectory(index):
+        """(lines, start, log) of piece index; 0 is the run itself."""
+        if index == 0:
+            return lines, 0.0, (case / "run.log").read_text(errors="replace")
+        folder = out / pieces[index - 1]["folder"]
+        return ((folder / "deck.sp").read_text().splitlines(), pieces[index - 1]["start"],
+                (folder / "run.log").read_text(errors="replace"))
+
+    current = len(pieces)
+    while (stopped := stop_time(trajectory(current)[2])) is not None:
+        piece_lines, piece_start, _ = trajectory(current)
+        stop = piece_start + stopped
+        if len(pieces) >= MOST_CUTS:
+            record["failure"] = f"stopped again at {stop * 1e6:.4f} us after {MOST_CUTS} continuations"
+            break
+        if whole_intervals(piece_start, stop, first_edge, tclk):
+            # a checkpoint in the last whole interval of the piece that stopped
+            parent, back = current, 0
+        elif current:
+            # the piece stopped before a whole interval: one interval further back on the trajectory before it
+            parent, back = pieces[current - 1]["parent"], pieces[current - 1]["back"] + 1
+        else:
+            record["failure"] = f"stopped at {stop * 1e6:.4f} us, before a whole clock interval after release"
+            break
+        names = names or probe_names(out / "probe", lines, out, raw_name)
+        if str(parent) not in cuts:
+            parent_lines, parent_start, parent_log = trajectory(parent)
+            cut = f"cut{len(cuts) + 1}"
+            print(f"overload: {job.name} stopped at {stop * 1e6:.4f} us; the piece from {parent_start * 1e6:.4f} us "
+                  f"runs again with every node saved", file=sys.stderr)
+            cut_log, cut_cpu = run_ngspice(out / cut, saving_lines(parent_lines, names, raw_name), out)
+            cut_stop = stop_time(cut_log)
+            if cut_stop is None:
+                record["failure"] = (f"the piece from {parent_start * 1e6:.4f} us stopped, and its rerun with every "
+                                     f"node saved did not")
+                break
+            cuts[str(parent)] = cut
+            record.setdefault("cut_runs", {})[cut] = {"stop": parent_start + cut_stop, "cpu_s": cut_cpu}
+        cut = cuts[str(parent)]
+        parent_start = trajectory(parent)[1]
+        vectors = rawfile.read(out / cut / "cut.raw")
+        start, voltages = quiet_checkpoint(vectors, parent_start, vdd, names, first_edge, tclk, back)
+        piece = {"folder": f"piece{len(pieces) + 1}", "cut": cut, "parent": parent, "back": back, "start": start,
+                 "stop": stop}
+        print(f"overload: {job.name} goes on from {start * 1e6:.4f} us", file=sys.stderr)
+        piece_log, cpu = run_ngspice(out / piece["folder"],
+                                     continuation_lines(lines, start, voltages, tclk, first_edge, settings), out)
+        piece["cpu_s"] = cpu
+        pieces.append(piece)
+        current = len(pieces)
+        pieces_file(out).write_text(json.dumps(record, indent=1))
+    pieces_file(out).write_text(json.dumps(record, indent=1))
+    return record
+
+
+def stopped_run(job):
+    """Whether a finished job's run stopped on a too small time step."""
+    try:
+        case = verify.case_folder(FOLDER / job.name, job.bench)
+    except verify.VerifyError:
+        return False
+    return stop_time((case / "run.log").read_text(errors="replace")) is not None if (case / "run.log").exists() else False
+
+
+def resume_logged(job):
+    """resume(), with its failure as text, so that one run's trouble does not stop the others."""
+    try:
+        record = resume(job)
+    except (verify.VerifyError, checkpoint.CheckpointError, codes.MeasureError, rawfile.RawError, OSError,
+            ValueError, KeyError) as error:
+        return f"could not go on: {error}"
+    return record.get("failure") or f"{len(record['pieces'])} continuations"
+
+
+def write_raw(path, vectors):
+    """An ngspice binary raw file of real vectors, time first."""
+    names = list(vectors)
+    lines = ["Title: joined pieces", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([np.asarray(vectors[name], float) for name in names])
+    with open(path, "wb") as stream:
+        stream.write(("\n".join(lines) + "\nBinary:\n").encode())
+        stream.write(table.astype("<f8").tobytes())
+
+
+def joined_case(job, out, case):
+    """A folder holding the run's pieces joined at their checkpoints, with the last piece's log."""
+    record = json.loads(pieces_file(out).read_text())
+    if record.get("failure"):
+        raise verify.VerifyError(record["failure"])
+    raw_name = RAW_NAMES[job.bench]
+    pieces = record["pieces"]
+    # the chain of pieces that the last one continues, each up to the next one's checkpoint, from the rerun with
+    # every node saved from which that checkpoint was taken
+    chain = [len(pieces)]
+    while chain[-1]:
+        chain.append(pieces[chain[-1] - 1].get("parent", chain[-1] - 1))
+    chain.reverse()
+    parts = []
+    for position, index in enumerate(chain):
+        start = pieces[index - 1]["start"] if index else 0.0
+        if position + 1 < len(chain):
+            source = out / pieces[chain[position + 1] - 1]["cut"] / "cut.raw"
+        else:
+            source = out / pieces[index - 1]["folder"] / raw_name
+        parts.append((start, rawfile.read(source)))
+    names = [name for name in parts[-1][1]]
+    joined = {name: [] for name in names}
+    for number, (start, vectors) in enumerate(parts):
+        times = vectors["time"] + start
+        keep = times < parts[number + 1][0] if number + 1 < len(parts) else np.ones(len(times), bool)
+        for name in names:
+            joined[name].append(times[keep] if name == "time" else vectors[name][keep])
+    folder = out / "joined"
+    folder.mkdir(exist_ok=True)
+    write_raw(folder / raw_name, {name: np.concatenate(values) for name, values in joined.items()})
+    (folder / "run.log").write_text((out / record["pieces"][-1]["folder"] / "run.log").read_text(errors="replace"))
+    return folder, record
+
+
 def job_record(job):
     """The figures, hashes and cost of one finished job, or its failure."""
     out = FOLDER / job.name
@@ -218,7 +488,14 @@ def job_record(job):
         case = verify.case_folder(out, job.bench)
         run_log = (case / "run.log").read_text(errors="replace") if (case / "run.log").exists() else ""
         stopped = re.search(r"(?m)^.*timestep too small.*$", run_log, re.IGNORECASE)
-        if stopped:
+        measured = case
+        if stopped and pieces_file(out).exists():
+            measured, pieces = joined_case(job, out, case)
+            record["pieces"] = pieces["pieces"]
+            record["cut_runs"] = pieces.get("cut_runs", {})
+            record["cpu_s"] += sum(piece["cpu_s"] + piece.get("cut_cpu_s", 0) for piece in pieces["pieces"])
+            record["cpu_s"] += sum(cut["cpu_s"] for cut in record["cut_runs"].values())
+        elif stopped:
             raise verify.VerifyError(f"ngspice stopped: {stopped[0].strip()}")
         if job.bench in ("stable_input", "model"):
             record |= verify.printed(out, job)
@@ -227,12 +504,12 @@ def job_record(job):
         record["header"], record["netlist"] = verify.circuit_hashes(case / "run.sp")
         vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (case / "run.sp").read_text())[1])
         if job.bench == "overload":
-            record |= measure(case, vdd)._asdict()
+            record |= measure(measured, vdd)._asdict()
         else:
-            record |= transfer.measure(case, vdd)._asdict()
+            record |= transfer.measure(measured, vdd)._asdict()
             record["error_pct"] = codes.error_pct(record["mean"], record["level"])
-    except (verify.VerifyError, codes.MeasureError, rawfile.RawError, OSError, TypeError, ValueError,
-            IndexError) as error:
+    except (verify.VerifyError, checkpoint.CheckpointError, codes.MeasureError, rawfile.RawError, OSError, TypeError,
+            ValueError, IndexError, KeyError) as error:
         record["failure"] = str(error)
     return record
 
@@ -320,6 +597,20 @@ def write_record(selected):
                   f"u = 0: lambda {record['lambda']:.3f}, SNDR {record['sndr_db']:.2f} dB; "
                   f"u = +7: lambda {record['lambda_up7']:.3f}, SNDR {record['sndr_up7_db']:.2f} dB "
                   f"(netlist {record['netlist']}, {cost(record)})"]
+    continued = [record for record in records if record.get("pieces")]
+    if continued:
+        lines += ["", "## runs that stopped on \"timestep too small\" and went on from checkpoints",
+                  "each piece that stopped ran again to its stop with every named node saved; the node voltages at the "
+                  "quiet instant of its last whole clock interval are the checkpoint, and the next piece starts there "
+                  "under the same options (CPU time included above)"]
+        for record in continued:
+            for number, piece in enumerate(record["pieces"], 1):
+                again = piece.get("cut_stop") or record["cut_runs"].get(piece["cut"], {}).get("stop")
+                lines.append(f"{record['name']}: piece {number} goes on from {piece['start'] * 1e6:.4f} us, the quiet "
+                             f"instant {piece.get('back', 0)} interval(s) before the last whole one of the piece that "
+                             f"{'the run' if not piece.get('parent', number - 1) else 'piece ' + str(piece.get('parent', number - 1))} "
+                             f"began, after a stop at {piece['stop'] * 1e6:.4f} us (its rerun with every node saved "
+                             f"stopped at {again * 1e6:.4f} us); {piece['cpu_s']:.0f} CPU-s")
     total = sum(record.get("cpu_s", 0) for record in records)
     lines += ["", f"total {total:.0f} CPU-s"]
     RECORD.parent.mkdir(exist_ok=True)
@@ -331,14 +622,24 @@ def main():
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--report", action="store_true", help="rewrite the record from the finished runs")
     parser.add_argument("--only", nargs="*", help="run only these jobs")
+    parser.add_argument("--resume", nargs="*", help="only go on with these stopped runs from checkpoints")
     arguments = parser.parse_args()
     selected = jobs()
     if arguments.report:
         write_record(selected)
         return 0
     chosen = [job for job in selected if not arguments.only or job.name in arguments.only]
-    print(f"overload: {len(chosen)} runs, {arguments.jobs} at a time", file=sys.stderr)
-    verify.run_jobs(chosen, arguments.jobs, folder=FOLDER, done=lambda: write_record(jobs()), words=command)
+    if arguments.resume is None:
+        print(f"overload: {len(chosen)} runs, {arguments.jobs} at a time", file=sys.stderr)
+        verify.run_jobs(chosen, arguments.jobs, folder=FOLDER, done=lambda: write_record(jobs()), words=command)
+        stopped = [job for job in chosen if job.bench in RAW_NAMES and stopped_run(job)]
+    else:
+        stopped = [job for job in selected if job.name in arguments.resume]
+    # the runs that stopped go on from checkpoints, side by side
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        for job, result in zip(stopped, pool.map(resume_logged, stopped)):
+            print(f"overload: {job.name}: {result}", file=sys.stderr)
+            write_record(selected)
     write_record(selected)
     print(RECORD.read_text())
     return 0

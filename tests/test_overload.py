@@ -111,3 +111,152 @@ def test_a_missing_step_setting_or_raw_file_fails(tmp_path, raw_writer):
     (tmp_path / "overload.raw").unlink()
     with pytest.raises(rawfile.RawError, match="cannot read"):
         overload.measure(tmp_path, VDD)
+
+
+def test_the_stop_time_is_read_from_the_log():
+    log = ('doAnalyses: TRAN:  Timestep too small; time = 4.4925e-06, timestep = 1e-20: trouble with node "iref"\n'
+           "run simulation(s) aborted\n")
+    assert overload.stop_time(log) == pytest.approx(4.4925e-6)
+    assert overload.stop_time("ngspice-45 done\n") is None
+
+
+OVERLOAD_LINES = [".param tclk=488.28125n ramp=1u release=1u tstop='release+(settle+samples+0.75)*tclk'",
+                  "Vdd vdd 0 pwl(0 0 {ramp} {vdd})", "Iref vdd iref pwl(0 0 {ramp} 1u)",
+                  "Vclk clksrc 0 pulse(0 {vdd} {release+tclk/2} 200p 200p {tclk/2-200p} {tclk})",
+                  "Vrst rstsrc 0 pwl(0 0 {release} 0 {release+200p} {vdd})",
+                  "Iin inn inp pwl(0 0 {ramp} {(level+overdrive)*1.625u} {step_at} {(level+overdrive)*1.625u} "
+                  "{step_at+1n} {level*1.625u})",
+                  "Icref 0 cref pwl(0 0 1n 1u 100n 1u 101n 0)", ".tran 0.5n {tstop} 0 {tmax}", ".control", "run",
+                  "write overload.raw v(clk)", ".endc", ".end"]
+
+
+def test_the_clock_starts_where_each_deck_starts_it():
+    assert overload.clock_start(OVERLOAD_LINES, PERIOD, RELEASE) == pytest.approx(RELEASE + PERIOD / 2)
+    transfer_clock = "Vclk clksrc 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})"
+    lines = [transfer_clock if line.startswith("Vclk ") else line for line in OVERLOAD_LINES]
+    assert overload.clock_start(lines, PERIOD, RELEASE) == pytest.approx(PERIOD / 2)
+    with pytest.raises(overload.checkpoint.CheckpointError):
+        overload.clock_start([line for line in OVERLOAD_LINES if not line.startswith("Vclk ")], PERIOD, RELEASE)
+
+
+@pytest.mark.parametrize("start, stepped", [(3.0e-6, False), (9.0e-6, True)])
+def test_a_continuation_keeps_the_input_and_the_clock_in_step(start, stepped):
+    print("a continuation before the step keeps the step at its own time; one after it holds the level")
+    step_at = RELEASE + 14 * PERIOD
+    lines = overload.continuation_lines(OVERLOAD_LINES, start, {"a": 0.5, "b": 0.25}, PERIOD, RELEASE + PERIOD / 2,
+                                        {"overdrive": 0.3, "step_at": step_at})
+    text = "\n".join(lines)
+    assert "Vdd vdd 0 {vdd}" in lines and "Iref vdd iref 1u" in lines and "Vrst rstsrc 0 {vdd}" in lines
+    assert "Icref 0 cref 0" in lines
+    assert ".tran 0.5n {tstop-segment_start} 0 {tmax}" in lines
+    assert ".ic v(a)=5.000000000000e-01 v(b)=2.500000000000e-01" in lines
+    assert lines[-1] == ".end" and lines[-2] == f".param segment_start={start!r}"
+    iin = next(line for line in lines if line.startswith("Iin "))
+    if stepped:
+        assert iin == "Iin inn inp {level*1.625u}"
+    else:
+        assert "{step_at-segment_start}" in iin and iin.endswith("{level*1.625u})")
+    # the next rising edge of the continuation's clock falls on the original's
+    clock = next(line for line in lines if line.startswith("Vclk "))
+    delay = float(clock.split()[5])
+    low_first = clock.startswith("Vclk clksrc 0 pulse(0 ")
+    edges = RELEASE + PERIOD / 2 + PERIOD * np.arange(40)
+    following = edges[edges > start][0]
+    expected = following - start if low_first else following - PERIOD / 2 - start
+    assert delay == pytest.approx(expected if expected > 0 else expected + PERIOD, abs=1e-12)
+    assert "pulse(" in text
+
+
+def test_a_continuation_of_the_transfer_deck_keeps_its_bench_offset():
+    lines = [line if not line.startswith("Iin ") else
+             "Iin inn inp pwl(0 {(level+overdrive)*1.625u+offset/2} {step_at} {(level+overdrive)*1.625u+offset/2} "
+             "{step_at+1n} {level*1.625u+offset/2})" for line in OVERLOAD_LINES]
+    lines = overload.continuation_lines(lines, 3.0e-6, {"a": 0.5}, PERIOD, RELEASE + PERIOD / 2,
+                                        {"step_at": 0.0})
+    assert "Iin inn inp {level*1.625u+offset/2}" in lines
+
+
+def test_the_checkpoint_is_the_quiet_instant_of_the_last_whole_interval(tmp_path):
+    time = np.arange(0, 5e-6, 1e-9)
+    first = RELEASE + PERIOD / 2
+    ring = {f"v(xdut.p{index})": np.full_like(time, 0.6) for index in range(13)}
+    # the phases sit at mid-supply except at one instant of each interval, 0.3 of a period after its edge
+    for key in ring:
+        for edge in first + PERIOD * np.arange(12):
+            ring[key][np.abs(time - (edge + 0.3 * PERIOD)) < 0.5e-9] = 1.2
+    vectors = {"time": time, "v(n1)": time * 1e5} | ring
+    stop = 4.4925e-6
+    keep = time <= stop
+    vectors = {key: value[keep] for key, value in vectors.items()}
+    instant, voltages = overload.quiet_checkpoint(vectors, 0.0, VDD, ["n1"], first, PERIOD)
+    last_whole = max(edge for edge in first + PERIOD * np.arange(12) if edge + 0.72 * PERIOD < stop)
+    assert instant == pytest.approx(last_whole + 0.3 * PERIOD, abs=1e-9)
+    assert voltages["n1"] == pytest.approx(instant * 1e5, rel=1e-6)
+
+
+def test_a_piece_that_stopped_before_a_whole_interval_gives_no_checkpoint():
+    time = np.arange(0, 1.2e-6, 1e-9)
+    vectors = {"time": time} | {f"v(xdut.p{index})": np.zeros_like(time) for index in range(13)}
+    with pytest.raises(overload.checkpoint.CheckpointError, match="stopped before 1 whole clock interval"):
+        overload.quiet_checkpoint(vectors, 0.0, VDD, [], RELEASE + PERIOD / 2, PERIOD)
+
+
+def test_joined_vectors_are_written_and_read_back(tmp_path):
+    vectors = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.1, 0.2, 0.3])}
+    overload.write_raw(tmp_path / "j.raw", vectors)
+    back = rawfile.read(tmp_path / "j.raw")
+    assert list(back["time"]) == pytest.approx([0.0, 1e-9, 2e-9])
+    assert list(back["v(a)"]) == pytest.approx([0.1, 0.2, 0.3])
+
+
+def test_the_pieces_join_at_their_checkpoints(tmp_path):
+    print("the first piece comes from its rerun with every node saved, up to the checkpoint; the next goes on from it")
+    out, case = tmp_path / "job", tmp_path / "job" / "case"
+    for folder in (case, out / "cut1", out / "piece1"):
+        folder.mkdir(parents=True)
+    overload.write_raw(case / "overload.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.zeros(4)})
+    overload.write_raw(out / "cut1" / "cut.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.array([1.0, 2, 3, 4]),
+                                                  "v(extra)": np.zeros(4)})
+    overload.write_raw(out / "piece1" / "overload.raw", {"time": np.array([0.0, 0.5, 1.5]), "v(a)": np.array([3.0, 5, 6])})
+    (out / "piece1" / "run.log").write_text("input_level = 0.9\n")
+    (out / "pieces.json").write_text('{"pieces": [{"folder": "piece1", "cut": "cut1", "start": 2.0, "stop": 3.1, '
+                                     '"cut_stop": 3.1, "cut_cpu_s": 5, "cpu_s": 7}]}')
+    job = overload.Job("powerup_ss_cold", "overload", "ss_cold", {})
+    folder, record = overload.joined_case(job, out, case)
+    joined = rawfile.read(folder / "overload.raw")
+    assert list(joined["time"]) == pytest.approx([0.0, 1.0, 2.0, 2.5, 3.5])
+    assert list(joined["v(a)"]) == pytest.approx([1.0, 2.0, 3.0, 5.0, 6.0])
+    assert "v(extra)" not in joined
+    assert (folder / "run.log").read_text() == "input_level = 0.9\n"
+    (out / "pieces.json").write_text('{"pieces": [], "failure": "stopped again"}')
+    with pytest.raises(overload.verify.VerifyError, match="stopped again"):
+        overload.joined_case(job, out, case)
+
+
+def test_a_piece_that_went_on_from_further_back_leaves_the_piece_it_replaces_out(tmp_path):
+    print("piece 1 stopped before a whole interval, so piece 2 went on from an earlier instant of the run itself")
+    out, case = tmp_path / "job", tmp_path / "job" / "case"
+    for folder in (case, out / "cut1", out / "piece1", out / "piece2"):
+        folder.mkdir(parents=True)
+    overload.write_raw(case / "overload.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.zeros(4)})
+    overload.write_raw(out / "cut1" / "cut.raw", {"time": np.array([0.0, 0.5, 1.0, 2.0, 3.0]),
+                                                  "v(a)": np.array([1.0, 1.5, 2, 3, 4])})
+    overload.write_raw(out / "piece1" / "overload.raw", {"time": np.array([0.0, 0.1]), "v(a)": np.array([9.0, 9])})
+    overload.write_raw(out / "piece2" / "overload.raw", {"time": np.array([0.0, 2.0]), "v(a)": np.array([7.0, 8])})
+    (out / "piece2" / "run.log").write_text("input_level = 0.9\n")
+    (out / "pieces.json").write_text(
+        '{"pieces": [{"folder": "piece1", "cut": "cut1", "parent": 0, "back": 0, "start": 2.0, "stop": 3.1, "cpu_s": 1},'
+        ' {"folder": "piece2", "cut": "cut1", "parent": 0, "back": 1, "start": 1.0, "stop": 2.1, "cpu_s": 2}],'
+        ' "cuts": {"0": "cut1"}}')
+    job = overload.Job("step_ss_cold", "overload", "ss_cold", {})
+    folder, _ = overload.joined_case(job, out, case)
+    joined = rawfile.read(folder / "overload.raw")
+    assert list(joined["time"]) == pytest.approx([0.0, 0.5, 1.0, 3.0])
+    assert list(joined["v(a)"]) == pytest.approx([1.0, 1.5, 7.0, 8.0])
+
+
+def test_whole_intervals_need_the_quiet_window_inside_the_piece():
+    first = RELEASE + PERIOD / 2
+    edges = overload.whole_intervals(0.0, first + 2 * PERIOD, first, PERIOD)
+    assert edges == pytest.approx([first, first + PERIOD])
+    assert overload.whole_intervals(first + 0.5 * PERIOD, first + 1.5 * PERIOD, first, PERIOD) == []

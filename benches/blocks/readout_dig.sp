@@ -2,6 +2,9 @@ readout block bench: a synthetic ring of 13 phases at frequency fring
 
 * conditions
 .param fring=512k tclk=488.28125n td='1/(26*fring)'
+* maximum time step: 1 ns is what ngspice takes without one here (the smaller of the print step and a fiftieth
+* of the run); a run that stops on a too small time step may be tried again with a smaller one
+.param tmax=1n
 
 * supply and control
 Vdd vdd 0 {vdd}
@@ -67,7 +70,7 @@ Cdn11 dn11 0 4f
 Cd12 d12 0 4f
 Cdn12 dn12 0 4f
 
-.tran 1n 40u
+.tran 1n 40u 0 {tmax}
 .meas tran code_mean avg par('(v(d0)+v(d1)+v(d2)+v(d3)+v(d4)+v(d5)+v(d6)+v(d7)+v(d8)+v(d9)+v(d10)+v(d11)+v(d12))/vdd') from=8.8125u to=39.8125u
 .meas tran idd_avg avg i(Vdd) from=8.8125u to=39.8125u
 .end

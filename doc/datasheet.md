@@ -44,6 +44,21 @@ ring, the DAC cells rotate too, which averages their mismatch without any logic.
 A zero input gives a mean code of 6.5. Each code is 500 nA of feedback, 15.4% of full scale. Positive input
 current raises the code.
 
+## Input range and overload
+
+Positive inputs up to +0.93 FS are converted with no phase toggling twice in a sample: the model's highest level
+of a 0.01 FS grid up to which no double toggle shows in 256 samples after 1024 is +0.93 FS at tt, +0.93 FS at
+ss_cold and +0.95 FS at ff_hot (make overload, model_stable runs in runs/overload.txt, model parameters from the
+block benches of netlist 655ccdd044e7). Above that the ring's ripple about its mean reaches fs/2, a phase toggles
+twice now and then, and the override holds code 13 for stretches of samples: at +1.0 FS it holds 90% of the
+samples at tt, all of them at ss_cold and 87% at ff_hot. Since the marks that the override forces also drive the
+DAC, the loop keeps its charge balance, and the mean code still follows the input (model: 12.98, 13.00 and 12.94
+at +1.0 FS against 13.0). From +1.01 FS on the output reads 13 in every sample, as a saturated converter should,
+and the loop recovers when the input comes back (the step runs below). The negative end (code 0, the ring slowed
+to a stop) was not run in this record.
+
+OVERLOAD_TABLE
+
 ## Characteristics
 
 Every figure names its corner, whether it comes from the model, the schematic or the extracted DAC array, and

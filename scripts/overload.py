@@ -92,6 +92,7 @@ class Overload(NamedTuple):
     correction_note: str
     vod_step: float
     vod_peak: float
+    vod_low: float
     late_changes: int
 
 
@@ -206,7 +207,7 @@ def measure(folder, vdd, raw_name="overload.raw"):
     vod_step = float(at_edges[step_sample]) if step_after > 0 else float("nan")
     return Overload(step_sample, [int(flag) for flag in held], doubles, override_check(held, rose, fell), recovered,
                     (start, stop), plain, correction, plain + correction, note, vod_step, float(np.max(vod)),
-                    len(late))
+                    float(np.min(vod[time_ >= release])), len(late))
 
 
 # A run that stops on "timestep too small" goes on from a checkpoint at a quiet instant before its stop, at most
@@ -446,6 +447,11 @@ def joined_case(job, out, case):
     record = json.loads(pieces_file(out).read_text())
     if record.get("failure"):
         raise verify.VerifyError(record["failure"])
+    last = out / record["pieces"][-1]["folder"] / "run.log"
+    stopped = stop_time(last.read_text(errors="replace")) if last.exists() else None
+    if stopped is not None:
+        raise verify.VerifyError(f"piece {len(record['pieces'])} stopped at "
+                                 f"{(record['pieces'][-1]['start'] + stopped) * 1e6:.4f} us and has not gone on")
     raw_name = RAW_NAMES[job.bench]
     pieces = record["pieces"]
     # the chain of pieces that the last one continues, each up to the next one's checkpoint, from the rerun with
@@ -534,7 +540,7 @@ def write_record(selected):
 
     lines += ["## power-up and the step, samples counted from reset release",
               f"{'run':<18} {'corner':<8} {'input':>11} {'step':>4} {'recover':>7} {'window':>7} {'plain':>7} "
-              f"{'correct':>7} {'mean':>7} {'ideal':>6} {'double':>6} {'late':>4} {'vod_step':>8} {'vod_peak':>8} "
+              f"{'correct':>7} {'mean':>7} {'ideal':>6} {'double':>6} {'late':>4} {'vod_step':>8} {'vod_peak':>8} {'vod_low':>8} "
               f"{'netlist':>12}  cost"]
     notes = []
     for record in records:
@@ -550,11 +556,12 @@ def write_record(selected):
                      f"{recovered:>7d} {record['window'][0]:>3d}-{record['window'][1] - 1:<3d} {record['plain']:>7.4f} "
                      f"{record['correction']:>+7.4f} {record['mean']:>7.4f} {codes.ideal_code(record['level']):>6.3f} "
                      f"{record['doubles']:>6d} {record['late_changes']:>4d} {record['vod_step'] * 1e3:>8.1f} "
-                     f"{record['vod_peak'] * 1e3:>8.1f} {record['netlist']:>12}  {cost(record)}")
+                     f"{record['vod_peak'] * 1e3:>8.1f} {record['vod_low'] * 1e3:>8.1f} {record['netlist']:>12}  {cost(record)}")
         notes.append(f"{record['name']}: override set in samples {held_text(record['held'])}, {record['designed']}"
                      + (f"; {record['correction_note']}" if record["correction_note"] else ""))
     lines += ["", "recover: samples after the step (or after release) until the override stays clear; -1 if it never does",
-              "double: samples in which a phase toggled twice; vod in mV at the step's launch edge and at its peak", ""]
+              "double: samples in which a phase toggled twice; vop - von in mV at the step's launch edge, and its highest and "
+              "lowest after release", ""]
     lines += notes
 
     lines += ["", "## unit-current ends and the maximum stable input, transfer deck",

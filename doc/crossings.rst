@@ -248,9 +248,16 @@ rerun gives 353 and 345 kHz at 1 uA there, with all 13 phases toggling at every 
 
 ota_dc at ff_hot_low leaves the PMOS cascode of the OTA held at +0.3 V differential output 34 mV short of
 saturation by the kit's estimate (pcas_high_margin_mv = −34.0). The open-loop gain at that swing is still 63.6 dB,
-against 52 dB at ff_hot in the Architecture, Error and noise budget, so the case is kept as a note and not mended.
+against 52 dB at ff_hot in the Architecture, Error and noise budget, so the case is kept listed and not mended.
 Narrower cascodes that clear it cost the top current source its margin. The ota_dc figures are from the present
 OTA, with the follower-buffered common-mode sense. The first OTA was 38 mV short at this crossing.
+
+Its effect on a figure, estimated from these gains and not run: the OTA's finite gain leaves vop − von divided by
+the gain across the mixer's 200 kΩ, so at 0.3 V the input error current moves from 0.3 V / (1,745 × 200 kΩ) at
+64.8 dB to 0.3 V / (1,524 × 200 kΩ) at 63.6 dB, by 0.12 nA, 0.004% FS on the transfer error, against a limit
+of 2% FS. The ota_dc bench holds the bias voltages and common modes on ideal stand-ins, so this estimate is only
+as good as that bench; the design review's case 37 found the NMOS cascodes further into triode on the bias block's
+own outputs at this crossing, and that case is open with its own runs.
 
 Every other block keeps its operating point. The DAC unit current stays within 0.4% of 250 nA, the trim steps
 lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_cold_high), 0.87 (ff_hot_low),
@@ -258,7 +265,22 @@ lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_
 
 Not run
 -------
-readout_dig was left out of make crossings because it costs about 700 CPU-s a corner. The readout block
-therefore has no crossing run. The gm_ring runs at ss_bcs and ff_wcs took 528 and 614 CPU-s, and the ring_tune
-reruns 1,003 and 928 CPU-s. The ota_dc and icm_dc rows are from the present OTA and servo, and the other
-blocks' rows from the first make crossings run (about 4,300 CPU-s in all), whose bias, gm, ring, DAC and trim are unchanged since.
+readout_dig has no figure at any crossing. make crossings now includes it, and it was run alone
+(``make crossings CROSSING_BENCHES=readout_dig``, runs/crossings.txt) while the whole-modulator runs of make
+overload and make mismatch shared the machine:
+
+- ss_cold_high: ngspice stopped at 2.028 us on "timestep too small", trouble with node clk, after 388 CPU-s. The
+  bench now takes its maximum step as a parameter (tmax, 1 ns, what ngspice took without one), so that the run
+  can be tried again with a smaller step; that try was not made.
+- ff_hot_low: not finished after the 30 minutes of wall time that the bench then had, 1,802 CPU-s on a core of
+  its own. The transient benches of the crossings configuration now have an hour.
+- ss_bcs: not finished after that hour, 2,328 CPU-s on a shared core.
+- ff_wcs: not run; the target was stopped to leave the cores to CI.
+
+A whole make crossings was started first and stopped after ring_tune at ff_hot_low passed its 30 minutes of wall
+time on the busy machine; runs/crossings.txt holds only the readout_dig part. The readout block therefore still has
+no crossing run, and the crossings row of signoff/pending says so. The other rows above are from the earlier make
+crossings run: the gm_ring runs at ss_bcs and ff_wcs took 528 and 614 CPU-s, and the ring_tune reruns 1,003 and
+928 CPU-s. The ota_dc and icm_dc rows are from the present OTA and servo, and the other blocks' rows from the first
+make crossings run (about 4,300 CPU-s in all), whose bias, gm, ring, DAC and trim are unchanged since. Its log was
+not kept.

@@ -25,14 +25,26 @@ plan must answer. The fix is part of the design, and the last column names the r
      - Sticky override in the readout: rising and falling edges of p0 are counted between clock edges, two edges
        in one sample force every mark high until a sample with no edge on p0, and reset sets the override.
        The balanced ring sits at 1.25 times the zero-input frequency.
-     - startup row at every corner; ``make overload`` (power-up at +0.9 FS, step from +1.2 to +0.9 FS, at
-       ss_cold and ff_hot)
+     - startup row at every corner; ``make overload`` (runs/overload.txt, netlist 655ccdd044e7, DAC array
+       extracted): power-up at +0.9 FS and a step from +1.2 to +0.9 FS at ss_cold and ff_hot, and the maximum
+       stable input from the model at each corner (+0.93, +0.93 and +0.95 FS at tt, ss_cold and ff_hot), and a
+       transistor run at tt and +0.92 FS, which did not confirm it: after reset release the loop overshot past
+       fs/2, the override set in sample 8 and held to the run's end (sample 41), unwinding 11.6 mV a sample. At
+       ff_hot the power-up at +0.9 FS and the step from +1.2 to +0.9 FS
+       both ended with the override still set (from sample 12 and 15 to the end, 30 and 46 samples after
+       release): the integrator had wound to +586 and +921 mV and was unwinding at 16.4 mV a sample, what
+       (13 - 12.35) codes of 24.4 mV give, so the loop recovers but had not within the runs. Both ss_cold runs
+       stopped on NaNs and have no finished record (doc/failures.rst).
    * - 2
      - The loop coefficient scales with the unit current. With a plain 4-bit current code it reaches 2.4 at the
        fast corner, where the loop oscillates, and at the low end the trim step grows to 1.2% FS.
      - serious
      - iu0..iu3 are a two's complement fine adjustment, Iu = 250 nA (32 + u)/32 for u from -8 to +7.
-     - ``make overload`` (transfer at u = -8 and +7, ff_hot)
+     - ``make overload`` (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted): transfer at zero input
+       and ff_hot with u = -8 and +7 reads 6.5001 and 6.4999 (corrected means of 8 samples), one toggle at most
+       and no late change, at unit currents of 189.85 and 306.26 nA; the model at ff_hot gives a loop
+       coefficient of 0.550 and 0.888 there (0.731 at u = 0) and an SNDR of 59.67 and
+       61.45 dB (model_ff_hot in the same record)
    * - 3
      - With the input open for the trim search the integrator inputs lose the mixer's 2 pF, so the OTA's
        crossovers rise about 2.5 to 3 times and a loop with 60 degrees loses about half its margin.
@@ -47,7 +59,11 @@ plan must answer. The fix is part of the design, and the last column names the r
      - Sinks of at least 240 um2, OTA offset sigma at most 0.5 mV, OTA gain at least 46 dB, a rounding step in
        the search, the trimmed offset measured over 256 samples, the untrimmed offset taken over all 13
        rotations of the DAC.
-     - offset_trimmed at every corner (pending until the array is drawn and the search exists)
+     - offset_trimmed at every corner (make verify, runs/verify.txt: -0.100, +0.067 and -0.040% FS against a
+       known bench offset); ``make mismatch`` (runs/mismatch_trimmed.txt, netlist 655ccdd044e7, DAC array
+       extracted): five fixed-seed mismatch samples through the whole modulator at tt, each trimmed with the code
+       that the model's search finds for its own untrimmed offset, read -0.029 to +0.128% FS, all within
+       0.5% FS
    * - 5
      - A 2.5 um2 DAC unit in moderate inversion mismatches by 2.1 to 3.0% at ss_cold, above the 2% row.
      - serious

@@ -334,3 +334,47 @@ before the stop (21.4026 us, after launch edge 41), and the level went on from a
 that checkpoint passed 21.7767 us. A continuation moves the trajectory by less than a microvolt on vop - von
 (the continuation check in runs/linearity.txt), which is enough to change the Newton iterates at the event, and
 changes no option. runs/linearity/level+0.4.segments keeps all four tries of the segment.
+
+NaN stops in the ss_cold overload runs
+--------------------------------------
+Both make overload runs at ss_cold (the configuration's option set, DAC array extracted) stopped on "timestep too
+small ... trouble with node iref", the node of the ss_cold -0.4 FS transfer run's stops in make verify. The power-up
+run at +0.9 FS stopped at 4.4925 us, and its rerun with every named node saved stopped at the same instant. It went
+on from a checkpoint at the quiet instant of its last whole clock interval, 4.0041 us, passed the first stop, and
+stopped again at 11.5776 us. Going on from there needs the piece from 4.0041 us run again with every node saved
+(about 3,500 CPU-s) before a second continuation; that rerun was started and then stopped to leave the cores to
+CI, so the power-up run at ss_cold has no finished record. The step run (+1.2 to +0.9 FS) stopped at 6.5745 us,
+went on from 6.2537 us, and stopped again at 6.3615 us, before the end of its first clock interval, where no
+checkpoint could be taken. scripts/overload.py then goes one interval further back on the trajectory before it,
+and the run went on from 5.9427 us. That piece stopped again at 15.6189 us; the rerun of it with every node
+saved was stopped to leave the cores to CI, so the step run at ss_cold has no finished record either.
+
+The fix is the one the kit notes give for such a stop, and changes no option: a continuation starts the same
+circuit from node voltages that differ from the stopped trajectory by what a continuation changes (runs/linearity.txt,
+continuation check), which is enough to change the Newton iterates at the event. make overload does it by itself,
+at most three times a run, and runs/overload.txt records where. The stops are all at ss_cold, on iref, the bias
+block's input node. Their cause in the models was not found; the circuit is unchanged, since no run that finished
+shows a fault.
+
+readout_dig at the crossings met the same kind of stop at ss_cold_high (2.028 us, node clk) and two wall-time
+limits on a busy machine (doc/crossings.rst, Not run).
+
+Slow recovery from overload at ff_hot
+-------------------------------------
+make overload at ff_hot (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted) ended both overload runs
+with the override set. Powered up at +0.9 FS, a level that the model converts with no double toggle (its maximum
+stable input at ff_hot is +0.95 FS), the loop first swung vop - von to -424 mV, then overshot to +586 mV, where the
+ring passed fs/2; the override set at sample 12 and held to the end of the run, sample 29. After the step from
++1.2 to +0.9 FS the override held from sample 15 to the end, sample 45, from +921 mV. In both runs the override
+behaved as designed (it follows p0's edges two samples later in every sample), no state changed in mid-period, and
+vop - von fell by 16.4 mV a sample: the override's code 13 against the input's 12.35 leaves 0.65 code of net
+feedback a sample, 24.4 mV a code. The loop therefore recovers, but in a time of the excess winding divided by
+(13 - the input's code) codes a sample, which grows without bound as the input nears full scale; at +0.9 FS from
+the rail it is tens of samples, and the runs were too short to show where it ends.
+
+Cause: the override can only apply full-scale feedback, so a wound-up integrator unwinds at the gap between full
+scale and the input. The power-up case adds an overshoot: released with the integrator shorted, the loop swings
+negative with the ring stopped and then overshoots past fs/2 at high inputs. Not mended here, since no circuit may
+change while the records of this netlist are made; the next revision can bound the winding (a clamp of vop - von
+near the fs/2 point) or hold reset until the common modes have settled. It stays in signoff/pending as
+overload_recovery.

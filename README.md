@@ -215,7 +215,10 @@ because in CI each level stops on its time-point budget.
 at ss_cold and 0.219 mV at ff_hot, within the corrected budget of 0.25 mV, and a lowest OTA gain of 65.2 dB at
 ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
 of 6.7, 7.5 and 5.8 nA and lies between -13.4 and +17.0 nA in all 90 samples, well inside the trim range.
-doc/mismatch.rst has the tables. The trimmed offset of whole-modulator mismatch samples has not been run.
+doc/mismatch.rst has the tables. Through the whole modulator at tt (DAC array extracted), five fixed-seed mismatch
+samples, each trimmed with the code that the model's search finds for its own untrimmed offset (+4.0, -0.3, +6.2,
+-9.1 and +2.5 nA, codes -1, 0, -1, +2 and 0), read trimmed offsets of -0.029, +0.077, +0.008, +0.128 and
++0.028% FS, all within 0.5% FS (make mismatch, runs/mismatch_trimmed.txt, netlist 655ccdd044e7, 24,941 CPU-s).
 
 ### CPU budget of CI
 
@@ -298,8 +301,16 @@ in which p0 shows no edge. An input above full scale therefore reads 13.
 
 Reset sets the override as well, and while rst_n is low switches in the integrator short inp to inn and vop to
 von. The integrator holds no charge, the ring runs near its balanced frequency, and at release the loop starts
-from its middle code. The override then clears in the first sample in which p0 shows no edge, one or two samples
-after release.
+from its middle code. The override clears at the first launch edge after release, since the edge counters are
+reset too, and sets again only after a sample in which p0 both rose and fell (checked in every sample of the
+two finished overload runs of make overload, runs/overload.txt).
+
+make overload (netlist 655ccdd044e7, DAC array extracted) found the loop slow to leave an overload near full
+scale: at ff_hot, powered up at +0.9 FS and after a step from +1.2 to +0.9 FS, the override held code 13 to the
+end of both runs (18 and 31 samples) while vop - von unwound by 16.4 mV a sample, and at tt a start from reset at
++0.92 FS, below the model's maximum stable input of +0.93 FS (+0.95 at ff_hot), overshot into the same state. The
+unit-current ends at ff_hot read 6.5001 (u = -8) and 6.4999 (u = +7) at zero input. Both ss_cold runs stopped on
+NaNs and have no record. doc/datasheet.md, Input range and overload, has the table; doc/failures.rst the cause.
 
 ## Use
 
@@ -326,8 +337,8 @@ signoff/pending. Other targets:
 | make linearity | the five linearity levels at tt in segments, side by side with one core each, each continued from its committed checkpoint in runs/linearity/ where one matches the present netlist, recorded in runs/linearity.txt |
 | make layout | the DAC array, drawn by layout/dac.tcl into build/layout/dac.gds (doc/dac_layout.png is made by make picture) |
 | make blocks | every block bench at one corner (CORNER=tt by default) |
-| make overload | power-up at +0.9 FS, a step from +1.2 to +0.9 FS at ss_cold and ff_hot, and the unit-current extremes at ff_hot, recorded in runs/overload.txt |
-| make mismatch | 30 fixed-seed mismatch samples at each corner of the OTA offset and gain and of the untrimmed offset, recorded in runs/mismatch.txt and doc/mismatch.rst |
+| make overload | power-up at +0.9 FS and a step from +1.2 to +0.9 FS at ss_cold and ff_hot, the unit-current ends at ff_hot, the model's maximum stable input at each corner and a transistor run at tt just below it, side by side; a run that stops on "timestep too small" goes on from checkpoints; recorded in runs/overload.txt |
+| make mismatch | 30 fixed-seed mismatch samples at each corner of the OTA offset and gain and of the untrimmed offset (runs/mismatch.txt), then the trimmed offset of five samples through the whole modulator at tt (runs/mismatch_trimmed.txt); doc/mismatch.rst |
 | make crossings | the block benches at the crossings of the ranges (ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, MOS against passives at 27 C and 1.2 V), recorded in runs/crossings.txt and doc/crossings.rst |
 
 ## Benches

@@ -46,18 +46,42 @@ current raises the code.
 
 ## Input range and overload
 
-Positive inputs up to +0.93 FS are converted with no phase toggling twice in a sample: the model's highest level
+In steady state the model converts positive inputs up to +0.93 FS with no phase toggling twice in a sample: its highest level
 of a 0.01 FS grid up to which no double toggle shows in 256 samples after 1024 is +0.93 FS at tt, +0.93 FS at
 ss_cold and +0.95 FS at ff_hot (make overload, model_stable runs in runs/overload.txt, model parameters from the
 block benches of netlist 655ccdd044e7). Above that the ring's ripple about its mean reaches fs/2, a phase toggles
 twice now and then, and the override holds code 13 for stretches of samples: at +1.0 FS it holds 90% of the
 samples at tt, all of them at ss_cold and 87% at ff_hot. Since the marks that the override forces also drive the
 DAC, the loop keeps its charge balance, and the mean code still follows the input (model: 12.98, 13.00 and 12.94
-at +1.0 FS against 13.0). From +1.01 FS on the output reads 13 in every sample, as a saturated converter should,
-and the loop recovers when the input comes back (the step runs below). The negative end (code 0, the ring slowed
-to a stop) was not run in this record.
+at +1.0 FS against 13.0). From +1.01 FS on the output reads 13 in every sample, as a saturated converter should.
+The negative end (code 0, the ring slowed to a stop) was not run in this record.
 
-OVERLOAD_TABLE
+Recovery is slow near full scale. After an overload the override holds code 13 until the ring falls below fs/2,
+and the integrator unwinds only by the gap between full scale and the input: 16.4 mV a sample at +0.9 FS (24.4 mV
+a code). The transistor runs of make overload (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted):
+
+| Run | Corner | Input | Override | vop - von | Result | CPU-s |
+|---|---|---|---|---|---|---|
+| Power-up and reset release | ff_hot | +0.9 FS | set from sample 12 to the end (29), as designed | -424 mV, then up to +586 mV, falling 16.4 mV a sample | not recovered within 30 samples; code 13 | 7,294 |
+| Step from +1.2 FS (14 samples) to +0.9 FS | ff_hot | +1.2 then +0.9 FS | set from sample 15 to the end (45), as designed | +921 mV at most, falling 16.4 mV a sample | not recovered within 31 samples after the step; code 13 | 12,351 |
+| Power-up and reset release | ss_cold | +0.9 FS | | | no record: the run stopped on a NaN at 4.49 us and, continued from a checkpoint, at 11.58 us | |
+| Step from +1.2 to +0.9 FS | ss_cold | | | | no record: stopped on NaNs at 6.57, 6.36 and 15.62 us | |
+| Zero input, u = -8 | ff_hot | 0 | clear | | mean code 6.5001, one toggle at most, unit current 189.85 nA; the model gives a loop coefficient of 0.550 and 59.67 dB | 3,701 |
+| Zero input, u = +7 | ff_hot | 0 | clear | | mean code 6.4999, one toggle at most, unit current 306.26 nA; the model gives 0.888 and 61.45 dB | 3,712 |
+
+The transistor check of the model's maximum stable input, a transfer run at tt and +0.92 FS (10 settling and 32
+measured samples, 12,544 CPU-s), did not confirm it. Released from reset with the integrator shorted, the loop
+settled upwards, the ring passed fs/2 in sample 2 (a phase toggled twice in 34 of the 42 samples), vop - von rose
+to +459 mV, and the override set in sample 8 and held to the end, sample 41, while vop - von fell 11.6 mV a
+sample. The window reads code 13 throughout, and the transfer bench refuses it. The model's figure is a
+steady-state one, reached after 1024 samples; on transistors the start from reset at +0.92 FS ends in an overload
+that takes longer than 42 samples to leave. The input range that a start from reset has been shown to convert on
+transistors is therefore only up to +0.4 FS (make verify and make linearity); between there and +0.92 FS a start
+or a step at the input may pass through a slow recovery as above.
+No run changed a clocked output in mid-period. In both ff_hot runs the override followed the design in every
+sample: set after a sample in which p0 both rose and fell, held while p0 showed an edge. So the loop does not lock
+up, but a power-up at high input at the fast corner first overshoots into overload, and the time to recover from
+an overload at +0.9 FS is longer than these runs (signoff/pending, overload_recovery; doc/failures.rst).
 
 ## Characteristics
 

@@ -3,7 +3,7 @@ Mismatch
 
 The integrator OTA offset and the untrimmed input offset are simulated over 30 mismatch samples at tt,
 ss_cold and ff_hot. The kit's mismatch models are drawn with fixed seeds (sample n uses seed n), so a rerun
-gives the same values. Every figure below is from the schematic netlists.
+gives the same values. The figures of the Results table are from the schematic netlists (runs/mismatch.txt of 2026-12-24).
 
 Running
 -------
@@ -40,9 +40,9 @@ OTA offset (mV)       ff_hot   -0.002   0.219    -0.524
 OTA DC gain (dB)      tt       66.67    0.063    66.56
 OTA DC gain (dB)      ss_cold  67.96    0.060    67.86
 OTA DC gain (dB)      ff_hot   65.27    0.060    65.17
-Untrimmed offset (nA) tt       0.58     6.66     14.73
-Untrimmed offset (nA) ss_cold  0.64     7.45     16.99
-Untrimmed offset (nA) ff_hot   0.52     5.82     12.31
+Untrimmed offset (nA) tt       0.59     6.72     14.82
+Untrimmed offset (nA) ss_cold  0.65     7.52     17.09
+Untrimmed offset (nA) ff_hot   0.53     5.88     12.39
 ===================== ======== ======== ======== ==========
 
 Against the budget
@@ -53,7 +53,7 @@ Row                             Limit         Result                           S
 =============================== ============= ================================ ========
 OTA offset sigma, every corner  at most 0.25  0.217 to 0.219 mV                met
 OTA DC gain, ff_hot             at least 52   65.17 dB in the lowest sample    met
-Untrimmed offset, every sample  -75 to +80    -13.4 to +17.0 nA                met
+Untrimmed offset, every sample  -75 to +80    -13.5 to +17.1 nA                met
 =============================== ============= ================================ ========
 
 The OTA offset reaches the input through the mixer's 200 kΩ, so a sigma of 0.219 mV gives a differential input
@@ -64,7 +64,7 @@ longer loads the outputs. The first OTA, with 144 µm² input devices, gave a si
 0.399 mV and missed the budget by about 60%.
 
 The trim adds s·5 nA for codes s from -16 to +15, a range of -80 to +75 nA, so it cancels untrimmed offsets from
--75 to +80 nA. The widest sample (+17.0 nA at ss_cold) leaves more than 58 nA of range, and the sigma of 5.8 to
+-75 to +80 nA. The widest sample (+17.1 nA at ss_cold) leaves more than 58 nA of range, and the sigma of 5.9 to
 7.5 nA is within the untrimmed offset budget of 10 nA.
 
 Trimmed offset through the whole modulator

@@ -214,7 +214,7 @@ because in CI each level stops on its time-point budget.
 `make mismatch` (schematic, 30 samples at each corner) gives an OTA input offset sigma of 0.218 mV at tt, 0.217 mV
 at ss_cold and 0.219 mV at ff_hot, within the corrected budget of 0.25 mV, and a lowest OTA gain of 65.2 dB at
 ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
-of 6.7, 7.5 and 5.8 nA and lies between -13.4 and +17.0 nA in all 90 samples, well inside the trim range.
+of 6.7, 7.5 and 5.9 nA and lies between -13.5 and +17.1 nA in all 90 samples, well inside the trim range.
 doc/mismatch.rst has the tables. Through the whole modulator at tt (DAC array extracted), five fixed-seed mismatch
 samples, each trimmed with the code that the model's search finds for its own untrimmed offset (+4.0, -0.3, +6.2,
 -9.1 and +2.5 nA, codes -1, 0, -1, +2 and 0), read trimmed offsets of -0.029, +0.077, +0.008, +0.128 and

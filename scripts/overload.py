@@ -335,7 +335,7 @@ def pieces_file(out):
     return out / "pieces.json"
 
 
-def resume(job, vdd_of=None):
+def resume(job):
     """Go on with a stopped run from checkpoints, up to MOST_CUTS times; returns the pieces' record."""
     out = FOLDER / job.name
     case = verify.case_folder(out, job.bench)
@@ -353,7 +353,8 @@ def resume(job, vdd_of=None):
     for index, piece in enumerate(pieces, 1):
         piece.setdefault("parent", index - 1)
         piece.setdefault("back", 0)
-        cuts.setdefault(str(index - 1), piece["cut"]) if piece["back"] == 0 else None
+        if piece["back"] == 0:
+            cuts.setdefault(str(index - 1), piece["cut"])
     names = None
 
     def trajectory(index):
@@ -365,8 +366,11 @@ def resume(job, vdd_of=None):
                 (folder / "run.log").read_text(errors="replace"))
 
     current = len(pieces)
-    while (stopped := stop_time(trajectory(current)[2])) is not None:
-        piece_lines, piece_start, _ = trajectory(current)
+    while True:
+        _, piece_start, piece_log = trajectory(current)
+        stopped = stop_time(piece_log)
+        if stopped is None:
+            break
         stop = piece_start + stopped
         if len(pieces) >= MOST_CUTS:
             record["failure"] = f"stopped again at {stop * 1e6:.4f} us after {MOST_CUTS} continuations"
@@ -382,7 +386,7 @@ def resume(job, vdd_of=None):
             break
         names = names or probe_names(out / "probe", lines, out, raw_name)
         if str(parent) not in cuts:
-            parent_lines, parent_start, parent_log = trajectory(parent)
+            parent_lines, parent_start, _ = trajectory(parent)
             cut = f"cut{len(cuts) + 1}"
             print(f"overload: {job.name} stopped at {stop * 1e6:.4f} us; the piece from {parent_start * 1e6:.4f} us "
                   f"runs again with every node saved", file=sys.stderr)
@@ -401,8 +405,8 @@ def resume(job, vdd_of=None):
         piece = {"folder": f"piece{len(pieces) + 1}", "cut": cut, "parent": parent, "back": back, "start": start,
                  "stop": stop}
         print(f"overload: {job.name} goes on from {start * 1e6:.4f} us", file=sys.stderr)
-        piece_log, cpu = run_ngspice(out / piece["folder"],
-                                     continuation_lines(lines, start, voltages, tclk, first_edge, settings), out)
+        _, cpu = run_ngspice(out / piece["folder"],
+                             continuation_lines(lines, start, voltages, tclk, first_edge, settings), out)
         piece["cpu_s"] = cpu
         pieces.append(piece)
         current = len(pieces)
@@ -428,18 +432,6 @@ def resume_logged(job):
             ValueError, KeyError) as error:
         return f"could not go on: {error}"
     return record.get("failure") or f"{len(record['pieces'])} continuations"
-
-
-def write_raw(path, vectors):
-    """An ngspice binary raw file of real vectors, time first."""
-    names = list(vectors)
-    lines = ["Title: joined pieces", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    table = np.column_stack([np.asarray(vectors[name], float) for name in names])
-    with open(path, "wb") as stream:
-        stream.write(("\n".join(lines) + "\nBinary:\n").encode())
-        stream.write(table.astype("<f8").tobytes())
 
 
 def joined_case(job, out, case):
@@ -477,7 +469,7 @@ def joined_case(job, out, case):
             joined[name].append(times[keep] if name == "time" else vectors[name][keep])
     folder = out / "joined"
     folder.mkdir(exist_ok=True)
-    write_raw(folder / raw_name, {name: np.concatenate(values) for name, values in joined.items()})
+    rawfile.write(folder / raw_name, {name: np.concatenate(values) for name, values in joined.items()})
     (folder / "run.log").write_text((out / record["pieces"][-1]["folder"] / "run.log").read_text(errors="replace"))
     return folder, record
 

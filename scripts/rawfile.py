@@ -66,3 +66,15 @@ def read(path):
     if np.any(np.diff(vectors[names[0]]) < 0):
         raise RawError(f"{path}: the time axis runs backwards")
     return vectors
+
+
+def write(path, vectors):
+    """Write real vectors (time first) as an ngspice binary raw file."""
+    names = list(vectors)
+    lines = ["Title: written by scripts/rawfile.py", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(vectors[names[0]])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([np.asarray(vectors[name], float) for name in names])
+    with open(path, "wb") as stream:
+        stream.write(("\n".join(lines) + "\nBinary:\n").encode())
+        stream.write(table.astype("<f8").tobytes())

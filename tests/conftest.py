@@ -8,11 +8,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import rawfile  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write_raw(path, vectors, binary=True):
-    """Write vectors (time first) as an ngspice raw file."""
+    """Write vectors (time first) as an ngspice raw file, binary by the project's own writer or ASCII."""
+    if binary:
+        rawfile.write(path, vectors)
+        return
     names = list(vectors)
     points = len(vectors[names[0]])
     lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
@@ -20,13 +24,9 @@ def write_raw(path, vectors, binary=True):
     lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
     table = np.column_stack([np.asarray(vectors[name], float) for name in names])
     with open(path, "wb") as stream:
-        if binary:
-            stream.write(("\n".join(lines) + "\nBinary:\n").encode())
-            stream.write(table.astype("<f8").tobytes())
-        else:
-            stream.write(("\n".join(lines) + "\nValues:\n").encode())
-            for index, row in enumerate(table):
-                stream.write((f" {index}\t" + "\n\t".join(f"{value:.12e}" for value in row) + "\n\n").encode())
+        stream.write(("\n".join(lines) + "\nValues:\n").encode())
+        for index, row in enumerate(table):
+            stream.write((f" {index}\t" + "\n\t".join(f"{value:.12e}" for value in row) + "\n\n").encode())
 
 
 @pytest.fixture

@@ -203,7 +203,7 @@ def test_a_piece_that_stopped_before_a_whole_interval_gives_no_checkpoint():
 
 def test_joined_vectors_are_written_and_read_back(tmp_path):
     vectors = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.1, 0.2, 0.3])}
-    overload.write_raw(tmp_path / "j.raw", vectors)
+    rawfile.write(tmp_path / "j.raw", vectors)
     back = rawfile.read(tmp_path / "j.raw")
     assert list(back["time"]) == pytest.approx([0.0, 1e-9, 2e-9])
     assert list(back["v(a)"]) == pytest.approx([0.1, 0.2, 0.3])
@@ -214,10 +214,10 @@ def test_the_pieces_join_at_their_checkpoints(tmp_path):
     out, case = tmp_path / "job", tmp_path / "job" / "case"
     for folder in (case, out / "cut1", out / "piece1"):
         folder.mkdir(parents=True)
-    overload.write_raw(case / "overload.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.zeros(4)})
-    overload.write_raw(out / "cut1" / "cut.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.array([1.0, 2, 3, 4]),
+    rawfile.write(case / "overload.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.zeros(4)})
+    rawfile.write(out / "cut1" / "cut.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.array([1.0, 2, 3, 4]),
                                                   "v(extra)": np.zeros(4)})
-    overload.write_raw(out / "piece1" / "overload.raw", {"time": np.array([0.0, 0.5, 1.5]), "v(a)": np.array([3.0, 5, 6])})
+    rawfile.write(out / "piece1" / "overload.raw", {"time": np.array([0.0, 0.5, 1.5]), "v(a)": np.array([3.0, 5, 6])})
     (out / "piece1" / "run.log").write_text("input_level = 0.9\n")
     (out / "pieces.json").write_text('{"pieces": [{"folder": "piece1", "cut": "cut1", "start": 2.0, "stop": 3.1, '
                                      '"cut_stop": 3.1, "cut_cpu_s": 5, "cpu_s": 7}]}')
@@ -238,11 +238,11 @@ def test_a_piece_that_went_on_from_further_back_leaves_the_piece_it_replaces_out
     out, case = tmp_path / "job", tmp_path / "job" / "case"
     for folder in (case, out / "cut1", out / "piece1", out / "piece2"):
         folder.mkdir(parents=True)
-    overload.write_raw(case / "overload.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.zeros(4)})
-    overload.write_raw(out / "cut1" / "cut.raw", {"time": np.array([0.0, 0.5, 1.0, 2.0, 3.0]),
+    rawfile.write(case / "overload.raw", {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.zeros(4)})
+    rawfile.write(out / "cut1" / "cut.raw", {"time": np.array([0.0, 0.5, 1.0, 2.0, 3.0]),
                                                   "v(a)": np.array([1.0, 1.5, 2, 3, 4])})
-    overload.write_raw(out / "piece1" / "overload.raw", {"time": np.array([0.0, 0.1]), "v(a)": np.array([9.0, 9])})
-    overload.write_raw(out / "piece2" / "overload.raw", {"time": np.array([0.0, 2.0]), "v(a)": np.array([7.0, 8])})
+    rawfile.write(out / "piece1" / "overload.raw", {"time": np.array([0.0, 0.1]), "v(a)": np.array([9.0, 9])})
+    rawfile.write(out / "piece2" / "overload.raw", {"time": np.array([0.0, 2.0]), "v(a)": np.array([7.0, 8])})
     (out / "piece2" / "run.log").write_text("input_level = 0.9\n")
     (out / "pieces.json").write_text(
         '{"pieces": [{"folder": "piece1", "cut": "cut1", "parent": 0, "back": 0, "start": 2.0, "stop": 3.1, "cpu_s": 1},'

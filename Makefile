@@ -94,7 +94,7 @@ overload: layout
 	$(PYTHON) scripts/overload.py --jobs $(VERIFY_JOBS)
 
 # recipes that pipe through tee keep the status of the command before it
-linearity mismatch crossings: .SHELLFLAGS := -o pipefail -c
+linearity mismatch: .SHELLFLAGS := -o pipefail -c
 
 # mismatch samples of the OTA offset and gain and of the untrimmed offset, every corner, in runs/mismatch.txt
 mismatch:
@@ -111,19 +111,26 @@ mismatch:
 	} 2>&1 | tee runs/mismatch.txt
 	$(PYTHON) scripts/trim_samples.py --jobs 5
 
-# block benches at the crossings of the specified ranges, schematic, figures and CPU time in runs/crossings.txt
+# block benches at the crossings of the specified ranges, schematic, each bench's corners side by side, its figures
+# and CPU time in runs/crossings/BENCH.txt, so that a run of some benches leaves the others' records as they are
+CROSSING_RECORDS := runs/crossings
+# settings for one bench at one corner: readout_dig stopped at ss_cold_high on "timestep too small" (node clk) with
+# ngspice's implied 1 ns step, and runs there with a maximum step of 0.5 ns
+CROSSING_AT.readout_dig.ss_cold_high := --at tmax=0.5n
+crossing_log = build/crossings/$(1).$(2).log
+crossing_run = { /usr/bin/time -f "$(1) $(2)$(if $(CROSSING_AT.$(1).$(2)), $(CROSSING_AT.$(1).$(2)),): %U CPU-s, %e s wall" \
+	  $(SIGNOFF) sim $(CROSSINGS) $(1) --corner $(2) --schematic --out build/crossings/$(1)/$(2) \
+	  $(CROSSING_AT.$(1).$(2)) || echo "FAILED: $(1) $(2)"; } > $(call crossing_log,$(1),$(2)) 2>&1 &
 crossings:
-	mkdir -p runs
-	{ date -u; \
-	  $(SIGNOFF) validate $(CROSSINGS) || echo "FAILED: validate $(CROSSINGS)"; \
-	  for bench in $(CROSSING_BENCHES); do \
-	    for corner in $(CROSSING_CORNERS); do \
-	      /usr/bin/time -f "$$bench $$corner: %U CPU-s, %e s wall" \
-	        $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --schematic || echo "FAILED: $$bench $$corner"; \
-	    done; \
-	  done; \
-	} 2>&1 | tee runs/crossings.txt
-	! grep -q '^FAILED' runs/crossings.txt
+	mkdir -p $(CROSSING_RECORDS) build/crossings
+	$(SIGNOFF) validate $(CROSSINGS)
+	$(foreach bench,$(CROSSING_BENCHES),\
+	  { date -u; \
+	    $(foreach corner,$(CROSSING_CORNERS),$(call crossing_run,$(bench),$(corner))) wait; \
+	    cat $(foreach corner,$(CROSSING_CORNERS),$(call crossing_log,$(bench),$(corner))); \
+	    date -u; } > $(CROSSING_RECORDS)/$(bench).txt; \
+	  cat $(CROSSING_RECORDS)/$(bench).txt;)
+	! grep -q '^FAILED' $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_RECORDS)/$(bench).txt)
 
 clean:
 	rm -rf build

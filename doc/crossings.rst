@@ -52,7 +52,10 @@ only. CI runs the configurations at the top of signoff/ and never this one. You 
     make crossings
 
 which calls ``signoff sim signoff/crossings/madder.toml BENCH --corner CORNER --schematic`` for each bench and
-corner, and writes the figures and CPU time to runs/crossings.txt. The tt column below comes from
+corner, a bench's four corners side by side, and writes each bench's figures and CPU time to
+runs/crossings/BENCH.txt. ``make crossings CROSSING_BENCHES="..."`` runs some benches and leaves the other
+records as they are. readout_dig runs at ss_cold_high with a maximum step of 0.5 ns (``--at tmax=0.5n``, set
+in the Makefile), since it stopped there with ngspice's implied 1 ns (Not run, below). The tt column below comes from
 ``signoff sim signoff/madder.toml BENCH --corner tt --schematic``. The --schematic flag keeps the DAC on its
 schematic at tt too, so both columns compare the same netlists.
 

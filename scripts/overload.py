@@ -474,6 +474,21 @@ def joined_case(job, out, case):
     return folder, record
 
 
+def continued_cost(out, pieces):
+    """(CPU-s, s wall) of a run's continuations: each piece and each rerun with every node saved."""
+    cpu = sum(piece["cpu_s"] + piece.get("cut_cpu_s", 0) for piece in pieces["pieces"])
+    cpu += sum(cut["cpu_s"] for cut in pieces.get("cut_runs", {}).values())
+    folders = {piece["folder"] for piece in pieces["pieces"]} | {piece["cut"] for piece in pieces["pieces"]}
+    folders |= set(pieces.get("cut_runs", {}))
+    wall = 0.0
+    for name in sorted(folders):
+        status = out / name / "job.json"
+        if not status.exists():
+            raise verify.VerifyError(f"{status} is missing: the piece or rerun {name} did not finish")
+        wall += json.loads(status.read_text())["wall_s"]
+    return cpu, wall
+
+
 def job_record(job):
     """The figures, hashes and cost of one finished job, or its failure."""
     out = FOLDER / job.name
@@ -491,8 +506,9 @@ def job_record(job):
             measured, pieces = joined_case(job, out, case)
             record["pieces"] = pieces["pieces"]
             record["cut_runs"] = pieces.get("cut_runs", {})
-            record["cpu_s"] += sum(piece["cpu_s"] + piece.get("cut_cpu_s", 0) for piece in pieces["pieces"])
-            record["cpu_s"] += sum(cut["cpu_s"] for cut in record["cut_runs"].values())
+            cpu, wall = continued_cost(out, pieces)
+            record["cpu_s"] += cpu
+            record["wall_s"] += wall
         elif stopped:
             raise verify.VerifyError(f"ngspice stopped: {stopped[0].strip()}")
         if job.bench in ("stable_input", "model"):

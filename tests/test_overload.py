@@ -255,6 +255,22 @@ def test_a_piece_that_went_on_from_further_back_leaves_the_piece_it_replaces_out
     assert list(joined["v(a)"]) == pytest.approx([1.0, 1.5, 7.0, 8.0])
 
 
+def test_the_cost_of_a_continued_run_counts_each_piece_and_rerun_once(tmp_path):
+    print("piece 1 and 2 share the rerun cut1; cut2 is a rerun of piece 1 in the second format; each is counted once")
+    out = tmp_path / "job"
+    walls = {"piece1": 10.0, "piece2": 200.0, "cut1": 3000.0, "cut2": 40000.0}
+    for name, wall in walls.items():
+        (out / name).mkdir(parents=True)
+        (out / name / "job.json").write_text(f'{{"cpu_s": 1, "wall_s": {wall}}}')
+    pieces = {"pieces": [{"folder": "piece1", "cut": "cut1", "cut_cpu_s": 5, "cpu_s": 7},
+                         {"folder": "piece2", "cut": "cut1", "cpu_s": 11}],
+              "cut_runs": {"cut2": {"stop": 1.0, "cpu_s": 13}}}
+    assert overload.continued_cost(out, pieces) == pytest.approx((36.0, 43210.0))
+    (out / "cut2" / "job.json").unlink()
+    with pytest.raises(overload.verify.VerifyError, match="cut2 did not finish"):
+        overload.continued_cost(out, pieces)
+
+
 def test_whole_intervals_need_the_quiet_window_inside_the_piece():
     first = RELEASE + PERIOD / 2
     edges = overload.whole_intervals(0.0, first + 2 * PERIOD, first, PERIOD)

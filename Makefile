@@ -114,9 +114,11 @@ mismatch:
 # block benches at the crossings of the specified ranges, schematic, each bench's corners side by side, its figures
 # and CPU time in runs/crossings/BENCH.txt, so that a run of some benches leaves the others' records as they are
 CROSSING_RECORDS := runs/crossings
-# settings for one bench at one corner: readout_dig stopped at ss_cold_high on "timestep too small" (node clk) with
-# ngspice's implied 1 ns step, and runs there with a maximum step of 0.5 ns
+# settings for one bench at one corner: readout_dig stopped on "timestep too small" with ngspice's implied 1 ns step
+# at ss_cold_high (2.028 us, node clk) and at ff_wcs (27.7943 us, node rst_n), and runs there with a maximum step
+# of 0.5 ns
 CROSSING_AT.readout_dig.ss_cold_high := --at tmax=0.5n
+CROSSING_AT.readout_dig.ff_wcs := --at tmax=0.5n
 crossing_log = build/crossings/$(1).$(2).log
 crossing_run = { /usr/bin/time -f "$(1) $(2)$(if $(CROSSING_AT.$(1).$(2)), $(CROSSING_AT.$(1).$(2)),): %U CPU-s, %e s wall" \
 	  $(SIGNOFF) sim $(CROSSINGS) $(1) --corner $(2) --schematic --out build/crossings/$(1)/$(2) \

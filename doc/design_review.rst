@@ -33,8 +33,11 @@ plan must answer. The fix is part of the design, and the last column names the r
        ff_hot the power-up at +0.9 FS and the step from +1.2 to +0.9 FS
        both ended with the override still set (from sample 12 and 15 to the end, 30 and 46 samples after
        release): the integrator had wound to +586 and +921 mV and was unwinding at 16.4 mV a sample, what
-       (13 - 12.35) codes of 24.4 mV give, so the loop recovers but had not within the runs. Both ss_cold runs
-       stopped on NaNs and have no finished record (doc/failures.rst).
+       (13 - 12.35) codes of 24.4 mV give, so the loop recovers but had not within the runs. At ss_cold the power-up at +0.9 FS finished after
+       two continuations from checkpoints (NaN stops at 4.49 and 11.58 us): the override set from sample 11 to
+       the end (29), as designed, from -398 mV then up to +587 mV, unwinding 12.7 mV a sample, 15,239 CPU-s.
+       The step at ss_cold has no finished record: it stopped on NaNs at 6.57, 6.36 and 15.62 us, and its
+       third continuation was lost unfinished (doc/failures.rst).
    * - 2
      - The loop coefficient scales with the unit current. With a plain 4-bit current code it reaches 2.4 at the
        fast corner, where the loop oscillates, and at the low end the trim step grows to 1.2% FS.

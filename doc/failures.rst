@@ -341,13 +341,17 @@ Both make overload runs at ss_cold (the configuration's option set, DAC array ex
 small ... trouble with node iref", the node of the ss_cold -0.4 FS transfer run's stops in make verify. The power-up
 run at +0.9 FS stopped at 4.4925 us, and its rerun with every named node saved stopped at the same instant. It went
 on from a checkpoint at the quiet instant of its last whole clock interval, 4.0041 us, passed the first stop, and
-stopped again at 11.5776 us. Going on from there needs the piece from 4.0041 us run again with every node saved
-(about 3,500 CPU-s) before a second continuation; that rerun was started and then stopped to leave the cores to
-CI, so the power-up run at ss_cold has no finished record. The step run (+1.2 to +0.9 FS) stopped at 6.5745 us,
+stopped again at 11.5776 us. The piece from 4.0041 us, run again with every node saved, stopped at the same
+instant, and the second continuation went on from 11.3227 us to the end of the run: the power-up record at ss_cold
+(runs/overload.txt) is from three pieces, 15,239 CPU-s with the reruns (5,346 and 3,058 CPU-s of it for the
+two continued pieces). The step run (+1.2 to +0.9 FS) stopped at 6.5745 us,
 went on from 6.2537 us, and stopped again at 6.3615 us, before the end of its first clock interval, where no
 checkpoint could be taken. scripts/overload.py then goes one interval further back on the trajectory before it,
-and the run went on from 5.9427 us. That piece stopped again at 15.6189 us; the rerun of it with every node
-saved was stopped to leave the cores to CI, so the step run at ss_cold has no finished record either.
+and the run went on from 5.9427 us. That piece stopped again at 15.6189 us. Its rerun with every node saved
+stopped there too, and the third continuation went on from 15.0143 us; the machine running it was shut down
+before it ended, and the run folders of all its pieces were lost with it. The step run at ss_cold therefore has
+no finished record (runs/overload.txt keeps the failure of piece 2), and making one means running the chain again
+from the start, which is left open in signoff/pending (overload_ss_cold).
 
 The fix is the one the kit notes give for such a stop, and changes no option: a continuation starts the same
 circuit from node voltages that differ from the stopped trajectory by what a continuation changes (runs/linearity.txt,
@@ -359,8 +363,8 @@ shows a fault.
 readout_dig at the crossings met the same kind of stop at ss_cold_high (2.028 us, node clk) and two wall-time
 limits on a busy machine (doc/crossings.rst, Not run).
 
-Slow recovery from overload at ff_hot
--------------------------------------
+Slow recovery from overload at ff_hot and ss_cold
+-------------------------------------------------
 make overload at ff_hot (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted) ended both overload runs
 with the override set. Powered up at +0.9 FS, a level that the model converts with no double toggle (its maximum
 stable input at ff_hot is +0.95 FS), the loop first swung vop - von to -424 mV, then overshot to +586 mV, where the
@@ -370,7 +374,10 @@ behaved as designed (it follows p0's edges two samples later in every sample), n
 vop - von fell by 16.4 mV a sample: the override's code 13 against the input's 12.35 leaves 0.65 code of net
 feedback a sample, 24.4 mV a code. The loop therefore recovers, but in a time of the excess winding divided by
 (13 - the input's code) codes a sample, which grows without bound as the input nears full scale; at +0.9 FS from
-the rail it is tens of samples, and the runs were too short to show where it ends.
+the rail it is tens of samples, and the runs were too short to show where it ends. The power-up at +0.9 FS at
+ss_cold, finished after two continuations (above), did the same: vop - von swung to -398 mV, then up to +587 mV,
+the override set at sample 11 and held to the end, sample 29, following p0's edges two samples later, and vop - von
+fell by 12.7 mV a sample at the end.
 
 Cause: the override can only apply full-scale feedback, so a wound-up integrator unwinds at the gap between full
 scale and the input. The power-up case adds an overshoot: released with the integrator shorted, the loop swings

@@ -303,14 +303,16 @@ Reset sets the override as well, and while rst_n is low switches in the integrat
 von. The integrator holds no charge, the ring runs near its balanced frequency, and at release the loop starts
 from its middle code. The override clears at the first launch edge after release, since the edge counters are
 reset too, and sets again only after a sample in which p0 both rose and fell (checked in every sample of the
-two finished overload runs of make overload, runs/overload.txt).
+three finished overload runs of make overload, runs/overload.txt).
 
 make overload (netlist 655ccdd044e7, DAC array extracted) found the loop slow to leave an overload near full
 scale: at ff_hot, powered up at +0.9 FS and after a step from +1.2 to +0.9 FS, the override held code 13 to the
 end of both runs (18 and 31 samples) while vop - von unwound by 16.4 mV a sample, and at tt a start from reset at
 +0.92 FS, below the model's maximum stable input of +0.93 FS (+0.95 at ff_hot), overshot into the same state. The
-unit-current ends at ff_hot read 6.5001 (u = -8) and 6.4999 (u = +7) at zero input. Both ss_cold runs stopped on
-NaNs and have no record. doc/datasheet.md, Input range and overload, has the table; doc/failures.rst the cause.
+unit-current ends at ff_hot read 6.5001 (u = -8) and 6.4999 (u = +7) at zero input. At ss_cold the power-up run
+finished after two continuations from checkpoints and ended the same way (override from sample 11 to the end,
+unwinding 12.7 mV a sample, 15,239 CPU-s); the step run there stopped on NaNs three times and has no record.
+doc/datasheet.md, Input range and overload, has the table; doc/failures.rst the cause.
 
 ## Use
 

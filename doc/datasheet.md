@@ -64,8 +64,8 @@ a code). The transistor runs of make overload (runs/overload.txt, netlist 655ccd
 |---|---|---|---|---|---|---|
 | Power-up and reset release | ff_hot | +0.9 FS | set from sample 12 to the end (29), as designed | -424 mV, then up to +586 mV, falling 16.4 mV a sample | not recovered within 30 samples; code 13 | 7,294 |
 | Step from +1.2 FS (14 samples) to +0.9 FS | ff_hot | +1.2 then +0.9 FS | set from sample 15 to the end (45), as designed | +921 mV at most, falling 16.4 mV a sample | not recovered within 31 samples after the step; code 13 | 12,351 |
-| Power-up and reset release | ss_cold | +0.9 FS | | | no record: the run stopped on a NaN at 4.49 us and, continued from a checkpoint, at 11.58 us | |
-| Step from +1.2 to +0.9 FS | ss_cold | | | | no record: stopped on NaNs at 6.57, 6.36 and 15.62 us | |
+| Power-up and reset release | ss_cold | +0.9 FS | set from sample 11 to the end (29), as designed | -398 mV, then up to +587 mV, falling 12.7 mV a sample | not recovered within 30 samples; code 13; continued twice from checkpoints after NaN stops at 4.49 and 11.58 us | 15,239 |
+| Step from +1.2 to +0.9 FS | ss_cold | | | | no record: stopped on NaNs at 6.57, 6.36 and 15.62 us, and the third continuation, from 15.01 us, was lost unfinished | |
 | Zero input, u = -8 | ff_hot | 0 | clear | | mean code 6.5001, one toggle at most, unit current 189.85 nA; the model gives a loop coefficient of 0.550 and 59.67 dB | 3,701 |
 | Zero input, u = +7 | ff_hot | 0 | clear | | mean code 6.4999, one toggle at most, unit current 306.26 nA; the model gives 0.888 and 61.45 dB | 3,712 |
 
@@ -78,10 +78,10 @@ steady-state one, reached after 1024 samples; on transistors the start from rese
 that takes longer than 42 samples to leave. The input range that a start from reset has been shown to convert on
 transistors is therefore only up to +0.4 FS (make verify and make linearity); between there and +0.92 FS a start
 or a step at the input may pass through a slow recovery as above.
-No run changed a clocked output in mid-period. In both ff_hot runs the override followed the design in every
-sample: set after a sample in which p0 both rose and fell, held while p0 showed an edge. So the loop does not lock
-up, but a power-up at high input at the fast corner first overshoots into overload, and the time to recover from
-an overload at +0.9 FS is longer than these runs (signoff/pending, overload_recovery; doc/failures.rst).
+No run changed a clocked output in mid-period. In both ff_hot runs and the ss_cold power-up the override followed
+the design in every sample: set after a sample in which p0 both rose and fell, held while p0 showed an edge. So the
+loop does not lock up, but a power-up at high input at either corner first overshoots into overload, and the time
+to recover from an overload at +0.9 FS is longer than these runs (signoff/pending, overload_recovery; doc/failures.rst).
 
 ## Characteristics
 

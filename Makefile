@@ -75,9 +75,11 @@ sim:
 blocks:
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/madder.toml $$bench --corner $(CORNER) --schematic || exit 1; done
 
-# whole-modulator runs to completion, side by side, one core each, recorded in runs/verify.txt
+# whole-modulator runs to completion, side by side, one core each, recorded in runs/verify.txt; a transfer run
+# that stops on "timestep too small" goes on from checkpoints, at most three times (make verify ARGS="--only NAME"
+# runs some and keeps the other rows)
 verify: layout
-	$(PYTHON) scripts/verify.py --jobs $(VERIFY_JOBS)
+	$(PYTHON) scripts/verify.py --jobs $(VERIFY_JOBS) $(ARGS)
 
 # the five linearity levels at tt, side by side, continued from the checkpoints in runs/linearity/ where a run
 # stopped earlier; recorded in runs/linearity.txt, with the transfer curve in doc/transfer_curve.png

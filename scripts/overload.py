@@ -335,9 +335,9 @@ def pieces_file(out):
     return out / "pieces.json"
 
 
-def resume(job):
+def resume(job, folder=None):
     """Go on with a stopped run from checkpoints, up to MOST_CUTS times; returns the pieces' record."""
-    out = FOLDER / job.name
+    out = (FOLDER if folder is None else folder) / job.name
     case = verify.case_folder(out, job.bench)
     raw_name = RAW_NAMES[job.bench]
     lines = deck_lines(case)
@@ -388,7 +388,7 @@ def resume(job):
         if str(parent) not in cuts:
             parent_lines, parent_start, _ = trajectory(parent)
             cut = f"cut{len(cuts) + 1}"
-            print(f"overload: {job.name} stopped at {stop * 1e6:.4f} us; the piece from {parent_start * 1e6:.4f} us "
+            print(f"continue: {job.name} stopped at {stop * 1e6:.4f} us; the piece from {parent_start * 1e6:.4f} us "
                   f"runs again with every node saved", file=sys.stderr)
             cut_log, cut_cpu = run_ngspice(out / cut, saving_lines(parent_lines, names, raw_name), out)
             cut_stop = stop_time(cut_log)
@@ -404,7 +404,7 @@ def resume(job):
         start, voltages = quiet_checkpoint(vectors, parent_start, vdd, names, first_edge, tclk, back)
         piece = {"folder": f"piece{len(pieces) + 1}", "cut": cut, "parent": parent, "back": back, "start": start,
                  "stop": stop}
-        print(f"overload: {job.name} goes on from {start * 1e6:.4f} us", file=sys.stderr)
+        print(f"continue: {job.name} goes on from {start * 1e6:.4f} us", file=sys.stderr)
         _, cpu = run_ngspice(out / piece["folder"],
                              continuation_lines(lines, start, voltages, tclk, first_edge, settings), out)
         piece["cpu_s"] = cpu
@@ -415,19 +415,19 @@ def resume(job):
     return record
 
 
-def stopped_run(job):
+def stopped_run(job, folder=None):
     """Whether a finished job's run stopped on a too small time step."""
     try:
-        case = verify.case_folder(FOLDER / job.name, job.bench)
+        case = verify.case_folder((FOLDER if folder is None else folder) / job.name, job.bench)
     except verify.VerifyError:
         return False
     return stop_time((case / "run.log").read_text(errors="replace")) is not None if (case / "run.log").exists() else False
 
 
-def resume_logged(job):
+def resume_logged(job, folder=None):
     """resume(), with its failure as text, so that one run's trouble does not stop the others."""
     try:
-        record = resume(job)
+        record = resume(job, folder)
     except (verify.VerifyError, checkpoint.CheckpointError, codes.MeasureError, rawfile.RawError, OSError,
             ValueError, KeyError) as error:
         return f"could not go on: {error}"

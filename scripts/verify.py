@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -20,6 +21,9 @@ import rawfile  # noqa: E402
 import startup  # noqa: E402
 import transfer  # noqa: E402
 import trim  # noqa: E402
+
+# Run as a script, this module must also be the verify that overload imports, or their exceptions would differ.
+sys.modules.setdefault("verify", sys.modules[__name__])
 
 ROOT = modulator.ROOT
 CONFIG = "signoff/long/madder.toml"
@@ -37,7 +41,6 @@ LONG_SAMPLES = 32
 SHORT_SAMPLES = 8
 STEP_RELTOL = 1e-5
 STEP_TMAX = "4n"
-RETRY_TMAX = "7.9n"
 SUPPLY_TOLERANCE = 0.01
 VOD_TOLERANCE = 3e-3
 WINDOW_TOLERANCE = 0.01
@@ -65,9 +68,6 @@ def jobs():
     listed += [Job("step_tmax", "transfer", "tt", step | {"samples": STEP_SAMPLES, "tmax": STEP_TMAX})]
     listed += [Job(f"transfer_{corner}_{level:+.1f}", "transfer", corner, {"level": level})
                for level in sorted(LEVELS, reverse=True) if level <= 0 for corner in CORNERS]
-    # the ss_cold -0.4 FS run stopped on "timestep too small" at 9.925 us; the same run with a step ceiling of 7.9 ns
-    # in place of 8 ns, a tighter setting, as a stop is retried (kit notes, first-order gear on the present circuit)
-    listed += [Job("transfer_ss_cold_-0.4_tmax7.9n", "transfer", "ss_cold", {"level": -0.4, "tmax": RETRY_TMAX})]
     listed += [Job(f"trim_{corner}", "trim", corner, {}) for corner in CORNERS]
     listed += [Job(f"model_{corner}", "model", corner, {}) for corner in CORNERS]
     return listed
@@ -162,11 +162,20 @@ def measure(job, out):
     if not status.exists():
         return record | {"failure": "not run"}
     record |= json.loads(status.read_text())
+    import overload
+
     try:
         case = case_folder(out, job.bench)
         stopped = re.search(r"(?m)^.*timestep too small.*$", (case / "run.log").read_text(errors="replace")
                             if (case / "run.log").exists() else "", re.IGNORECASE)
-        if stopped:
+        measured = case
+        if stopped and job.bench == "transfer" and overload.pieces_file(out).exists():
+            measured, pieces = overload.joined_case(job, out, case)
+            record["pieces"], record["cut_runs"] = pieces["pieces"], pieces.get("cut_runs", {})
+            cpu, wall = overload.continued_cost(out, pieces)
+            record["cpu_s"] += cpu
+            record["wall_s"] += wall
+        elif stopped:
             raise VerifyError(f"ngspice stopped: {stopped[0].strip()}")
         if job.bench == "transfer":
             record["header"], record["netlist"] = circuit_hashes(case / "run.sp")
@@ -175,10 +184,10 @@ def measure(job, out):
             if job.name == "step_configuration":
                 windows = {"": STEP_SAMPLES, "short_": SHORT_SAMPLES, "long_": LONG_SAMPLES}
             for prefix, count in windows.items():
-                run = transfer.measure(case, vdd, settle=job.settings.get("settle"), count=count)
+                run = transfer.measure(measured, vdd, settle=job.settings.get("settle"), count=count)
                 record |= {f"{prefix}{name}": value for name, value in run._asdict().items()}
             record["error_pct"] = codes.error_pct(record["mean"], record["level"])
-            record |= balance_record(case, vdd, record["level"])
+            record |= balance_record(measured, vdd, record["level"])
         elif job.bench == "startup":
             record["header"], record["netlist"] = circuit_hashes(case / "run.sp")
             vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (case / "run.sp").read_text())[1])
@@ -198,7 +207,8 @@ def measure(job, out):
                            "offset_pct": (run.mean - codes.MIDSCALE) / codes.MIDSCALE * 100,
                            "late_changes": run.late_changes}
                 record |= balance_record(deck.parent, vdd, 0.0)
-    except (VerifyError, codes.MeasureError, rawfile.RawError, OSError, TypeError, ValueError) as error:
+    except (VerifyError, overload.checkpoint.CheckpointError, codes.MeasureError, rawfile.RawError, OSError,
+            TypeError, ValueError, IndexError, KeyError) as error:
         record["failure"] = str(error)
     return record
 
@@ -334,11 +344,89 @@ def write_record(selected):
             lines.append(f"{record['name']:<24} shares {record['balance_now']:.3f} and {record['balance_later']:.3f}, "
                          f"rms residual {record['balance_residual']:.4f} code")
     lines += refusals
-    total = sum(record.get("cpu_s", 0) for record in records.values())
+
+    continued = [record for record in records.values() if record.get("pieces")]
+    if continued:
+        lines += ["", "## runs that stopped on \"timestep too small\" and went on from checkpoints",
+                  "each piece that stopped ran again to its stop with every named node saved; the node voltages at the "
+                  "quiet instant of its last whole clock interval are the checkpoint, and the next piece starts there "
+                  "under the same options (CPU time included above)"]
+        for record in continued:
+            for number, piece in enumerate(record["pieces"], 1):
+                again = record["cut_runs"].get(piece["cut"], {}).get("stop", float("nan"))
+                lines.append(f"{record['name']}: piece {number} goes on from {piece['start'] * 1e6:.4f} us, the quiet "
+                             f"instant {piece.get('back', 0)} interval(s) before the last whole one of "
+                             f"{'the run' if not piece.get('parent', number - 1) else 'piece ' + str(piece['parent'])}, "
+                             f"after a stop at {piece['stop'] * 1e6:.4f} us (its rerun with every node saved stopped "
+                             f"at {again * 1e6:.4f} us); {piece['cpu_s']:.0f} CPU-s")
+
+    earlier = RECORD.read_text() if RECORD.exists() else ""
+    lines, kept_cpu = keep_earlier_rows(lines, earlier, {name for name, record in records.items()
+                                                          if record.get("failure") == "not run"})
+    total = sum(record.get("cpu_s", 0) for record in records.values()) + kept_cpu
     longest = max(records.values(), key=lambda record: record.get("cpu_s", 0))
-    lines += ["", f"total {total:.0f} CPU-s; longest run {longest['name']}, {cost(longest)}"]
+    lines += ["", f"total {total:.0f} CPU-s, kept rows included; longest run of this record "
+                  + (f"{longest['name']}, {cost(longest)}" if "cpu_s" in longest else "none")]
     RECORD.parent.mkdir(exist_ok=True)
     RECORD.write_text("\n".join(lines) + "\n")
+
+
+KEPT = re.compile(r"  \[kept from the record of [^\]]+\]$")
+
+
+def earlier_rows(text):
+    """The rows of an earlier record by section and first word, and when it was written."""
+    rows, section, written = {}, None, None
+    for line in text.splitlines():
+        if line.startswith("# written "):
+            written = line[len("# written "):]
+        elif line.startswith("## "):
+            section = line
+        elif section and line.strip():
+            rows.setdefault(section, {}).setdefault(line.split()[0], line)
+    return rows, written
+
+
+def keep_earlier_rows(lines, earlier, missing):
+    """The record's lines with each row of a run that has no folder here taken from the earlier record, marked.
+
+    A make verify of some runs, or a record written after build/ was emptied, then leaves the other runs' rows as
+    they were. Returns (lines, CPU-s of the kept rows).
+    """
+    rows, written = earlier_rows(earlier)
+    result, section, kept_cpu, kept = [], None, 0.0, 0
+    balance = "## balance fits"
+
+    def take(row):
+        nonlocal kept_cpu, kept
+        kept += 1
+        found = re.search(r"\b(\d+) CPU-s", row)
+        kept_cpu += float(found[1]) if found else 0.0
+        return row if KEPT.search(row) else f"{row}  [kept from the record of {written}]"
+
+    for line in lines:
+        if line.startswith("## "):
+            if section == balance:
+                result += [take(row) for name, row in rows.get(section, {}).items() if name in missing]
+            section = line
+        if line.startswith("configuration run FAILED: not run") and rows.get(section):
+            result += [take(row) for row in rows[section].values()]
+            continue
+        old = rows.get(section, {}).get(line.split()[0]) if line.strip() else None
+        if old and re.search(r"FAILED: not run\b", line):
+            result.append(take(old))
+            continue
+        result.append(line)
+    if section == balance:
+        result += [take(row) for name, row in rows.get(section, {}).items() if name in missing]
+    if kept:
+        hashes = sorted(set(re.findall(r"\b[0-9a-f]{12}\b", "\n".join(line for line in result if KEPT.search(line)))))
+        at = next(number for number, line in enumerate(result) if line.startswith("netlist hashes:"))
+        listed = [name for name in result[at].split(": ", 1)[1].split(", ") if name != "none"]
+        result[at] = f"netlist hashes: {', '.join(sorted(set(listed) | set(hashes)))}"
+        result.insert(at - 1, "# a row that ends in [kept from the record of ...] is that record's: its run had no folder "
+                              "under build/verify when this one was written")
+    return result, kept_cpu
 
 
 def main():
@@ -346,14 +434,27 @@ def main():
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--report", action="store_true", help="rewrite the record from the finished runs")
     parser.add_argument("--only", nargs="*", help="run only these jobs")
+    parser.add_argument("--resume", nargs="*", help="only go on with these stopped runs from checkpoints")
     arguments = parser.parse_args()
     selected = jobs()
     if arguments.report:
         write_record(selected)
         return 0
+    import overload
+
     chosen = [job for job in selected if not arguments.only or job.name in arguments.only]
-    print(f"verify: {len(chosen)} runs, {arguments.jobs} at a time", file=sys.stderr)
-    run_jobs(chosen, arguments.jobs)
+    if arguments.resume is None:
+        print(f"verify: {len(chosen)} runs, {arguments.jobs} at a time", file=sys.stderr)
+        run_jobs(chosen, arguments.jobs)
+        stopped = [job for job in chosen if job.bench == "transfer" and overload.stopped_run(job, FOLDER)]
+    else:
+        stopped = [job for job in selected if job.name in arguments.resume]
+
+    # continue the stopped transfer runs from checkpoints, side by side
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        for job, result in zip(stopped, pool.map(lambda job: overload.resume_logged(job, FOLDER), stopped)):
+            print(f"verify: {job.name}: {result}", file=sys.stderr)
+            write_record(selected)
     write_record(selected)
     print(RECORD.read_text())
     return 0

@@ -112,8 +112,8 @@ def test_a_job_that_never_ran_is_recorded_so(tmp_path):
 def test_the_longest_runs_come_first():
     names = [job.name for job in verify.jobs()]
     assert names[:2] == ["step_reltol", "step_configuration"]
-    assert len(names) == len(set(names)) == 22
-    assert "transfer_ss_cold_-0.4_tmax7.9n" in names
+    assert len(names) == len(set(names)) == 21
+    assert "transfer_ss_cold_-0.4" in names
 
 
 def test_a_run_that_ngspice_stopped_is_recorded_with_its_cause(tmp_path):
@@ -125,3 +125,66 @@ def test_a_run_that_ngspice_stopped_is_recorded_with_its_cause(tmp_path):
     record = verify.measure(verify.Job("transfer_ss_cold_-0.4", "transfer", "ss_cold", {"level": -0.4}), tmp_path)
     assert record["failure"].startswith("ngspice stopped: doAnalyses: TRAN:  Timestep too small; time = 9.92498e-06")
     assert record["cpu_s"] == 3174
+
+
+def test_a_stopped_run_that_could_not_go_on_is_recorded_with_the_reason(tmp_path):
+    case = tmp_path / "sim" / "spec" / "transfer" / "ss_cold_level_-0.4"
+    case.mkdir(parents=True)
+    (case / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.92498e-06, timestep = 1e-20\n")
+    (tmp_path / "job.json").write_text('{"cpu_s": 3174, "wall_s": 3525, "exit": 1}')
+    (tmp_path / "pieces.json").write_text('{"pieces": [], "failure": "stopped again at 12.0000 us after 3 continuations"}')
+    record = verify.measure(verify.Job("transfer_ss_cold_-0.4", "transfer", "ss_cold", {"level": -0.4}), tmp_path)
+    assert record["failure"] == "stopped again at 12.0000 us after 3 continuations"
+
+
+EARLIER = """# written 2026-12-23 17:04 UTC
+
+netlist hashes: 655ccdd044e7
+
+## transfer and step check
+run  corner
+transfer_tt_+0.4  tt  +0.40  9.0932  655ccdd044e7  4870 CPU-s, 5687 s wall
+transfer_ff_hot_+0.4  ff_hot  +0.40  9.0760  655ccdd044e7  4882 CPU-s, 5719 s wall  [kept from the record of 2026-12-20 08:00 UTC]
+transfer_ss_cold_-0.4  ss_cold  FAILED: ngspice stopped (3174 CPU-s, 3525 s wall)
+
+## balance fits
+balance is the code at which vop - von would stand still
+transfer_tt_+0.4  shares 0.522 and 0.354
+transfer_ss_cold_+0.4  shares 0.553 and 0.337
+"""
+
+NEW = ["# written 2026-12-24 20:00 UTC", "", "netlist hashes: abcdef123456", "", "## transfer and step check", "run  corner",
+       "transfer_tt_+0.4  tt  FAILED: not run (not run)", "transfer_ff_hot_+0.4  ff_hot  FAILED: not run (not run)",
+       "transfer_ss_cold_+0.4  ss_cold  +0.40  9.1020  abcdef123456  5104 CPU-s, 5939 s wall",
+       "transfer_ss_cold_-0.4  ss_cold  FAILED: not run (not run)", "", "## balance fits",
+       "balance is the code at which vop - von would stand still", "transfer_ss_cold_+0.4  shares 0.550 and 0.340"]
+
+
+def test_rows_of_runs_without_a_folder_are_kept_from_the_earlier_record():
+    missing = {"transfer_tt_+0.4", "transfer_ff_hot_+0.4", "transfer_ss_cold_-0.4"}
+    lines, cpu = verify.keep_earlier_rows(NEW, EARLIER, missing)
+    text = "\n".join(lines)
+    assert "transfer_tt_+0.4  tt  +0.40  9.0932  655ccdd044e7  4870 CPU-s, 5687 s wall  [kept from the record of " \
+           "2026-12-23 17:04 UTC]" in lines
+    # a row kept before keeps the date of the record that measured it
+    assert text.count("2026-12-20 08:00 UTC") == 1 and "[kept from the record of 2026-12-20 08:00 UTC]  [" not in text
+    assert "transfer_ss_cold_-0.4  ss_cold  FAILED: ngspice stopped (3174 CPU-s, 3525 s wall)  [kept" in text
+    assert "FAILED: not run" not in text
+    assert cpu == 4870 + 4882 + 3174
+    assert "netlist hashes: 655ccdd044e7, abcdef123456" in lines
+    # the balance rows of the kept runs only, beside the new run's own
+    assert "transfer_tt_+0.4  shares 0.522 and 0.354  [kept from the record of 2026-12-23 17:04 UTC]" in lines
+    assert "transfer_ss_cold_+0.4  shares 0.553 and 0.337" not in text
+    assert "transfer_ss_cold_+0.4  shares 0.550 and 0.340" in lines
+
+
+def test_a_run_that_failed_now_is_not_replaced_by_its_earlier_row():
+    new = [line.replace("FAILED: not run (not run)", "FAILED: ngspice stopped: timestep too small (10 CPU-s, 12 s wall)")
+           for line in NEW]
+    lines, cpu = verify.keep_earlier_rows(new, EARLIER, set())
+    assert lines == new and cpu == 0
+
+
+def test_without_an_earlier_record_a_missing_run_stays_not_run():
+    lines, cpu = verify.keep_earlier_rows(NEW, "", {"transfer_tt_+0.4"})
+    assert lines == NEW and cpu == 0

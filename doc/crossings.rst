@@ -241,7 +241,7 @@ Results
      - 0.922
      - 0.665
 
-The tt column of gm_ring is the gm_ring bench at tt in the README's quantizer table.
+The tt column of gm_ring is the gm_ring bench at tt in the quantizer table of doc/verification.rst (Quantizer and model).
 
 Findings
 --------

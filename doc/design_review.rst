@@ -94,8 +94,8 @@ plan must answer. The fix is part of the design, and the last column names the r
      - A whole-modulator run of about 1,400 PSP devices was estimated at 7.5 CPU minutes against 5 budgeted.
      - moderate
      - The supply row shares the transfer run at zero input, and the CPU time of each long run is recorded.
-       Measured, the case is worse than estimated: see the README on the transient stops and their CPU time.
-     - README; transient_solver in signoff/pending
+       Measured, the case is worse than estimated: see doc/verification.rst (Whole-modulator runs) on the transient stops and their CPU time.
+     - doc/verification.rst; transient_solver in signoff/pending
    * - 10
      - At 7 Ohm/sq an 8 MOhm rsil resistor needs over a million squares, and the 180 kOhm degeneration about
        26,000.
@@ -135,16 +135,16 @@ plan must answer. The fix is part of the design, and the last column names the r
        run costs about 93 CPU seconds for each simulated microsecond, so the five 128-cycle linearity runs alone
        need about ten CPU hours against a CI budget of 60 minutes on 8 cores.
      - serious
-     - The budget is written bench by bench in the README. Transfer, trim and model runs take a short window
+     - The budget is written bench by bench in doc/verification.rst. Transfer, trim and model runs take a short window
        corrected for the integrator's charge. The linearity row stays open with a 'tool:' reason, and
        ``make verify`` runs the same benches to completion outside CI.
-     - README (CPU budget); ``make verify``
+     - doc/verification.rst (CPU budget of CI); ``make verify``
    * - 17
      - A pending bench still runs, so a whole-modulator run that neither finishes nor stops can hold CI for
        hours.
      - serious
      - Each whole-modulator bench has a ``minutes`` limit equal to its share of the CI budget.
-     - signoff/madder.toml; CI wall time in the README
+     - signoff/madder.toml; CI wall time in doc/verification.rst
    * - 18
      - A charge-corrected mean is exact for a loop that is saturated, overloaded or still settling, because
        the same marks drive the DAC, so it would pass those faults.
@@ -230,7 +230,7 @@ plan must answer. The fix is part of the design, and the last column names the r
      - serious
      - Stopped runs cost about one CPU-minute (300 time points). The loops deck resets before each ac analysis and
        goes straight to source stepping. CI's wall and CPU time are recorded.
-     - README (CPU budget of CI); doc/failures.rst (loops operating point)
+     - doc/verification.rst (CPU budget of CI); doc/failures.rst (loops operating point)
    * - 29
      - The transistor figures were of older circuits, and linearity, the trimmed offset, the agreement and
        transfer at ss_cold had no figure at all.
@@ -303,4 +303,4 @@ plan must answer. The fix is part of the design, and the last column names the r
      - minor
      - The agreement bench runs its whole-modulator run first and stops when that run stops. CI's CPU time is
        recorded and kept within what a 2-core machine finishes in 120 minutes.
-     - README (CPU budget of CI)
+     - doc/verification.rst (CPU budget of CI)

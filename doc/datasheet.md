@@ -117,8 +117,8 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | OTA input offset, sigma of 30 samples | at most 0.25 mV | 0.218 mV | 0.217 mV | 0.219 mV | schematic | make mismatch |
 
 The transfer, linearity, start-up and trimmed-offset rows come from whole-modulator transistor runs, which cannot
-finish inside CI except the one at tt and zero input (see the README, Whole-modulator runs). Their figures outside
-CI are in the README with the run and CPU time of each. Some of each sample's charge is still on the input nodes
+finish inside CI except the one at tt and zero input (doc/verification.rst, Whole-modulator runs). Their figures outside
+CI are in the README and in doc/verification.rst with the run and CPU time of each. Some of each sample's charge is still on the input nodes
 at the next clock edge (about 0.35 of it), and the corrected mean takes that into account with shares fitted from
 each run's own integrator steps; over 8, 12 and 32 samples of one run it agrees within 0.0002 code. The mean-code
 errors that remain are mostly the unit current's own (250.6, 249.8 and 252.3 nA at tt, ss_cold and ff_hot). The

@@ -54,8 +54,8 @@ only. CI runs the configurations at the top of signoff/ and never this one. You 
 which calls ``signoff sim signoff/crossings/madder.toml BENCH --corner CORNER --schematic`` for each bench and
 corner, a bench's four corners side by side, and writes each bench's figures and CPU time to
 runs/crossings/BENCH.txt. ``make crossings CROSSING_BENCHES="..."`` runs some benches and leaves the other
-records as they are. readout_dig runs at ss_cold_high with a maximum step of 0.5 ns (``--at tmax=0.5n``, set
-in the Makefile), since it stopped there with ngspice's implied 1 ns (Not run, below). The tt column below comes from
+records as they are. readout_dig runs at ss_cold_high and ff_wcs with a maximum step of 0.5 ns (``--at tmax=0.5n``,
+set in the Makefile), since it stopped at both with ngspice's implied 1 ns (Findings, below). The tt column below comes from
 ``signoff sim signoff/madder.toml BENCH --corner tt --schematic``. The --schematic flag keeps the DAC on its
 schematic at tt too, so both columns compare the same netlists.
 
@@ -266,24 +266,16 @@ Every other block keeps its operating point. The DAC unit current stays within 0
 lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_cold_high), 0.87 (ff_hot_low),
 0.92 (ss_bcs) and 0.67 (ff_wcs), inside the 0.45 to 1.3 of the Architecture, Loop budget.
 
-Not run
--------
-readout_dig has no figure at any crossing. make crossings now includes it, and it was run alone
-(``make crossings CROSSING_BENCHES=readout_dig``, runs/crossings.txt) while the whole-modulator runs of make
-overload and make mismatch shared the machine:
+readout_dig runs a synthetic ring of 13 phases at 512 kHz, a quarter of the 2.048 MHz clock, for 40 us through the
+readout into the DAC switch load, so each sample sees 6.5 edges on average. code_mean is the mean number of marks
+high from 8.8125 to 39.8125 us and idd_avg the mean supply current over the same span, both read by .meas. The
+readout gives 6.5018 to 6.5025 at every crossing, within 0.04% of the 6.5 set by the bench, and draws 3.25 to
+4.03 uA. With ngspice's implied 1 ns maximum step the bench first stopped on "timestep too small" at ss_cold_high
+(2.028 us, node clk, 388 CPU-s) and at ff_wcs (27.7943 us, node rst_n, 5,129 CPU-s), in earlier make crossings
+runs whose records were not kept. At 0.5 ns both finished. The
+runs of runs/crossings/readout_dig.txt took 6,125 CPU-s at ss_cold_high, 4,180 at ff_hot_low, 4,681 at ss_bcs and
+5,493 at ff_wcs, the four side by side on the 8-core machine.
 
-- ss_cold_high: ngspice stopped at 2.028 us on "timestep too small", trouble with node clk, after 388 CPU-s. The
-  bench now takes its maximum step as a parameter (tmax, 1 ns, what ngspice took without one), so that the run
-  can be tried again with a smaller step; that try was not made.
-- ff_hot_low: not finished after the 30 minutes of wall time that the bench then had, 1,802 CPU-s on a core of
-  its own. The transient benches of the crossings configuration now have an hour.
-- ss_bcs: not finished after that hour, 2,328 CPU-s on a shared core.
-- ff_wcs: not run; the target was stopped to leave the cores to CI.
-
-A whole make crossings was started first and stopped after ring_tune at ff_hot_low passed its 30 minutes of wall
-time on the busy machine; runs/crossings.txt holds only the readout_dig part. The readout block therefore still has
-no crossing run, and the crossings row of signoff/pending says so. The other rows above are from the earlier make
-crossings run: the gm_ring runs at ss_bcs and ff_wcs took 528 and 614 CPU-s, and the ring_tune reruns 1,003 and
-928 CPU-s. The ota_dc and icm_dc rows are from the present OTA and servo, and the other blocks' rows from the first
-make crossings run (about 4,300 CPU-s in all), whose bias, gm, ring, DAC and trim are unchanged since. Its log was
-not kept.
+The bias_dc, ota_dc, icm_dc, gm_dc, dac_dc and trim_dc rows are from the make crossings run of 14:48 to 14:51 UTC on
+2026-12-24 (runs/crossings/BENCH.txt), and the ring_tune and gm_ring rows from the one of 18:55 to 19:25 UTC on the
+same day, which gave the figures of the earlier ring_tune and gm_ring runs again. All are of the present circuit.

@@ -360,8 +360,13 @@ at most three times a run, and runs/overload.txt records where. The stops are al
 block's input node. Their cause in the models was not found; the circuit is unchanged, since no run that finished
 shows a fault.
 
-readout_dig at the crossings met the same kind of stop at ss_cold_high (2.028 us, node clk) and two wall-time
-limits on a busy machine (doc/crossings.rst, Not run).
+readout_dig at the crossings met a stop of the same kind with ngspice's implied 1 ns maximum step, at ss_cold_high
+(2.028 us, node clk) and at ff_wcs (27.7943 us, node rst_n), both on an edge of the bench's clock or reset source.
+It had also passed its wall-time limits of 30 and 60 minutes at ff_hot_low and ss_bcs on a busy machine. The fix
+was a tighter setting, not a looser one: a 0.5 ns maximum step at those two crossings, set in the Makefile, and four
+hours of wall time for the bench, in the crossings configuration and in signoff/madder.toml. All four
+crossings then finished, with code means of 6.5018 to 6.5025 against the 6.5 that the bench sets
+(runs/crossings/readout_dig.txt, doc/crossings.rst).
 
 Slow recovery from overload at ff_hot and ss_cold
 -------------------------------------------------

@@ -22,7 +22,7 @@ CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout picture build unit signoff test sim blocks verify linearity overload crossings mismatch pending clean
+.PHONY: all layout picture build unit signoff test sim blocks verify linearity overload crossings mismatch offset_spread pending clean
 
 all: test
 
@@ -110,6 +110,11 @@ mismatch:
 	  date -u; \
 	} 2>&1 | tee runs/mismatch.txt
 	$(PYTHON) scripts/trim_samples.py --jobs 5
+
+# the trimmed offset of drawn mismatch offsets through the model's trim search, each corner, in runs/offset_spread.txt
+SPREAD_JOBS ?= 1
+offset_spread: layout
+	$(PYTHON) scripts/offset_spread.py --jobs $(SPREAD_JOBS)
 
 # block benches at the crossings of the specified ranges, schematic, each bench's corners side by side, its figures
 # and CPU time in runs/crossings/BENCH.txt, so that a run of some benches leaves the others' records as they are

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BLOCK_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune gm_ring readout_dig readout_drive cm_startup dac_dc dac_drive trim_dc
+BLOCK_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune gm_ring readout_dig readout_drive cm_startup dac_dc dac_drive trim_dc integrator_step
 
 LONG := signoff/long/madder.toml
 # time points for one whole-modulator run outside CI, more than any run needs
@@ -18,7 +18,7 @@ JOBS ?= 2
 
 CROSSINGS := signoff/crossings/madder.toml
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring readout_dig
+CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring readout_dig integrator_step
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

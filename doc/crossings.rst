@@ -266,6 +266,13 @@ Every other block keeps its operating point. The DAC unit current stays within 0
 lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_cold_high), 0.87 (ff_hot_low),
 0.92 (ss_bcs) and 0.67 (ff_wcs), inside the 0.45 to 1.3 of the Architecture, Loop budget.
 
+integrator_step was run at ff_hot_low only, where the OTA's transconductance is the lowest of its runs (60.9 uS,
+72.5 uS at tt), with ``signoff sim signoff/crossings/madder.toml integrator_step --corner ff_hot_low --schematic``
+(356 CPU-s). One DAC cell moved for one period shows 0.464 of its charge in vop − von within its own sample and
+0.348 in the next, with a wrong-way excursion of 3.71 mV and 194 ns to 90% of the new slope; the fit puts the
+right-half-plane zero at 1.02 MHz, against 1.06 MHz from gm/Cint, and the pole at 3.01 MHz. The README, Integrator
+lag, has the other corners. The other three crossings of this bench were not run.
+
 Not run
 -------
 readout_dig has no figure at any crossing. make crossings now includes it, and it was run alone

@@ -105,6 +105,8 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | DAC unit sigma, 30 samples | at most 2% | | 1.11% | | schematic | CI |
 | Make-before-break lead of the DAC switch gates, rising and falling mark | positive | 150 and 209 ps | 249 and 351 ps | 100 and 137 ps | schematic | `signoff sim signoff/madder.toml readout_drive` |
 | Net excess charge of one cell over a rise and a fall, through the readout drive | error below 0.05% FS | -0.008 fC (0.013% FS) | -0.023 fC (0.038% FS) | -0.004 fC (0.007% FS) | extracted array, readout schematic | `signoff sim signoff/madder.toml dac_drive` |
+| Share of one DAC cell's charge in vop - von in its own sample and the next | reported | 0.527 and 0.359 | 0.567 and 0.358 | 0.471 and 0.344 | schematic | `signoff sim signoff/madder.toml integrator_step` |
+| Wrong-way excursion of vop - von after a one-code step, and time to 90% of the new slope | reported | 3.31 mV, 189 ns | 2.94 mV, 183 ns | 3.69 mV, 190 ns | schematic | integrator_step |
 | Start-up, power-up to a settled loop at zero input | at most 10 us | 6.01 us | 9.42 us | 5.03 us | whole modulator, DAC extracted | make verify, startup |
 | Mean-code error at +0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.11% FS | 0.03% FS | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
 | Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | 0.00% FS | 0.00% FS | whole modulator, DAC extracted | make verify, transfer |
@@ -118,11 +120,12 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 
 The transfer, linearity, start-up and trimmed-offset rows come from whole-modulator transistor runs, which cannot
 finish inside CI except the one at tt and zero input (see the README, Whole-modulator runs). Their figures outside
-CI are in the README with the run and CPU time of each. Some of each sample's charge is still on the input nodes
-at the next clock edge (about 0.35 of it), and the corrected mean takes that into account with shares fitted from
-each run's own integrator steps; over 8, 12 and 32 samples of one run it agrees within 0.0002 code. The mean-code
-errors that remain are mostly the unit current's own (250.6, 249.8 and 252.3 nA at tt, ss_cold and ff_hot). The
-thermal noise of the clocked circuit is an estimate from .noise, which the model adds at its input.
+CI are in the README with the run and CPU time of each. Some of each sample's charge shows in vop - von only after
+the next clock edge (about 0.35 of it, from the integrator's right-half-plane zero near 1.1 MHz), and the corrected
+mean takes that into account with shares fitted from each run's own integrator steps; over 8, 12 and 32 samples of
+one run it agrees within 0.0002 code. The mean-code errors that remain are mostly the unit current's own (250.6,
+249.8 and 252.3 nA at tt, ss_cold and ff_hot). The thermal noise of the clocked circuit is an estimate from .noise,
+which the model adds at its input.
 
 ![Ring frequency against control current](ring_curve.png)
 

@@ -276,6 +276,13 @@ runs whose records were not kept. At 0.5 ns both finished. The
 runs of runs/crossings/readout_dig.txt took 6,125 CPU-s at ss_cold_high, 4,180 at ff_hot_low, 4,681 at ss_bcs and
 5,493 at ff_wcs, the four side by side on the 8-core machine.
 
+integrator_step was run at ff_hot_low only, where the OTA's transconductance is the lowest of its runs (60.9 uS,
+72.5 uS at tt), with ``signoff sim signoff/crossings/madder.toml integrator_step --corner ff_hot_low --schematic``
+(356 CPU-s). One DAC cell moved for one period shows 0.464 of its charge in vop − von within its own sample and
+0.348 in the next, with a wrong-way excursion of 3.71 mV and 194 ns to 90% of the new slope; the fit puts the
+right-half-plane zero at 1.02 MHz, against 1.06 MHz from gm/Cint, and the pole at 3.01 MHz. doc/verification.rst,
+Integrator lag, has the other corners. The other three crossings of this bench were not run.
+
 The bias_dc, ota_dc, icm_dc, gm_dc, dac_dc and trim_dc rows are from the make crossings run of 14:48 to 14:51 UTC on
 2026-12-24 (runs/crossings/BENCH.txt), and the ring_tune and gm_ring rows from the one of 18:55 to 19:25 UTC on the
 same day, which gave the figures of the earlier ring_tune and gm_ring runs again. All are of the present circuit.

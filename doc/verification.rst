@@ -259,13 +259,127 @@ within 0.0002 code, inside the 0.01 code that the check allows.
 Charge still on its way
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Part of each sample's charge is still on the input nodes at the next launch edge, because the OTA's open-loop gain
-at the loop's own frequencies is only some tens. A least-squares fit of each run's per-sample steps of vop - von
-finds 0.52, 0.55 and 0.49 of a sample's charge in its own step and 0.35, 0.34 and 0.37 in the next at tt, ss_cold
-and ff_hot, with rms residuals of 0.0006 to 0.0018 code. A correction that assumed all of it on Cint was good only
-to about 0.06 code over 8 samples (doc/failures.rst). The correction now takes the charge still on its way into
-account (scripts/codes.py, lagged_correction), with the shares fitted over every sample of the run from the third
-after release; a run whose steps do not fit, or whose codes vary too little to fit them, is refused.
+Part of each sample's charge shows in vop - von only after the next launch edge, because the single-stage
+integrator has a right-half-plane zero at gm/Cint, near 1.1 MHz (Integrator lag, below). A least-squares fit of
+each run's per-sample steps of vop - von finds 0.52, 0.55 and 0.49 of a sample's charge in its own step and 0.35,
+0.34 and 0.37 in the next at tt, ss_cold and ff_hot, with rms residuals of 0.0006 to 0.0018 code. A correction that
+assumed all of it on Cint was good only to about 0.06 code over 8 samples (doc/failures.rst). The correction now
+takes the charge still on its way into account (scripts/codes.py, lagged_correction), with the shares fitted over
+every sample of the run from the third after release; a run whose steps do not fit, or whose codes vary too little
+to fit them, is refused.
+
+Integrator lag
+~~~~~~~~~~~~~~
+
+The integrator_step block bench (benches/blocks/integrator_step.sp, post scripts/integrator_step.py) measures
+where those shares come from. It holds the integrator with its neighbours: the bias block, the DAC switched by the
+readout from phases held through 2 kOhm, the icm servo, the trim, the gm block on vop and von with the ring's
+control diode on ictl, and a mixer of its current with 100 kOhm rhigh and 2 pF cap_cmim on each side. The mixer's
+current balances code 6. Phases 0 to 5 toggle in every period and phase 6 once, so DAC cell 6 moves to inn for
+one clock period. The post script reads vop - von at each launch edge, as the balance fit does, and gives the share
+of that cell's charge in the step of its own sample and of each later one. It also measures the wrong-way
+excursion after the edge and the time until the slope holds 90% of its new value, and fits the response as an
+integrator behind g (1 + s d tau) / (1 + s tau): a share d of the current reaches vop - von at once and the rest
+through a lag tau, and a negative d is a right-half-plane zero at 1/(-d tau).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+   * - Share in its own sample (share_now)
+     - 0.527
+     - 0.567
+     - 0.471
+     - 0.464
+   * - Share in the next sample (share_later)
+     - 0.359
+     - 0.358
+     - 0.344
+     - 0.348
+   * - Share in the two samples after
+     - -0.0003
+     - -0.0002
+     - -0.0005
+     - -0.0007
+   * - Wrong-way excursion of vop - von
+     - 3.31 mV
+     - 2.94 mV
+     - 3.69 mV
+     - 3.71 mV
+   * - Time to 90% of the new slope
+     - 189 ns
+     - 183 ns
+     - 190 ns
+     - 194 ns
+   * - Gain g, the new slope over 2 Iu / Cint
+     - 0.887
+     - 0.926
+     - 0.817
+     - 0.814
+   * - Lag tau (pole)
+     - 52.0 ns (3.06 MHz)
+     - 50.4 ns (3.16 MHz)
+     - 51.9 ns (3.07 MHz)
+     - 52.9 ns (3.01 MHz)
+   * - Direct share d
+     - -2.78
+     - -2.72
+     - -2.95
+     - -2.94
+   * - Zero of the fit
+     - 1.10 MHz
+     - 1.16 MHz
+     - 1.04 MHz
+     - 1.02 MHz
+   * - gm/(2 pi Cint), gm from the virtual grounds
+     - 1.14 MHz
+     - 1.20 MHz
+     - 1.08 MHz
+     - 1.06 MHz
+   * - OTA gm from the virtual grounds' step
+     - 72.5 uS
+     - 84.0 uS
+     - 61.9 uS
+     - 60.9 uS
+   * - Step of inp - inn
+     - -6.10 mV
+     - -5.48 mV
+     - -6.60 mV
+     - -6.67 mV
+   * - rms residual of the fit
+     - 4.5 uV
+     - 3.3 uV
+     - 5.9 uV
+     - 5.7 uV
+   * - CPU-s
+     - 390
+     - 523
+     - 381
+     - 356
+
+The figures are from the schematic: ``signoff sim signoff/madder.toml integrator_step --corner CORNER --schematic``,
+and at ff_hot_low (ff, 85 C, 1.08 V) ``signoff sim signoff/crossings/madder.toml integrator_step --corner
+ff_hot_low --schematic``. The bench's shares agree with the balance fits of the whole-modulator runs (0.52 and
+0.35, 0.55 and 0.34, 0.49 and 0.37) within 0.03, and the fit's own shares with the bench's within 0.002.
+
+The zero is the OTA's own. While a current flows through Cint the OTA must carry it at its output, so its inputs
+stand at that current over gm, and the output, tied to the input by Cint, first moves the same way: the
+virtual grounds step by 5.5 to 6.7 mV and settle without overshoot, so the OTA does not slew (its tail carries 5
+uA against the cell's 0.25 uA). The fitted zero lies within 4% of gm/Cint with gm read from that step, and it
+stays at 1.10 MHz when the mixer's resistance is doubled (tt, mixer_length=68u, 379 CPU-s), while the pole, the
+input and output nodes charging through 1/gm, moves from 3.06 to 2.89 MHz. Together they delay the ramp by
+1/z + 1/p, 189 to 210 ns, which is the share that lands in the next sample.
+
+The shares add up to g, not 1, because the virtual ground is about 1/gm (14 kOhm at tt) against the mixer's 100
+kOhm: 11% of the cell's current at tt and 19% at ff_hot flow through the mixer's resistance rather than Cint. The
+mixer's own current divides in the same ratio, so the mean code does not change, but the loop gain is g times its
+nominal value. With the mixer's resistance doubled g rises to 0.938 (0.940 expected from gm R / (1 + gm R)), with
+shares 0.552 and 0.386. model/madder.sv integrates each sample's whole charge at once and takes neither the lag nor
+g yet.
 
 Quantizer and model
 ~~~~~~~~~~~~~~~~~~~

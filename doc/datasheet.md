@@ -164,17 +164,38 @@ The untrimmed offset comes mostly from the two 1.625 uA sinks and the OTA offset
    discarded, and then compares s - 1, s and s + 1 over sums of 256 codes.
 5. Read tr0..tr4 and keep them. A modulator reset does not clear them.
 
-The search can't see the OTA offset's current through the mixer, which flows only with the mixer attached. The
-error budget of the trimmed offset is therefore:
+The search can't see the OTA offset's current through the mixer, which flows only with the mixer attached. In the
+error budget of the trimmed offset, systematic terms add and random terms, which vary from die to die, enter at
+3 sigma:
 
-| Term | Budget |
-|---|---|
-| Search residue, half a step after the sixth step | 0.077% FS |
-| OTA input offset, sigma at most 0.25 mV, Vos/100 kOhm through the mixer | 0.077% FS |
-| Ring-centre shift through the OTA gain (at least 52 dB at ff_hot) and the mixer | 0.063% FS |
-| Offset drift from 1.2 V and 27 C to any corner | 0.15% FS |
-| Residue of the charge-corrected window, allowed 0.005 code (8, 12 and 32 samples of one run agree within 0.0002) | 0.08% FS |
-| Sum | 0.45% FS against 0.5% FS |
+| Term | Kind | Budget |
+|---|---|---|
+| Search residue. Half of the 5 nA step would be 0.077% FS, but the search's last comparison resolves one count in a sum of 256 codes (about 1.95 nA), and in the model's draws it leaves more than half a step in 14 to 18 of 200 dies a corner, at most 4.25 nA | random, worst of 600 draws | 0.131% FS |
+| OTA input offset, 3 sigma of 0.219 mV (make mismatch), Vos/100 kOhm through the mixer | random, 3 sigma | 0.202% FS |
+| Ring-centre shift through the OTA gain (at least 52 dB at ff_hot) and the mixer | systematic | 0.063% FS |
+| Offset drift from 1.2 V and 27 C to any corner | systematic | 0.15% FS |
+| Sum, every term at its bound | | 0.546% FS against 0.5% FS |
+| Sum, the two random terms as a root sum of squares (0.241% FS) | | 0.454% FS |
+
+The sum of the bounds exceeds the specification's 0.5% FS, so the budget does not show the trimmed offset met on
+every die. The model's own search over drawn dies does: make offset_spread (runs/offset_spread.txt, model,
+parameters from the block benches of netlist 655ccdd044e7) draws 200 fixed-seed dies at each corner, the untrimmed
+offset with the sigma of make mismatch (6.72, 7.52 and 5.88 nA) and the OTA offset with its own (0.218, 0.217 and
+0.219 mV), runs rtl/trim_sar.sv around the model with the input open, and converts with the found code and the mixer
+attached, at 1.2 V and 27 C and at the corner.
+
+| Corner | Within 0.5% FS | Worst draw | Mean | Sigma | CPU-s |
+|---|---|---|---|---|---|
+| tt | 200 of 200 | -0.233% FS (draw 47, code -2) | +0.001% FS | 0.071% FS | 662 |
+| ss_cold | 200 of 200 | +0.218% FS (draw 16, code +1) | +0.004% FS | 0.075% FS | 1,352 |
+| ff_hot | 200 of 200 | +0.237% FS (draw 136, code +3) | +0.004% FS | 0.077% FS | 1,128 |
+
+The model's drift from 1.2 V and 27 C to the corner is at most 0.0075% FS on any draw, far below the 0.15% FS of the
+budget, but the drawn offsets are the same at both conditions, so the drift of the mismatch offset itself is not in
+the draws. The five whole-modulator mismatch samples at tt (make mismatch, runs/mismatch_trimmed.txt) read -0.029 to
++0.128% FS. The trim bench's charge-corrected window can leave up to 0.005 code, 0.08% FS, on a measured offset; that
+is a term of the measurement, not of the part, and stands apart from the budget. signoff/pending keeps the budget
+open (offset_budget), and doc/failures.rst names the mend for the next circuit revision.
 
 ## Area
 

@@ -533,6 +533,27 @@ def held_text(held):
     return ", ".join(f"{first}" if first == last else f"{first}-{last}" for first, last in spans) or "never"
 
 
+def continuation_report(records):
+    """The record's lines on the runs that went on from checkpoints, each piece with where it began."""
+    continued = [record for record in records if record.get("pieces")]
+    if not continued:
+        return []
+    lines = ["", "## runs that stopped on \"timestep too small\" and went on from checkpoints",
+             "each piece that stopped ran again to its stop with every named node saved; the node voltages at the "
+             "quiet instant of its last whole clock interval are the checkpoint, and the next piece starts there "
+             "under the same options (CPU time included above)"]
+    for record in continued:
+        for number, piece in enumerate(record["pieces"], 1):
+            again = piece.get("cut_stop") or record["cut_runs"].get(piece["cut"], {}).get("stop")
+            parent = piece.get("parent", number - 1)
+            lines.append(f"{record['name']}: piece {number} goes on from {piece['start'] * 1e6:.4f} us, the quiet "
+                         f"instant {piece.get('back', 0)} interval(s) before the last whole one of the piece that "
+                         f"{'the run' if not parent else 'piece ' + str(parent)} began, after a stop at "
+                         f"{piece['stop'] * 1e6:.4f} us (its rerun with every node saved stopped at {again * 1e6:.4f} "
+                         f"us); {piece['cpu_s']:.0f} CPU-s")
+    return lines
+
+
 def write_record(selected):
     records = [job_record(job) for job in selected]
     lines = ["# Overload, unit-current and maximum-stable-input runs to completion, written by scripts/overload.py "
@@ -612,20 +633,7 @@ def write_record(selected):
                   f"u = 0: lambda {record['lambda']:.3f}, SNDR {record['sndr_db']:.2f} dB; "
                   f"u = +7: lambda {record['lambda_up7']:.3f}, SNDR {record['sndr_up7_db']:.2f} dB "
                   f"(netlist {record['netlist']}, {cost(record)})"]
-    continued = [record for record in records if record.get("pieces")]
-    if continued:
-        lines += ["", "## runs that stopped on \"timestep too small\" and went on from checkpoints",
-                  "each piece that stopped ran again to its stop with every named node saved; the node voltages at the "
-                  "quiet instant of its last whole clock interval are the checkpoint, and the next piece starts there "
-                  "under the same options (CPU time included above)"]
-        for record in continued:
-            for number, piece in enumerate(record["pieces"], 1):
-                again = piece.get("cut_stop") or record["cut_runs"].get(piece["cut"], {}).get("stop")
-                lines.append(f"{record['name']}: piece {number} goes on from {piece['start'] * 1e6:.4f} us, the quiet "
-                             f"instant {piece.get('back', 0)} interval(s) before the last whole one of the piece that "
-                             f"{'the run' if not piece.get('parent', number - 1) else 'piece ' + str(piece.get('parent', number - 1))} "
-                             f"began, after a stop at {piece['stop'] * 1e6:.4f} us (its rerun with every node saved "
-                             f"stopped at {again * 1e6:.4f} us); {piece['cpu_s']:.0f} CPU-s")
+    lines += continuation_report(records)
     total = sum(record.get("cpu_s", 0) for record in records)
     lines += ["", f"total {total:.0f} CPU-s"]
     RECORD.parent.mkdir(exist_ok=True)

@@ -245,6 +245,8 @@ def window_check(configuration, tolerance=WINDOW_TOLERANCE):
 
 
 def write_record(selected):
+    import overload
+
     records = {job.name: measure(job, FOLDER / job.name) for job in selected}
     lines = ["# Whole-modulator runs to completion, written by scripts/verify.py (make verify)",
              f"# {CONFIG}: DAC array extracted, other blocks schematic, the configuration's option set",
@@ -345,20 +347,7 @@ def write_record(selected):
                          f"rms residual {record['balance_residual']:.4f} code")
     lines += refusals
 
-    continued = [record for record in records.values() if record.get("pieces")]
-    if continued:
-        lines += ["", "## runs that stopped on \"timestep too small\" and went on from checkpoints",
-                  "each piece that stopped ran again to its stop with every named node saved; the node voltages at the "
-                  "quiet instant of its last whole clock interval are the checkpoint, and the next piece starts there "
-                  "under the same options (CPU time included above)"]
-        for record in continued:
-            for number, piece in enumerate(record["pieces"], 1):
-                again = record["cut_runs"].get(piece["cut"], {}).get("stop", float("nan"))
-                lines.append(f"{record['name']}: piece {number} goes on from {piece['start'] * 1e6:.4f} us, the quiet "
-                             f"instant {piece.get('back', 0)} interval(s) before the last whole one of "
-                             f"{'the run' if not piece.get('parent', number - 1) else 'piece ' + str(piece['parent'])}, "
-                             f"after a stop at {piece['stop'] * 1e6:.4f} us (its rerun with every node saved stopped "
-                             f"at {again * 1e6:.4f} us); {piece['cpu_s']:.0f} CPU-s")
+    lines += overload.continuation_report(list(records.values()))
 
     earlier = RECORD.read_text() if RECORD.exists() else ""
     lines, kept_cpu = keep_earlier_rows(lines, earlier, {name for name, record in records.items()

@@ -259,7 +259,7 @@ Its effect on a figure, estimated from these gains and not run: the OTA's finite
 the gain across the mixer's 200 kΩ, so at 0.3 V the input error current moves from 0.3 V / (1,745 × 200 kΩ) at
 64.8 dB to 0.3 V / (1,524 × 200 kΩ) at 63.6 dB, by 0.12 nA, 0.004% FS on the transfer error, against a limit
 of 2% FS. The ota_dc bench holds the bias voltages and common modes on ideal stand-ins, so this estimate is only
-as good as that bench; the design review's case 37 found the NMOS cascodes further into triode on the bias block's
+as good as that bench; the design review's case 39 found the NMOS cascodes further into triode on the bias block's
 own outputs at this crossing, and that case is open with its own runs.
 
 Every other block keeps its operating point. The DAC unit current stays within 0.4% of 250 nA, the trim steps

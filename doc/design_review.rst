@@ -5,7 +5,8 @@ The plan of the modulator was reviewed before any circuit was designed, by revie
 requirements and the plan and who worked concrete cases through it. A second reading of the plan and the
 specification added cases 11 to 15. Cases 16 to 25 come from the review of the revised plan after the first
 circuit, and cases 26 to 38 from the review of the verification plan, made once the model, the trim search and the
-drawn array stood and the whole-modulator rows were still open. Each case below failed on the plan as first written, or is a hazard the
+drawn array stood and the whole-modulator rows were still open. Cases 39 to 43 come from a review of the circuits,
+benches and records of netlist 655ccdd044e7, with short block runs of the reviewer's own. Each case below failed on the plan as first written, or is a hazard the
 plan must answer. The fix is part of the design, and the last column names the row or run that shows it.
 
 .. list-table::
@@ -304,3 +305,45 @@ plan must answer. The fix is part of the design, and the last column names the r
      - The agreement bench runs its whole-modulator run first and stops when that run stops. CI's CPU time is
        recorded and kept within what a 2-core machine finishes in 120 minutes.
      - doc/verification.rst (CPU budget of CI)
+   * - 39
+     - Block benches on stand-ins hide a headroom fault. ota_dc holds vbn, vbnc, vbp and vbpc on ideal sources,
+       and the block benches hold the inputs at 0.35 V and the outputs at 0.6 V, where the bias block makes
+       7/24 and 12/24 of vdd. On the bias block's own outputs at ff, 85 C and 1.08 V the OTA's NMOS cascodes are
+       37.8 mV into triode at the -0.4 FS swing and the output common mode is 5.5 mV off.
+     - serious
+     - Every block bench takes the bias block and the modulator's own references, each block loaded by its
+       neighbours; the crossings are run again on those benches, and the transfer at +-0.4 FS is run to completion
+       at ff, 85 C and 1.08 V. The circuit mend (vbnc from a replica of the folding stack) goes into the next
+       circuit revision.
+     - Open: not run yet. signoff/pending (crossings) lists it.
+   * - 40
+     - The trimmed-offset budget added bounded terms to the OTA offset at one sigma. At 3 sigma the OTA term is
+       0.20% FS, and the sum of the bounds exceeds 0.5% FS.
+     - serious
+     - The budget restated with systematic terms added and random terms at 3 sigma, the bench's window residue
+       apart, and the distribution shown by the model's own search over drawn dies.
+     - ``make offset_spread`` (runs/offset_spread.txt, model): 200 of 200 dies within 0.5% FS at each corner, the
+       worst +0.237% FS at ff_hot; the sum of the bounds, 0.546% FS, stays open in signoff/pending
+       (offset_budget) with its mend in doc/failures.rst.
+   * - 41
+     - The model integrates each sample's charge at once, while every transistor run puts about 0.35 of it in the
+       next sample, so the model's SNDR rows are optimistic.
+     - serious
+     - A block bench of the integrator with its real neighbours finds the cause and the response; the model takes
+       that response, and its own balance fit matches the transistor runs' shares within 0.05.
+     - integrator_step (schematic, doc/verification.rst, Integrator lag): the right-half-plane zero at gm/Cint
+       (1.02 to 1.16 MHz) and a pole near 3 MHz give shares of 0.47 to 0.57 and 0.34 to 0.36. The model does not
+       take the response yet, and the SNDR rows have not been run again.
+   * - 42
+     - The transfer row had eight of its nine points: the ss_cold -0.4 FS run stopped on a NaN twice.
+     - serious
+     - make verify continues a stopped transfer run from a checkpoint at the quietest instant of its last whole
+       clock interval, at most three times, and records where.
+     - runs/verify.txt: continued once from 9.5913 us after the stop at 9.9250 us, corrected mean 3.8988, an error
+       of 0.019% FS, one toggle at most, no late change, 4,047 CPU-s (netlist 655ccdd044e7, DAC array extracted).
+   * - 43
+     - The README had grown to 377 lines, most of them a log of runs.
+     - minor
+     - The README keeps what the IP is, its diagram, the results table, ports and use; the run narrative moves
+       to doc/verification.rst.
+     - README (170 lines); doc/verification.rst

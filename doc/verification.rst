@@ -29,9 +29,19 @@ corrected mean, error, toggles, supply current, unit current, late changes, the 
 netlist that it read, and its CPU and wall time. It also fits each run's balance code, the code at which vop - von
 would stand still, from the run's own per-sample steps of vop - von (scripts/codes.py, balance_point).
 
-The runs of the present circuit (runs/verify.txt; seven or eight at a time on the 8-core machine, which the CI run
-of revision 6b190f4 shared for 104 minutes; 98,950 CPU-s in all, the longest the reltol/10 step-check run at 15,734
-CPU-s and 16,492 s wall):
+A transfer run that stops on "timestep too small" goes on from a checkpoint, as the make overload runs do. The
+stopped run is run again to its stop with every named node saved, the node voltages at the quietest instant of its
+last whole clock interval are the checkpoint, and the next piece starts there under the same options, at most three
+times a run. The record names each piece with where it began, and the figures are measured on the pieces joined at
+their checkpoints. ``make verify ARGS="--only NAME"`` runs some of the runs and keeps the other rows of the record as
+they were, each marked with the date of the record that measured it.
+
+The runs of the present circuit (runs/verify.txt): all but one were made seven or eight at a time on the 8-core
+machine, which the CI run of revision 6b190f4 shared for 104 minutes, the longest the reltol/10 step-check run at
+15,734 CPU-s and 16,492 s wall. The ss_cold -0.4 FS run stopped on a NaN at 9.9250 us (node iref), as the first run
+of it had, and a retry with a 7.9 ns step had stopped at 4.1646 us. It went on from the checkpoint at 9.5913 us, and
+its run, its rerun with every node saved and the piece after the checkpoint took 4,047 CPU-s in all. The record
+holds 98,521 CPU-s.
 
 .. list-table::
    :header-rows: 1
@@ -132,30 +142,18 @@ CPU-s and 16,492 s wall):
      - 250.64 nA
      - 0
      - 3,397
-   * - transfer -0.4 FS
+   * - transfer -0.4 FS, continued once
      - ss_cold
-     - failed: timestep too small at 9.92498 us, trouble with node iref
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 3,174
-   * - transfer -0.4 FS, 7.9 ns step
-     - ss_cold
-     - failed: timestep too small at 4.16455 us, trouble with node iref
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 1,300
+     - 3.8750
+     - +0.0238
+     - 3.8988
+     - 0.019% FS
+     - 3.8988
+     - 1
+     - 32.46 uA
+     - 249.79 nA
+     - 0
+     - 4,047
    * - transfer -0.4 FS
      - ff_hot
      - 3.8750

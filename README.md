@@ -38,8 +38,8 @@ its figures are measured from each run's raw file by the present post scripts.
 | pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | CI | met |
 | pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | CI | met |
 | pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | CI | met |
-| transfer | at most 2% FS | 0.37% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 at each corner; -0.4 FS: 0.12 tt; the ss_cold -0.4 FS run stopped on a NaN at 9.92 us, and again at 4.16 us with a 7.9 ns step) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
-| single_toggle | at most 1 | 1 | every finished run (eight of nine) | extracted array | make verify; CI at tt and zero input | open: tool |
+| transfer | at most 2% FS | 0.37% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 at each corner; -0.4 FS: 0.12 tt, 0.02 ss_cold, continued once from a checkpoint after a NaN stop) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
+| single_toggle | at most 1 | 1 | every transfer run (nine of nine) | extracted array | make verify; CI at tt and zero input | open: tool |
 | supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
 | linearity | at most 1% FS | 0.0012% FS (inl_pct, the largest distance of the five corrected means from their straight line; 3.9076, 5.2038, 6.5002, 7.7965 and 9.0929 at -0.4, -0.2, 0, +0.2 and +0.4 FS) | tt | extracted array | make linearity (runs/linearity.txt, netlist 655ccdd044e7), all five levels run to completion in segments | open: tool (met outside CI; in CI each level stops after 300 time points) |
 | startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |

@@ -110,7 +110,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | Start-up, power-up to a settled loop at zero input | at most 10 us | 6.01 us | 9.42 us | 5.03 us | whole modulator, DAC extracted | make verify, startup |
 | Mean-code error at +0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.11% FS | 0.03% FS | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
 | Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | 0.00% FS | 0.00% FS | whole modulator, DAC extracted | make verify, transfer |
-| Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.12% FS | no figure: the run stopped on a NaN | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.12% FS | 0.02% FS (continued once from a checkpoint after a NaN stop) | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
 | Straight-line deviation (inl_pct) of the corrected means at -0.4, -0.2, 0, +0.2 and +0.4 FS, 128 samples each | at most 1% FS | 0.0012% FS | | | whole modulator, DAC extracted | make linearity |
 | Corrected mean codes at -0.4, -0.2, 0, +0.2 and +0.4 FS | reported | 3.9076, 5.2038, 6.5002, 7.7965, 9.0929 | | | whole modulator, DAC extracted | make linearity |
 | Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | -0.100% FS (code -8) | +0.067% FS (code +7) | -0.040% FS (code -6) | whole modulator, DAC extracted | make verify, trim |

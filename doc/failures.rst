@@ -283,6 +283,14 @@ at ff_hot in every run, with rms residuals of 0.0006 to 0.0018 code. A run whose
 shares (a pure 6-7 alternation from the first sample) is refused rather than corrected with a guess; every run of
 make verify had enough variation while the loop settled after release (condition numbers of 33 to 220).
 
+The cause was later measured with the integrator_step block bench (doc/verification.rst, Integrator lag), and it is
+not the OTA's gain alone. The single-stage integrator has a right-half-plane zero at gm/Cint, 1.02 to 1.16 MHz, and a
+pole near 3 MHz where the input and output nodes charge through 1/gm, so vop - von first moves the wrong way at each
+edge where the code changes and takes up its new slope about 190 ns later. The bench's shares (0.53 and 0.36 at tt)
+agree with the balance fits within 0.03. The shares add up to 0.81 to 0.93, not 1, because the virtual ground of
+about 1/gm stands against the mixer's 100 kOhm, so the loop gain is that much below its nominal value. The model
+does not take either effect yet.
+
 A NaN stop under first-order gear
 ---------------------------------
 First-order gear with reltol 1e-4 had finished every whole-modulator run tried on the present circuit, but the

@@ -240,6 +240,20 @@ Results
      - 0.871
      - 0.922
      - 0.665
+   * - readout_dig
+     - code_mean
+     - 6.5021
+     - 6.5021
+     - 6.5023
+     - 6.5018
+     - 6.5025
+   * - readout_dig
+     - supply current (uA)
+     - 3.392
+     - 3.658
+     - 4.028
+     - 3.255
+     - 3.659
 
 The tt column of gm_ring is the gm_ring bench at tt in the quantizer table of doc/verification.rst (Quantizer and model).
 
@@ -269,12 +283,14 @@ lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_
 readout_dig runs a synthetic ring of 13 phases at 512 kHz, a quarter of the 2.048 MHz clock, for 40 us through the
 readout into the DAC switch load, so each sample sees 6.5 edges on average. code_mean is the mean number of marks
 high from 8.8125 to 39.8125 us and idd_avg the mean supply current over the same span, both read by .meas. The
-readout gives 6.5018 to 6.5025 at every crossing, within 0.04% of the 6.5 set by the bench, and draws 3.25 to
-4.03 uA. With ngspice's implied 1 ns maximum step the bench first stopped on "timestep too small" at ss_cold_high
-(2.028 us, node clk, 388 CPU-s) and at ff_wcs (27.7943 us, node rst_n, 5,129 CPU-s), in earlier make crossings
-runs whose records were not kept. At 0.5 ns both finished. The
-runs of runs/crossings/readout_dig.txt took 6,125 CPU-s at ss_cold_high, 4,180 at ff_hot_low, 4,681 at ss_bcs and
-5,493 at ff_wcs, the four side by side on the 8-core machine.
+readout gives 6.5018 to 6.5025 at every crossing, within 0.04% of the 6.5 set by the bench, and draws 3.25 to 4.03
+uA; at tt it gives 6.5021 and 3.39 uA (``signoff sim signoff/madder.toml readout_dig --corner tt --schematic``,
+4,629 CPU-s). The supply current is idd_avg with its sign turned, since the bench reads the current into the
+supply's positive pin. With ngspice's implied 1 ns maximum step the bench first stopped on "timestep too small" at
+ss_cold_high (2.028 us, node clk, 388 CPU-s) and at ff_wcs (27.7943 us, node rst_n, 5,129 CPU-s), in earlier make
+crossings runs whose records were not kept. At 0.5 ns both finished. The runs of runs/crossings/readout_dig.txt took
+6,125 CPU-s at ss_cold_high, 4,180 at ff_hot_low, 4,681 at ss_bcs and 5,493 at ff_wcs, the four side by side on the
+8-core machine.
 
 integrator_step was run at ff_hot_low only, where the OTA's transconductance is the lowest of its runs (60.9 uS,
 72.5 uS at tt), with ``signoff sim signoff/crossings/madder.toml integrator_step --corner ff_hot_low --schematic``

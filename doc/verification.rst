@@ -661,10 +661,8 @@ corners, the trim bench's extraction at three corners, and the gm fault's model 
 bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and its flow, and the DAC
 array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
-The CI run recorded here is .ci/run on a clean clone of revision 47af63d, with an empty HOME, no ../shared beside it
-and CI=true, on the 8-core machine while the readout_dig block run at tt and, for its first ten minutes, the make
-verify run at ss_cold and -0.4 FS shared it. The commits after it changed runs/verify.txt, the documents and the
-reasons of rows in signoff/pending, and nothing that CI runs:
+The CI run recorded here is .ci/run on a clean clone of revision a79029f (the commit after it changed only this
+section), with an empty HOME, no ../shared beside it and CI=true, on the 8-core machine with nothing else running:
 
 .. list-table::
    :header-rows: 1
@@ -672,20 +670,21 @@ reasons of rows in signoff/pending, and nothing that CI runs:
    * - Part
      - Time
    * - whole run
-     - 2,871 s wall (47.8 minutes), 7,046 CPU-s (6,996 user, 50 system)
+     - 2,676 s wall (44.6 minutes), 6,863 CPU-s (6,813 user, 50 system)
    * - pytest
-     - 398 passed in 87 s
+     - 398 passed in 73 s
    * - signoff/dac.toml
      - SIGNOFF PASS, under a minute
    * - signoff/madder.toml rows
-     - 2,604 s, 11 of 17 items met, every failing item on the pending list
+     - 2,466 s, 11 of 17 items met, every failing item on the pending list
    * - the transfer run at tt and zero input
-     - 2,602 s wall, code mean 6.5002, supply 36.09 uA, one toggle at most, no late change
+     - 2,464 s wall, code mean 6.5002, supply 36.09 uA, one toggle at most, no late change
    * - signoff/madder.toml faults
-     - 258 s, 3 of 3 caught
+     - 202 s, 3 of 3 caught
    * - verdict
      - SIGNOFF OPEN
 
+The run of 47af63d, with the readout_dig block run at tt beside it, took 2,871 s wall and 7,046 CPU-s.
 The run of e2601dc, on the same circuit and CI with make crossings, make verify and block runs beside it, took
 3,141 s wall and 7,142 CPU-s. The run of 7877b27 on the same circuit with nothing else running took 3,598 s wall and 11,378 CPU-s, 1 s
 inside the hour that the CI of the 8-core machine is held to; the machine of that run was slower, and its transfer
@@ -693,5 +692,5 @@ run alone took 3,261 s. The run of 670e6f8, with the five make linearity runs be
 CPU-s, 2,703 s of them the transfer run at tt and zero input.
 
 The one finished transfer run sets the length of CI: the rows take as long as it does, and the faults follow. On a
-2-core machine the 6,748 to 11,378 CPU-s of the four recorded runs come to 56 to 95 minutes if both cores are kept
-busy, inside the 120-minute limit, and the transfer run needs one of the two cores for its 43 to 54 minutes.
+2-core machine the 6,748 to 11,378 CPU-s of the five recorded runs come to 56 to 95 minutes if both cores are kept
+busy, inside the 120-minute limit, and the transfer run needs one of the two cores for its 41 to 54 minutes.

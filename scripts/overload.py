@@ -489,6 +489,22 @@ def continued_cost(out, pieces):
     return cpu, wall
 
 
+def continued_case(job, out, case, stopped, record):
+    """The folder to measure a run in: its own case, or its pieces joined if it stopped and went on from
+    checkpoints, whose pieces and cost are added to the record. A stop with no continuation fails."""
+    if not stopped:
+        return case
+    if not pieces_file(out).exists():
+        raise verify.VerifyError(f"ngspice stopped: {stopped[0].strip()}")
+    measured, pieces = joined_case(job, out, case)
+    record["pieces"] = pieces["pieces"]
+    record["cut_runs"] = pieces.get("cut_runs", {})
+    cpu, wall = continued_cost(out, pieces)
+    record["cpu_s"] += cpu
+    record["wall_s"] += wall
+    return measured
+
+
 def job_record(job):
     """The figures, hashes and cost of one finished job, or its failure."""
     out = FOLDER / job.name
@@ -501,16 +517,7 @@ def job_record(job):
         case = verify.case_folder(out, job.bench)
         run_log = (case / "run.log").read_text(errors="replace") if (case / "run.log").exists() else ""
         stopped = re.search(r"(?m)^.*timestep too small.*$", run_log, re.IGNORECASE)
-        measured = case
-        if stopped and pieces_file(out).exists():
-            measured, pieces = joined_case(job, out, case)
-            record["pieces"] = pieces["pieces"]
-            record["cut_runs"] = pieces.get("cut_runs", {})
-            cpu, wall = continued_cost(out, pieces)
-            record["cpu_s"] += cpu
-            record["wall_s"] += wall
-        elif stopped:
-            raise verify.VerifyError(f"ngspice stopped: {stopped[0].strip()}")
+        measured = continued_case(job, out, case, stopped, record)
         if job.bench in ("stable_input", "model"):
             record |= verify.printed(out, job)
             record["header"], record["netlist"] = verify.circuit_hashes(sorted(case.glob("*/deck.sp"))[0])

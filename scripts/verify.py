@@ -168,15 +168,9 @@ def measure(job, out):
         case = case_folder(out, job.bench)
         stopped = re.search(r"(?m)^.*timestep too small.*$", (case / "run.log").read_text(errors="replace")
                             if (case / "run.log").exists() else "", re.IGNORECASE)
-        measured = case
-        if stopped and job.bench == "transfer" and overload.pieces_file(out).exists():
-            measured, pieces = overload.joined_case(job, out, case)
-            record["pieces"], record["cut_runs"] = pieces["pieces"], pieces.get("cut_runs", {})
-            cpu, wall = overload.continued_cost(out, pieces)
-            record["cpu_s"] += cpu
-            record["wall_s"] += wall
-        elif stopped:
+        if stopped and job.bench != "transfer":
             raise VerifyError(f"ngspice stopped: {stopped[0].strip()}")
+        measured = overload.continued_case(job, out, case, stopped, record)
         if job.bench == "transfer":
             record["header"], record["netlist"] = circuit_hashes(case / "run.sp")
             vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (case / "run.sp").read_text())[1])

@@ -661,8 +661,10 @@ corners, the trim bench's extraction at three corners, and the gm fault's model 
 bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and its flow, and the DAC
 array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
-The CI run recorded here is .ci/run on a clean clone of revision a79029f (the commit after it changed only this
-section), with an empty HOME, no ../shared beside it and CI=true, on the 8-core machine with nothing else running:
+The CI run recorded here is .ci/run on a clean clone of revision a79029f, with an empty HOME, no ../shared beside it
+and CI=true, on the 8-core machine with nothing else running. The commits after it changed this section and moved
+the measurement of a continued run in scripts/verify.py and scripts/overload.py into one function, which CI reaches
+only through the unit tests; those were run again after that change (398 passed), and .ci/run was not.
 
 .. list-table::
    :header-rows: 1

@@ -185,7 +185,8 @@ def measure(job, out):
         elif job.bench == "startup":
             record["header"], record["netlist"] = circuit_hashes(case / "run.sp")
             vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (case / "run.sp").read_text())[1])
-            record["settle_us"] = startup.settle_time(case, vdd) * 1e6
+            settled, record["toggles"] = startup.measure(case, vdd)
+            record["settle_us"] = settled * 1e6
             record["late_changes"] = 0
         else:
             record |= printed(out, job)
@@ -281,12 +282,12 @@ def write_record(selected):
                      f"{record['toggles']:>7d} {record['supply'] * 1e6:>7.3f} {record['unit'] * 1e9:>7.2f} "
                      f"{record['late_changes']:>4d} {balance_columns(record)} {record['netlist']:>12}  {cost(record)}")
 
-    lines += ["", "## startup", f"{'run':<24} {'corner':<8} {'settle_us':>9} {'late':>4} {'netlist':>12}  cost"]
+    lines += ["", "## startup", f"{'run':<24} {'corner':<8} {'settle_us':>9} {'toggles':>7} {'late':>4} {'netlist':>12}  cost"]
     for record in records.values():
         if record["name"].startswith("startup"):
             lines.append(fail_line(record) if "failure" in record else
                          f"{record['name']:<24} {record['corner']:<8} {record['settle_us']:>9.3f} "
-                         f"{record['late_changes']:>4d} {record['netlist']:>12}  {cost(record)}")
+                         f"{record['toggles']:>7d} {record['late_changes']:>4d} {record['netlist']:>12}  {cost(record)}")
 
     lines += ["", "## trim", f"{'run':<24} {'corner':<8} {'untrim%':>8} {'code':>4} {'plain':>8} {'correct':>8} "
               f"{'mean':>8} {'offset%':>8} {'late':>4} {'balance':>8} {'bal_off%':>8} {'netlist':>12}  cost"]

@@ -40,9 +40,9 @@ XCintn vop inn cap_cmim w=82u l=82u $ 10 pF
 Vbrk_cm vctl_core vctl_cmfb dc 0 ac 0
 Iinj_cm 0 vctl_cmfb dc 0 ac 0
 
-* transconductor and ring as the integrator's load
+* transconductor and ring as the integrator's load, the ring held in its reset state
 Xgm vdd 0 vop von ictl vbn gm
-Xring vdd 0 ictl p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 ring
+Xring vdd 0 ictl dlo p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 ring
 
 * bench mixer
 * Ideal parts, because the mixer must vanish from the netlist at mixer = 0 and no kit device can open.

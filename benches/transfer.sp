@@ -102,7 +102,7 @@ Vur urd 0 0.35
 * marks, phases, integrator outputs, override and supply current for the post script
 .tran 0.5n {tstop} 0 {tmax}
 
-* start the ring from alternate levels rather than its balanced operating point
+* ring levels of its reset state, which its preset switches also hold
 .ic v(xdut.xring.s0)=0 v(xdut.xring.s1)={vdd} v(xdut.xring.s2)=0 v(xdut.xring.s3)={vdd} v(xdut.xring.s4)=0 v(xdut.xring.s5)={vdd} v(xdut.xring.s6)=0 v(xdut.xring.s7)={vdd} v(xdut.xring.s8)=0 v(xdut.xring.s9)={vdd} v(xdut.xring.s10)=0 v(xdut.xring.s11)={vdd} v(xdut.xring.s12)=0
 .save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10) v(xdut.p11) v(xdut.p12) v(xdut.vop) v(xdut.von) v(xdut.xread.override) i(vdd) v(cref) i(vur)
 .meas tran input_level param='level'

@@ -2,8 +2,8 @@
 
 * While rst_n is low, two switches short the integrator differentially, the virtual grounds to each
 * other and the outputs to each other. Each common mode stays with its own servo (vcmi at the
-* inputs, vcmo at the outputs), the integrator holds no charge, and the ring runs near its balanced
-* frequency, so at release the loop starts from its middle code rather than from a rail.
+* inputs, vcmo at the outputs) and the integrator holds no charge, so at release the loop starts from
+* its middle code rather than from a rail.
 .subckt integrator vdd vss inp inn vop von vcmo vbp vbpc vbn vbnc rst_n
 Xota vdd vss inp inn vop von vcmo vbp vbpc vbn vbnc ota
 XCp von inp cap_cmim w=82u l=82u $ 10 pF, sets 24.4 mV per code

@@ -33,6 +33,7 @@ LEVELS = [-0.4, 0.0, 0.4]
 AGREEMENT_LEVEL = 0.4
 FOLDER = ROOT / "build" / "verify"
 RECORD = ROOT / "runs" / "verify.txt"
+LATE_RELEASE = "2u"
 
 # step check: 10 settling samples and 12 measured, against a configuration run that measures 32
 STEP_SETTLE = 10
@@ -65,6 +66,8 @@ def jobs():
     listed += [Job(f"transfer_{corner}_{level:+.1f}", "transfer", corner, {"level": level})
                for corner in CORNERS for level in LEVELS if level > 0]
     listed += [Job(f"startup_{corner}", "startup", corner, {}) for corner in CORNERS]
+    # reset released 1 us after the end of the supply ramp, where the ring's bias has come up
+    listed += [Job(f"startup_late_{corner}", "startup", corner, {"release": LATE_RELEASE}) for corner in CORNERS]
     listed += [Job("step_tmax", "transfer", "tt", step | {"samples": STEP_SAMPLES, "tmax": STEP_TMAX})]
     listed += [Job(f"transfer_{corner}_{level:+.1f}", "transfer", corner, {"level": level})
                for level in sorted(LEVELS, reverse=True) if level <= 0 for corner in CORNERS]
@@ -282,11 +285,12 @@ def write_record(selected):
                      f"{record['toggles']:>7d} {record['supply'] * 1e6:>7.3f} {record['unit'] * 1e9:>7.2f} "
                      f"{record['late_changes']:>4d} {balance_columns(record)} {record['netlist']:>12}  {cost(record)}")
 
-    lines += ["", "## startup", f"{'run':<24} {'corner':<8} {'settle_us':>9} {'toggles':>7} {'late':>4} {'netlist':>12}  cost"]
+    lines += ["", "## startup", f"{'run':<24} {'corner':<8} {'release':>7} {'settle_us':>9} {'toggles':>7} {'late':>4} "
+              f"{'netlist':>12}  cost"]
     for record in records.values():
         if record["name"].startswith("startup"):
             lines.append(fail_line(record) if "failure" in record else
-                         f"{record['name']:<24} {record['corner']:<8} {record['settle_us']:>9.3f} "
+                         f"{record['name']:<24} {record['corner']:<8} {record.get('release', '1u'):>7} {record['settle_us']:>9.3f} "
                          f"{record['toggles']:>7d} {record['late_changes']:>4d} {record['netlist']:>12}  {cost(record)}")
 
     lines += ["", "## trim", f"{'run':<24} {'corner':<8} {'untrim%':>8} {'code':>4} {'plain':>8} {'correct':>8} "

@@ -112,8 +112,9 @@ def test_a_job_that_never_ran_is_recorded_so(tmp_path):
 def test_the_longest_runs_come_first():
     names = [job.name for job in verify.jobs()]
     assert names[:2] == ["step_reltol", "step_configuration"]
-    assert len(names) == len(set(names)) == 21
+    assert len(names) == len(set(names)) == 24
     assert "transfer_ss_cold_-0.4" in names
+    assert "startup_late_ff_hot" in names
 
 
 def test_a_run_that_ngspice_stopped_is_recorded_with_its_cause(tmp_path):

@@ -13,15 +13,15 @@ XMO nout nref vddm vddm sg13_lv_pmos w=16u l=2u ng=2
 Vsense nout ictl 0
 
 * ring under test
-Xdut vddr vss ictl p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 ring
+Xdut vddr vss ictl rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 ring
 
 * sample clock and reset through standard-cell buffers
 Vclk clksrc 0 pulse(0 {vdd} 100n 1n 1n 243.14n 488.28n)
 Rclk clksrc clkin 1k
-Xcb clkin clk vdd vss sg13g2_buf_4
+Xcb clk clkin vdd vss sg13g2_buf_4
 Vrst rstsrc 0 pwl(0 0 200n 0 201n {vdd})
 Rrst rstsrc rstin 1k
-Xrb rstin rst_n vdd vss sg13g2_buf_2
+Xrb rst_n rstin vdd vss sg13g2_buf_2
 
 * readout loads, one D pin per phase
 Xf0 q0 qn0 clk p0 rst_n vdd vss sg13g2_dfrbp_1
@@ -42,8 +42,6 @@ Xf12 q12 qn12 clk p12 rst_n vdd vss sg13g2_dfrbp_1
 Xe0 e0 en0 p0 en0 rst_n vdd vss sg13g2_dfrbp_1
 Xe1 e1 en1 p0 en1 rst_n vdd vss sg13g2_dfrbp_1
 
-* start the ring away from its metastable point
-.ic v(xdut.s0)=0
 
 .control
 let phases = 13

@@ -19,7 +19,7 @@ Rn vnsrc von 10k
 * gm into the ring
 Xgm vddg 0 vop von nout vbn gm
 Vsense nout ictl 0
-Xring vddr 0 ictl p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 ring
+Xring vddr 0 ictl rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 ring
 
 * flip-flop D inputs as gate loads
 XLn0 0 p0 0 0 sg13_lv_nmos w=0.42u l=0.13u
@@ -55,7 +55,8 @@ XLc1 vdd p0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 XLc2 0 p0 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLc3 vdd p0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 
-* start the ring away from its metastable point
-.ic v(xring.s0)=0
+* release the ring from its preset state
+Vrst rstsrc 0 pwl(0 0 20n 0 20.2n {vdd})
+Rrst rstsrc rst_n 1k
 
 .end

@@ -41,13 +41,14 @@ def spice_number(text):
 
 
 def deck_timing(body):
-    """(tclk, release) from the deck's .param line."""
+    """(tclk, release) from the deck's .param lines. A setting that signoff sim adds (--at) repeats a parameter, and
+    ngspice takes its last value."""
     values = {}
     for name in ("tclk", "release"):
         found = re.findall(rf"(?im)^\.param\b.*\b{name}=(\S+)", "\n".join(body))
-        if len(found) != 1:
-            raise CheckpointError(f"the deck sets {name} {len(found)} times, where once was expected")
-        values[name] = spice_number(found[0])
+        if not found:
+            raise CheckpointError(f"the deck does not set {name}")
+        values[name] = spice_number(found[-1])
     return values["tclk"], values["release"]
 
 

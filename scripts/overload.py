@@ -215,7 +215,7 @@ def measure(folder, vdd, raw_name="overload.raw"):
 # at the quiet instant of its last whole clock interval are the checkpoint, and the next piece starts from them with
 # the same options (scripts/checkpoint.py). The figures are measured on the pieces joined at the checkpoints.
 MOST_CUTS = 3
-RAW_NAMES = {"overload": "overload.raw", "transfer": "transfer.raw"}
+RAW_NAMES = {"overload": "overload.raw", "transfer": "transfer.raw", "startup": "startup.raw"}
 
 
 def stop_time(log):
@@ -308,21 +308,22 @@ def quiet_checkpoint(vectors, start, vdd, names, first_edge, tclk, back=0):
 def continuation_lines(lines, start, voltages, tclk, first_edge, settings):
     """The deck changed to go on from node voltages at an absolute time: supply and reference at their final values,
     reset released, the clock in the same phase, the input at its level at that time and the replica's charge
-    source off."""
+    source off. The start-up deck has neither an input source nor a replica."""
     lines = [line for line in lines if not line.lower().startswith(".ic ")]
     lines = checkpoint.replace_line(lines, "Vdd ", "Vdd vdd 0 {vdd}")
     lines = checkpoint.replace_line(lines, "Iref ", "Iref vdd iref 1u")
     # clock_source counts the phase from a rising edge at half a period
     lines = checkpoint.replace_line(lines, "Vclk ", checkpoint.clock_source(start - first_edge + tclk / 2, tclk))
     lines = checkpoint.replace_line(lines, "Vrst ", "Vrst rstsrc 0 {vdd}")
-    offset = "+offset/2" if "offset" in " ".join(line for line in lines if line.startswith("Iin ")) else ""
-    if settings.get("overdrive", 0) and start < settings["step_at"]:
-        lines = checkpoint.replace_line(lines, "Iin ", "Iin inn inp pwl(0 {(level+overdrive)*1.625u" + offset + "} "
-                                        "{step_at-segment_start} {(level+overdrive)*1.625u" + offset + "} "
-                                        "{step_at-segment_start+1n} {level*1.625u" + offset + "})")
-    else:
-        lines = checkpoint.replace_line(lines, "Iin ", "Iin inn inp {level*1.625u" + offset + "}")
-    lines = checkpoint.replace_line(lines, "Icref ", "Icref 0 cref 0")
+    if any(line.startswith("Iin ") for line in lines):
+        offset = "+offset/2" if "offset" in " ".join(line for line in lines if line.startswith("Iin ")) else ""
+        if settings.get("overdrive", 0) and start < settings["step_at"]:
+            lines = checkpoint.replace_line(lines, "Iin ", "Iin inn inp pwl(0 {(level+overdrive)*1.625u" + offset +
+                                            "} {step_at-segment_start} {(level+overdrive)*1.625u" + offset + "} "
+                                            "{step_at-segment_start+1n} {level*1.625u" + offset + "})")
+        else:
+            lines = checkpoint.replace_line(lines, "Iin ", "Iin inn inp {level*1.625u" + offset + "}")
+        lines = checkpoint.replace_line(lines, "Icref ", "Icref 0 cref 0")
     lines = checkpoint.replace_line(lines, ".tran ", ".tran 0.5n {tstop-segment_start} 0 {tmax}")
     names = sorted(voltages)
     ics = [".ic " + " ".join(f"v({name})={voltages[name]:.12e}" for name in names[first:first + 6])

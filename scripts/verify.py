@@ -171,7 +171,7 @@ def measure(job, out):
         case = case_folder(out, job.bench)
         stopped = re.search(r"(?m)^.*timestep too small.*$", (case / "run.log").read_text(errors="replace")
                             if (case / "run.log").exists() else "", re.IGNORECASE)
-        if stopped and job.bench != "transfer":
+        if stopped and job.bench not in ("transfer", "startup"):
             raise VerifyError(f"ngspice stopped: {stopped[0].strip()}")
         measured = overload.continued_case(job, out, case, stopped, record)
         if job.bench == "transfer":
@@ -188,7 +188,7 @@ def measure(job, out):
         elif job.bench == "startup":
             record["header"], record["netlist"] = circuit_hashes(case / "run.sp")
             vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (case / "run.sp").read_text())[1])
-            settled, record["toggles"] = startup.measure(case, vdd)
+            settled, record["toggles"] = startup.measure(measured, vdd)
             record["settle_us"] = settled * 1e6
             record["late_changes"] = 0
         else:
@@ -434,11 +434,11 @@ def main():
     if arguments.resume is None:
         print(f"verify: {len(chosen)} runs, {arguments.jobs} at a time", file=sys.stderr)
         run_jobs(chosen, arguments.jobs)
-        stopped = [job for job in chosen if job.bench == "transfer" and overload.stopped_run(job, FOLDER)]
+        stopped = [job for job in chosen if job.bench in ("transfer", "startup") and overload.stopped_run(job, FOLDER)]
     else:
         stopped = [job for job in selected if job.name in arguments.resume]
 
-    # continue the stopped transfer runs from checkpoints, side by side
+    # continue the stopped transfer and start-up runs from checkpoints, side by side
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         for job, result in zip(stopped, pool.map(lambda job: overload.resume_logged(job, FOLDER), stopped)):
             print(f"verify: {job.name}: {result}", file=sys.stderr)

@@ -60,6 +60,13 @@ def test_the_deck_timing_and_the_edges():
     assert checkpoint.segment_stop(8, tclk, release) == pytest.approx(11.22 * PERIOD)
 
 
+def test_a_setting_added_after_the_deck_wins():
+    body = modulator.deck_body("benches/startup.sp") + [".param vdd=1.2", ".param release=2u"]
+    assert checkpoint.deck_timing(body)[1] == pytest.approx(2e-6)
+    with pytest.raises(checkpoint.CheckpointError):
+        checkpoint.deck_timing([line for line in body if "release=" not in line])
+
+
 def test_the_continuation_changes_the_sources_and_the_initial_state():
     body = modulator.deck_body("benches/transfer.sp")
     lines = checkpoint.continuation_body(body, 10.3 * PERIOD, {"xdut.vop": 0.61, "inp": 0.35}, PERIOD)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import codes
+import modulator
 import overload
 import rawfile
 from test_transfer import LAUNCHES, PERIOD, RELEASE, SETTLE, VDD, repeat, synthetic_run
@@ -174,6 +175,14 @@ def test_a_continuation_of_the_transfer_deck_keeps_its_bench_offset():
     lines = overload.continuation_lines(lines, 3.0e-6, {"a": 0.5}, PERIOD, RELEASE + PERIOD / 2,
                                         {"step_at": 0.0})
     assert "Iin inn inp {level*1.625u+offset/2}" in lines
+
+
+def test_a_continuation_of_the_startup_deck_holds_the_supply_and_releases_reset():
+    lines = modulator.deck_body("benches/startup.sp")
+    lines = overload.continuation_lines(lines, 4.0e-6, {"a": 0.5}, PERIOD, RELEASE + PERIOD / 2, {})
+    assert "Vdd vdd 0 {vdd}" in lines and "Iref vdd iref 1u" in lines and "Vrst rstsrc 0 {vdd}" in lines
+    assert ".tran 0.5n {tstop-segment_start} 0 {tmax}" in lines and ".ic v(a)=5.000000000000e-01" in lines
+    assert not any(line.startswith(("Iin ", "Icref ")) for line in lines)
 
 
 def test_the_checkpoint_is_the_quiet_instant_of_the_last_whole_interval(tmp_path):

@@ -228,7 +228,7 @@ Results
      - 0.6984
    * - gm_ring
      - f_balanced
-     - 6.41e+05
+     - 6.393e+05
      - 5.454e+05
      - 7.368e+05
      - 6.775e+05
@@ -301,4 +301,9 @@ Integrator lag, has the other corners. The other three crossings of this bench w
 
 The bias_dc, ota_dc, icm_dc, gm_dc, dac_dc and trim_dc rows are from the make crossings run of 14:48 to 14:51 UTC on
 2026-12-24 (runs/crossings/BENCH.txt), and the ring_tune and gm_ring rows from the one of 18:55 to 19:25 UTC on the
-same day, which gave the figures of the earlier ring_tune and gm_ring runs again. All are of the present circuit.
+same day, which gave the figures of the earlier ring_tune and gm_ring runs again. The ring_tune and gm_ring rows are
+of the ring before it took rst_n, and they have not been run again at the crossings. In those ring_tune runs the
+bench's clock and reset buffers were connected output first, so its flip-flops loaded the phases but were never
+clocked (doc/failures.rst, Several wavefronts after power-up). At tt the present ring gives 639 kHz at
+balance and a loop coefficient of 0.78 in gm_ring, against 641 kHz and 0.78 before. The rows of the other benches
+are of the present circuit, whose change touches only the ring.

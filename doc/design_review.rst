@@ -198,8 +198,7 @@ plan must answer. The fix is part of the design, and the last column names the r
        after release at +0.4 FS).
      - serious
      - While rst_n is low, switches short the virtual grounds to each other and the integrator outputs to each
-       other. Each common mode stays with its own servo, the ring runs near its balanced frequency, and the loop
-       starts from its middle code at release.
+       other. Each common mode stays with its own servo, and the loop starts from its middle code at release.
      - startup row at every corner (``make verify`` outside CI)
    * - 25
      - Common modes after power-up. The DAC sources come up before the sink gate, the input servo can move the
@@ -347,3 +346,9 @@ plan must answer. The fix is part of the design, and the last column names the r
      - The README keeps what the IP is, its diagram, the results table, ports and use; the run narrative moves
        to doc/verification.rst.
      - README (170 lines); doc/verification.rst
+   * - 44
+     - Power-up launched several ring wavefronts. Every stage rested alike without starving current, and phases
+       toggled twice in a sample at every corner.
+     - serious
+     - Reset presets alternate stage levels, so one wavefront leaves stage 0.
+     - startup_single_toggle

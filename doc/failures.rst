@@ -72,6 +72,14 @@ With the ring loaded on gm, gmin and source stepping failed at tt with the mixer
 itl1 = 1000 and node sets on the integrator. A 100 MOhm leak in place of 10 MOhm made the operating point fail
 again at tt, so the leak stays at 10 MOhm.
 
+The bench holds the ring in its reset state, which only loads ictl here. At ss_cold source stepping then fails in
+every operating point of both mixer cases, and ngspice falls back to its transient operating point (the CI run of
+revision fca38d9); tt and ff_hot converge by source stepping. The margins at ss_cold lie within 0.1 degree of those
+of the previous ring, whose operating point converged by source stepping, except the input common-mode loop with the
+input open (114.6 against 116.4 degrees). With the ring free instead, source stepping converged at ss_cold but failed
+once in each mixer case at ff_hot, and node sets on the stage outputs did not help either way (block runs of loops,
+schematic). The bench keeps the reset state.
+
 ngspice runs a batch deck twice
 -------------------------------
 In batch mode ngspice runs the analysis of a deck whose .control section calls run, and then runs the deck's
@@ -87,9 +95,9 @@ showed two mechanisms, both around the ring.
 At the corner models the ring is exactly symmetric, and its operating point is the state in which every stage
 sits at the same voltage. During reset the starved ring holds that state, and when ictl rose after reset all 13
 phase taps crossed their thresholds together. ngspice stopped there for every method tried (gear, trapezoidal,
-gear of first order with a looser tolerance) and every maximum step from 0.5 to 32 ns. The decks now start the
-ring from alternate levels (.ic on the stage outputs), and stage 0 carries a 10% larger load, so that a supply
-ramp cannot leave the ring balanced either.
+gear of first order with a looser tolerance) and every maximum step from 0.5 to 32 ns. Reset now holds the stage
+outputs at alternate levels (below, Several wavefronts after power-up), so the ring has no balanced state to rest
+in while rst_n is low.
 
 In normal operation the transient stopped while one phase tap was switching. The taps' weak inverters were at
 the minimum width of 0.15 um (L = 4 um), and the second inverter's output dwelt at mid-rail on the flip-flop's
@@ -196,13 +204,14 @@ Reset holds every mark high, so with nothing else the integrator winds to its ra
 stops. In a transfer run at tt and zero input (signoff sim, CI configuration) vop was at 39 mV and von at 1.198 V
 at release, the ring did not move for the first 4 us after release while the integrator slewed back at about
 0.2 V/us, and both common-mode loops were driven to their limits meanwhile. The integrator now has reset switches:
-while rst_n is low an NMOS shorts inp to inn and a transmission gate shorts vop to von. The ring then runs near its
-balanced frequency through reset, and at release the loop starts from its middle code. In the same run at +0.4 FS
-the codes after release were 6 (the hold flip-flops start at zero), 9, 9, 11 and then near the expected 9.1.
+while rst_n is low an NMOS shorts inp to inn and a transmission gate shorts vop to von, and at release the loop
+starts from its middle code. In the same run at +0.4 FS the codes after release were 6 (the hold flip-flops start
+at zero), 9, 9, 11 and then near the expected 9.1.
 
-Each time point is dearer with the ring running through reset. A whole-modulator run now costs about 180 CPU-s for
-each simulated microsecond (the start-up runs at ss_cold and ff_hot, 41 and 43 CPU minutes for 14 us, with the
-machine shared), against about 93 CPU-s when the ring stood still for the first microseconds. A profile of the
+Each time point was dearer with the ring running through reset, as it did until the ring took rst_n. A
+whole-modulator run then cost about 180 CPU-s for each simulated microsecond (the start-up runs at ss_cold and
+ff_hot, 41 and 43 CPU minutes for 14 us, with the machine shared), against about 93 CPU-s when the ring stood still
+for the first microseconds. A profile of the
 same deck at tt showed where the time points go: about 150 for each clock edge (the clock buffer and 32
 flip-flops switch in sequence), about 60 for each phase tap edge and about 800 a microsecond between events,
 at five Newton iterations a point and 11 ms an iteration.
@@ -413,3 +422,38 @@ Not mended here, since no circuit may change while the records of this netlist a
 the OTA offset sigma to 0.2 mV or less with a larger input pair and sink area (0.184% FS at 3 sigma), let the
 search's last comparison sum 512 codes to halve the current that one count stands for, or show a smaller drift term
 than the 0.15% FS of the budget. It stays in signoff/pending as offset_budget.
+
+Several wavefronts after power-up
+---------------------------------
+Through the supply ramp the ring had no starving current, because the bias block's reference comes up only after
+the ramp, and every stage output rested in the same state. When ictl rose, the stages switched nearly together and
+launched several wavefronts, which merged over the next tenths of a microsecond, and a phase between two of them
+toggled at several times the ring's frequency. In the power-up runs of make verify on netlist 655ccdd044e7 (DAC array
+extracted, reset released at the end of the 1 us ramp, phases read every 5 ns) all 13 phases stood alike until
+1.84 us at tt, 1.98 us at ss_cold and 1.82 us at ff_hot, and the ring ran with one wavefront only from 2.07, 2.00 and
+2.30 us. Each run read two toggles of a phase in the
+sample from 1.733 to 2.221 us: p1, p3 and p12 at tt, p1, p3, p5, p10 and p12 at ss_cold (p10 at 1.978 and
+1.987 us), and p4, p6, p8, p10 and p12 at ff_hot. The loop still settled in 6.0, 9.4 and 5.0 us. The override
+watches p0 alone and did not flag these samples, the 10% larger load that stage 0 then carried only broke the
+balanced state of the DC operating point, and the transfer runs missed the fault because they start from an
+operating point with the supply on. The start-up bench saved no phases until then.
+
+Each stage now has a small NMOS to vss and a small PMOS to vdd on its output. While rst_n is low the NMOS holds the
+even outputs low and the PMOS the odd ones high, the other device of each stage held off so that every stage sees
+the same load. Every stage then agrees with its input except stage 0, so at release exactly one wavefront leaves
+stage 0, at whatever time the ring's current comes up, and stage 0 no longer needs its extra load. In the power-up
+runs of make verify on netlist 2cea16ba6e14 the ring runs with one wavefront from the end of the ramp on and reads
+one toggle at most in every sample at every corner, with reset released at the end of the ramp or 1 us later.
+
+The loop now settles later after power-up: at 8.93, 9.91 and 8.93 us at tt, ss_cold and ff_hot, against 6.01,
+9.42 and 5.03 us before, with reset released at the end of the ramp. The first sample after release reads the
+preset's 7 marks where the phases that all stood alike gave 13, and the second reads 0 while the ring waits for
+its current (its first phase edge comes at 1.91, 2.00 and 1.73 us). The input common mode then swings 253 to
+367 mV above vcmi, and the code rings for about ten samples before its 8-sample mean stays near 6.5. Released 1 us
+after the ramp, with the ring running at once, the loop settles at 9.45, 9.93 and 6.03 us from power-up. The
+start-up row still holds at every corner, with 0.09 us to spare at ss_cold, and signoff/pending keeps that margin
+open (startup_margin).
+
+The ring_tune bench drove its flip-flops' clock and reset through standard-cell buffers connected output first, so
+its clock and reset pins floated. It showed once the ring took rst_n from the same buffer, since the ring then stayed
+in its preset state. The buffers now take the source on A.

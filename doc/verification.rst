@@ -12,12 +12,13 @@ Whole-modulator runs
 ngspice with the kit's OSDI PSP gives valid whole-modulator runs only with first-order gear and reltol = 1e-4, the
 configuration's option set. Second-order gear stops with "timestep too small" after a NaN in PSP or flips flip-flop
 states in mid-period, and every looser first-order set stopped on a NaN at some corner (doc/failures.rst). On the
-present circuit a run costs 300 to 450 CPU-s for each simulated microsecond, the most at the highest codes. A
-transfer run is 1 us of reset, 10 samples of lock and settling guard, 8 measured and 0.3 of a period after the
-window, 10.16 us in all; make verify's runs, made with three spare periods (11.25 us), took 56 to 85 CPU-minutes,
-and a start-up run (14 us) 74 to 77. CI runs one of them to completion, the transfer run at tt and zero input,
-which gives supply_current and shows the whole circuit working. Every other whole-modulator run in CI stops after 300 time points (about 70 CPU-s,
-0.140 to 0.153 us into the 1 us reset for transfer, 0.86 to 1.04 us into the supply ramp for start-up), fails its
+present circuit a run costs 300 to 450 CPU-s for each simulated microsecond after reset release, the most at the
+highest codes, and less while the ring is held in reset. A transfer run is 1 us of reset, 10 samples of lock and
+settling guard, 8 measured and 0.3 of a period after the window, 10.16 us in all; make verify's +0.4 FS runs of the
+present circuit took 3,628 to 3,825 CPU-s, and a start-up run (14 us) 3,888 to 3,952 CPU-s when it did not stop.
+CI runs one of them to completion, the transfer run at tt and zero input, which gives supply_current and shows the
+whole circuit working. Every other whole-modulator run in CI stops after 300 time points (0.488 us into the 1 us
+reset for transfer, 0.67 to 1.06 us after power-up for start-up), fails its
 measurement with that reason, and stands in signoff/pending.
 
 make verify
@@ -36,12 +37,13 @@ times a run. The record names each piece with where it began, and the figures ar
 their checkpoints. ``make verify ARGS="--only NAME"`` runs some of the runs and keeps the other rows of the record as
 they were, each marked with the date of the record that measured it.
 
-The runs of the present circuit (runs/verify.txt): all but one were made seven or eight at a time on the 8-core
-machine, which the CI run of revision 6b190f4 shared for 104 minutes, the longest the reltol/10 step-check run at
-15,734 CPU-s and 16,492 s wall. The ss_cold -0.4 FS run stopped on a NaN at 9.9250 us (node iref), as the first run
-of it had, and a retry with a 7.9 ns step had stopped at 4.1646 us. It went on from the checkpoint at 9.5913 us, and
-its run, its rerun with every node saved and the piece after the checkpoint took 4,047 CPU-s in all. The record
-holds 98,521 CPU-s.
+The runs of the present circuit (runs/verify.txt, netlist 2cea16ba6e14) were made eight at a time on the 8-core
+machine, which two CI runs shared for most of their time. The start-up run at ss_cold stopped on a NaN at
+3.9919 us (node iref) and went on from the checkpoint at 3.2847 us; its run, its rerun with every node saved and
+the piece after the checkpoint took 5,178 CPU-s in all. The transfer run at ss_cold and zero input stopped on a NaN
+at 1.0479 us (node iref), 48 ns after release and before any whole clock interval, where no checkpoint can be
+taken. The other zero-input and -0.4 FS transfer runs, the trim runs and the step check have not yet finished on
+the present circuit, and the record keeps their rows of netlist 655ccdd044e7, which are void.
 
 .. list-table::
    :header-rows: 1
@@ -60,190 +62,100 @@ holds 98,521 CPU-s.
      - CPU-s
    * - transfer +0.4 FS
      - tt
-     - 9.0000
-     - +0.0932
-     - 9.0932
-     - 0.105% FS
+     - 9.2500
+     - -0.1572
+     - 9.0928
+     - 0.112% FS
      - 9.0929
      - 1
-     - 37.34 uA
+     - 37.36 uA
      - 250.64 nA
      - 0
-     - 4,870
+     - 3,628
    * - transfer +0.4 FS
      - ss_cold
      - 9.0000
-     - +0.1020
-     - 9.1020
-     - 0.031% FS
+     - +0.1019
+     - 9.1019
+     - 0.029% FS
      - 9.1019
      - 1
-     - 35.18 uA
+     - 35.17 uA
      - 249.79 nA
      - 0
-     - 5,104
+     - 3,825
    * - transfer +0.4 FS
      - ff_hot
      - 9.1250
      - -0.0490
      - 9.0760
      - 0.369% FS
-     - 9.0761
+     - 9.0762
      - 1
-     - 42.43 uA
+     - 42.44 uA
      - 252.25 nA
      - 0
-     - 4,882
-   * - transfer +0.0 FS
-     - tt
-     - 6.5000
-     - +0.0002
-     - 6.5002
-     - 0.003% FS
-     - 6.5001
-     - 1
-     - 36.09 uA
-     - 250.64 nA
-     - 0
-     - 3,886
-   * - transfer +0.0 FS
-     - ss_cold
-     - 6.5000
-     - -0.0002
-     - 6.4998
-     - 0.002% FS
-     - 6.5001
-     - 1
-     - 34.22 uA
-     - 249.79 nA
-     - 0
-     - 4,276
-   * - transfer +0.0 FS
-     - ff_hot
-     - 6.3750
-     - +0.1251
-     - 6.5001
-     - 0.002% FS
-     - 6.5001
-     - 1
-     - 40.64 uA
-     - 252.25 nA
-     - 0
-     - 3,941
-   * - transfer -0.4 FS
-     - tt
-     - 4.0000
-     - -0.0925
-     - 3.9075
-     - 0.115% FS
-     - 3.9076
-     - 1
-     - 33.97 uA
-     - 250.64 nA
-     - 0
-     - 3,397
-   * - transfer -0.4 FS, continued once
-     - ss_cold
-     - 3.8750
-     - +0.0238
-     - 3.8988
-     - 0.019% FS
-     - 3.8988
-     - 1
-     - 32.46 uA
-     - 249.79 nA
-     - 0
-     - 4,047
-   * - transfer -0.4 FS
-     - ff_hot
-     - 3.8750
-     - +0.0493
-     - 3.9243
-     - 0.373% FS
-     - 3.9244
-     - 1
-     - 37.82 uA
-     - 252.25 nA
-     - 0
-     - 3,382
+     - 3,646
+
+The start-up runs power the modulator up over 1 us and release reset at the end of the ramp, or 1 us later in the
+runs named late. The settling instant is counted from the start of the ramp.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Corner
-     - Result
-     - Late changes
+     - Reset released
+     - Settled
+     - Toggles
      - CPU-s
-   * - step_reltol
+   * - startup_tt
      - tt
-     - corrected mean 9.0926 over 12 samples (plain 9.2500), balance code 9.0929, mean vop - von 21.740 mV
-     - 0
-     - 15,734
-   * - step_configuration
-     - tt
-     - corrected mean 9.0930 over 12 samples (9.0932 over 8, 9.0930 over 32), balance code 9.0929
-     - 0
-     - 9,778
-   * - step_tmax
-     - tt
-     - corrected mean 9.0931 over 12 samples, balance code 9.0930
-     - 0
-     - 5,571
-   * - startup
-     - tt
-     - settled at 6.00 us
-     - 0
-     - 4,633
-   * - startup
+     - 1u
+     - 8.93 us
+     - 1
+     - 3,909
+   * - startup_ss_cold
      - ss_cold
-     - settled at 9.42 us
-     - 0
-     - 4,586
-   * - startup
+     - 1u
+     - 9.91 us
+     - 1
+     - 5,178 (continued)
+   * - startup_ff_hot
      - ff_hot
-     - settled at 5.03 us
-     - 0
-     - 4,449
-   * - trim
+     - 1u
+     - 8.93 us
+     - 1
+     - 3,952
+   * - startup_late_tt
      - tt
-     - untrimmed +0.000% FS, code -8, corrected mean 6.4935 (-0.100% FS)
-     - 0
-     - 4,877
-   * - trim
+     - 2u
+     - 9.45 us
+     - 1
+     - 3,899
+   * - startup_late_ss_cold
      - ss_cold
-     - untrimmed +0.000% FS, code +7, corrected mean 6.5044 (+0.067% FS)
-     - 0
-     - 4,984
-   * - trim
+     - 2u
+     - 9.93 us
+     - 1
+     - 3,888
+   * - startup_late_ff_hot
      - ff_hot
-     - untrimmed +0.000% FS, code -6, corrected mean 6.4974 (-0.040% FS)
-     - 0
-     - 4,772
-   * - model
-     - tt
-     - SNDR 60.2 dB, +0.4 FS mean 9.0930, agreement 0.003% FS
-     - 
-     - 472
-   * - model
-     - ss_cold
-     - SNDR 61.2 dB, +0.4 FS mean 9.1023, agreement 0.004% FS
-     - 
-     - 496
-   * - model
-     - ff_hot
-     - SNDR 59.7 dB, +0.4 FS mean 9.0762, agreement 0.003% FS
-     - 
-     - 384
+     - 2u
+     - 6.03 us
+     - 1
+     - 3,891
 
-The model runs are of the present model bench; the others were made before the model's ring measurement and the
-transfer deck's end changed (neither touches the circuit or the measured window).
+The model runs (CI's model bench, run by make verify with the same block benches) give an SNDR of 61.3, 60.8 and
+59.9 dB and +0.4 FS means of 9.0930, 9.1023 and 9.0762 at tt, ss_cold and ff_hot, 0.004, 0.006 and 0.003% FS from
+the +0.4 FS transfer runs above (496, 532 and 411 CPU-s).
 
 Step check
 ~~~~~~~~~~
 
-The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to 4
-ns) and one whose reltol is divided by 10, over 12 samples after 10. The run with the halved step matched the
+The step check has not yet been made on the present circuit. On netlist 655ccdd044e7 it compared the
+configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to 4 ns) and one whose reltol is
+divided by 10, over 12 samples after 10. The run with the halved step matched the
 configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
 16.731 mV in both, and corrected means of 9.0931 and 9.0930. The run with reltol divided by 10 fails the check:
 it has no late change, toggles 1 and 1 and a supply of 37.315 against 37.280 uA, but its mean vop - von over the
@@ -396,26 +308,26 @@ the model bench (CI, with the DAC array extracted).
      - Loop coefficient, model
      - SNDR, model
    * - tt
-     - 641 kHz
-     - 1.38 MHz
+     - 639 kHz
+     - 1.37 MHz
      - 0.78
      - 0.77
-     - 60.2 dB
+     - 61.3 dB
    * - ss_cold
-     - 686 kHz
+     - 684 kHz
      - 1.47 MHz
      - 0.88
      - 0.80
-     - 61.2 dB
+     - 60.8 dB
    * - ff_hot
-     - 585 kHz
-     - 1.23 MHz
+     - 584 kHz
+     - 1.22 MHz
      - 0.67
      - 0.73
-     - 59.7 dB
+     - 59.9 dB
 
-At the ends of the unit-current adjustment the model gives 61.9, 59.9 and 59.7 dB (u = -8) and 61.7, 61.2 and
-61.5 dB (u = +7) at tt, ss_cold and ff_hot (CI). A single 16,384-sample tone run of the model moves by about 1 dB
+At the ends of the unit-current adjustment the model gives 61.5, 60.3 and 59.0 dB (u = -8) and 61.7, 61.5 and
+60.9 dB (u = +7) at tt, ss_cold and ff_hot (CI). A single 16,384-sample tone run of the model moves by about 1 dB
 with changes as small as 6e-5 in the ring frequencies (doc/failures.rst, Trim bench time-out in CI).
 
 Linearity
@@ -456,6 +368,10 @@ Continuation check (runs/linearity.txt): the first 16 samples of the -0.4 FS lev
 of all 16 samples are identical. The check's raw files stay in the build folder of the run that made it, so the
 report carries its line over from the report before while the netlist is the same, and make linearity runs the
 check again only when no report of the present netlist holds it.
+
+The results below are of netlist 655ccdd044e7, the circuit before the ring took rst_n. The present circuit
+(netlist 2cea16ba6e14) voids them, and make linearity has not yet run to completion on it, so the linearity row has
+no figure of the present circuit.
 
 Results (runs/linearity.txt, netlist 655ccdd044e7, schematic with the DAC array extracted, all five levels run to
 completion, each in 18 segments continued from checkpoints):
@@ -547,7 +463,8 @@ of 6.7, 7.5 and 5.9 nA and lies between -13.5 and +17.1 nA in all 90 samples, we
 doc/mismatch.rst has the tables. Through the whole modulator at tt (DAC array extracted), five fixed-seed mismatch
 samples, each trimmed with the code that the model's search finds for its own untrimmed offset (+4.0, -0.3, +6.2,
 -9.1 and +2.5 nA, codes -1, 0, -1, +2 and 0), read trimmed offsets of -0.029, +0.077, +0.008, +0.128 and
-+0.028% FS, all within 0.5% FS (make mismatch, runs/mismatch_trimmed.txt, netlist 655ccdd044e7, 24,941 CPU-s).
++0.028% FS, all within 0.5% FS (make mismatch, runs/mismatch_trimmed.txt, netlist 655ccdd044e7, 24,941 CPU-s). These
+five runs are of the circuit before the ring took rst_n and have not been run again on the present netlist.
 
 Overload
 --------
@@ -558,7 +475,8 @@ end of both runs (18 and 31 samples) while vop - von unwound by 16.4 mV a sample
 unit-current ends at ff_hot read 6.5001 (u = -8) and 6.4999 (u = +7) at zero input. At ss_cold the power-up run
 finished after two continuations from checkpoints and ended the same way (override from sample 11 to the end,
 unwinding 12.7 mV a sample, 15,239 CPU-s); the step run there stopped on NaNs three times and has no record.
-doc/datasheet.md, Input range and overload, has the table; doc/failures.rst the cause.
+doc/datasheet.md, Input range and overload, has the table; doc/failures.rst the cause. These runs are of the
+circuit before the ring took rst_n and have not been run again on the present netlist (2cea16ba6e14).
 
 Benches
 -------
@@ -592,8 +510,8 @@ Benches
      - pm_differential, pm_common_mode, pm_input_cm
    * - startup
      - deck benches/startup.sp, post scripts/startup.py
-     - settle_us
-     - startup
+     - settle_us, toggles_max
+     - startup, startup_single_toggle
    * - trim
      - command scripts/trim.py
      - untrimmed_pct, trim_code, code_plain, code_correction, offset_pct
@@ -629,8 +547,8 @@ bias, averaged over the window (both cancel out of the correction, and a replica
 run). It refuses the run when the correction exceeds 2 codes (0.5 in the trim bench), when the steps of vop - von do
 not fit the shares, when the override is set in the window or the 8 samples before it, when the loop has not
 settled, when any mark or the override changes more than 5 ns after a clock edge, or when the time-point budget
-ended the run. The start-up bench refuses late changes the same way. Toggles are counted from reset
-release. The trim bench adds a known offset current at the input (+37 nA at tt, -33 nA at ss_cold, +29 nA at
+ended the run. The start-up bench refuses late changes the same way. Toggles are counted on p0..p12 in every
+sample from reset release, in the transfer runs and in the power-up run alike. The trim bench adds a known offset current at the input (+37 nA at tt, -33 nA at ss_cold, +29 nA at
 ff_hot), so that a reversed or dead trim would show.
 
 Planted faults
@@ -656,15 +574,15 @@ CPU budget of CI
 ----------------
 
 CI finishes one whole-modulator run, the transfer run at tt and zero input, and stops every other one after 300
-time points at about 70 CPU-s each. The rest of its time goes to the model's block runs (the model bench at three
+time points. The rest of its time goes to the model's block runs (the model bench at three
 corners, the trim bench's extraction at three corners, and the gm fault's model bench at three corners), the loops
 bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and its flow, and the DAC
 array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
-The CI run recorded here is .ci/run on a clean clone of revision a79029f, with an empty HOME, no ../shared beside it
-and CI=true, on the 8-core machine with nothing else running. The commits after it changed this section and moved
-the measurement of a continued run in scripts/verify.py and scripts/overload.py into one function, which CI reaches
-only through the unit tests; those were run again after that change (398 passed), and .ci/run was not.
+The CI run recorded here is .ci/run on a clean clone of revision 40f096e, with an empty HOME, no ../shared beside it
+and CI=true, on the 8-core machine while seven to nine make verify runs, the five make linearity levels and block
+runs shared it. Its CPU time was not measured. The commits after it changed documents, records and
+signoff/pending only.
 
 .. list-table::
    :header-rows: 1
@@ -672,27 +590,26 @@ only through the unit tests; those were run again after that change (398 passed)
    * - Part
      - Time
    * - whole run
-     - 2,676 s wall (44.6 minutes), 6,863 CPU-s (6,813 user, 50 system)
+     - 3,976 s wall (66.3 minutes), exit 0
    * - pytest
-     - 398 passed in 73 s
+     - 405 passed in 99 s
    * - signoff/dac.toml
-     - SIGNOFF PASS, under a minute
+     - SIGNOFF PASS
    * - signoff/madder.toml rows
-     - 2,466 s, 11 of 17 items met, every failing item on the pending list
+     - 3,245 s, 11 of 18 items met, every failing item on the pending list
    * - the transfer run at tt and zero input
-     - 2,464 s wall, code mean 6.5002, supply 36.09 uA, one toggle at most, no late change
+     - code mean 6.5002, supply 36.07 uA, one toggle at most, no late change
    * - signoff/madder.toml faults
-     - 202 s, 3 of 3 caught
+     - 720 s, 3 of 3 caught
    * - verdict
      - SIGNOFF OPEN
 
-The run of 47af63d, with the readout_dig block run at tt beside it, took 2,871 s wall and 7,046 CPU-s.
-The run of e2601dc, on the same circuit and CI with make crossings, make verify and block runs beside it, took
-3,141 s wall and 7,142 CPU-s. The run of 7877b27 on the same circuit with nothing else running took 3,598 s wall and 11,378 CPU-s, 1 s
-inside the hour that the CI of the 8-core machine is held to; the machine of that run was slower, and its transfer
-run alone took 3,261 s. The run of 670e6f8, with the five make linearity runs beside it, took 2,982 s wall and 6,748
-CPU-s, 2,703 s of them the transfer run at tt and zero input.
+The run of fca38d9, the same circuit and benches with the earlier scripts, took 5,533 s wall and 10,398 CPU-s
+(10,330 user, 68 system) with the same runs beside it, and its unit tests and both configurations ended with status 0. On a 2-core machine those 10,398 CPU-s come to
+about 87 minutes, inside the 120-minute limit. On the previous circuit, CI took 2,676 s wall and 6,863 CPU-s with
+nothing else running (revision a79029f).
 
 The one finished transfer run sets the length of CI: the rows take as long as it does, and the faults follow. On a
-2-core machine the 6,748 to 11,378 CPU-s of the five recorded runs come to 56 to 95 minutes if both cores are kept
-busy, inside the 120-minute limit, and the transfer run needs one of the two cores for its 41 to 54 minutes.
+2-core machine the 6,748 to 11,378 CPU-s that CI has taken on this and the previous circuit come to 56 to 95
+minutes if both cores are kept busy, inside the 120-minute limit, and the transfer run needs one of the two cores
+for its 41 to 54 minutes.

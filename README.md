@@ -27,9 +27,10 @@ phases rotate around the ring, the DAC cells rotate too, which gives data-weight
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make test` on this revision ends in SIGNOFF
 OPEN: every row that fails is listed in signoff/pending, and nothing is signed off. "CI" in the table is the run of
-.ci/run on a clean clone described in doc/verification.rst, CPU budget of CI. "make verify" is runs/verify.txt, whose runs all read the
-netlist with hash 655ccdd044e7 (the present circuit, with the DAC array extracted and every other block schematic);
-its figures are measured from each run's raw file by the present post scripts.
+.ci/run on a clean clone described in doc/verification.rst, CPU budget of CI. "make verify" is runs/verify.txt; a
+figure is taken from it only where its run read netlist 2cea16ba6e14, the present circuit with the DAC array
+extracted and every other block schematic. Its rows of netlist 655ccdd044e7, the circuit before the ring took
+rst_n, are void, and the runs that have not yet been made on the present circuit are named below.
 
 | Row | Limit | Worst | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|
@@ -38,25 +39,26 @@ its figures are measured from each run's raw file by the present post scripts.
 | pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | CI | met |
 | pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | CI | met |
 | pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | CI | met |
-| transfer | at most 2% FS | 0.37% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 at each corner; -0.4 FS: 0.12 tt, 0.02 ss_cold, continued once from a checkpoint after a NaN stop) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
-| single_toggle | at most 1 | 1 | every transfer run (nine of nine) | extracted array | make verify; CI at tt and zero input | open: tool |
-| supply_current | at most 50 uA | 36.09 uA | tt, zero input | extracted array | CI (and make verify, 36.09 uA) | met |
-| linearity | at most 1% FS | 0.0012% FS (inl_pct, the largest distance of the five corrected means from their straight line; 3.9076, 5.2038, 6.5002, 7.7965 and 9.0929 at -0.4, -0.2, 0, +0.2 and +0.4 FS) | tt | extracted array | make linearity (runs/linearity.txt, netlist 655ccdd044e7), all five levels run to completion in segments | open: tool (met outside CI; in CI each level stops after 300 time points) |
-| startup | at most 10 us | 9.42 us | ss_cold (6.01 tt, 5.03 ff_hot) | extracted array | make verify | open: tool |
-| offset_trimmed | within 0.5% FS | -0.100% FS, trim code -8 against the +37 nA bench offset | tt (+0.067% ss_cold with code +7, -0.040% ff_hot with code -6) | extracted array | make verify | open: tool |
-| offset_untrimmed (reported) | none | 0.000% FS at each corner (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
-| sndr | at least 48 dB | 59.7 dB | ff_hot (60.2 tt, 61.2 ss_cold) | model | CI | met |
-| sndr_stretch | at least 54 dB | 59.7 dB | ff_hot | model | CI | met (stretch) |
-| model_agreement | at most 1% FS | 0.004% FS | ss_cold (0.003 tt, 0.003 ff_hot), model against the +0.4 FS transfer run of the same corner | model, extracted array | make verify | open: tool |
+| transfer | at most 2% FS | 0.37% FS | ff_hot, +0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot); the zero-input and -0.4 FS runs of the present circuit have not yet finished, and at ss_cold and zero input the run stopped on a NaN 48 ns after release, before any checkpoint | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
+| single_toggle | at most 1 | 1 | the three +0.4 FS transfer runs and CI's tt zero-input run; the other six not yet run on the present circuit | extracted array | make verify; CI at tt and zero input | open: tool |
+| supply_current | at most 50 uA | 36.07 uA | tt, zero input | extracted array | CI | met |
+| linearity | at most 1% FS | none on the present circuit (0.0012% FS on netlist 655ccdd044e7, void) | tt | extracted array | make linearity, not yet run to completion on the present circuit | open: tool (in CI each level stops after 300 time points) |
+| startup | at most 10 us | 9.91 us | ss_cold, continued once from a checkpoint after a NaN stop (8.93 tt, 8.93 ff_hot); 9.45, 9.93 and 6.03 us with reset released 1 us after the ramp | extracted array | make verify | open: tool |
+| startup_single_toggle | at most 1 | 1 | every corner, reset released at the end of the supply ramp and 1 us later | extracted array | make verify | open: tool (CI's start-up run stops 0.67 to 1.06 us after power-up) |
+| offset_trimmed | within 0.5% FS | none on the present circuit (-0.100% FS at tt on netlist 655ccdd044e7, void) | | extracted array | make verify, not yet run on the present circuit | open: tool |
+| offset_untrimmed (reported) | none | none on the present circuit (0.000% FS at each corner on netlist 655ccdd044e7, whose corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify, not yet run on the present circuit | open: tool |
+| sndr | at least 48 dB | 59.9 dB | ff_hot (61.3 tt, 60.8 ss_cold) | model | CI | met |
+| sndr_stretch | at least 54 dB | 59.9 dB | ff_hot | model | CI | met (stretch) |
+| model_agreement | at most 1% FS | 0.006% FS | ss_cold (0.004 tt, 0.003 ff_hot), model against the +0.4 FS transfer run of the same corner | model, extracted array | make verify | open: tool |
 | sar_bench, sar_reset | 0, 0 | 0, 0 | | logic and model in Icarus | CI | met |
 | flow_violations | 0 | 0 | | routed trim_sar | CI | met |
 | setup_slack, hold_slack | at least 0 ns | 383.75 ns, 0.113 ns | slow, fast | routed trim_sar, 5% derate | CI | met |
 
 The transfer, trimmed-offset and agreement figures are charge-corrected means over 8 samples. The correction
 takes into account that part of each sample's charge reaches the integrator only in the next sample (doc/verification.rst, Charge still on its way), and
-the corrected means over 8, 12 and 32 samples of one run agree within 0.0002 code. The errors that remain are
-mostly the unit current's own: the runs' unit-cell replicas carry 250.6, 249.8 and 252.3 nA at tt, ss_cold and
-ff_hot.
+the corrected means over 8, 12 and 32 samples of one run of netlist 655ccdd044e7 agreed within 0.0002 code. The
+errors that remain are mostly the unit current's own: the runs' unit-cell replicas carry 250.6, 249.8 and 252.3 nA
+at tt, ss_cold and ff_hot.
 
 doc/verification.rst tells how each figure was made: the whole-modulator runs of make verify and their
 step check, the linearity, mismatch and overload runs, the benches and their measurements, the planted faults
@@ -71,7 +73,7 @@ samples.
 |---|---|---|
 | inp, inn | in | mixer current; positive current flows into inp and out of inn |
 | clk | in | 2.048 MHz sample clock |
-| rst_n | in | reset, active low; sets the overload override and shorts the integrator |
+| rst_n | in | reset, active low; sets the overload override, shorts the integrator and presets the ring; hold low while the supply ramps |
 | iref | in | 1 uA reference current into the pin |
 | iu0..iu3 | in | unit-current adjustment u, two's complement, Iu = 250 nA (32 + u)/32 |
 | tr0..tr4 | in | offset trim s, two's complement, adds s x 5 nA of differential input current |
@@ -91,7 +93,7 @@ Each leaf block is one hand-written SPICE subcircuit in circuits/, with the reas
 | ota.spice | folded-cascode OTA with PMOS inputs and follower-buffered resistive-averaging common-mode feedback |
 | integrator.spice | the OTA, two 10 pF cap_cmim integrating capacitors and the reset switches (parent level) |
 | gm.spice | NMOS pair with split 1 uA tails and rppd degeneration, one drain mirrored 1.6:1 into ictl |
-| ring.spice | 13 current-starved inverters with weak long-channel phase buffers |
+| ring.spice | 13 current-starved inverters with weak long-channel phase buffers and reset preset switches |
 | readout.spice | sg13g2 standard cells: phase and hold flip-flops, XOR marks, overload override, make-before-break switch drive |
 | dac.spice | 13 cascoded PMOS unit cells with steering switches, two NMOS sinks |
 | trim.spice | binary-weighted 5 nA PMOS sources steered into inp, inn or a dump |
@@ -111,14 +113,17 @@ reads as no toggle. The readout counts rising and falling edges of p0 between cl
 one sample it sets an override that holds every mark high (code 13, the most negative feedback) until a sample
 in which p0 shows no edge. An input above full scale therefore reads 13.
 
-Reset sets the override as well, and while rst_n is low switches in the integrator short inp to inn and vop to
-von. The integrator holds no charge, the ring runs near its balanced frequency, and at release the loop starts
-from its middle code. The override clears at the first launch edge after release, since the edge counters are
-reset too, and sets again only after a sample in which p0 both rose and fell (checked in every sample of the
-three finished overload runs of make overload, runs/overload.txt).
+Reset sets the override as well. While rst_n is low, switches in the integrator short inp to inn and vop to von,
+and switches in the ring hold its even stage outputs low and its odd ones high. The integrator then holds no
+charge, and every ring stage but stage 0 agrees with its input, so at release one wavefront leaves stage 0 as soon
+as the ring has current and the loop starts from its middle code. This holds however late the bias comes up after
+a power-up, as long as rst_n is held low while the supply ramps. The override clears at the first launch edge after
+release, since the edge counters are reset too, and sets again only after a sample in which p0 both rose and fell.
 
 make overload (runs/overload.txt) found the loop slow to leave an overload near full scale, where the override
-can hold code 13 for tens of samples (doc/datasheet.md, Input range and overload; doc/verification.rst, Overload).
+can hold code 13 for tens of samples, and the override following that rule in every sample (doc/datasheet.md,
+Input range and overload; doc/verification.rst, Overload). Those runs are of netlist 655ccdd044e7 and have not been
+made on the present circuit.
 
 ## Use
 
@@ -161,7 +166,7 @@ rtl/trim_sar.sv searches the trim code with the input open. It starts on a start
 through a modulator reset, waits 32 samples, decides five bits on sums of 128 codes after 16 discarded, and then
 compares s-1, s and s+1 over sums of 256. It routes to 8,417 um2 of cells in a 200 x 200 um die. The trim bench takes its code from one
 run of this search in Icarus around the model, whose parameters are extracted at the corner's process with 1.2 V
-and 27 C, and whose input offset is the circuit's own untrimmed offset plus the bench's known offset. At tt the search returns -8 against the +37 nA bench offset (make verify).
+and 27 C, and whose input offset is the circuit's own untrimmed offset plus the bench's known offset. At tt the search returned -8 against the +37 nA bench offset (make verify, netlist 655ccdd044e7).
 
 ## Reference
 

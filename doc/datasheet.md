@@ -22,7 +22,7 @@ ring, the DAC cells rotate too, which averages their mismatch without any logic.
 |---|---|---|
 | inp, inn | in | mixer current, positive into inp and out of inn; both inputs sit at 0.35 V |
 | clk | in | 2.048 MHz sample clock, rising edge |
-| rst_n | in | reset, active low; holds every mark high and shorts the integrator while low |
+| rst_n | in | reset, active low; holds every mark high, shorts the integrator and holds the ring in its start state while low; hold it low while the supply ramps |
 | iref | in | 1 uA reference current into the pin |
 | iu0..iu3 | in | unit-current adjustment u, two's complement, Iu = 250 nA x (32 + u)/32 |
 | tr0..tr4 | in | offset trim s, two's complement, adds s x 5 nA of differential current (-80 to +75 nA) |
@@ -44,6 +44,16 @@ ring, the DAC cells rotate too, which averages their mismatch without any logic.
 A zero input gives a mean code of 6.5. Each code is 500 nA of feedback, 15.4% of full scale. Positive input
 current raises the code.
 
+## Power-up and reset
+
+Hold rst_n low while the supply ramps, and release it at the end of the ramp or later. While rst_n is low the
+override holds every mark high, switches short the integrator's inputs to each other and its outputs to each other,
+and the ring's even stage outputs are held low and its odd ones high. At release the integrator holds no charge,
+and one wavefront leaves ring stage 0 as soon as the ring has current. After a 1 us ramp the ring's current comes
+up 0.7 to 1.0 us after the end of the ramp (its first phase edge at 1.73 to 2.00 us in the power-up runs of make
+verify), and the ring waits for it without losing its single wavefront, so no phase toggles twice in a sample. With
+rst_n released at the end of the ramp the loop settles within 9.91 us of power-up (ss_cold, Characteristics).
+
 ## Input range and overload
 
 In steady state the model converts positive inputs up to +0.93 FS with no phase toggling twice in a sample: its highest level
@@ -58,7 +68,8 @@ The negative end (code 0, the ring slowed to a stop) was not run in this record.
 
 Recovery is slow near full scale. After an overload the override holds code 13 until the ring falls below fs/2,
 and the integrator unwinds only by the gap between full scale and the input: 16.4 mV a sample at +0.9 FS (24.4 mV
-a code). The transistor runs of make overload (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted):
+a code). The transistor runs of make overload (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted) are
+of the circuit before the ring took rst_n, and they have not been made on the present circuit:
 
 | Run | Corner | Input | Override | vop - von | Result | CPU-s |
 |---|---|---|---|---|---|---|
@@ -76,7 +87,8 @@ to +459 mV, and the override set in sample 8 and held to the end, sample 41, whi
 sample. The window reads code 13 throughout, and the transfer bench refuses it. The model's figure is a
 steady-state one, reached after 1024 samples; on transistors the start from reset at +0.92 FS ends in an overload
 that takes longer than 42 samples to leave. The input range that a start from reset has been shown to convert on
-transistors is therefore only up to +0.4 FS (make verify and make linearity); between there and +0.92 FS a start
+transistors is therefore only up to +0.4 FS (make verify and make linearity, both on netlist 655ccdd044e7, and the
++0.4 FS runs of make verify on the present circuit); between there and +0.92 FS a start
 or a step at the input may pass through a slow recovery as above.
 No run changed a clocked output in mid-period. In both ff_hot runs and the ss_cold power-up the override followed
 the design in every sample: set after a sample in which p0 both rose and fell, held while p0 showed an edge. So the
@@ -87,35 +99,36 @@ to recover from an overload at +0.9 FS is longer than these runs (signoff/pendin
 
 Every figure names its corner, whether it comes from the model, the schematic or the extracted DAC array, and
 the run that made it. Runs named "CI" are `signoff run signoff/madder.toml` on the revision of this datasheet, and
-"make verify" and "make linearity" are runs/verify.txt and runs/linearity.txt of the same revision (netlist hash
-655ccdd044e7).
+"make verify" is runs/verify.txt of the same revision, whose present-circuit runs read netlist 2cea16ba6e14. A row
+whose whole-modulator runs have not yet been made on the present circuit says so.
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
 85 C, bcs).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | From | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 60.2 dB | 61.2 dB | 59.7 dB | model | CI, model bench |
-| SNDR at u = -8 | reported | 61.9 dB | 59.9 dB | 59.7 dB | model | same |
-| SNDR at u = +7 | reported | 61.7 dB | 61.2 dB | 61.5 dB | model | same |
+| SNDR, -12 dBFS at 10 kHz, 50 kHz band | at least 48 dB | 61.3 dB | 60.8 dB | 59.9 dB | model | CI, model bench |
+| SNDR at u = -8 | reported | 61.5 dB | 60.3 dB | 59.0 dB | model | same |
+| SNDR at u = +7 | reported | 61.7 dB | 61.5 dB | 60.9 dB | model | same |
 | Loop coefficient (model fit) | 0.45 to 1.3 | 0.77 | 0.80 | 0.73 | model parameters from block benches | same |
 | Loop coefficient (gm_ring slope) | 0.45 to 1.3 | 0.78 | 0.88 | 0.67 | schematic | `signoff sim signoff/madder.toml gm_ring` |
-| Ring frequency at balance | about 640 kHz | 641 kHz | 686 kHz | 585 kHz | schematic | gm_ring |
-| Ring frequency, whole gm current | above fs/2 = 1.024 MHz | 1.38 MHz | 1.47 MHz | 1.23 MHz | schematic | gm_ring |
+| Ring frequency at balance | about 640 kHz | 639 kHz | 684 kHz | 584 kHz | schematic | gm_ring |
+| Ring frequency, whole gm current | above fs/2 = 1.024 MHz | 1.37 MHz | 1.47 MHz | 1.22 MHz | schematic | gm_ring |
 | DAC unit sigma, 30 samples | at most 2% | 0.76% | | | extracted array | CI, signoff/dac.toml |
 | DAC unit sigma, 30 samples | at most 2% | | 1.11% | | schematic | CI |
 | Make-before-break lead of the DAC switch gates, rising and falling mark | positive | 150 and 209 ps | 249 and 351 ps | 100 and 137 ps | schematic | `signoff sim signoff/madder.toml readout_drive` |
 | Net excess charge of one cell over a rise and a fall, through the readout drive | error below 0.05% FS | -0.008 fC (0.013% FS) | -0.023 fC (0.038% FS) | -0.004 fC (0.007% FS) | extracted array, readout schematic | `signoff sim signoff/madder.toml dac_drive` |
 | Share of one DAC cell's charge in vop - von in its own sample and the next | reported | 0.527 and 0.359 | 0.567 and 0.358 | 0.471 and 0.344 | schematic | `signoff sim signoff/madder.toml integrator_step` |
 | Wrong-way excursion of vop - von after a one-code step, and time to 90% of the new slope | reported | 3.31 mV, 189 ns | 2.94 mV, 183 ns | 3.69 mV, 190 ns | schematic | integrator_step |
-| Start-up, power-up to a settled loop at zero input | at most 10 us | 6.01 us | 9.42 us | 5.03 us | whole modulator, DAC extracted | make verify, startup |
+| Start-up, power-up to a settled loop at zero input | at most 10 us | 8.93 us | 9.91 us (continued once from a checkpoint after a NaN stop) | 8.93 us | whole modulator, DAC extracted | make verify, startup |
+| Most toggles of a phase in one sample from reset release after power-up, reset released at the end of the ramp and 1 us later | at most 1 | 1 and 1 | 1 and 1 | 1 and 1 | whole modulator, DAC extracted | make verify, startup |
 | Mean-code error at +0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.11% FS | 0.03% FS | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
-| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | 0.00% FS | 0.00% FS | whole modulator, DAC extracted | make verify, transfer |
-| Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.12% FS | 0.02% FS (continued once from a checkpoint after a NaN stop) | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
-| Straight-line deviation (inl_pct) of the corrected means at -0.4, -0.2, 0, +0.2 and +0.4 FS, 128 samples each | at most 1% FS | 0.0012% FS | | | whole modulator, DAC extracted | make linearity |
-| Corrected mean codes at -0.4, -0.2, 0, +0.2 and +0.4 FS | reported | 3.9076, 5.2038, 6.5002, 7.7965, 9.0929 | | | whole modulator, DAC extracted | make linearity |
-| Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | -0.100% FS (code -8) | +0.067% FS (code +7) | -0.040% FS (code -6) | whole modulator, DAC extracted | make verify, trim |
-| Model against the transistors at +0.4 FS | at most 1% FS | 0.003% FS | 0.004% FS | 0.003% FS | model and whole modulator | make verify, model and transfer |
-| Supply current at zero input | at most 50 uA | 36.09 uA | 34.22 uA | 40.64 uA | whole modulator, DAC extracted | CI at tt, make verify |
+| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | not yet run on the present circuit | not yet run | not yet run | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | not yet run on the present circuit | not yet run | not yet run | whole modulator, DAC extracted | make verify, transfer |
+| Straight-line deviation (inl_pct) of the corrected means at -0.4, -0.2, 0, +0.2 and +0.4 FS, 128 samples each | at most 1% FS | not yet run to completion on the present circuit | | | whole modulator, DAC extracted | make linearity |
+| Corrected mean codes at -0.4, -0.2, 0, +0.2 and +0.4 FS | reported | not yet run to completion on the present circuit | | | whole modulator, DAC extracted | make linearity |
+| Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | not yet run on the present circuit | not yet run | not yet run | whole modulator, DAC extracted | make verify, trim |
+| Model against the transistors at +0.4 FS | at most 1% FS | 0.004% FS | 0.006% FS | 0.003% FS | model and whole modulator | make verify, model and transfer |
+| Supply current at zero input | at most 50 uA | 36.07 uA | not yet run on the present circuit | not yet run | whole modulator, DAC extracted | CI at tt |
 | OTA input offset, sigma of 30 samples | at most 0.25 mV | 0.218 mV | 0.217 mV | 0.219 mV | schematic | make mismatch |
 
 The transfer, linearity, start-up and trimmed-offset rows come from whole-modulator transistor runs, which cannot
@@ -123,7 +136,7 @@ finish inside CI except the one at tt and zero input (doc/verification.rst, Whol
 CI are in the README and in doc/verification.rst with the run and CPU time of each. Some of each sample's charge shows
 in vop - von only after the next clock edge (about 0.35 of it, from the integrator's right-half-plane zero near
 1.1 MHz), and the corrected mean takes that into account with shares fitted from each run's own integrator steps;
-over 8, 12 and 32 samples of one run it agrees within 0.0002 code. The mean-code errors that remain are mostly the
+over 8, 12 and 32 samples of one run of netlist 655ccdd044e7 it agreed within 0.0002 code. The mean-code errors that remain are mostly the
 unit current's own (250.6, 249.8 and 252.3 nA at tt, ss_cold and ff_hot). The thermal noise of the clocked circuit
 is an estimate from .noise, which the model adds at its input.
 
@@ -131,13 +144,14 @@ is an estimate from .noise, which the model adds at its input.
 
 ![Model spectrum](model_spectrum.png)
 
-The spectrum is the model's at ff_hot, the worst corner (59.7 dB, make verify's model run, which CI repeats to the
+The spectrum is the model's at ff_hot, the worst corner (59.9 dB, make verify's model run, which CI repeats to the
 same figure).
 
 ![Transfer curve at tt](transfer_curve.png)
 
-The transfer curve is make linearity's (runs/linearity.txt, netlist 655ccdd044e7): five whole-modulator runs at tt,
-schematic with the DAC array extracted, each of 10 settling and 128 measured samples, run to completion in
+The transfer curve is of netlist 655ccdd044e7, the circuit before the ring took rst_n, which the present circuit
+voids, and make linearity has not yet run to completion on the present circuit. It comes from runs/linearity.txt
+(make linearity): five whole-modulator runs at tt, schematic with the DAC array extracted, each of 10 settling and 128 measured samples, run to completion in
 segments continued from checkpoints of the node voltages, with no late change and one toggle at most in any run.
 The corrected means lie within 0.0012% FS of their least-squares line (limit 1% FS). The line's slope is 6.4816
 codes for full scale, 0.28% below the ideal 6.5, of which 0.26% is the unit current's (250.64 nA at tt), and it

@@ -33,6 +33,7 @@ LEVELS = [-0.4, 0.0, 0.4]
 AGREEMENT_LEVEL = 0.4
 FOLDER = ROOT / "build" / "verify"
 RECORD = ROOT / "runs" / "verify.txt"
+LATE_RELEASE = "2u"
 
 # step check: 10 settling samples and 12 measured, against a configuration run that measures 32
 STEP_SETTLE = 10
@@ -65,6 +66,8 @@ def jobs():
     listed += [Job(f"transfer_{corner}_{level:+.1f}", "transfer", corner, {"level": level})
                for corner in CORNERS for level in LEVELS if level > 0]
     listed += [Job(f"startup_{corner}", "startup", corner, {}) for corner in CORNERS]
+    # reset released 1 us after the end of the supply ramp, where the ring's bias has come up
+    listed += [Job(f"startup_late_{corner}", "startup", corner, {"release": LATE_RELEASE}) for corner in CORNERS]
     listed += [Job("step_tmax", "transfer", "tt", step | {"samples": STEP_SAMPLES, "tmax": STEP_TMAX})]
     listed += [Job(f"transfer_{corner}_{level:+.1f}", "transfer", corner, {"level": level})
                for level in sorted(LEVELS, reverse=True) if level <= 0 for corner in CORNERS]
@@ -168,7 +171,7 @@ def measure(job, out):
         case = case_folder(out, job.bench)
         stopped = re.search(r"(?m)^.*timestep too small.*$", (case / "run.log").read_text(errors="replace")
                             if (case / "run.log").exists() else "", re.IGNORECASE)
-        if stopped and job.bench != "transfer":
+        if stopped and job.bench not in ("transfer", "startup"):
             raise VerifyError(f"ngspice stopped: {stopped[0].strip()}")
         measured = overload.continued_case(job, out, case, stopped, record)
         if job.bench == "transfer":
@@ -185,7 +188,7 @@ def measure(job, out):
         elif job.bench == "startup":
             record["header"], record["netlist"] = circuit_hashes(case / "run.sp")
             vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", (case / "run.sp").read_text())[1])
-            settled, record["toggles"] = startup.measure(case, vdd)
+            settled, record["toggles"] = startup.measure(measured, vdd)
             record["settle_us"] = settled * 1e6
             record["late_changes"] = 0
         else:
@@ -282,11 +285,12 @@ def write_record(selected):
                      f"{record['toggles']:>7d} {record['supply'] * 1e6:>7.3f} {record['unit'] * 1e9:>7.2f} "
                      f"{record['late_changes']:>4d} {balance_columns(record)} {record['netlist']:>12}  {cost(record)}")
 
-    lines += ["", "## startup", f"{'run':<24} {'corner':<8} {'settle_us':>9} {'toggles':>7} {'late':>4} {'netlist':>12}  cost"]
+    lines += ["", "## startup", f"{'run':<24} {'corner':<8} {'release':>7} {'settle_us':>9} {'toggles':>7} {'late':>4} "
+              f"{'netlist':>12}  cost"]
     for record in records.values():
         if record["name"].startswith("startup"):
             lines.append(fail_line(record) if "failure" in record else
-                         f"{record['name']:<24} {record['corner']:<8} {record['settle_us']:>9.3f} "
+                         f"{record['name']:<24} {record['corner']:<8} {record.get('release', '1u'):>7} {record['settle_us']:>9.3f} "
                          f"{record['toggles']:>7d} {record['late_changes']:>4d} {record['netlist']:>12}  {cost(record)}")
 
     lines += ["", "## trim", f"{'run':<24} {'corner':<8} {'untrim%':>8} {'code':>4} {'plain':>8} {'correct':>8} "
@@ -430,11 +434,11 @@ def main():
     if arguments.resume is None:
         print(f"verify: {len(chosen)} runs, {arguments.jobs} at a time", file=sys.stderr)
         run_jobs(chosen, arguments.jobs)
-        stopped = [job for job in chosen if job.bench == "transfer" and overload.stopped_run(job, FOLDER)]
+        stopped = [job for job in chosen if job.bench in ("transfer", "startup") and overload.stopped_run(job, FOLDER)]
     else:
         stopped = [job for job in selected if job.name in arguments.resume]
 
-    # continue the stopped transfer runs from checkpoints, side by side
+    # continue the stopped transfer and start-up runs from checkpoints, side by side
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         for job, result in zip(stopped, pool.map(lambda job: overload.resume_logged(job, FOLDER), stopped)):
             print(f"verify: {job.name}: {result}", file=sys.stderr)

@@ -75,9 +75,9 @@ sim:
 blocks:
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/madder.toml $$bench --corner $(CORNER) --schematic || exit 1; done
 
-# whole-modulator runs to completion, side by side, one core each, recorded in runs/verify.txt; a transfer run
-# that stops on "timestep too small" goes on from checkpoints, at most three times (make verify ARGS="--only NAME"
-# runs some and keeps the other rows)
+# whole-modulator runs to completion, side by side, one core each, recorded in runs/verify.txt; a transfer or
+# start-up run that stops on "timestep too small" goes on from checkpoints, at most three times (make verify
+# ARGS="--only NAME" runs some and keeps the other rows)
 verify: layout
 	$(PYTHON) scripts/verify.py --jobs $(VERIFY_JOBS) $(ARGS)
 

@@ -431,9 +431,8 @@ launched several wavefronts, which merged over the next tenths of a microsecond,
 toggled at several times the ring's frequency. In the power-up runs of make verify on netlist 655ccdd044e7 (DAC array
 extracted, reset released at the end of the 1 us ramp, phases read every 5 ns) all 13 phases stood alike until
 1.84 us at tt, 1.98 us at ss_cold and 1.82 us at ff_hot, and the ring ran with one wavefront only from 2.07, 2.00 and
-2.30 us. Each run read two toggles of a phase in the
-sample from 1.733 to 2.221 us: p1, p3 and p12 at tt, p1, p3, p5, p10 and p12 at ss_cold (p10 at 1.978 and
-1.987 us), and p4, p6, p8, p10 and p12 at ff_hot. The loop still settled in 6.0, 9.4 and 5.0 us. The override
+2.30 us. Each run read two toggles of a phase in the sample from 1.733 to 2.221 us: p1, p3 and p12 at tt, p1, p3,
+p5, p10 and p12 at ss_cold (p10 at 1.978 and 1.987 us), and p4, p6, p8, p10 and p12 at ff_hot. The loop still settled in 6.0, 9.4 and 5.0 us. The override
 watches p0 alone and did not flag these samples, the 10% larger load that stage 0 then carried only broke the
 balanced state of the DC operating point, and the transfer runs missed the fault because they start from an
 operating point with the supply on. The start-up bench saved no phases until then.

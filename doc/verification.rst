@@ -30,10 +30,11 @@ corrected mean, error, toggles, supply current, unit current, late changes, the 
 netlist that it read, and its CPU and wall time. It also fits each run's balance code, the code at which vop - von
 would stand still, from the run's own per-sample steps of vop - von (scripts/codes.py, balance_point).
 
-A transfer run that stops on "timestep too small" goes on from a checkpoint, as the make overload runs do. The
-stopped run is run again to its stop with every named node saved, the node voltages at the quietest instant of its
-last whole clock interval are the checkpoint, and the next piece starts there under the same options, at most three
-times a run. The record names each piece with where it began, and the figures are measured on the pieces joined at
+A transfer or start-up run that stops on "timestep too small" goes on from a checkpoint, as the make overload runs
+do. The stopped run is run again to its stop with every named node saved, the node voltages at the quietest instant
+of its last whole clock interval are the checkpoint, and the next piece starts there under the same options, at most
+three times a run. A run that stops before its first whole clock interval after release has no checkpoint and
+stays failed. The record names each piece with where it began, and the figures are measured on the pieces joined at
 their checkpoints. ``make verify ARGS="--only NAME"`` runs some of the runs and keeps the other rows of the record as
 they were, each marked with the date of the record that measured it.
 

@@ -146,7 +146,7 @@ signoff/pending. Other targets:
 | Target | What it runs |
 |---|---|
 | make sim | the whole modulator at the typical corner, zero input and +0.4 FS, run to completion |
-| make verify | every whole-modulator bench but linearity run to completion at tt, ss_cold and ff_hot, side by side with one core each (VERIFY_JOBS, all cores by default); a transfer run that stops on "timestep too small" goes on from checkpoints; ARGS="--only NAME" runs some and keeps the rows of the others; recorded in runs/verify.txt |
+| make verify | every whole-modulator bench but linearity run to completion at tt, ss_cold and ff_hot, side by side with one core each (VERIFY_JOBS, all cores by default); a transfer or start-up run that stops on "timestep too small" goes on from checkpoints; ARGS="--only NAME" runs some and keeps the rows of the others; recorded in runs/verify.txt |
 | make linearity | the five linearity levels at tt in segments, side by side with one core each, each continued from its committed checkpoint in runs/linearity/ where one matches the present netlist, recorded in runs/linearity.txt |
 | make layout | the DAC array, drawn by layout/dac.tcl into build/layout/dac.gds (doc/dac_layout.png is made by make picture) |
 | make blocks | every block bench at one corner (CORNER=tt by default) |

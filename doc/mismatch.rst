@@ -71,8 +71,9 @@ Trimmed offset through the whole modulator
 ------------------------------------------
 
 The trimmed offset of five fixed-seed mismatch samples at tt, from make mismatch (runs/mismatch_trimmed.txt, netlist
-655ccdd044e7, the DAC array extracted and every other block schematic, the configuration's option set). For each
-sample the bench
+655ccdd044e7, the DAC array extracted and every other block schematic, the configuration's option set). These runs
+are of the circuit before the ring took rst_n and have not been made on the present circuit. For each sample the
+bench
 
 1. measures the sample's untrimmed offset on the whole modulator's netlist at DC (benches/offset_whole.sp: the
    marks forced through the 13 rotations of codes 6 and 7, the inputs held at vcmi). The modulator is the deck's

@@ -15,7 +15,7 @@ states in mid-period, and every looser first-order set stopped on a NaN at some 
 present circuit a run costs 300 to 450 CPU-s for each simulated microsecond after reset release, the most at the
 highest codes, and less while the ring is held in reset. A transfer run is 1 us of reset, 10 samples of lock and
 settling guard, 8 measured and 0.3 of a period after the window, 10.16 us in all; make verify's +0.4 FS runs of the
-present circuit took 3,628 to 3,825 CPU-s, and a start-up run (14 us) 3,888 to 3,952 CPU-s when it did not stop.
+present circuit took 2,518 to 3,825 CPU-s, and a start-up run (14 us) 3,888 to 3,952 CPU-s when it did not stop.
 CI runs one of them to completion, the transfer run at tt and zero input, which gives supply_current and shows the
 whole circuit working. Every other whole-modulator run in CI stops after 300 time points (0.488 us into the 1 us
 reset for transfer, 0.67 to 1.06 us after power-up for start-up), fails its
@@ -43,8 +43,10 @@ machine, which two CI runs shared for most of their time. The start-up run at ss
 3.9919 us (node iref) and went on from the checkpoint at 3.2847 us; its run, its rerun with every node saved and
 the piece after the checkpoint took 5,178 CPU-s in all. The transfer run at ss_cold and zero input stopped on a NaN
 at 1.0479 us (node iref), 48 ns after release and before any whole clock interval, where no checkpoint can be
-taken. The other zero-input and -0.4 FS transfer runs, the trim runs and the step check have not yet finished on
-the present circuit, and the record keeps their rows of netlist 655ccdd044e7, which are void.
+taken, so that point has no figure. The trim run at ss_cold found code +7 and stopped on a NaN at 5.598 us in its
+trimmed run, which the trim bench does not continue. The trim runs at tt and ff_hot had not finished when this
+record was written, and the step check has not been run on the present circuit; the record keeps their rows of
+netlist 655ccdd044e7, which are void.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +99,66 @@ the present circuit, and the record keeps their rows of netlist 655ccdd044e7, wh
      - 252.25 nA
      - 0
      - 3,646
+   * - transfer +0.0 FS
+     - tt
+     - 6.5000
+     - +0.0002
+     - 6.5002
+     - 0.004% FS
+     - 6.5003
+     - 1
+     - 36.07 uA
+     - 250.64 nA
+     - 0
+     - 3,163
+   * - transfer +0.0 FS
+     - ff_hot
+     - 6.3750
+     - +0.1253
+     - 6.5003
+     - 0.004% FS
+     - 6.5002
+     - 1
+     - 40.65 uA
+     - 252.25 nA
+     - 0
+     - 3,251
+   * - transfer -0.4 FS
+     - tt
+     - 3.7500
+     - +0.1576
+     - 3.9076
+     - 0.116% FS
+     - 3.9074
+     - 1
+     - 33.86 uA
+     - 250.64 nA
+     - 0
+     - 2,520
+   * - transfer -0.4 FS
+     - ss_cold
+     - 3.7500
+     - +0.1486
+     - 3.8986
+     - 0.022% FS
+     - 3.8989
+     - 1
+     - 32.42 uA
+     - 249.79 nA
+     - 0
+     - 2,773
+   * - transfer -0.4 FS
+     - ff_hot
+     - 3.8750
+     - +0.0497
+     - 3.9247
+     - 0.379% FS
+     - 3.9244
+     - 1
+     - 37.87 uA
+     - 252.25 nA
+     - 0
+     - 2,518
 
 The start-up runs power the modulator up over 1 us and release reset at the end of the ramp, or 1 us later in the
 runs named late. The settling instant is counted from the start of the ramp.

@@ -42,7 +42,6 @@ Xf12 q12 qn12 clk p12 rst_n vdd vss sg13g2_dfrbp_1
 Xe0 e0 en0 p0 en0 rst_n vdd vss sg13g2_dfrbp_1
 Xe1 e1 en1 p0 en1 rst_n vdd vss sg13g2_dfrbp_1
 
-
 .control
 let phases = 13
 

@@ -88,7 +88,7 @@ sample. The window reads code 13 throughout, and the transfer bench refuses it. 
 steady-state one, reached after 1024 samples; on transistors the start from reset at +0.92 FS ends in an overload
 that takes longer than 42 samples to leave. The input range that a start from reset has been shown to convert on
 transistors is therefore only up to +0.4 FS (make verify and make linearity, both on netlist 655ccdd044e7, and the
-+0.4 FS runs of make verify on the present circuit); between there and +0.92 FS a start
+transfer runs of make verify on the present circuit); between there and +0.92 FS a start
 or a step at the input may pass through a slow recovery as above.
 No run changed a clocked output in mid-period. In both ff_hot runs and the ss_cold power-up the override followed
 the design in every sample: set after a sample in which p0 both rose and fell, held while p0 showed an edge. So the
@@ -122,13 +122,13 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | Start-up, power-up to a settled loop at zero input | at most 10 us | 8.93 us | 9.91 us (continued once from a checkpoint after a NaN stop) | 8.93 us | whole modulator, DAC extracted | make verify, startup |
 | Most toggles of a phase in one sample from reset release after power-up, reset released at the end of the ramp and 1 us later | at most 1 | 1 and 1 | 1 and 1 | 1 and 1 | whole modulator, DAC extracted | make verify, startup |
 | Mean-code error at +0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.11% FS | 0.03% FS | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
-| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | not yet run on the present circuit | not yet run | not yet run | whole modulator, DAC extracted | make verify, transfer |
-| Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | not yet run on the present circuit | not yet run | not yet run | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | none: stopped on a NaN 48 ns after release | 0.00% FS | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.12% FS | 0.02% FS | 0.38% FS | whole modulator, DAC extracted | make verify, transfer |
 | Straight-line deviation (inl_pct) of the corrected means at -0.4, -0.2, 0, +0.2 and +0.4 FS, 128 samples each | at most 1% FS | not yet run to completion on the present circuit | | | whole modulator, DAC extracted | make linearity |
 | Corrected mean codes at -0.4, -0.2, 0, +0.2 and +0.4 FS | reported | not yet run to completion on the present circuit | | | whole modulator, DAC extracted | make linearity |
 | Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | not yet run on the present circuit | not yet run | not yet run | whole modulator, DAC extracted | make verify, trim |
 | Model against the transistors at +0.4 FS | at most 1% FS | 0.004% FS | 0.006% FS | 0.003% FS | model and whole modulator | make verify, model and transfer |
-| Supply current at zero input | at most 50 uA | 36.07 uA | not yet run on the present circuit | not yet run | whole modulator, DAC extracted | CI at tt |
+| Supply current at zero input | at most 50 uA | 36.07 uA | none: the run stopped | 40.65 uA | whole modulator, DAC extracted | CI at tt, make verify |
 | OTA input offset, sigma of 30 samples | at most 0.25 mV | 0.218 mV | 0.217 mV | 0.219 mV | schematic | make mismatch |
 
 The transfer, linearity, start-up and trimmed-offset rows come from whole-modulator transistor runs, which cannot
@@ -164,7 +164,7 @@ there (signoff/pending).
 The supply current is held at 50 uA at tt and 1.2 V. The budget is 37 uA: bias 6, OTA with its common-mode
 feedback 13.5, input common-mode servo 3.5, gm 4, ring 3, readout 4, DAC and trim 3.5. At tt the block benches
 measure 13.1 uA in the OTA (ota_dc), 3.3 uA in the servo (icm_dc), 3.9 uA in the gm and 3.1 uA in the ring
-(gm_ring), all schematic. The whole modulator draws 36.09 uA at tt and zero input (CI, DAC extracted).
+(gm_ring), all schematic. The whole modulator draws 36.07 uA at tt and zero input (CI, DAC extracted).
 
 ## Trim procedure
 

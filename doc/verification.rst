@@ -44,9 +44,10 @@ machine, which two CI runs shared for most of their time. The start-up run at ss
 the piece after the checkpoint took 5,178 CPU-s in all. The transfer run at ss_cold and zero input stopped on a NaN
 at 1.0479 us (node iref), 48 ns after release and before any whole clock interval, where no checkpoint can be
 taken, so that point has no figure. The trim run at ss_cold found code +7 and stopped on a NaN at 5.598 us in its
-trimmed run, which the trim bench does not continue. The trim runs at tt and ff_hot had not finished when this
-record was written, and the step check has not been run on the present circuit; the record keeps their rows of
-netlist 655ccdd044e7, which are void.
+trimmed run, which the trim bench does not continue. At tt the search found code -7 against the +37 nA bench
+offset and the trimmed run reads 6.5034 (+0.053% FS, 3,838 CPU-s), and at ff_hot code -6 against +29 nA and 6.4975
+(-0.039% FS, 3,826 CPU-s), with untrimmed offsets of 0.000% FS. The step check has not been run on the present
+circuit, and the record keeps its rows of netlist 655ccdd044e7, which are void.
 
 .. list-table::
    :header-rows: 1

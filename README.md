@@ -45,8 +45,8 @@ rst_n, are void, and the runs that have not yet been made on the present circuit
 | linearity | at most 1% FS | none on the present circuit (0.0012% FS on netlist 655ccdd044e7, void) | tt | extracted array | make linearity, not yet run to completion on the present circuit | open: tool (in CI each level stops after 300 time points) |
 | startup | at most 10 us | 9.91 us | ss_cold, continued once from a checkpoint after a NaN stop (8.93 tt, 8.93 ff_hot); 9.45, 9.93 and 6.03 us with reset released 1 us after the ramp | extracted array | make verify | open: tool |
 | startup_single_toggle | at most 1 | 1 | every corner, reset released at the end of the supply ramp and 1 us later | extracted array | make verify | open: tool (CI's start-up run stops 0.67 to 1.06 us after power-up) |
-| offset_trimmed | within 0.5% FS | none on the present circuit (-0.100% FS at tt on netlist 655ccdd044e7, void) | | extracted array | make verify: at ss_cold the trimmed run stopped on a NaN, at tt and ff_hot not yet finished | open: tool |
-| offset_untrimmed (reported) | none | none on the present circuit (0.000% FS at each corner on netlist 655ccdd044e7, whose corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify, not yet run on the present circuit | open: tool |
+| offset_trimmed | within 0.5% FS | +0.053% FS, trim code -7 against the +37 nA bench offset | tt (-0.039% ff_hot with code -6; at ss_cold the search found +7 and the trimmed run stopped on a NaN) | extracted array | make verify | open: tool |
+| offset_untrimmed (reported) | none | 0.000% FS at tt and ff_hot (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
 | sndr | at least 48 dB | 59.9 dB | ff_hot (61.3 tt, 60.8 ss_cold) | model | CI | met |
 | sndr_stretch | at least 54 dB | 59.9 dB | ff_hot | model | CI | met (stretch) |
 | model_agreement | at most 1% FS | 0.006% FS | ss_cold (0.004 tt, 0.003 ff_hot), model against the +0.4 FS transfer run of the same corner | model, extracted array | make verify | open: tool |
@@ -166,7 +166,7 @@ rtl/trim_sar.sv searches the trim code with the input open. It starts on a start
 through a modulator reset, waits 32 samples, decides five bits on sums of 128 codes after 16 discarded, and then
 compares s-1, s and s+1 over sums of 256. It routes to 8,417 um2 of cells in a 200 x 200 um die. The trim bench takes its code from one
 run of this search in Icarus around the model, whose parameters are extracted at the corner's process with 1.2 V
-and 27 C, and whose input offset is the circuit's own untrimmed offset plus the bench's known offset. At tt the search returned -8 against the +37 nA bench offset (make verify, netlist 655ccdd044e7).
+and 27 C, and whose input offset is the circuit's own untrimmed offset plus the bench's known offset. At tt the search returns -7 against the +37 nA bench offset (make verify).
 
 ## Reference
 

@@ -126,7 +126,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.12% FS | 0.02% FS | 0.38% FS | whole modulator, DAC extracted | make verify, transfer |
 | Straight-line deviation (inl_pct) of the corrected means at -0.4, -0.2, 0, +0.2 and +0.4 FS, 128 samples each | at most 1% FS | not yet run to completion on the present circuit | | | whole modulator, DAC extracted | make linearity |
 | Corrected mean codes at -0.4, -0.2, 0, +0.2 and +0.4 FS | reported | not yet run to completion on the present circuit | | | whole modulator, DAC extracted | make linearity |
-| Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | not yet run on the present circuit | not yet run | not yet run | whole modulator, DAC extracted | make verify, trim |
+| Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | +0.053% FS (code -7) | none: code +7, the trimmed run stopped on a NaN | -0.039% FS (code -6) | whole modulator, DAC extracted | make verify, trim |
 | Model against the transistors at +0.4 FS | at most 1% FS | 0.004% FS | 0.006% FS | 0.003% FS | model and whole modulator | make verify, model and transfer |
 | Supply current at zero input | at most 50 uA | 36.07 uA | none: the run stopped | 40.65 uA | whole modulator, DAC extracted | CI at tt, make verify |
 | OTA input offset, sigma of 30 samples | at most 0.25 mV | 0.218 mV | 0.217 mV | 0.219 mV | schematic | make mismatch |

@@ -229,17 +229,17 @@ Results
    * - gm_ring
      - f_balanced
      - 6.393e+05
-     - 5.454e+05
-     - 7.368e+05
-     - 6.775e+05
-     - 6.055e+05
+     - 5.439e+05
+     - 7.346e+05
+     - 6.749e+05
+     - 6.041e+05
    * - gm_ring
      - lambda
      - 0.78
-     - 0.692
-     - 0.871
-     - 0.922
-     - 0.665
+     - 0.691
+     - 0.868
+     - 0.919
+     - 0.663
    * - readout_dig
      - code_mean
      - 6.5021
@@ -278,7 +278,7 @@ own outputs at this crossing, and that case is open with its own runs.
 
 Every other block keeps its operating point. The DAC unit current stays within 0.4% of 250 nA, the trim steps
 lie between 4.97 and 5.05 nA, and the loop coefficient from gm_ring is 0.69 (ss_cold_high), 0.87 (ff_hot_low),
-0.92 (ss_bcs) and 0.67 (ff_wcs), inside the 0.45 to 1.3 of the Architecture, Loop budget.
+0.92 (ss_bcs) and 0.66 (ff_wcs), inside the 0.45 to 1.3 of the Architecture, Loop budget.
 
 readout_dig runs a synthetic ring of 13 phases at 512 kHz, a quarter of the 2.048 MHz clock, for 40 us through the
 readout into the DAC switch load, so each sample sees 6.5 edges on average. code_mean is the mean number of marks
@@ -300,10 +300,9 @@ right-half-plane zero at 1.02 MHz, against 1.06 MHz from gm/Cint, and the pole a
 Integrator lag, has the other corners. The other three crossings of this bench were not run.
 
 The bias_dc, ota_dc, icm_dc, gm_dc, dac_dc and trim_dc rows are from the make crossings run of 14:48 to 14:51 UTC on
-2026-12-24 (runs/crossings/BENCH.txt), and the ring_tune and gm_ring rows from the one of 18:55 to 19:25 UTC on the
-same day, which gave the figures of the earlier ring_tune and gm_ring runs again. The ring_tune and gm_ring rows are
-of the ring before it took rst_n, and they have not been run again at the crossings. In those ring_tune runs the
-bench's clock and reset buffers were connected output first, so its flip-flops loaded the phases but were never
-clocked (doc/failures.rst, Several wavefronts after power-up). At tt the present ring gives 639 kHz at
-balance and a loop coefficient of 0.78 in gm_ring, against 641 kHz and 0.78 before. The rows of the other benches
-are of the present circuit, whose change touches only the ring.
+2026-12-24 (runs/crossings/BENCH.txt), the ring_tune rows from the one of 18:55 to 19:25 UTC on the same day, and
+the gm_ring rows from the make crossings run of gm_ring alone on 2026-12-25 (12:52 to 13:14 UTC, 1,157 to 1,332
+CPU-s a crossing), which is of the present ring. The ring_tune rows are of the ring before it took rst_n and have not
+been run again at the crossings. In those runs the bench's clock and reset buffers were connected output first, so
+its flip-flops loaded the phases but were never clocked (doc/failures.rst, Several wavefronts after power-up). The
+rows of the other benches are of the present circuit, whose change touches only the ring.

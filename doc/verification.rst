@@ -645,8 +645,8 @@ array's DRC, LVS and extraction. The unit tests and the two configurations run s
 
 The CI run recorded here is .ci/run on a clean clone of revision 40f096e, with an empty HOME, no ../shared beside it
 and CI=true, on the 8-core machine while seven to nine make verify runs, the five make linearity levels and block
-runs shared it. Its CPU time was not measured. The commits after it changed documents, records and
-signoff/pending only.
+runs shared it. Its CPU time was not measured. The commits after it changed documents, records, signoff/pending,
+a comment in the Makefile and a blank line in benches/blocks/ring_tune.sp, a bench that CI does not run.
 
 .. list-table::
    :header-rows: 1

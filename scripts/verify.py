@@ -34,6 +34,8 @@ AGREEMENT_LEVEL = 0.4
 FOLDER = ROOT / "build" / "verify"
 RECORD = ROOT / "runs" / "verify.txt"
 LATE_RELEASE = "2u"
+# benches whose stopped runs go on from checkpoints
+CONTINUED = ("transfer", "startup")
 
 # step check: 10 settling samples and 12 measured, against a configuration run that measures 32
 STEP_SETTLE = 10
@@ -171,7 +173,7 @@ def measure(job, out):
         case = case_folder(out, job.bench)
         stopped = re.search(r"(?m)^.*timestep too small.*$", (case / "run.log").read_text(errors="replace")
                             if (case / "run.log").exists() else "", re.IGNORECASE)
-        if stopped and job.bench not in ("transfer", "startup"):
+        if stopped and job.bench not in CONTINUED:
             raise VerifyError(f"ngspice stopped: {stopped[0].strip()}")
         measured = overload.continued_case(job, out, case, stopped, record)
         if job.bench == "transfer":
@@ -434,7 +436,7 @@ def main():
     if arguments.resume is None:
         print(f"verify: {len(chosen)} runs, {arguments.jobs} at a time", file=sys.stderr)
         run_jobs(chosen, arguments.jobs)
-        stopped = [job for job in chosen if job.bench in ("transfer", "startup") and overload.stopped_run(job, FOLDER)]
+        stopped = [job for job in chosen if job.bench in CONTINUED and overload.stopped_run(job, FOLDER)]
     else:
         stopped = [job for job in selected if job.name in arguments.resume]
 

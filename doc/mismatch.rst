@@ -70,17 +70,16 @@ The trim adds s·5 nA for codes s from -16 to +15, a range of -80 to +75 nA, so 
 Trimmed offset through the whole modulator
 ------------------------------------------
 
-The trimmed offset of five fixed-seed mismatch samples at tt, from make mismatch (runs/mismatch_trimmed.txt, netlist
-655ccdd044e7, the DAC array extracted and every other block schematic, the configuration's option set). These runs
-are of the circuit before the ring took rst_n and have not been made on the present circuit. For each sample the
-bench
+make mismatch takes five fixed-seed mismatch samples at tt through the whole modulator (runs/mismatch_trimmed.txt,
+the DAC array extracted and every other block schematic, the configuration's option set). Its runs are of the
+circuit before the ring took rst_n and have not been made on the present circuit, so this section gives no figure.
+For each sample the bench
 
 1. measures the sample's untrimmed offset on the whole modulator's netlist at DC (benches/offset_whole.sp: the
    marks forced through the 13 rotations of codes 6 and 7, the inputs held at vcmi). The modulator is the deck's
    first instance, as in the transfer deck, so both decks draw the same devices in the same order;
 2. checks that they did: both decks print six bias nodes at their operating points, and the bench refuses a
-   sample whose decks differ by more than 50 uV on any of them. They agreed within 0.90 uV in every sample; the
-   draw of seed 2 moves the same nodes of sample 1 by 0.3 to 2.8 mV;
+   sample whose decks differ by more than 50 uV on any of them;
 3. extracts the model of the sample from its block runs, and runs the trim search of rtl/trim_sar.sv around it
    in Icarus with the input open and the measured offset, as the trim bench does;
 4. runs the whole modulator at zero input with the mixer attached and that code, 10 settling and 8 measured
@@ -88,17 +87,5 @@ bench
 
 No bench offset is added here: the sample's own offset is what the trim has to cancel.
 
-====== =============== ==== ========== ============== =========== ======
-Sample Untrimmed (nA)  Code Mean code  Trimmed (% FS) Late change CPU-s
-====== =============== ==== ========== ============== =========== ======
-1      +3.995          -1   6.4981     -0.029         0           4,939
-2      -0.338          0    6.5050     +0.077         0           5,017
-3      +6.240          -1   6.5005     +0.008         0           4,952
-4      -9.118          +2   6.5083     +0.128         0           4,973
-5      +2.524          0    6.5018     +0.028         0           5,060
-====== =============== ==== ========== ============== =========== ======
-
-All five lie within the specification's 0.5% FS; the worst is sample 4 at +0.128% FS. The five samples took
-24,941 CPU-s in all, side by side on a machine that other runs shared. Five samples
-show the part working over mismatch; they are not a yield figure. The trimmed offset includes the OTA offset's
-current through the mixer, which the search cannot see.
+Five samples show the part working over mismatch; they are not a yield figure. The trimmed offset includes the OTA
+offset's current through the mixer, which the search cannot see.

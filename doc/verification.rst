@@ -33,8 +33,9 @@ would stand still, from the run's own per-sample steps of vop - von (scripts/cod
 A transfer or start-up run that stops on "timestep too small" goes on from a checkpoint, as the make overload runs
 do. The stopped run is run again to its stop with every named node saved, the node voltages at the quietest instant
 of its last whole clock interval are the checkpoint, and the next piece starts there under the same options, at most
-three times a run. A run that stops before its first whole clock interval after release has no checkpoint and
-stays failed. The record names each piece with where it began, and the figures are measured on the pieces joined at
+three times a run. The transfer deck's clock runs through reset, so for a run that stops within the first clock
+interval after release the last whole interval lies inside reset, and the continuation, which holds reset released,
+would release it early there; such a run must not go on. The record names each piece with where it began, and the figures are measured on the pieces joined at
 their checkpoints. ``make verify ARGS="--only NAME"`` runs some of the runs and keeps the other rows of the record as
 they were, each marked with the date of the record that measured it.
 
@@ -42,8 +43,8 @@ The runs of the present circuit (runs/verify.txt, netlist 2cea16ba6e14) were mad
 machine, which two CI runs shared for most of their time. The start-up run at ss_cold stopped on a NaN at
 3.9919 us (node iref) and went on from the checkpoint at 3.2847 us; its run, its rerun with every node saved and
 the piece after the checkpoint took 5,178 CPU-s in all. The transfer run at ss_cold and zero input stopped on a NaN
-at 1.0479 us (node iref), 48 ns after release and before any whole clock interval, where no checkpoint can be
-taken, so that point has no figure. The trim run at ss_cold found code +7 and stopped on a NaN at 5.598 us in its
+at 1.0479 us (node iref), 48 ns after release; its continuation would have gone on from a checkpoint inside reset
+with reset released, so it was stopped and that point has no figure. The trim run at ss_cold found code +7 and stopped on a NaN at 5.598 us in its
 trimmed run, which the trim bench does not continue. At tt the search found code -7 against the +37 nA bench
 offset and the trimmed run reads 6.5034 (+0.053% FS, 3,838 CPU-s), and at ff_hot code -6 against +29 nA and 6.4975
 (-0.039% FS, 3,826 CPU-s), with untrimmed offsets of 0.000% FS. The step check has not been run on the present
@@ -217,18 +218,10 @@ the +0.4 FS transfer runs above (496, 532 and 411 CPU-s).
 Step check
 ~~~~~~~~~~
 
-The step check has not yet been made on the present circuit. On netlist 655ccdd044e7 it compared the
-configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to 4 ns) and one whose reltol is
-divided by 10, over 12 samples after 10. The run with the halved step matched the
-configuration's run in every figure: no late change, toggles 1 and 1, supply 37.280 uA in both, mean vop - von
-16.731 mV in both, and corrected means of 9.0931 and 9.0930. The run with reltol divided by 10 fails the check:
-it has no late change, toggles 1 and 1 and a supply of 37.315 against 37.280 uA, but its mean vop - von over the
-12 samples is 21.740 mV against 16.731 mV, 5.0 mV apart where 3 mV is allowed. Its code sequence differs (plain
-mean 9.2500 against 9.1667), and the corrected means agree (9.0926 against 9.0930, balance codes 9.0929 in both),
-so the smaller step moved the loop's sequence, not its mean; the check's window mean of vop - von follows the
-sequence further than the 2 mV that the check's bound assumed. The row stays open. The configuration's run also
-measures 32 samples, and its corrected mean over the short window (9.0932) agrees with the one over 32 samples (9.0930)
-within 0.0002 code, inside the 0.01 code that the check allows.
+The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to
+4 ns) and one whose reltol is divided by 10, over 12 samples after 10, on late changes, toggles, the supply current
+(1%) and the window's mean vop - von (3 mV), and the configuration's run over 8 and 32 samples (0.01 code). It has
+not been run on the present circuit, and its records of netlist 655ccdd044e7 are void.
 
 Charge still on its way
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -426,96 +419,9 @@ later invocation can continue (scripts/linearity_runs.py, scripts/checkpoint.py)
   made and its CPU time, and inl_pct once all five levels are complete. scripts/plots.py then draws
   doc/transfer_curve.png from that record.
 
-Continuation check (runs/linearity.txt): the first 16 samples of the -0.4 FS level were also run in one piece, to
-9.3848 us (1,748 CPU-s). Against the segmented run, continued once at 5.1823 us, vop - von at the end differs by
-0.11 uV, the largest difference of any node is 0.57 mV (an internal node of the readout's switch drive), and the codes
-of all 16 samples are identical. The check's raw files stay in the build folder of the run that made it, so the
-report carries its line over from the report before while the netlist is the same, and make linearity runs the
-check again only when no report of the present netlist holds it.
-
-The results below are of netlist 655ccdd044e7, the circuit before the ring took rst_n. The present circuit
-(netlist 2cea16ba6e14) voids them, and make linearity has not yet run to completion on it, so the linearity row has
-no figure of the present circuit.
-
-Results (runs/linearity.txt, netlist 655ccdd044e7, schematic with the DAC array extracted, all five levels run to
-completion, each in 18 segments continued from checkpoints):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Level
-     - Plain mean
-     - Correction
-     - Corrected mean
-     - Error
-     - Late changes
-     - Toggles
-     - CPU-s
-     - Wall
-     - CPU-s per us
-   * - -0.4 FS
-     - 3.8984
-     - +0.0092
-     - 3.9076
-     - 0.117% FS
-     - 0
-     - 1
-     - 13,173
-     - 13,556 s
-     - 192
-   * - -0.2 FS
-     - 5.2109
-     - -0.0071
-     - 5.2038
-     - 0.059% FS
-     - 0
-     - 1
-     - 14,841
-     - 15,210 s
-     - 216
-   * - 0
-     - 6.5000
-     - +0.0002
-     - 6.5002
-     - 0.003% FS
-     - 0
-     - 1
-     - 17,776
-     - 18,164 s
-     - 259
-   * - +0.2 FS
-     - 7.8047
-     - -0.0082
-     - 7.7965
-     - 0.054% FS
-     - 0
-     - 1
-     - 19,701
-     - 20,073 s
-     - 287
-   * - +0.4 FS
-     - 9.0938
-     - -0.0008
-     - 9.0929
-     - 0.109% FS
-     - 0
-     - 1
-     - 22,000
-     - 22,384 s
-     - 320
-
-inl_pct, the largest distance of the five corrected means from their least-squares straight line, is 0.0012% FS
-against at most 1% FS (doc/transfer_curve.png). The line has a slope of 6.4816 codes for full scale, 0.28% below
-the ideal 6.5, and passes zero input at 6.5002; 0.26% of that gain error, which the errors from ideal above show,
-is the unit current's own (250.64 nA at tt against 250 nA). The means at +0.4 and -0.4 FS agree with make verify's
-8-sample transfer runs at tt (9.0932 and 3.9075) within 0.0003 code. The five runs took 87,491 CPU-s in all, in two
-invocations of make linearity on the 8-core machine, the second going on from the first one's checkpoints; the figures are from the schematic with the DAC array extracted, not from an
-extracted layout of the whole modulator.
-
-The +0.4 FS level stopped on a NaN at 21.7767 us in its sixth segment, at the same instant with 8, 7.9 and 4 ns
-maximum steps, and went on from a quiet instant before the stop (doc/failures.rst, A NaN stop in the +0.4 FS
-linearity level); no other segment stopped. The linearity row stays in signoff/pending with a 'tool:' reason,
-because in CI each level stops on its time-point budget.
+make linearity has not yet run to completion on the present circuit (netlist 2cea16ba6e14), and its records of
+netlist 655ccdd044e7 are void, so the linearity row has no figure here. The linearity row stays in signoff/pending
+with a 'tool:' reason, because in CI each level stops on its time-point budget.
 
 Mismatch
 --------
@@ -524,23 +430,13 @@ Mismatch
 at ss_cold and 0.219 mV at ff_hot, within the corrected budget of 0.25 mV, and a lowest OTA gain of 65.2 dB at
 ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
 of 6.7, 7.5 and 5.9 nA and lies between -13.5 and +17.1 nA in all 90 samples, well inside the trim range.
-doc/mismatch.rst has the tables. Through the whole modulator at tt (DAC array extracted), five fixed-seed mismatch
-samples, each trimmed with the code that the model's search finds for its own untrimmed offset (+4.0, -0.3, +6.2,
--9.1 and +2.5 nA, codes -1, 0, -1, +2 and 0), read trimmed offsets of -0.029, +0.077, +0.008, +0.128 and
-+0.028% FS, all within 0.5% FS (make mismatch, runs/mismatch_trimmed.txt, netlist 655ccdd044e7, 24,941 CPU-s). These
-five runs are of the circuit before the ring took rst_n and have not been run again on the present netlist.
+doc/mismatch.rst has the tables. The whole-modulator trimmed samples of make mismatch have not been run on the
+present circuit.
 
 Overload
 --------
-make overload (netlist 655ccdd044e7, DAC array extracted) found the loop slow to leave an overload near full
-scale: at ff_hot, powered up at +0.9 FS and after a step from +1.2 to +0.9 FS, the override held code 13 to the
-end of both runs (18 and 31 samples) while vop - von unwound by 16.4 mV a sample, and at tt a start from reset at
-+0.92 FS, below the model's maximum stable input of +0.93 FS (+0.95 at ff_hot), overshot into the same state. The
-unit-current ends at ff_hot read 6.5001 (u = -8) and 6.4999 (u = +7) at zero input. At ss_cold the power-up run
-finished after two continuations from checkpoints and ended the same way (override from sample 11 to the end,
-unwinding 12.7 mV a sample, 15,239 CPU-s); the step run there stopped on NaNs three times and has no record.
-doc/datasheet.md, Input range and overload, has the table; doc/failures.rst the cause. These runs are of the
-circuit before the ring took rst_n and have not been run again on the present netlist (2cea16ba6e14).
+make overload (power-up at +0.9 FS, the step from +1.2 to +0.9 FS, the unit-current ends and the model's maximum
+stable input) has not been run on the present circuit, and its records of netlist 655ccdd044e7 are void.
 
 Benches
 -------

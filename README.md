@@ -39,10 +39,10 @@ rst_n, are void, and the runs that have not yet been made on the present circuit
 | pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | CI | met |
 | pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | CI | met |
 | pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | CI | met |
-| transfer | at most 2% FS | 0.38% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 tt, 0.00 ff_hot; -0.4 FS: 0.12 tt, 0.02 ss_cold); at ss_cold and zero input the run stopped on a NaN 48 ns after release, before any checkpoint, and has no figure | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
+| transfer | at most 2% FS | 0.38% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 tt, 0.00 ff_hot; -0.4 FS: 0.12 tt, 0.02 ss_cold); at ss_cold and zero input the run stopped on a NaN 48 ns after release and has no figure | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
 | single_toggle | at most 1 | 1 | eight of the nine transfer runs (all but ss_cold at zero input, which stopped) | extracted array | make verify; CI at tt and zero input | open: tool |
 | supply_current | at most 50 uA | 36.07 uA | tt, zero input | extracted array | CI | met |
-| linearity | at most 1% FS | none on the present circuit (0.0012% FS on netlist 655ccdd044e7, void) | tt | extracted array | make linearity, not yet run to completion on the present circuit | open: tool (in CI each level stops after 300 time points) |
+| linearity | at most 1% FS | none on the present circuit | tt | extracted array | make linearity, not yet run to completion on the present circuit | open: tool (in CI each level stops after 300 time points) |
 | startup | at most 10 us | 9.91 us | ss_cold, continued once from a checkpoint after a NaN stop (8.93 tt, 8.93 ff_hot); 9.45, 9.93 and 6.03 us with reset released 1 us after the ramp | extracted array | make verify | open: tool |
 | startup_single_toggle | at most 1 | 1 | every corner, reset released at the end of the supply ramp and 1 us later | extracted array | make verify | open: tool (CI's start-up run stops 0.67 to 1.06 us after power-up) |
 | offset_trimmed | within 0.5% FS | +0.053% FS, trim code -7 against the +37 nA bench offset | tt (-0.039% ff_hot with code -6; at ss_cold the search found +7 and the trimmed run stopped on a NaN) | extracted array | make verify | open: tool |
@@ -56,8 +56,7 @@ rst_n, are void, and the runs that have not yet been made on the present circuit
 
 The transfer, trimmed-offset and agreement figures are charge-corrected means over 8 samples. The correction
 takes into account that part of each sample's charge reaches the integrator only in the next sample (doc/verification.rst, Charge still on its way), and
-the corrected means over 8, 12 and 32 samples of one run of netlist 655ccdd044e7 agreed within 0.0002 code. The
-errors that remain are mostly the unit current's own: the runs' unit-cell replicas carry 250.6, 249.8 and 252.3 nA
+the errors that remain are mostly the unit current's own: the runs' unit-cell replicas carry 250.6, 249.8 and 252.3 nA
 at tt, ss_cold and ff_hot.
 
 doc/verification.rst tells how each figure was made: the whole-modulator runs of make verify and their
@@ -120,10 +119,8 @@ as the ring has current and the loop starts from its middle code. This holds how
 a power-up, as long as rst_n is held low while the supply ramps. The override clears at the first launch edge after
 release, since the edge counters are reset too, and sets again only after a sample in which p0 both rose and fell.
 
-make overload (runs/overload.txt) found the loop slow to leave an overload near full scale, where the override
-can hold code 13 for tens of samples, and the override following that rule in every sample (doc/datasheet.md,
-Input range and overload; doc/verification.rst, Overload). Those runs are of netlist 655ccdd044e7 and have not been
-made on the present circuit.
+make overload, which measures the recovery from an overload, has not been run on the present circuit
+(signoff/pending, records and overload_recovery).
 
 ## Use
 

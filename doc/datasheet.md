@@ -56,44 +56,12 @@ rst_n released at the end of the ramp the loop settles within 9.91 us of power-u
 
 ## Input range and overload
 
-In steady state the model converts positive inputs up to +0.93 FS with no phase toggling twice in a sample: its highest level
-of a 0.01 FS grid up to which no double toggle shows in 256 samples after 1024 is +0.93 FS at tt, +0.93 FS at
-ss_cold and +0.95 FS at ff_hot (make overload, model_stable runs in runs/overload.txt, model parameters from the
-block benches of netlist 655ccdd044e7). Above that the ring's ripple about its mean reaches fs/2, a phase toggles
-twice now and then, and the override holds code 13 for stretches of samples: at +1.0 FS it holds 90% of the
-samples at tt, all of them at ss_cold and 87% at ff_hot. Since the marks that the override forces also drive the
-DAC, the loop keeps its charge balance, and the mean code still follows the input (model: 12.98, 13.00 and 12.94
-at +1.0 FS against 13.0). From +1.01 FS on the output reads 13 in every sample, as a saturated converter should.
-The negative end (code 0, the ring slowed to a stop) was not run in this record.
-
-Recovery is slow near full scale. After an overload the override holds code 13 until the ring falls below fs/2,
-and the integrator unwinds only by the gap between full scale and the input: 16.4 mV a sample at +0.9 FS (24.4 mV
-a code). The transistor runs of make overload (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted) are
-of the circuit before the ring took rst_n, and they have not been made on the present circuit:
-
-| Run | Corner | Input | Override | vop - von | Result | CPU-s |
-|---|---|---|---|---|---|---|
-| Power-up and reset release | ff_hot | +0.9 FS | set from sample 12 to the end (29), as designed | -424 mV, then up to +586 mV, falling 16.4 mV a sample | not recovered within 30 samples; code 13 | 7,294 |
-| Step from +1.2 FS (14 samples) to +0.9 FS | ff_hot | +1.2 then +0.9 FS | set from sample 15 to the end (45), as designed | +921 mV at most, falling 16.4 mV a sample | not recovered within 31 samples after the step; code 13 | 12,351 |
-| Power-up and reset release | ss_cold | +0.9 FS | set from sample 11 to the end (29), as designed | -398 mV, then up to +587 mV, falling 12.7 mV a sample | not recovered within 30 samples; code 13; continued twice from checkpoints after NaN stops at 4.49 and 11.58 us | 15,239 |
-| Step from +1.2 to +0.9 FS | ss_cold | | | | no record: stopped on NaNs at 6.57, 6.36 and 15.62 us, and the third continuation, from 15.01 us, was lost unfinished | |
-| Zero input, u = -8 | ff_hot | 0 | clear | | mean code 6.5001, one toggle at most, unit current 189.85 nA; the model gives a loop coefficient of 0.550 and 59.67 dB | 3,701 |
-| Zero input, u = +7 | ff_hot | 0 | clear | | mean code 6.4999, one toggle at most, unit current 306.26 nA; the model gives 0.888 and 61.45 dB | 3,712 |
-
-The transistor check of the model's maximum stable input, a transfer run at tt and +0.92 FS (10 settling and 32
-measured samples, 12,544 CPU-s), did not confirm it. Released from reset with the integrator shorted, the loop
-settled upwards, the ring passed fs/2 in sample 2 (a phase toggled twice in 34 of the 42 samples), vop - von rose
-to +459 mV, and the override set in sample 8 and held to the end, sample 41, while vop - von fell 11.6 mV a
-sample. The window reads code 13 throughout, and the transfer bench refuses it. The model's figure is a
-steady-state one, reached after 1024 samples; on transistors the start from reset at +0.92 FS ends in an overload
-that takes longer than 42 samples to leave. The input range that a start from reset has been shown to convert on
-transistors is therefore only up to +0.4 FS (make verify and make linearity, both on netlist 655ccdd044e7, and the
-transfer runs of make verify on the present circuit); between there and +0.92 FS a start
-or a step at the input may pass through a slow recovery as above.
-No run changed a clocked output in mid-period. In both ff_hot runs and the ss_cold power-up the override followed
-the design in every sample: set after a sample in which p0 both rose and fell, held while p0 showed an edge. So the
-loop does not lock up, but a power-up at high input at either corner first overshoots into overload, and the time
-to recover from an overload at +0.9 FS is longer than these runs (signoff/pending, overload_recovery; doc/failures.rst).
+The input range shown on transistors of the present circuit is +-0.4 FS (make verify). Above full scale the ring
+passes fs/2, a phase toggles twice in a sample, and the override holds every mark high, so an input beyond full
+scale reads 13. After an overload the override holds code 13 until the ring falls below fs/2, and the integrator
+unwinds only by the gap between full scale and the input, so recovery is slow near full scale. The overload runs
+of make overload and the model's maximum stable input have not been run on the present circuit (signoff/pending,
+records and overload_recovery), so this section gives no figure for them.
 
 ## Characteristics
 
@@ -135,8 +103,7 @@ The transfer, linearity, start-up and trimmed-offset rows come from whole-modula
 finish inside CI except the one at tt and zero input (doc/verification.rst, Whole-modulator runs). Their figures outside
 CI are in the README and in doc/verification.rst with the run and CPU time of each. Some of each sample's charge shows
 in vop - von only after the next clock edge (about 0.35 of it, from the integrator's right-half-plane zero near
-1.1 MHz), and the corrected mean takes that into account with shares fitted from each run's own integrator steps;
-over 8, 12 and 32 samples of one run of netlist 655ccdd044e7 it agreed within 0.0002 code. The mean-code errors that remain are mostly the
+1.1 MHz), and the corrected mean takes that into account with shares fitted from each run's own integrator steps. The mean-code errors that remain are mostly the
 unit current's own (250.6, 249.8 and 252.3 nA at tt, ss_cold and ff_hot). The thermal noise of the clocked circuit
 is an estimate from .noise, which the model adds at its input.
 
@@ -146,18 +113,6 @@ is an estimate from .noise, which the model adds at its input.
 
 The spectrum is the model's at ff_hot, the worst corner (59.9 dB, make verify's model run, which CI repeats to the
 same figure).
-
-![Transfer curve at tt](transfer_curve.png)
-
-The transfer curve is of netlist 655ccdd044e7, the circuit before the ring took rst_n, which the present circuit
-voids, and make linearity has not yet run to completion on the present circuit. It comes from runs/linearity.txt
-(make linearity): five whole-modulator runs at tt, schematic with the DAC array extracted, each of 10 settling and 128 measured samples, run to completion in
-segments continued from checkpoints of the node voltages, with no late change and one toggle at most in any run.
-The corrected means lie within 0.0012% FS of their least-squares line (limit 1% FS). The line's slope is 6.4816
-codes for full scale, 0.28% below the ideal 6.5, of which 0.26% is the unit current's (250.64 nA at tt), and it
-passes zero input at 6.5002. The errors from the ideal line are 0.117, 0.059, 0.003, 0.054 and 0.109% FS at -0.4,
--0.2, 0, +0.2 and +0.4 FS. In CI the five runs stop on their time-point budget, so the linearity row stays open
-there (signoff/pending).
 
 ## Power
 
@@ -206,8 +161,8 @@ attached, at 1.2 V and 27 C and at the corner.
 
 The model's drift from 1.2 V and 27 C to the corner is at most 0.0075% FS on any draw, far below the 0.15% FS of the
 budget, but the drawn offsets are the same at both conditions, so the drift of the mismatch offset itself is not in
-the draws. The five whole-modulator mismatch samples at tt (make mismatch, runs/mismatch_trimmed.txt) read -0.029 to
-+0.128% FS. The trim bench's charge-corrected window can leave up to 0.005 code, 0.08% FS, on a measured offset; that
+the draws. The whole-modulator mismatch samples of make mismatch have not been run on the present circuit. The trim
+bench's charge-corrected window can leave up to 0.005 code, 0.08% FS, on a measured offset; that
 is a term of the measurement, not of the part, and stands apart from the budget. signoff/pending keeps the budget
 open (offset_budget), and doc/failures.rst names the mend for the next circuit revision.
 
@@ -225,8 +180,7 @@ open (offset_budget), and doc/failures.rst names the mend for the next circuit r
 ## Plots
 
 ring_curve.png and model_spectrum.png are generated by scripts/plots.py from the gm_ring outputs at the three
-corners and from the model's tone codes, and transfer_curve.png by the same script from runs/linearity.txt (make
-linearity). dac_layout.png is made by `make picture`.
+corners and from the model's tone codes, and transfer_curve.png, once make linearity has run to completion, by the same script from runs/linearity.txt. dac_layout.png is made by `make picture`.
 
 The make-before-break figures come from the readout_drive bench, which runs the whole readout and makes mark 3
 rise and fall once. Each figure is the time by which the gate that falls (turning its PMOS switch on) crosses

@@ -542,7 +542,9 @@ array's DRC, LVS and extraction. The unit tests and the two configurations run s
 The CI run recorded here is .ci/run on a clean clone of revision 40f096e, with an empty HOME, no ../shared beside it
 and CI=true, on the 8-core machine while seven to nine make verify runs, the five make linearity levels and block
 runs shared it. Its CPU time was not measured. The commits after it changed documents, records, signoff/pending,
-a comment in the Makefile and a blank line in benches/blocks/ring_tune.sp, a bench that CI does not run.
+a comment in the Makefile, a blank line in benches/blocks/ring_tune.sp (a bench that CI does not run) and a named
+constant in scripts/verify.py, which CI reaches only through the unit tests (405 passed after it); .ci/run was not
+run again after them.
 
 .. list-table::
    :header-rows: 1

@@ -232,11 +232,11 @@ def deck_lines(case):
     return text.replace(".include cells.spice", f".include {case / 'cells.spice'}").splitlines()
 
 
-def run_ngspice(folder, lines, out):
-    """Run a deck in its own folder with signoff's start-up file; returns (log, CPU-s)."""
+def run_ngspice(folder, lines, userinit):
+    """Run a deck in its own folder with signoff's start-up file from the folder userinit; returns (log, CPU-s)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(out / "sim" / "spice")}
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(userinit)}
     started = time.time()
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
@@ -254,13 +254,13 @@ def end_line(lines, raw_name):
     return index[0]
 
 
-def probe_names(folder, lines, out, raw_name):
+def probe_names(folder, lines, userinit, raw_name):
     """Every named node of the circuit, from two time points with everything saved."""
     lines = [line for line in lines if not line.startswith(".save ")]
     lines[end_line(lines, raw_name)] = "write probe.raw"
     lines = [line.replace("stop after $&points", "stop after 2") for line in lines]
     lines.insert(lines.index(".control"), ".save all")
-    log, _ = run_ngspice(folder, lines, out)
+    log, _ = run_ngspice(folder, lines, userinit)
     if not (folder / "probe.raw").exists():
         raise checkpoint.CheckpointError(f"the node probe in {folder} wrote no raw file")
     return checkpoint.node_names(rawfile.read(folder / "probe.raw"))
@@ -287,7 +287,8 @@ def clock_start(lines, tclk, release):
 
 def whole_intervals(start, stop, first_edge, tclk):
     """The launch edges of the whole clock intervals of a piece from start to stop: a quiet window after the edge
-    lies inside the piece and the piece runs past the end of the last window."""
+    lies inside the piece and the piece runs past the end of the last window. The transfer deck's clock runs
+    through reset, so some of its intervals lie in reset."""
     count = int(np.floor((stop - first_edge - checkpoint.END_FRACTION * tclk) / tclk)) + 1
     edges = [first_edge + index * tclk for index in range(max(count, 0))]
     return [edge for edge in edges if edge + checkpoint.WINDOWS[0][0] * tclk > start]
@@ -307,14 +308,24 @@ def quiet_checkpoint(vectors, start, vdd, names, first_edge, tclk, back=0):
 
 def continuation_lines(lines, start, voltages, tclk, first_edge, settings):
     """The deck changed to go on from node voltages at an absolute time: supply and reference at their final values,
-    reset released, the clock in the same phase, the input at its level at that time and the replica's charge
-    source off. The start-up deck has neither an input source nor a replica."""
+    reset released (or, from a time in reset, released at its own time), the clock in the same phase, the input at
+    its level at that time and the replica's charge source off. The start-up deck has neither an input source nor a
+    replica. A time inside the supply ramp is refused."""
+    text = "\n".join(lines)
+    ramp = re.findall(r"(?im)^\.param\b.*\bramp=(\S+)", text)
+    if ramp and start < checkpoint.spice_number(ramp[-1]):
+        raise checkpoint.CheckpointError(f"a continuation from {start * 1e6:.4f} us would start inside the supply ramp")
+    release = checkpoint.deck_timing(lines)[1]
     lines = [line for line in lines if not line.lower().startswith(".ic ")]
     lines = checkpoint.replace_line(lines, "Vdd ", "Vdd vdd 0 {vdd}")
     lines = checkpoint.replace_line(lines, "Iref ", "Iref vdd iref 1u")
     # clock_source counts the phase from a rising edge at half a period
     lines = checkpoint.replace_line(lines, "Vclk ", checkpoint.clock_source(start - first_edge + tclk / 2, tclk))
-    lines = checkpoint.replace_line(lines, "Vrst ", "Vrst rstsrc 0 {vdd}")
+    if start < release:
+        lines = checkpoint.replace_line(lines, "Vrst ", "Vrst rstsrc 0 pwl(0 0 {release-segment_start} 0 "
+                                                        "{release-segment_start+200p} {vdd})")
+    else:
+        lines = checkpoint.replace_line(lines, "Vrst ", "Vrst rstsrc 0 {vdd}")
     if any(line.startswith("Iin ") for line in lines):
         offset = "+offset/2" if "offset" in " ".join(line for line in lines if line.startswith("Iin ")) else ""
         if settings.get("overdrive", 0) and start < settings["step_at"]:
@@ -337,13 +348,19 @@ def pieces_file(out):
 
 
 def resume(job, folder=None):
-    """Go on with a stopped run from checkpoints, up to MOST_CUTS times; returns the pieces' record."""
+    """Go on with a job's stopped run from checkpoints, up to MOST_CUTS times; returns the pieces' record."""
     out = (FOLDER if folder is None else folder) / job.name
     case = verify.case_folder(out, job.bench)
-    raw_name = RAW_NAMES[job.bench]
-    lines = deck_lines(case)
+    return continue_run(out, case, deck_lines(case), RAW_NAMES[job.bench], job.settings, out / "sim" / "spice",
+                        job.name)
+
+
+def continue_run(out, case, lines, raw_name, settings, userinit, name):
+    """Go on with the stopped run of the deck lines, whose log is case/run.log, from checkpoints, up to MOST_CUTS
+    times; the reruns, pieces and their record go in out, each run with the start-up file in userinit. Returns the
+    pieces' record."""
     vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", "\n".join(lines))[1])
-    settings = dict(job.settings)
+    settings = dict(settings)
     tclk, release = checkpoint.deck_timing(lines)
     first_edge = clock_start(lines, tclk, release)
     step_after = settings.get("step_after", settings.get("settle", 10) - 12)
@@ -385,13 +402,13 @@ def resume(job, folder=None):
         else:
             record["failure"] = f"stopped at {stop * 1e6:.4f} us, before a whole clock interval after release"
             break
-        names = names or probe_names(out / "probe", lines, out, raw_name)
+        names = names or probe_names(out / "probe", lines, userinit, raw_name)
         if str(parent) not in cuts:
             parent_lines, parent_start, _ = trajectory(parent)
             cut = f"cut{len(cuts) + 1}"
-            print(f"continue: {job.name} stopped at {stop * 1e6:.4f} us; the piece from {parent_start * 1e6:.4f} us "
+            print(f"continue: {name} stopped at {stop * 1e6:.4f} us; the piece from {parent_start * 1e6:.4f} us "
                   f"runs again with every node saved", file=sys.stderr)
-            cut_log, cut_cpu = run_ngspice(out / cut, saving_lines(parent_lines, names, raw_name), out)
+            cut_log, cut_cpu = run_ngspice(out / cut, saving_lines(parent_lines, names, raw_name), userinit)
             cut_stop = stop_time(cut_log)
             if cut_stop is None:
                 record["failure"] = (f"the piece from {parent_start * 1e6:.4f} us stopped, and its rerun with every "
@@ -405,9 +422,9 @@ def resume(job, folder=None):
         start, voltages = quiet_checkpoint(vectors, parent_start, vdd, names, first_edge, tclk, back)
         piece = {"folder": f"piece{len(pieces) + 1}", "cut": cut, "parent": parent, "back": back, "start": start,
                  "stop": stop}
-        print(f"continue: {job.name} goes on from {start * 1e6:.4f} us", file=sys.stderr)
+        print(f"continue: {name} goes on from {start * 1e6:.4f} us", file=sys.stderr)
         _, cpu = run_ngspice(out / piece["folder"],
-                             continuation_lines(lines, start, voltages, tclk, first_edge, settings), out)
+                             continuation_lines(lines, start, voltages, tclk, first_edge, settings), userinit)
         piece["cpu_s"] = cpu
         pieces.append(piece)
         current = len(pieces)
@@ -436,7 +453,13 @@ def resume_logged(job, folder=None):
 
 
 def joined_case(job, out, case):
-    """A folder holding the run's pieces joined at their checkpoints, with the last piece's log."""
+    """A folder holding the job's run's pieces joined at their checkpoints, with the last piece's log."""
+    return joined_run(out, RAW_NAMES[job.bench])
+
+
+def joined_run(out, raw_name):
+    """A folder out/joined holding the pieces of a continued run joined at their checkpoints, with the last piece's
+    log; returns (folder, the pieces' record)."""
     record = json.loads(pieces_file(out).read_text())
     if record.get("failure"):
         raise verify.VerifyError(record["failure"])
@@ -445,7 +468,6 @@ def joined_case(job, out, case):
     if stopped is not None:
         raise verify.VerifyError(f"piece {len(record['pieces'])} stopped at "
                                  f"{(record['pieces'][-1]['start'] + stopped) * 1e6:.4f} us and has not gone on")
-    raw_name = RAW_NAMES[job.bench]
     pieces = record["pieces"]
     # the chain of pieces that the last one continues, each up to the next one's checkpoint, from the rerun with
     # every node saved from which that checkpoint was taken
@@ -549,7 +571,8 @@ def continuation_report(records):
     lines = ["", "## runs that stopped on \"timestep too small\" and went on from checkpoints",
              "each piece that stopped ran again to its stop with every named node saved; the node voltages at the "
              "quiet instant of its last whole clock interval are the checkpoint, and the next piece starts there "
-             "under the same options (CPU time included above)"]
+             "under the same options, with reset released at its own time where the checkpoint lies in reset (CPU "
+             "time included above)"]
     for record in continued:
         for number, piece in enumerate(record["pieces"], 1):
             again = piece.get("cut_stop") or record["cut_runs"].get(piece["cut"], {}).get("stop")

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import codes  # noqa: E402
 import model  # noqa: E402
 import modulator  # noqa: E402
+import overload  # noqa: E402
 import rawfile  # noqa: E402
 import sar  # noqa: E402
 import transfer  # noqa: E402
@@ -82,6 +83,31 @@ def search_code(folder, lines):
     return sar.search_code(parameters, folder)
 
 
+def trimmed_run(deck):
+    """The folder to measure the trimmed run in: its own, or, where ngspice stopped on a too small time step, the
+    folder of its pieces continued from checkpoints at quiet instants after reset release and joined, as make verify
+    continues a stopped transfer run (scripts/overload.py)."""
+    process = modulator.start(deck)
+    process.wait()
+    log = (deck.parent / "run.log").read_text(errors="replace")
+    if overload.stop_time(log) is None:
+        modulator.finish(process, deck)
+        return deck.parent
+    print(f"trim: the trimmed run stopped at {overload.stop_time(log) * 1e6:.4f} us and goes on from checkpoints",
+          file=sys.stderr)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        raise modulator.RunError("SPICE_USERINIT_DIR is not set, so a continuation would run without signoff's "
+                                 "start-up file")
+    record = overload.continue_run(deck.parent, deck.parent, deck.read_text().splitlines(),
+                                   overload.RAW_NAMES["transfer"], {"level": 0}, os.environ["SPICE_USERINIT_DIR"],
+                                   "trimmed run")
+    if record.get("failure"):
+        raise modulator.RunError(f"the trimmed run could not go on: {record['failure']}")
+    folder, record = overload.joined_run(deck.parent, overload.RAW_NAMES["transfer"])
+    print(f"trim: the trimmed run went on {len(record['pieces'])} times", file=sys.stderr)
+    return folder
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -113,10 +139,9 @@ def main():
         settings = {"level": 0, "offset": bench_offset, "samples": TRIMMED_SAMPLES, "points": points}
         settings |= modulator.trim_bits(code)
         deck = modulator.write_deck(folder / "trimmed", "trimmed offset", header, netlist, body, settings)
-        modulator.run_all([deck])
-        run = transfer.measure(deck.parent, vdd, correction_limit=CORRECTION_LIMIT)
+        run = transfer.measure(trimmed_run(deck), vdd, correction_limit=CORRECTION_LIMIT)
     except (KeyError, ValueError, modulator.RunError, model.ModelError, sar.BenchError, codes.MeasureError,
-            rawfile.RawError, OSError) as error:
+            rawfile.RawError, OSError, overload.checkpoint.CheckpointError, overload.verify.VerifyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"untrimmed_pct = {circuit_offset / FULL_SCALE * 100:.6f}")

@@ -201,12 +201,18 @@ def measure(job, out):
             if job.bench == "trim":
                 vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", Path(re.findall(r"(?m)^\.include\s+(\S+)",
                                                                                  deck.read_text())[0]).read_text())[1])
-                # the trimmed run measured again from its raw file by the present transfer post
-                run = transfer.measure(deck.parent, vdd, correction_limit=trim.CORRECTION_LIMIT)
+                # the trimmed run measured again from its raw file by the present transfer post, joined from its
+                # pieces where it stopped and went on from checkpoints (their CPU time is in the job's own)
+                measured = deck.parent
+                if overload.pieces_file(deck.parent).exists():
+                    pieces = json.loads(overload.pieces_file(deck.parent).read_text())
+                    record["pieces"], record["cut_runs"] = pieces["pieces"], pieces.get("cut_runs", {})
+                    measured = deck.parent / "joined"
+                run = transfer.measure(measured, vdd, correction_limit=trim.CORRECTION_LIMIT)
                 record |= {"code_plain": run.plain, "code_correction": run.correction, "code_mean": run.mean,
                            "offset_pct": (run.mean - codes.MIDSCALE) / codes.MIDSCALE * 100,
                            "late_changes": run.late_changes}
-                record |= balance_record(deck.parent, vdd, 0.0)
+                record |= balance_record(measured, vdd, 0.0)
     except (VerifyError, overload.checkpoint.CheckpointError, codes.MeasureError, rawfile.RawError, OSError,
             TypeError, ValueError, IndexError, KeyError) as error:
         record["failure"] = str(error)

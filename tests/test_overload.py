@@ -177,6 +177,22 @@ def test_a_continuation_of_the_transfer_deck_keeps_its_bench_offset():
     assert "Iin inn inp {level*1.625u+offset/2}" in lines
 
 
+def test_a_continuation_from_a_time_in_reset_releases_reset_at_its_own_time():
+    print("the transfer deck's clock runs through reset; a checkpoint at 0.39 us goes on with reset held to 1 us")
+    lines = modulator.deck_body("benches/transfer.sp")
+    lines = overload.continuation_lines(lines, 0.39e-6, {"a": 0.5}, PERIOD, PERIOD / 2, {"step_at": 0.0})
+    assert "Vrst rstsrc 0 pwl(0 0 {release-segment_start} 0 {release-segment_start+200p} {vdd})" in lines
+    lines = overload.continuation_lines(modulator.deck_body("benches/transfer.sp"), 1.1e-6, {"a": 0.5}, PERIOD,
+                                        PERIOD / 2, {"step_at": 0.0})
+    assert "Vrst rstsrc 0 {vdd}" in lines
+
+
+def test_a_continuation_from_inside_the_supply_ramp_is_refused():
+    with pytest.raises(overload.checkpoint.CheckpointError, match="inside the supply ramp"):
+        overload.continuation_lines(modulator.deck_body("benches/startup.sp"), 0.9e-6, {"a": 0.5}, PERIOD,
+                                    RELEASE + PERIOD / 2, {})
+
+
 def test_a_continuation_of_the_startup_deck_holds_the_supply_and_releases_reset():
     lines = modulator.deck_body("benches/startup.sp")
     lines = overload.continuation_lines(lines, 4.0e-6, {"a": 0.5}, PERIOD, RELEASE + PERIOD / 2, {})

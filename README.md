@@ -70,7 +70,7 @@ samples.
 
 | Pin | Direction | Function |
 |---|---|---|
-| inp, inn | in | mixer current; positive current flows into inp and out of inn |
+| inp, inn | in | mixer current; positive current flows into inp and out of inn; the mixer's two 100 kOhm resistors return to a floating common node, so it carries no DC common-mode current |
 | clk | in | 2.048 MHz sample clock |
 | rst_n | in | reset, active low; sets the overload override, shorts the integrator and presets the ring; hold low while the supply ramps |
 | iref | in | 1 uA reference current into the pin |

@@ -39,7 +39,7 @@ ring, the DAC cells rotate too, which averages their mismatch without any logic.
 | Sample rate | 2.048 MHz |
 | Signal band | 50 kHz |
 | Full scale | +-3.25 uA differential (I(inp) - I(inn)) |
-| Mixer source | 100 kOhm and 2 pF on each input |
+| Mixer source | 100 kOhm and 2 pF on each input, the resistors returning to a floating common node (no DC common-mode current) |
 
 A zero input gives a mean code of 6.5. Each code is 500 nA of feedback, 15.4% of full scale. Positive input
 current raises the code.

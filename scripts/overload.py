@@ -700,4 +700,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # verify.py imports this file as overload: one module, so that its exceptions are the ones caught here
+    sys.modules["overload"] = sys.modules[__name__]
     sys.exit(main())

@@ -457,4 +457,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # overload.py imports this file as verify: one module, so that its exceptions are the ones caught here
+    sys.modules["verify"] = sys.modules[__name__]
     sys.exit(main())

@@ -34,9 +34,10 @@ A transfer or start-up run that stops on "timestep too small" goes on from a che
 do. The stopped run is run again to its stop with every named node saved, the node voltages at the quietest instant
 of its last whole clock interval are the checkpoint, and the next piece starts there under the same options, at most
 three times a run. The transfer deck's clock runs through reset, so for a run that stops within the first clock
-interval after release the last whole interval lies inside reset, and the continuation, which holds reset released,
-would release it early there; such a run must not go on. The record names each piece with where it began, and the figures are measured on the pieces joined at
-their checkpoints. ``make verify ARGS="--only NAME"`` runs some of the runs and keeps the other rows of the record as
+interval after release the last whole interval lies inside reset; a continuation from there keeps the reset source
+and releases reset at the deck's own release time, and one from inside the start-up deck's supply ramp is refused.
+The trim bench continues its trimmed run in the same way. The record names each piece with where it began, and the
+figures are measured on the pieces joined at their checkpoints. ``make verify ARGS="--only NAME"`` runs some of the runs and keeps the other rows of the record as
 they were, each marked with the date of the record that measured it.
 
 The runs of the present circuit (runs/verify.txt, netlist 2cea16ba6e14) were made eight at a time on the 8-core

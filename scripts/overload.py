@@ -15,6 +15,10 @@ from typing import NamedTuple
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+# verify.py and the scripts it imports import this file as overload: one module when it runs as a script, so
+# that its exceptions are the ones caught here
+if __name__ == "__main__":
+    sys.modules["overload"] = sys.modules["__main__"]
 import checkpoint  # noqa: E402
 import codes  # noqa: E402
 import modulator  # noqa: E402
@@ -351,15 +355,15 @@ def resume(job, folder=None):
     """Go on with a job's stopped run from checkpoints, up to MOST_CUTS times; returns the pieces' record."""
     out = (FOLDER if folder is None else folder) / job.name
     case = verify.case_folder(out, job.bench)
-    return continue_run(out, case, deck_lines(case), RAW_NAMES[job.bench], job.settings, out / "sim" / "spice",
-                        job.name)
-
-
-def continue_run(out, case, lines, raw_name, settings, userinit, name):
-    """Go on with the stopped run of the deck lines, whose log is case/run.log, from checkpoints, up to MOST_CUTS
-    times; the reruns, pieces and their record go in out, each run with the start-up file in userinit. Returns the
-    pieces' record."""
+    lines = deck_lines(case)
     vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", "\n".join(lines))[1])
+    return continue_run(out, case, lines, vdd, RAW_NAMES[job.bench], job.settings, out / "sim" / "spice", job.name)
+
+
+def continue_run(out, case, lines, vdd, raw_name, settings, userinit, name):
+    """Go on with the stopped run of the deck lines at supply vdd, whose log is case/run.log, from checkpoints, up to
+    MOST_CUTS times; the reruns, pieces and their record go in out, each run with the start-up file in userinit.
+    Returns the pieces' record."""
     settings = dict(settings)
     tclk, release = checkpoint.deck_timing(lines)
     first_edge = clock_start(lines, tclk, release)
@@ -700,6 +704,4 @@ def main():
 
 
 if __name__ == "__main__":
-    # verify.py imports this file as overload: one module, so that its exceptions are the ones caught here
-    sys.modules["overload"] = sys.modules[__name__]
     sys.exit(main())

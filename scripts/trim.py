@@ -83,7 +83,7 @@ def search_code(folder, lines):
     return sar.search_code(parameters, folder)
 
 
-def trimmed_run(deck):
+def trimmed_run(deck, vdd):
     """The folder to measure the trimmed run in: its own, or, where ngspice stopped on a too small time step, the
     folder of its pieces continued from checkpoints at quiet instants after reset release and joined, as make verify
     continues a stopped transfer run (scripts/overload.py)."""
@@ -98,7 +98,7 @@ def trimmed_run(deck):
     if "SPICE_USERINIT_DIR" not in os.environ:
         raise modulator.RunError("SPICE_USERINIT_DIR is not set, so a continuation would run without signoff's "
                                  "start-up file")
-    record = overload.continue_run(deck.parent, deck.parent, deck.read_text().splitlines(),
+    record = overload.continue_run(deck.parent, deck.parent, deck.read_text().splitlines(), vdd,
                                    overload.RAW_NAMES["transfer"], {"level": 0}, os.environ["SPICE_USERINIT_DIR"],
                                    "trimmed run")
     if record.get("failure"):
@@ -139,7 +139,7 @@ def main():
         settings = {"level": 0, "offset": bench_offset, "samples": TRIMMED_SAMPLES, "points": points}
         settings |= modulator.trim_bits(code)
         deck = modulator.write_deck(folder / "trimmed", "trimmed offset", header, netlist, body, settings)
-        run = transfer.measure(trimmed_run(deck), vdd, correction_limit=CORRECTION_LIMIT)
+        run = transfer.measure(trimmed_run(deck, vdd), vdd, correction_limit=CORRECTION_LIMIT)
     except (KeyError, ValueError, modulator.RunError, model.ModelError, sar.BenchError, codes.MeasureError,
             rawfile.RawError, OSError, overload.checkpoint.CheckpointError, overload.verify.VerifyError) as error:
         print(f"trim: {error}", file=sys.stderr)

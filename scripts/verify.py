@@ -14,6 +14,10 @@ from pathlib import Path
 from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+# overload.py and the scripts it imports import this file as verify: one module when it runs as a script, so
+# that its exceptions are the ones caught here
+if __name__ == "__main__":
+    sys.modules["verify"] = sys.modules["__main__"]
 import agreement  # noqa: E402
 import codes  # noqa: E402
 import modulator  # noqa: E402
@@ -22,8 +26,6 @@ import startup  # noqa: E402
 import transfer  # noqa: E402
 import trim  # noqa: E402
 
-# Run as a script, this module must also be the verify that overload imports, or their exceptions would differ.
-sys.modules.setdefault("verify", sys.modules[__name__])
 
 ROOT = modulator.ROOT
 CONFIG = "signoff/long/madder.toml"
@@ -457,6 +459,4 @@ def main():
 
 
 if __name__ == "__main__":
-    # overload.py imports this file as verify: one module, so that its exceptions are the ones caught here
-    sys.modules["verify"] = sys.modules[__name__]
     sys.exit(main())

@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 import agreement
@@ -189,3 +194,19 @@ def test_a_run_that_failed_now_is_not_replaced_by_its_earlier_row():
 def test_without_an_earlier_record_a_missing_run_stays_not_run():
     lines, cpu = verify.keep_earlier_rows(NEW, "", {"transfer_tt_+0.4"})
     assert lines == NEW and cpu == 0
+
+
+@pytest.mark.parametrize("script, other", [("verify", "overload"), ("overload", "verify")])
+def test_a_script_run_is_the_module_that_the_other_scripts_import(script, other):
+    print("trim imports overload, which imports verify, before the script's own imports end; one module each")
+    driver = (f"import runpy, sys\nsys.argv = ['{script}.py', '--help']\n"
+              f"try:\n    runpy.run_path('scripts/{script}.py', run_name='__main__')\nexcept SystemExit:\n    pass\n"
+              f"import {other}, trim\n"
+              f"print(sys.modules['{script}'].__name__, vars({other}).get('{script}', sys.modules['{script}']) is "
+              f"sys.modules['{script}'], "
+              f"trim.overload is sys.modules['overload'])")
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run([sys.executable, "-c", driver], cwd=root, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"PYTHONPATH": str(root / "scripts")})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split("\n")[-2] == "__main__ True True"

@@ -167,11 +167,15 @@ class Level:
         self.name = level_name(level)
         self.checkpoint = RECORD / f"{self.name}.checkpoint"
         self.segments = RECORD / f"{self.name}.segments"
+        self.table = RECORD / f"{self.name}.samples"
         rows = read_segments(self.segments)
         if rows and (rows[0].get("netlist") != context["netlist"] or rows[0].get("header") != context["header"]):
+            # the sampled table too, or its rows of the other circuit would stand for the new segments of the same
+            # numbers
             print(f"linearity: {self.name}: the recorded segments are of another circuit and are void", file=sys.stderr)
             self.segments.unlink()
             self.checkpoint.unlink(missing_ok=True)
+            self.table.unlink(missing_ok=True)
             rows = []
         self.rows = taken(rows)
         # a segment that stopped is tried again with the next maximum step, while one is left

@@ -149,6 +149,34 @@ Results
      - 1.899
      - 1.67
      - 1.851
+   * - ring_tune
+     - f_1u
+     - 3.788e+05
+     - 3.520e+05
+     - 4.004e+05
+     - 4.178e+05
+     - 3.447e+05
+   * - ring_tune
+     - kro_1u
+     - 3.700e+11
+     - 3.434e+11
+     - 3.910e+11
+     - 4.097e+11
+     - 3.353e+11
+   * - ring_tune
+     - phases_500n
+     - 13
+     - 13
+     - 13
+     - 13
+     - 13
+   * - ring_tune
+     - phases_2u
+     - 13
+     - 13
+     - 13
+     - 13
+     - 13
    * - dac_dc
      - iunit_mean_na
      - 249.7
@@ -232,8 +260,9 @@ The tt column of gm_ring is the gm_ring bench at tt in the quantizer table of do
 Findings
 --------
 ring_tune first gave no figures at ss_cold_high and ff_wcs, because its window was sized for 550 kHz/uA and the
-third rise of p0 at 500 nA came after the end of the transient. The window is now sized for 300 kHz/uA. ring_tune
-has not been run at the crossings on the present ring, so the table has no ring_tune rows.
+third rise of p0 at 500 nA came after the end of the transient. The window is now sized for 300 kHz/uA, and on the
+present ring it gives 345 to 418 kHz at 1 uA across the crossings (379 kHz at tt), with all 13 phases toggling at
+every current.
 
 ota_dc at ff_hot_low leaves the PMOS cascode of the OTA held at +0.3 V differential output 34 mV short of
 saturation by the kit's estimate (pcas_high_margin_mv = −34.0). The open-loop gain at that swing is still 63.6 dB,
@@ -272,9 +301,9 @@ right-half-plane zero at 1.02 MHz, against 1.06 MHz from gm/Cint, and the pole a
 Integrator lag, has the other corners. The other three crossings of this bench were not run.
 
 The bias_dc, ota_dc, icm_dc, gm_dc, dac_dc and trim_dc rows are from the make crossings run of 14:48 to 14:51 UTC on
-2026-12-24 (runs/crossings/BENCH.txt), and
-the gm_ring rows from the make crossings run of gm_ring alone on 2026-12-25 (12:52 to 13:14 UTC, 1,157 to 1,332
-CPU-s a crossing), which is of the present ring. The earlier ring_tune runs were of the ring before it took rst_n,
-and in them the bench's clock and reset buffers were connected output first, so its flip-flops loaded the phases
-but were never clocked (doc/failures.rst, Several wavefronts after power-up). The
-rows of the other benches are of the present circuit, whose change touches only the ring.
+2026-12-24 (runs/crossings/BENCH.txt), the gm_ring rows from the make crossings run of gm_ring alone on 2026-12-25
+(12:52 to 13:14 UTC, 1,157 to 1,332 CPU-s a crossing), and the ring_tune rows from the make crossings run of
+ring_tune alone on 2026-12-25 (18:40 to 20:07 UTC, 2,216 to 2,353 CPU-s a crossing, beside about twenty other
+runs); both are of the present ring, with ring_tune's flip-flops clocked. Its tt column is
+``signoff sim signoff/madder.toml ring_tune --corner tt --schematic`` of the same day (1,913 CPU-s). The rows of the
+other benches are of the present circuit, whose change touches only the ring.

@@ -41,15 +41,17 @@ figures are measured on the pieces joined at their checkpoints. ``make verify AR
 they were, each marked with the date of the record that measured it.
 
 The runs of the present circuit (runs/verify.txt, netlist 2cea16ba6e14) were made eight at a time on the 8-core
-machine, which two CI runs shared for most of their time. The start-up run at ss_cold stopped on a NaN at
+machine, which two CI runs shared for most of their time; the ss_cold zero-input and trim runs and the step check
+were made later, beside about twenty other runs. The start-up run at ss_cold stopped on a NaN at
 3.9919 us (node iref) and went on from the checkpoint at 3.2847 us; its run, its rerun with every node saved and
 the piece after the checkpoint took 5,178 CPU-s in all. The transfer run at ss_cold and zero input stopped on a NaN
-at 1.0479 us (node iref), 48 ns after release; its continuation would have gone on from a checkpoint inside reset
-with reset released, so it was stopped and that point has no figure. The trim run at ss_cold found code +7 and stopped on a NaN at 5.598 us in its
-trimmed run, which the trim bench does not continue. At tt the search found code -7 against the +37 nA bench
-offset and the trimmed run reads 6.5034 (+0.053% FS, 3,838 CPU-s), and at ff_hot code -6 against +29 nA and 6.4975
-(-0.039% FS, 3,826 CPU-s), with untrimmed offsets of 0.000% FS. The step check has not been run on the present
-circuit, and the record keeps its rows of netlist 655ccdd044e7, which are void.
+at 1.0479 us (node iref), 48 ns after release, and went on from the checkpoint at 0.5804 us, inside reset, with
+reset released at 1 us; the piece ran to the end, and the run, its rerun and the piece took 2,728 CPU-s in all.
+At tt the trim search found code -7 against the +37 nA bench offset and the
+trimmed run reads 6.5034 (+0.053% FS, 3,838 CPU-s), at ss_cold code +7 against -33 nA and 6.5046 (+0.071% FS), and
+at ff_hot code -6 against +29 nA and 6.4975 (-0.039% FS, 3,826 CPU-s), with untrimmed offsets of 0.000% FS. The
+ss_cold trimmed run stopped on a NaN at 5.598 us and went on from the checkpoint at 5.2475 us; the bench, with its
+rerun and the piece, took 4,617 CPU-s.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +116,18 @@ circuit, and the record keeps its rows of netlist 655ccdd044e7, which are void.
      - 250.64 nA
      - 0
      - 3,163
+   * - transfer +0.0 FS
+     - ss_cold
+     - 6.3750
+     - +0.1254
+     - 6.5004
+     - 0.007% FS
+     - 6.5002
+     - 1
+     - 34.13 uA
+     - 249.79 nA
+     - 0
+     - 2,728
    * - transfer +0.0 FS
      - ff_hot
      - 6.3750
@@ -221,8 +235,18 @@ Step check
 
 The step check compares the configuration's run at tt and +0.4 FS with a run whose maximum step is halved (8 to
 4 ns) and one whose reltol is divided by 10, over 12 samples after 10, on late changes, toggles, the supply current
-(1%) and the window's mean vop - von (3 mV), and the configuration's run over 8 and 32 samples (0.01 code). It has
-not been run on the present circuit, and its records of netlist 655ccdd044e7 are void.
+(1%) and the window's mean vop - von (3 mV), and the configuration's run over 8 and 32 samples (0.01 code).
+
+On the present circuit (runs/verify.txt, netlist 2cea16ba6e14) the run with the halved step matches the
+configuration's run in every figure: no late change, toggles 1 and 1, supply 37.348 uA in both, mean vop - von
+20.322 against 20.321 mV, and corrected means of 9.0928 in both (3,212 CPU-s, against 6,460 for the configuration's
+run of 32 samples). The run with reltol divided by 10 (11,662 CPU-s) fails the check: it has no late change,
+toggles 1 and 1 and a supply of 37.360 against 37.348 uA, and the same plain mean (9.0833), but its mean vop - von
+over the 12 samples is 23.778 mV against 20.321 mV, 3.5 mV apart where 3 mV is allowed. Its corrected mean agrees
+(9.0929 against 9.0928, balance codes 9.0928 and 9.0929), so the tighter tolerance moved vop - von within its
+samples, not the loop's mean; the row stays open (signoff/pending, step_check). The configuration's corrected mean
+over 8 samples (9.0927) agrees with the one over 32 (9.0929) within 0.0002 code, inside the 0.01 code that the check
+allows.
 
 Charge still on its way
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -432,12 +456,19 @@ at ss_cold and 0.219 mV at ff_hot, within the corrected budget of 0.25 mV, and a
 ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
 of 6.7, 7.5 and 5.9 nA and lies between -13.5 and +17.1 nA in all 90 samples, well inside the trim range.
 doc/mismatch.rst has the tables. The whole-modulator trimmed samples of make mismatch have not been run on the
-present circuit.
+present circuit: started, their offset deck's DC operating points fell back to source stepping or ngspice's
+transient operating point and took from about 6 to more than 90 CPU-minutes each, so the runs were stopped (signoff/pending,
+records).
 
 Overload
 --------
-make overload (power-up at +0.9 FS, the step from +1.2 to +0.9 FS, the unit-current ends and the model's maximum
-stable input) has not been run on the present circuit, and its records of netlist 655ccdd044e7 are void.
+make overload (runs/overload.txt) has run its unit-current ends and its model runs on the present circuit (netlist
+2cea16ba6e14). At ff_hot and zero input, with the DAC array extracted, u = -8 gives a unit current of 189.85 nA and
+a corrected mean of 6.5004 (0.006% FS, 2,576 CPU-s), and u = +7 gives 306.26 nA and 6.5002 (0.003% FS, 2,590
+CPU-s), each with one toggle at most and no late change. The model's maximum stable input is +0.94, +0.92 and
++0.96 FS at tt, ss_cold and ff_hot (doc/datasheet.md, Input range and overload). Its power-up and step runs at
+ss_cold and ff_hot and its transistor check of the maximum stable input at tt have not been run on the present
+circuit, and their records of netlist 655ccdd044e7 are void.
 
 Benches
 -------

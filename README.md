@@ -39,13 +39,13 @@ rst_n, are void, and the runs that have not yet been made on the present circuit
 | pm_differential | at least 55 deg | 79.3 deg | tt, input open | schematic | CI | met |
 | pm_common_mode | at least 55 deg | 71.5 deg | ff_hot, input open | schematic | CI | met |
 | pm_input_cm | at least 55 deg | 59.9 deg | ff_hot, input open | schematic | CI | met |
-| transfer | at most 2% FS | 0.38% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 tt, 0.00 ff_hot; -0.4 FS: 0.12 tt, 0.02 ss_cold); at ss_cold and zero input the run stopped on a NaN 48 ns after release and has no figure | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
-| single_toggle | at most 1 | 1 | eight of the nine transfer runs (all but ss_cold at zero input, which stopped) | extracted array | make verify; CI at tt and zero input | open: tool |
+| transfer | at most 2% FS | 0.38% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 tt, 0.01 ss_cold, 0.00 ff_hot; -0.4 FS: 0.12 tt, 0.02 ss_cold) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
+| single_toggle | at most 1 | 1 | all nine transfer runs | extracted array | make verify; CI at tt and zero input | open: tool |
 | supply_current | at most 50 uA | 36.07 uA | tt, zero input | extracted array | CI | met |
 | linearity | at most 1% FS | none on the present circuit | tt | extracted array | make linearity, not yet run to completion on the present circuit | open: tool (in CI each level stops after 300 time points) |
 | startup | at most 10 us | 9.91 us | ss_cold, continued once from a checkpoint after a NaN stop (8.93 tt, 8.93 ff_hot); 9.45, 9.93 and 6.03 us with reset released 1 us after the ramp | extracted array | make verify | open: tool |
 | startup_single_toggle | at most 1 | 1 | every corner, reset released at the end of the supply ramp and 1 us later | extracted array | make verify | open: tool (CI's start-up run stops 0.67 to 1.06 us after power-up) |
-| offset_trimmed | within 0.5% FS | +0.053% FS, trim code -7 against the +37 nA bench offset | tt (-0.039% ff_hot with code -6; at ss_cold the search found +7 and the trimmed run stopped on a NaN) | extracted array | make verify | open: tool |
+| offset_trimmed | within 0.5% FS | +0.071% FS, trim code +7 against the -33 nA bench offset | ss_cold, its trimmed run continued once from a checkpoint after a NaN stop (+0.053% tt with code -7, -0.039% ff_hot with code -6) | extracted array | make verify | open: tool |
 | offset_untrimmed (reported) | none | 0.000% FS at tt and ff_hot (corner models carry no mismatch) | | extracted array at 1.2 V and 27 C | make verify | open: tool |
 | sndr | at least 48 dB | 59.9 dB | ff_hot (61.3 tt, 60.8 ss_cold) | model | CI | met |
 | sndr_stretch | at least 54 dB | 59.9 dB | ff_hot | model | CI | met (stretch) |
@@ -119,8 +119,8 @@ as the ring has current and the loop starts from its middle code. This holds how
 a power-up, as long as rst_n is held low while the supply ramps. The override clears at the first launch edge after
 release, since the edge counters are reset too, and sets again only after a sample in which p0 both rose and fell.
 
-make overload, which measures the recovery from an overload, has not been run on the present circuit
-(signoff/pending, records and overload_recovery).
+make overload, which measures the recovery from an overload, has run only its unit-current ends and model runs on
+the present circuit (signoff/pending, records and overload_recovery).
 
 ## Use
 

@@ -56,12 +56,19 @@ rst_n released at the end of the ramp the loop settles within 9.91 us of power-u
 
 ## Input range and overload
 
-The input range shown on transistors of the present circuit is +-0.4 FS (make verify). Above full scale the ring
-passes fs/2, a phase toggles twice in a sample, and the override holds every mark high, so an input beyond full
-scale reads 13. After an overload the override holds code 13 until the ring falls below fs/2, and the integrator
-unwinds only by the gap between full scale and the input, so recovery is slow near full scale. The overload runs
-of make overload and the model's maximum stable input have not been run on the present circuit (signoff/pending,
-records and overload_recovery), so this section gives no figure for them.
+The input range shown on transistors of the present circuit is +-0.4 FS (make verify). In steady state the model
+converts positive inputs up to +0.94 FS at tt, +0.92 FS at ss_cold and +0.96 FS at ff_hot with no phase toggling
+twice in a sample: the highest level of a 0.01 FS grid up to which no double toggle shows in 256 samples after 1024
+(make overload, model_stable runs in runs/overload.txt, model parameters from the block benches of netlist
+2cea16ba6e14). Above that the ring's ripple about its mean reaches fs/2, a phase toggles twice now and then, and
+the override holds every mark high for stretches of samples: at +1.0 FS it holds 97% of the samples at tt, all of
+them at ss_cold and 87% at ff_hot. Since the marks that the override forces also drive the DAC, the loop keeps its
+charge balance, and the mean code still follows the input (model: 12.99, 13.00 and 12.94 at +1.0 FS against 13.0);
+at +1.2 FS the output reads 13 in every sample. After an overload the override holds code 13 until the ring falls
+below fs/2, and the integrator unwinds only by the gap between full scale and the input, so recovery is slow near
+full scale. The transistor runs of make overload (power-up at +0.9 FS, the step from +1.2 to +0.9 FS and the check
+of the maximum stable input) have not been run on the present circuit (signoff/pending, records and
+overload_recovery), so this section gives no transistor figure for them.
 
 ## Characteristics
 
@@ -90,13 +97,13 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capa
 | Start-up, power-up to a settled loop at zero input | at most 10 us | 8.93 us | 9.91 us (continued once from a checkpoint after a NaN stop) | 8.93 us | whole modulator, DAC extracted | make verify, startup |
 | Most toggles of a phase in one sample from reset release after power-up, reset released at the end of the ramp and 1 us later | at most 1 | 1 and 1 | 1 and 1 | 1 and 1 | whole modulator, DAC extracted | make verify, startup |
 | Mean-code error at +0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.11% FS | 0.03% FS | 0.37% FS | whole modulator, DAC extracted | make verify, transfer |
-| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | none: stopped on a NaN 48 ns after release | 0.00% FS | whole modulator, DAC extracted | make verify, transfer |
+| Mean-code error at zero input, corrected mean of 8 samples | at most 2% FS | 0.00% FS | 0.01% FS (continued once from a checkpoint after a NaN stop) | 0.00% FS | whole modulator, DAC extracted | make verify, transfer |
 | Mean-code error at -0.4 FS, corrected mean of 8 samples | at most 2% FS | 0.12% FS | 0.02% FS | 0.38% FS | whole modulator, DAC extracted | make verify, transfer |
 | Straight-line deviation (inl_pct) of the corrected means at -0.4, -0.2, 0, +0.2 and +0.4 FS, 128 samples each | at most 1% FS | not yet run to completion on the present circuit | | | whole modulator, DAC extracted | make linearity |
 | Corrected mean codes at -0.4, -0.2, 0, +0.2 and +0.4 FS | reported | not yet run to completion on the present circuit | | | whole modulator, DAC extracted | make linearity |
-| Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | +0.053% FS (code -7) | none: code +7, the trimmed run stopped on a NaN | -0.039% FS (code -6) | whole modulator, DAC extracted | make verify, trim |
+| Trimmed offset, search at 1.2 V and 27 C, known bench offset | within 0.5% FS | +0.053% FS (code -7) | +0.071% FS (code +7; continued once from a checkpoint after a NaN stop) | -0.039% FS (code -6) | whole modulator, DAC extracted | make verify, trim |
 | Model against the transistors at +0.4 FS | at most 1% FS | 0.004% FS | 0.006% FS | 0.003% FS | model and whole modulator | make verify, model and transfer |
-| Supply current at zero input | at most 50 uA | 36.07 uA | none: the run stopped | 40.65 uA | whole modulator, DAC extracted | CI at tt, make verify |
+| Supply current at zero input | at most 50 uA | 36.07 uA | 34.13 uA | 40.65 uA | whole modulator, DAC extracted | CI at tt, make verify |
 | OTA input offset, sigma of 30 samples | at most 0.25 mV | 0.218 mV | 0.217 mV | 0.219 mV | schematic | make mismatch |
 
 The transfer, linearity, start-up and trimmed-offset rows come from whole-modulator transistor runs, which cannot

@@ -444,8 +444,11 @@ later invocation can continue (scripts/linearity_runs.py, scripts/checkpoint.py)
   made and its CPU time, and inl_pct once all five levels are complete. scripts/plots.py then draws
   doc/transfer_curve.png from that record.
 
-make linearity has not yet run to completion on the present circuit (netlist 2cea16ba6e14), and its records of
-netlist 655ccdd044e7 are void, so the linearity row has no figure here. The linearity row stays in signoff/pending
+make linearity has not yet run to completion on the present circuit (netlist 2cea16ba6e14): runs/linearity.txt
+holds one or two of the 18 segments of each level, and the next make linearity goes on from their checkpoints. Its
+continuation check passes on the present circuit: the -0.4 FS level run in one piece to 9.3848 us and continued
+once at 5.3097 us give identical codes in all 16 samples, with vop - von 0.17 uV apart at the end (1,726 CPU-s).
+The linearity row has no figure here. The linearity row stays in signoff/pending
 with a 'tool:' reason, because in CI each level stops on its time-point budget.
 
 Mismatch

@@ -85,8 +85,8 @@ def search_code(folder, lines):
 
 def trimmed_run(deck, vdd):
     """The folder to measure the trimmed run in: its own, or, where ngspice stopped on a too small time step, the
-    folder of its pieces continued from checkpoints at quiet instants after reset release and joined, as make verify
-    continues a stopped transfer run (scripts/overload.py)."""
+    folder of its pieces continued from checkpoints at quiet instants and joined, as make verify continues a stopped
+    transfer run (scripts/overload.py)."""
     process = modulator.start(deck)
     process.wait()
     log = (deck.parent / "run.log").read_text(errors="replace")

@@ -445,7 +445,7 @@ later invocation can continue (scripts/linearity_runs.py, scripts/checkpoint.py)
   doc/transfer_curve.png from that record.
 
 make linearity has not yet run to completion on the present circuit (netlist 2cea16ba6e14): runs/linearity.txt
-holds one or two of the 18 segments of each level, and the next make linearity goes on from their checkpoints. Its
+holds the first few of the 18 segments of each level, and the next make linearity goes on from their checkpoints. Its
 continuation check passes on the present circuit: the -0.4 FS level run in one piece to 9.3848 us and continued
 once at 5.3097 us give identical codes in all 16 samples, with vop - von 0.17 uV apart at the end (1,726 CPU-s).
 The linearity row has no figure here. The linearity row stays in signoff/pending

@@ -567,16 +567,19 @@ def held_text(held):
     return ", ".join(f"{first}" if first == last else f"{first}-{last}" for first, last in spans) or "never"
 
 
+CONTINUED = "## runs that stopped on \"timestep too small\" and went on from checkpoints"
+CONTINUED_TEXT = ("each piece that stopped ran again to its stop with every named node saved; the node voltages at the "
+                  "quiet instant of its last whole clock interval are the checkpoint, and the next piece starts there "
+                  "under the same options, with reset released at its own time where the checkpoint lies in reset "
+                  "(CPU time included above)")
+
+
 def continuation_report(records):
     """The record's lines on the runs that went on from checkpoints, each piece with where it began."""
     continued = [record for record in records if record.get("pieces")]
     if not continued:
         return []
-    lines = ["", "## runs that stopped on \"timestep too small\" and went on from checkpoints",
-             "each piece that stopped ran again to its stop with every named node saved; the node voltages at the "
-             "quiet instant of its last whole clock interval are the checkpoint, and the next piece starts there "
-             "under the same options, with reset released at its own time where the checkpoint lies in reset (CPU "
-             "time included above)"]
+    lines = ["", CONTINUED, CONTINUED_TEXT]
     for record in continued:
         for number, piece in enumerate(record["pieces"], 1):
             again = piece.get("cut_stop") or record["cut_runs"].get(piece["cut"], {}).get("stop")
@@ -587,6 +590,33 @@ def continuation_report(records):
                          f"{piece['stop'] * 1e6:.4f} us (its rerun with every node saved stopped at {again * 1e6:.4f} "
                          f"us); {piece['cpu_s']:.0f} CPU-s")
     return lines
+
+
+def keep_earlier_rows(lines, earlier, missing):
+    """The record's lines with the rows of each run that has no folder under build/overload taken from the earlier
+    record and marked, as make verify keeps its own; with them, the run's override note and its continuation lines.
+    Returns (lines, CPU-s of the kept rows)."""
+    lines, kept_cpu = verify.keep_earlier_rows(lines, earlier, missing, folder="build/overload")
+    _, written = verify.earlier_rows(earlier)
+    notes, section = {}, None
+    for line in earlier.splitlines():
+        if line.startswith("## "):
+            section = line
+        elif section and line.split(" ", 1)[0].rstrip(":") in missing and line.split(" ", 1)[0].endswith(":"):
+            row = line if verify.KEPT.search(line) else f"{line}  [kept from the record of {written}]"
+            notes.setdefault(section, []).append(row)
+    for section, rows in notes.items():
+        if section not in lines:
+            if section != CONTINUED:
+                continue
+            lines += ["", section, CONTINUED_TEXT]
+        at = lines.index(section) + 1
+        while at < len(lines) and not lines[at].startswith("## "):
+            at += 1
+        while lines[at - 1] == "":
+            at -= 1
+        lines[at:at] = rows
+    return lines, kept_cpu
 
 
 def write_record(selected):
@@ -661,7 +691,8 @@ def write_record(selected):
         if record["bench"] != "model":
             continue
         if "failure" in record:
-            lines += ["", f"model at {record['corner']}: FAILED: {record['failure']} ({cost(record)})"]
+            lines += ["", f"## the model at {record['corner']}, the unit-current ends",
+                      f"u = -8, 0 and +7 FAILED: {record['failure']} ({cost(record)})"]
             continue
         lines += ["", f"## the model at {record['corner']}, the unit-current ends",
                   f"u = -8: lambda {record['lambda_um8']:.3f}, SNDR {record['sndr_um8_db']:.2f} dB; "
@@ -669,8 +700,11 @@ def write_record(selected):
                   f"u = +7: lambda {record['lambda_up7']:.3f}, SNDR {record['sndr_up7_db']:.2f} dB "
                   f"(netlist {record['netlist']}, {cost(record)})"]
     lines += continuation_report(records)
-    total = sum(record.get("cpu_s", 0) for record in records)
-    lines += ["", f"total {total:.0f} CPU-s"]
+    earlier = RECORD.read_text() if RECORD.exists() else ""
+    lines, kept_cpu = keep_earlier_rows(lines, earlier, {record["name"] for record in records
+                                                         if record.get("failure") == "not run"})
+    total = sum(record.get("cpu_s", 0) for record in records) + kept_cpu
+    lines += ["", f"total {total:.0f} CPU-s" + (", kept rows included" if kept_cpu else "")]
     RECORD.parent.mkdir(exist_ok=True)
     RECORD.write_text("\n".join(lines) + "\n")
 

@@ -385,7 +385,7 @@ def earlier_rows(text):
     return rows, written
 
 
-def keep_earlier_rows(lines, earlier, missing):
+def keep_earlier_rows(lines, earlier, missing, folder="build/verify"):
     """The record's lines with each row of a run that has no folder here taken from the earlier record, marked.
 
     A make verify of some runs, or a record written after build/ was emptied, then leaves the other runs' rows as
@@ -411,7 +411,7 @@ def keep_earlier_rows(lines, earlier, missing):
             result += [take(row) for row in rows[section].values()]
             continue
         old = rows.get(section, {}).get(line.split()[0]) if line.strip() else None
-        if old and re.search(r"FAILED: not run\b", line):
+        if old and re.search(r"FAILED: not run\b", line) and not re.search(r"FAILED: not run\b", old):
             result.append(take(old))
             continue
         result.append(line)
@@ -423,7 +423,7 @@ def keep_earlier_rows(lines, earlier, missing):
         listed = [name for name in result[at].split(": ", 1)[1].split(", ") if name != "none"]
         result[at] = f"netlist hashes: {', '.join(sorted(set(listed) | set(hashes)))}"
         result.insert(at - 1, "# a row that ends in [kept from the record of ...] is that record's: its run had no folder "
-                              "under build/verify when this one was written")
+                              f"under {folder} when this one was written")
     return result, kept_cpu
 
 

@@ -301,3 +301,74 @@ def test_whole_intervals_need_the_quiet_window_inside_the_piece():
     edges = overload.whole_intervals(0.0, first + 2 * PERIOD, first, PERIOD)
     assert edges == pytest.approx([first, first + PERIOD])
     assert overload.whole_intervals(first + 0.5 * PERIOD, first + 1.5 * PERIOD, first, PERIOD) == []
+
+
+OVERLOAD_EARLIER = """# written 2026-12-25 22:12 UTC
+
+netlist hashes: 2cea16ba6e14
+
+## power-up and the step, samples counted from reset release
+run   corner
+step_ff_hot   ff_hot  +1.2>+0.9  14  9  30-45  13.0000  2cea16ba6e14  12351 CPU-s, 13718 s wall
+powerup_ff_hot  ff_hot  FAILED: not run (not run)
+
+recover: samples after the step
+step_ff_hot: override set in samples 14-22, as designed
+
+## unit-current ends and the maximum stable input, transfer deck
+run   corner
+unit_ff_hot_-8  ff_hot  +0.00  -8  6.5004  2cea16ba6e14  2576 CPU-s, 11842 s wall
+
+## the model at ff_hot, the unit-current ends
+u = -8: lambda 0.549, SNDR 58.96 dB (netlist 2cea16ba6e14, 359 CPU-s, 908 s wall)
+
+## runs that stopped on "timestep too small" and went on from checkpoints
+each piece that stopped ran again
+step_ff_hot: piece 1 goes on from 4.0041 us; 5346 CPU-s
+step_ff_hot: piece 2 goes on from 11.3227 us; 3058 CPU-s
+
+total 15286 CPU-s
+"""
+
+OVERLOAD_NEW = ["# written 2026-12-26 01:00 UTC", "", "netlist hashes: 2cea16ba6e14", "",
+                "## power-up and the step, samples counted from reset release", "run   corner",
+                "step_ff_hot   ff_hot   FAILED: not run (not run)",
+                "powerup_ff_hot  ff_hot  +0.9  0  2  14-29  12.3100  2cea16ba6e14  7294 CPU-s, 13713 s wall", "",
+                "recover: samples after the step", "powerup_ff_hot: override set in samples 0-1, as designed", "",
+                "## unit-current ends and the maximum stable input, transfer deck", "run   corner",
+                "unit_ff_hot_-8     ff_hot   FAILED: not run (not run)", "",
+                "## the model at ff_hot, the unit-current ends", "u = -8, 0 and +7 FAILED: not run (not run)"]
+
+
+def test_the_record_keeps_the_rows_notes_and_pieces_of_runs_without_a_folder():
+    lines, cpu = overload.keep_earlier_rows(list(OVERLOAD_NEW), OVERLOAD_EARLIER,
+                                            {"step_ff_hot", "unit_ff_hot_-8", "model_ff_hot"})
+    kept = "  [kept from the record of 2026-12-25 22:12 UTC]"
+    assert "step_ff_hot   ff_hot  +1.2>+0.9  14  9  30-45  13.0000  2cea16ba6e14  12351 CPU-s, 13718 s wall" + kept in lines
+    assert "unit_ff_hot_-8  ff_hot  +0.00  -8  6.5004  2cea16ba6e14  2576 CPU-s, 11842 s wall" + kept in lines
+    assert "u = -8: lambda 0.549, SNDR 58.96 dB (netlist 2cea16ba6e14, 359 CPU-s, 908 s wall)" + kept in lines
+    # the new run's own row and note stand; the kept run's note follows them inside its section
+    assert "powerup_ff_hot  ff_hot  +0.9  0  2  14-29  12.3100  2cea16ba6e14  7294 CPU-s, 13713 s wall" in lines
+    notes = lines.index("powerup_ff_hot: override set in samples 0-1, as designed")
+    assert lines[notes + 1] == "step_ff_hot: override set in samples 14-22, as designed" + kept
+    assert lines[notes + 2] == ""
+    # both continuation lines, under their own heading, which the new lines did not have
+    heading = lines.index('## runs that stopped on "timestep too small" and went on from checkpoints')
+    assert lines[heading + 2:] == ["step_ff_hot: piece 1 goes on from 4.0041 us; 5346 CPU-s" + kept,
+                                   "step_ff_hot: piece 2 goes on from 11.3227 us; 3058 CPU-s" + kept]
+    assert cpu == 12351 + 2576 + 359
+    assert "FAILED: not run" not in "\n".join(lines)
+    assert any("no folder under build/overload" in line for line in lines)
+
+
+def test_a_run_not_run_before_either_stays_not_run_and_a_run_with_a_folder_keeps_nothing():
+    new = OVERLOAD_NEW[:6] + ["step_ff_hot   ff_hot  +1.2>+0.9  14  8  30-45  12.9000  2cea16ba6e14  12000 CPU-s, 13000 s wall",
+                              "powerup_ff_hot  ff_hot  FAILED: not run (not run)"]
+    lines, cpu = overload.keep_earlier_rows(list(new), OVERLOAD_EARLIER, {"powerup_ff_hot"})
+    assert lines == new and cpu == 0
+    # a run that has its folder now is never replaced, even when its line failed
+    failed = [line.replace("step_ff_hot   ff_hot   FAILED: not run (not run)",
+                           "step_ff_hot   ff_hot   FAILED: piece 1 stopped at 3.1 us (10 CPU-s, 12 s wall)")
+              for line in OVERLOAD_NEW[:10]]
+    lines, cpu = overload.keep_earlier_rows(list(failed), OVERLOAD_EARLIER, set())
+    assert lines == failed and cpu == 0

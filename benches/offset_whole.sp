@@ -58,6 +58,12 @@ Vdn11 dn11 0 {(1-m11)*vdd}
 Vd12 d12 0 {m12*vdd}
 Vdn12 dn12 0 {(1-m12)*vdd}
 
+* The ring's stage outputs are held at the transfer deck's start levels through each operating point, which the
+* trim bench reads at time 0 of a 1 ns transient. With the ring free, ngspice finds the operating point only by its
+* transient fallback, at up to 90 CPU-minutes a point. The ring has no DC path to the inputs: held in the opposite
+* levels, the differential input current moved by 0.03 pA at tt.
+.ic v(xdut.xring.s0)=0 v(xdut.xring.s1)={vdd} v(xdut.xring.s2)=0 v(xdut.xring.s3)={vdd} v(xdut.xring.s4)=0 v(xdut.xring.s5)={vdd} v(xdut.xring.s6)=0 v(xdut.xring.s7)={vdd} v(xdut.xring.s8)=0 v(xdut.xring.s9)={vdd} v(xdut.xring.s10)=0 v(xdut.xring.s11)={vdd} v(xdut.xring.s12)=0
+
 * inputs held where the integrator holds them, with their currents sensed
 Einp heldp 0 xdut.vcmi 0 1
 Vinp inp heldp 0

@@ -456,3 +456,13 @@ open (startup_margin).
 The ring_tune bench drove its flip-flops' clock and reset through standard-cell buffers connected output first, so
 its clock and reset pins floated. It showed once the ring took rst_n from the same buffer, since the ring then stayed
 in its preset state. The buffers now take the source on A.
+
+Operating point of the whole-modulator offset deck
+--------------------------------------------------
+Once the ring took rst_n (netlist 2cea16ba6e14), the 26 DC operating points of benches/offset_whole.sp, which run
+with rst_n high and the ring free, failed gmin and source stepping at tt and fell back to ngspice's transient
+operating point, at 6 to 90 CPU-minutes a point, and the whole-modulator part of make mismatch stopped after 1 to 15
+points a sample. The deck now holds the ring's stage outputs at the transfer deck's start levels with .ic cards and
+reads each point at time 0 of a 1 ns transient: 19 CPU-s a point at tt on an idle core. The ring has no DC path to
+the inputs. Held in the opposite levels, the differential input current with every mark low moved by 0.03 pA
+(3.2583144 uA both ways).

@@ -76,8 +76,9 @@ circuit before the ring took rst_n and have not been made on the present circuit
 For each sample the bench
 
 1. measures the sample's untrimmed offset on the whole modulator's netlist at DC (benches/offset_whole.sp: the
-   marks forced through the 13 rotations of codes 6 and 7, the inputs held at vcmi). The modulator is the deck's
-   first instance, as in the transfer deck, so both decks draw the same devices in the same order;
+   marks forced through the 13 rotations of codes 6 and 7, the inputs held at vcmi, the ring's stage outputs held
+   at the transfer deck's start levels, each point read at time 0 of a 1 ns transient). The modulator is the
+   deck's first instance, as in the transfer deck, so both decks draw the same devices in the same order;
 2. checks that they did: both decks print six bias nodes at their operating points, and the bench refuses a
    sample whose decks differ by more than 50 uV on any of them;
 3. extracts the model of the sample from its block runs, and runs the trim search of rtl/trim_sar.sv around it

@@ -37,11 +37,18 @@ def rotations(cells=codes.CELLS):
             yield start, code, [int((cell - start) % cells < code) for cell in range(cells)]
 
 
-def offset_control():
+# The operating point of a deck whose .ic cards hold nodes: the start of a transient, read at its time 0.
+HELD_OPERATING_POINT = "tran 0.5n 1n"
+
+
+def offset_control(held=False):
+    """The 26 DC runs of the rotations; held: each is the operating point with the deck's .ic nodes held."""
     lines = [".control"]
+    at = "[0]" if held else ""
     for start, code, marks in rotations():
         lines += [f"alterparam m{cell}={mark}" for cell, mark in enumerate(marks)]
-        lines += ["reset", "op", f"let ip_{start}_{code} = i(vinp) - i(vinn)", f"print ip_{start}_{code}"]
+        lines += ["reset", HELD_OPERATING_POINT if held else "op",
+                  f"let ip_{start}_{code} = i(vinp){at} - i(vinn){at}", f"print ip_{start}_{code}"]
     return lines + ["quit", ".endc"]
 
 

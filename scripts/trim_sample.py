@@ -30,8 +30,8 @@ PROBES = ["vbu", "vbuc", "vbt", "vbn", "vbp", "vcmi"]
 IDENTITY_TOLERANCE = 50e-6
 
 
-def probe_lines():
-    return [f"let probe_{name} = v(xdut.{name})" for name in PROBES] + [f"print probe_{name}" for name in PROBES]
+def probe_lines(at=""):
+    return [f"let probe_{name} = v(xdut.{name}){at}" for name in PROBES] + [f"print probe_{name}" for name in PROBES]
 
 
 def read_probes(log, deck):
@@ -45,9 +45,16 @@ def read_probes(log, deck):
 
 
 def offset_deck(folder, header, netlist):
-    """The whole modulator at DC through the 26 rotations, with its bias nodes printed once."""
-    control = trim.offset_control()
-    body = modulator.deck_body("benches/offset_whole.sp") + control[:1] + ["op"] + probe_lines() + control[1:]
+    """The whole modulator at DC through the 26 rotations, with its bias nodes printed once.
+
+    A plain operating point of the whole modulator with the ring free fails gmin and source stepping and falls back
+    to ngspice's transient operating point, which takes up to 90 CPU-minutes. The bench holds the ring's stage
+    outputs at the transfer deck's start levels instead, so each point is the operating point from which a
+    transient starts, read at its time 0.
+    """
+    control = trim.offset_control(held=True)
+    body = (modulator.deck_body("benches/offset_whole.sp") + control[:1] + [trim.HELD_OPERATING_POINT]
+            + probe_lines("[0]") + control[1:])
     return modulator.write_deck(folder / "offset", "untrimmed offset on the whole modulator", header, netlist, body, {})
 
 

@@ -136,3 +136,11 @@ def test_a_search_that_prints_no_code_fails():
 def test_a_code_outside_the_range_fails():
     with pytest.raises(sar.BenchError):
         sar.parse_code("bench = trim_search_tb\ncycles = 1571\ntrim_code = 16\n")
+
+
+def test_the_held_offset_runs_read_the_operating_point_of_a_transient_at_time_0():
+    plain, held = trim.offset_control(), trim.offset_control(held=True)
+    assert plain.count("op") == 26 and held.count("op") == 0
+    assert held.count(trim.HELD_OPERATING_POINT) == 26
+    assert "let ip_0_6 = i(vinp)[0] - i(vinn)[0]" in held and "let ip_0_6 = i(vinp) - i(vinn)" in plain
+    assert held[0] == ".control" and held[-2:] == ["quit", ".endc"]

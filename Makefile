@@ -22,7 +22,7 @@ CROSSING_BENCHES := bias_dc ota_dc icm_dc gm_dc ring_tune dac_dc trim_dc gm_ring
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout picture build unit signoff test sim blocks verify linearity overload crossings mismatch offset_spread pending clean
+.PHONY: all layout picture build unit signoff test sim blocks verify linearity overload overload_runs crossings mismatch offset_spread pending clean
 
 all: test
 
@@ -95,8 +95,19 @@ linearity: layout
 overload: layout
 	$(PYTHON) scripts/overload.py --jobs $(VERIFY_JOBS)
 
+# make overload's power-up and step runs at CORNER (ss_cold or ff_hot), side by side, in segments continued from the
+# checkpoints in runs/overload/, for runs longer than one sitting; make overload then measures them from their tables
+# (OVERLOAD_RUNS: the runs by name, comma-separated, or all)
+OVERLOAD_CORNER ?= ss_cold
+OVERLOAD_RUNS ?= all
+overload_runs: layout
+	mkdir -p build/overload_runs
+	$(SIGNOFF) sim $(LONG) overload_runs --corner $(OVERLOAD_CORNER) -j 1 --out build/overload_runs/sim \
+	  -D points=$(POINTS) -D runs=$(OVERLOAD_RUNS) 2>&1 | tee -a build/overload_runs/sim.log
+	$(PYTHON) scripts/overload.py --report
+
 # recipes that pipe through tee keep the status of the command before it
-linearity mismatch: .SHELLFLAGS := -o pipefail -c
+linearity overload_runs mismatch: .SHELLFLAGS := -o pipefail -c
 
 # mismatch samples of the OTA offset and gain and of the untrimmed offset, every corner, in runs/mismatch.txt
 mismatch:

@@ -459,9 +459,10 @@ at ss_cold and 0.219 mV at ff_hot, within the corrected budget of 0.25 mV, and a
 ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
 of 6.7, 7.5 and 5.9 nA and lies between -13.5 and +17.1 nA in all 90 samples, well inside the trim range.
 doc/mismatch.rst has the tables. The whole-modulator trimmed samples of make mismatch have not been run on the
-present circuit: started, their offset deck's DC operating points fell back to source stepping or ngspice's
-transient operating point and took from about 6 to more than 90 CPU-minutes each, so the runs were stopped (signoff/pending,
-records).
+present circuit (signoff/pending, records). Their offset deck now holds the ring's stage outputs at the transfer
+deck's start levels and reads each DC point at time 0 of a 1 ns transient; with the ring free the points fell back
+to ngspice's transient operating point and took 6 to more than 90 CPU-minutes each (doc/failures.rst, Operating
+point of the whole-modulator offset deck).
 
 Overload
 --------
@@ -472,6 +473,13 @@ CPU-s), each with one toggle at most and no late change. The model's maximum sta
 +0.96 FS at tt, ss_cold and ff_hot (doc/datasheet.md, Input range and overload). Its power-up and step runs at
 ss_cold and ff_hot and its transistor check of the maximum stable input at tt have not been run on the present
 circuit, and their records of netlist 655ccdd044e7 are void.
+
+A power-up or step run that needs longer than one sitting (the step at ss_cold takes about 24 us of transient)
+runs with ``make overload_runs OVERLOAD_CORNER=corner`` (scripts/overload_runs.py) in segments of 8 samples, as
+make linearity's levels do: each segment's checkpoint and sampled records (scripts/samples.py, with p0's edges and
+the extremes of vop - von) go to runs/overload/, the next invocation goes on from the checkpoint whose netlist
+hash matches, and make overload measures the complete run from its table (overload.table_measure), which gives
+the figures of the run in one piece (tests/test_overload.py).
 
 Benches
 -------
@@ -495,6 +503,10 @@ Benches
      - command scripts/linearity_runs.py, then scripts/linearity_report.py
      - runs/linearity.txt
      - linearity, outside CI
+   * - overload_runs (signoff/long/madder.toml only)
+     - command scripts/overload_runs.py, then scripts/overload.py --report
+     - runs/overload/, runs/overload.txt
+     - overload records, outside CI
    * - dacunit
      - deck benches/dacunit.sp
      - iunit_na

@@ -122,14 +122,15 @@ def continuation_body(body, start, voltages, tclk):
     return lines
 
 
-def saving_body(body, names):
-    """The body with every named node saved and the whole plot written to segment.raw."""
+def saving_body(body, names, raw="transfer.raw"):
+    """The body with every named node saved and the whole plot, which the deck writes to raw, written to
+    segment.raw."""
     saved = re.findall(r"\S+", next(line for line in body if line.lower().startswith(".save ")))[1:]
     extra = [f"v({name})" for name in names if f"v({name})" not in saved]
     lines = list(body)
     for first in range(0, len(extra), 8):
         lines.append(".save " + " ".join(extra[first:first + 8]))
-    return replace_line(lines, "write transfer.raw ", "write segment.raw")
+    return replace_line(lines, f"write {raw} ", "write segment.raw")
 
 
 def write_checkpoint(path, start, voltages, comments):

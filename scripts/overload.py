@@ -23,6 +23,7 @@ import checkpoint  # noqa: E402
 import codes  # noqa: E402
 import modulator  # noqa: E402
 import rawfile  # noqa: E402
+import samples  # noqa: E402
 import transfer  # noqa: E402
 import verify  # noqa: E402
 
@@ -212,6 +213,56 @@ def measure(folder, vdd, raw_name="overload.raw"):
     return Overload(step_sample, [int(flag) for flag in held], doubles, override_check(held, rose, fell), recovered,
                     (start, stop), plain, correction, plain + correction, note, vod_step, float(np.max(vod)),
                     float(np.min(vod[time_ >= release])), len(late))
+
+
+def table_measure(rows, settle, count, step_after, nominal):
+    """measure()'s figures from the table of an overload run made in segments (scripts/samples.py, with its p0 and
+    vod rows); nominal is the unit current of the run's unit-current code."""
+    cint, edges, stream, held, instants = samples.sampled(rows)
+    samples_ = len(stream)
+    if samples_ < settle + count:
+        raise codes.MeasureError(f"{samples_} samples after reset, where {settle + count} are needed")
+    sums, toggles, late, _ = samples.interval_sums(rows, edges)
+    extremes = [row for row in rows if row["kind"] == "vod"]
+    if not extremes:
+        raise samples.TableError("the table has no vod rows, so it is not an overload run's")
+    # p0's edges from reset release to the first launch edge (interval 0), then in each sample
+    rose, fell = np.zeros(samples_ + 1, bool), np.zeros(samples_ + 1, bool)
+    covered = np.zeros(samples_ + 1)
+    for row in rows:
+        if row["kind"] == "p0" and row["index"] + 1 <= samples_:
+            rose[row["index"] + 1] |= row["rise"] > 0
+            fell[row["index"] + 1] |= row["fall"] > 0
+            covered[row["index"] + 1] += row["stop"] - row["start"]
+    gaps = np.flatnonzero(np.abs(covered[1:] - np.diff(edges)) > 1e-15)
+    if len(gaps) or covered[0] <= 0:
+        raise samples.TableError(f"the p0 rows do not cover {'interval ' + str(gaps[0]) if len(gaps) else 'release'}")
+    doubles = int(np.max(np.sum(toggles >= 2, axis=0)))
+
+    step_sample = step_after if step_after > 0 else 0
+    recovered = cleared_for_good(held, step_sample)
+    start, stop = settle, settle + count
+    window = codes.measured_window(stream, settle, count)
+    plain = float(window.mean())
+    at_edges = np.array(sorted((row["index"], row["vod"]) for row in rows if row["kind"] == "edge"))[:, 1]
+    correction, note = 0.0, ""
+    if recovered < 0 or recovered + FIT_GUARD > start or held[start:stop].any():
+        note = "no correction: the override is set in or just before the window"
+    else:
+        try:
+            unit = transfer.checked_unit(float(sums["q_vur"][start:stop].sum() / (edges[stop] - edges[start])),
+                                         nominal)
+            first = recovered + FIT_GUARD
+            steps = transfer.step_codes(at_edges, edges, cint, unit)
+            _, now, later, _ = codes.balance_point(stream[first:], steps[first:])
+            delta = (at_edges[stop] - at_edges[start]) * cint / (2 * unit * (edges[stop] - edges[start]) / count)
+            correction = codes.lagged_correction(delta, now, later, stream[start - 1], stream[stop - 1], count)
+        except codes.MeasureError as error:
+            note = f"no correction: {error}"
+    vod_step = float(at_edges[step_sample]) if step_after > 0 else float("nan")
+    return Overload(step_sample, [int(flag) for flag in held], doubles, override_check(held, rose, fell), recovered,
+                    (start, stop), plain, correction, plain + correction, note, vod_step,
+                    max(row["high"] for row in extremes), min(row["low"] for row in extremes), late)
 
 
 # A run that stops on "timestep too small" goes on from a checkpoint at a quiet instant before its stop, at most
@@ -538,6 +589,11 @@ def job_record(job):
     record = {"name": job.name, "bench": job.bench, "corner": job.corner} | job.settings
     status = out / "job.json"
     if not status.exists():
+        # a run made in segments by make overload_runs, measured from its table in runs/overload/
+        import overload_runs
+        segmented = overload_runs.recorded(job) if job.bench == "overload" and not out.exists() else None
+        if segmented is not None:
+            return record | segmented
         return record | {"failure": "not finished" if out.exists() else "not run"}
     record |= json.loads(status.read_text())
     try:
@@ -652,7 +708,9 @@ def write_record(selected):
                      f"{record['doubles']:>6d} {record['late_changes']:>4d} {record['vod_step'] * 1e3:>8.1f} "
                      f"{record['vod_peak'] * 1e3:>8.1f} {record['vod_low'] * 1e3:>8.1f} {record['netlist']:>12}  {cost(record)}")
         notes.append(f"{record['name']}: override set in samples {held_text(record['held'])}, {record['designed']}"
-                     + (f"; {record['correction_note']}" if record["correction_note"] else ""))
+                     + (f"; {record['correction_note']}" if record["correction_note"] else "")
+                     + (f"; made in {record['segments']} segments by make overload_runs, measured from "
+                        f"runs/overload/{record['name']}.samples" if "segments" in record else ""))
     lines += ["", "recover: samples after the step (or after release) until the override stays clear; -1 if it never does",
               "double: samples in which a phase toggled twice; vop - von in mV at the step's launch edge, and its highest and "
               "lowest after release", ""]

@@ -9,7 +9,9 @@ Each segment is turned into rows of text, appended to the level's table as soon 
           unit-cell replica's current and vop - von, the crossings of each phase, and the mark or override changes
           more than codes.LATE_ALLOWANCE after the interval's launch edge
 figures() sums the pieces of each interval and gives the same figures as transfer.measure gives for a run in one
-piece, with the same checks.
+piece, with the same checks. An overload run's table also holds, for overload.table_measure:
+  p0      for each stretch from reset release on (index -1 before the first launch edge), whether p0 rose and fell
+  vod     the highest vop - von of the segment, and its lowest from reset release on
 """
 
 import sys
@@ -22,12 +24,15 @@ import codes  # noqa: E402
 import transfer  # noqa: E402
 
 PHASES = transfer.PHASES
-FLOAT = {"release", "cint", "time", "vod", "instant", "start", "stop", "q_vdd", "q_vur", "q_vod", "first_late"}
-INTEGER = {"segment", "index", "code", "override", "late"}
+FLOAT = {"release", "cint", "time", "vod", "instant", "start", "stop", "q_vdd", "q_vur", "q_vod", "first_late", "high",
+         "low"}
+INTEGER = {"segment", "index", "code", "override", "late", "rise", "fall"}
 KINDS = {"run": {"segment", "release", "cint"},
          "edge": {"segment", "index", "time", "vod"},
          "sample": {"segment", "index", "instant", "code", "override"},
-         "piece": {"segment", "index", "start", "stop", "q_vdd", "q_vur", "q_vod", "toggles", "late", "first_late"}}
+         "piece": {"segment", "index", "start", "stop", "q_vdd", "q_vur", "q_vod", "toggles", "late", "first_late"},
+         "p0": {"segment", "index", "start", "stop", "rise", "fall"},
+         "vod": {"segment", "high", "low"}}
 
 
 class TableError(Exception):
@@ -38,8 +43,9 @@ def integral(time, wave, start, stop):
     return codes.mean_between(time, wave, start, stop) * (stop - start) if stop > start else 0.0
 
 
-def tabulate(vectors, segment, vdd, earlier=(), release=None):
-    """Rows of one segment, whose vectors carry absolute time; earlier holds the edges of the segments before it."""
+def tabulate(vectors, segment, vdd, earlier=(), release=None, overload=False):
+    """Rows of one segment, whose vectors carry absolute time; earlier holds the edges of the segments before it.
+    overload adds the p0 and vod rows of an overload run."""
     time = vectors["time"]
     rows = []
     if release is None:
@@ -68,6 +74,9 @@ def tabulate(vectors, segment, vdd, earlier=(), release=None):
         rows.append({"kind": "sample", "segment": segment, "index": index, "instant": instant, "code": code,
                      "override": int(np.interp(instant, time, override) > vdd / 2)})
 
+    if overload:
+        rows += overload_rows(time, vectors, vod, segment, vdd, release, edges)
+
     # pieces of the clock intervals from the first edge on
     if not edges:
         return rows
@@ -86,6 +95,23 @@ def tabulate(vectors, segment, vdd, earlier=(), release=None):
                      "q_vod": integral(time, vod, start, stop),
                      "toggles": [int(np.count_nonzero((found >= start) & (found < stop))) for found in phases],
                      "late": len(late), "first_late": float(late[0]) if len(late) else 0.0})
+    return rows
+
+
+def overload_rows(time, vectors, vod, segment, vdd, release, edges):
+    """The p0 rows of the stretches from reset release on and the vod row of one segment."""
+    after = time >= release
+    if not after.any():
+        raise TableError(f"segment {segment} ends before reset release")
+    rows = [{"kind": "vod", "segment": segment, "high": float(np.max(vod)), "low": float(np.min(vod[after]))}]
+    p0 = transfer.vector(vectors, "xdut.p0")
+    rising, falling = codes.crossings(time, p0, vdd / 2, +1), codes.crossings(time, p0, vdd / 2, -1)
+    bounds = sorted({max(float(time[0]), release), float(time[-1])} | {edge for edge in edges if edge > time[0]})
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        index = int(np.searchsorted(edges, start, side="right")) - 1
+        rows.append({"kind": "p0", "segment": segment, "index": index, "start": start, "stop": stop,
+                     "rise": int(np.count_nonzero((rising >= start) & (rising < stop))),
+                     "fall": int(np.count_nonzero((falling >= start) & (falling < stop)))})
     return rows
 
 
@@ -145,12 +171,11 @@ def edge_times(rows):
     return [time for _, time in edges]
 
 
-def figures(rows, settle, count, nominal, correction_limit=transfer.CORRECTION_LIMIT):
-    """The transfer figures of a finished run from its rows, as transfer.measure gives them for one raw file."""
+def sampled(rows):
+    """(cint, launch edges, codes, override flags, sample instants) of a table, refused where a row is missing."""
     runs = [row for row in rows if row["kind"] == "run"]
     if len(runs) != 1:
         raise TableError(f"{len(runs)} run rows, where one was expected")
-    cint = runs[0]["cint"]
     edges = np.array(edge_times(rows))
     found = sorted((row["index"], row["code"], row["override"], row["instant"]) for row in rows
                    if row["kind"] == "sample")
@@ -161,8 +186,12 @@ def figures(rows, settle, count, nominal, correction_limit=transfer.CORRECTION_L
     stream = np.array([code for _, code, _, _ in found])
     held = np.array([flag for _, _, flag, _ in found])
     instants = np.array([instant for *_, instant in found])
+    return runs[0]["cint"], edges, stream, held, instants
 
-    # pieces summed per clock interval, each interval covered once and whole
+
+def interval_sums(rows, edges):
+    """The pieces summed per clock interval, each interval covered once and whole: (sums of q_vdd, q_vur and q_vod,
+    toggles of each phase, late changes, the first late change's time or None)."""
     intervals = len(edges) - 1
     sums = {key: np.zeros(intervals) for key in ("q_vdd", "q_vur", "q_vod", "covered")}
     toggles = np.zeros((intervals, PHASES), int)
@@ -183,6 +212,13 @@ def figures(rows, settle, count, nominal, correction_limit=transfer.CORRECTION_L
     if len(gaps):
         raise TableError(f"the pieces of clock interval {gaps[0]} cover {sums['covered'][gaps[0]] * 1e9:.3f} ns of "
                          f"{np.diff(edges)[gaps[0]] * 1e9:.3f}")
+    return sums, toggles, late, first_late
+
+
+def figures(rows, settle, count, nominal, correction_limit=transfer.CORRECTION_LIMIT):
+    """The transfer figures of a finished run from its rows, as transfer.measure gives them for one raw file."""
+    cint, edges, stream, held, instants = sampled(rows)
+    sums, toggles, late, first_late = interval_sums(rows, edges)
     if late:
         raise codes.MeasureError(f"{late} late changes, the first at {first_late * 1e6:.4f} us")
 

@@ -5,6 +5,7 @@ import codes
 import modulator
 import overload
 import rawfile
+import samples
 from test_transfer import LAUNCHES, PERIOD, RELEASE, SETTLE, VDD, repeat, synthetic_run
 
 
@@ -372,3 +373,71 @@ def test_a_run_not_run_before_either_stays_not_run_and_a_run_with_a_folder_keeps
               for line in OVERLOAD_NEW[:10]]
     lines, cpu = overload.keep_earlier_rows(list(failed), OVERLOAD_EARLIER, set())
     assert lines == failed and cpu == 0
+
+
+def overload_table(vectors, cuts):
+    """The rows of an overload run cut into segments at the given instants, each cut point in both."""
+    time = vectors["time"]
+    bounds = [0] + [int(np.argmin(np.abs(time - cut))) for cut in cuts] + [len(time) - 1]
+    rows, edges, release = [], [], None
+    for number, (first, last) in enumerate(zip(bounds[:-1], bounds[1:]), 1):
+        part = {name: wave[first:last + 1] for name, wave in vectors.items()}
+        rows += samples.tabulate(part, number, VDD, edges, release, overload=True)
+        edges = samples.edge_times(rows)
+        release = next(row["release"] for row in rows if row["kind"] == "run")
+    return rows
+
+
+# cuts in mid-period after launch edges 5 and 13; the first one in the stretch from reset release to the first edge
+OVERLOAD_CUTS = [RELEASE + 1.6 * PERIOD, RELEASE + (3 + 5 + 0.25) * PERIOD, RELEASE + (3 + 13 + 0.6) * PERIOD]
+
+
+@pytest.mark.parametrize("cuts", [[], OVERLOAD_CUTS[1:2], OVERLOAD_CUTS])
+@pytest.mark.parametrize("stream, level, settings", [
+    (repeat([12, 13, 12, 12], 200), 0.9, {"ring_hz": 400e3}),
+    (repeat([12, 13, 13, 13], 200), 0.9, {"step_after": 10, "ring_hz": 400e3, "override": (12, 13, SETTLE + 3)}),
+    (repeat([13], 200), 1.2, {"ring_hz": 1.5e6}),
+    (repeat([12, 13, 12, 12], 200), 0.9, {"step_after": 3, "ring_hz": 400e3, "override": (4, 5, 6)}),
+])
+def test_an_overload_run_in_segments_gives_the_figures_of_the_run_in_one_piece(tmp_path, raw_writer, cuts, stream,
+                                                                                level, settings):
+    overload_run(tmp_path, raw_writer, stream, level, **settings)
+    whole = overload.measure(tmp_path, VDD)
+    vectors = rawfile.read(tmp_path / "overload.raw")
+    table = overload_table(vectors, cuts)
+    pieces = overload.table_measure(table, SETTLE, 16, settings.get("step_after", 0), codes.unit_current(0))
+    for name in Overload_FIELDS:
+        expected, found = getattr(whole, name), getattr(pieces, name)
+        if isinstance(expected, float) and np.isnan(expected):
+            assert np.isnan(found), name
+        elif isinstance(expected, (str, list, tuple)):
+            assert found == expected, name
+        else:
+            assert found == pytest.approx(expected, rel=1e-9, abs=1e-12), name
+
+
+Overload_FIELDS = ("step_sample", "held", "doubles", "designed", "recovered", "window", "plain", "correction", "mean",
+                   "correction_note", "vod_step", "vod_peak", "vod_low", "late_changes")
+
+
+def test_the_overload_figures_read_back_from_the_written_table(tmp_path, raw_writer):
+    overload_run(tmp_path, raw_writer, repeat([12, 13, 13, 13], 200), 0.9, step_after=10, ring_hz=400e3,
+                 override=(12, 13))
+    rows = overload_table(rawfile.read(tmp_path / "overload.raw"), OVERLOAD_CUTS)
+    path = tmp_path / "run.samples"
+    path.write_text("\n".join(samples.format_row(row) for row in rows) + "\n")
+    again = overload.table_measure(samples.read_table(path), SETTLE, 16, 10, codes.unit_current(0))
+    assert again == overload.table_measure(rows, SETTLE, 16, 10, codes.unit_current(0))
+    assert again.recovered == 14 and again.held[12:14] == [1, 1]
+
+
+def test_an_overload_table_without_its_p0_or_vod_rows_is_refused(tmp_path, raw_writer):
+    overload_run(tmp_path, raw_writer, repeat([12, 13, 12, 12], 200), 0.9, ring_hz=400e3)
+    rows = overload_table(rawfile.read(tmp_path / "overload.raw"), OVERLOAD_CUTS)
+    with pytest.raises(samples.TableError, match="no vod rows"):
+        overload.table_measure([row for row in rows if row["kind"] != "vod"], SETTLE, 16, 0, codes.unit_current(0))
+    missing = [row for row in rows if not (row["kind"] == "p0" and row["index"] == 7)]
+    with pytest.raises(samples.TableError, match="interval 7"):
+        overload.table_measure(missing, SETTLE, 16, 0, codes.unit_current(0))
+    with pytest.raises(codes.MeasureError, match="samples after reset"):
+        overload.table_measure(rows, SETTLE, 400, 0, codes.unit_current(0))

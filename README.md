@@ -148,6 +148,7 @@ signoff/pending. Other targets:
 | make layout | the DAC array, drawn by layout/dac.tcl into build/layout/dac.gds (doc/dac_layout.png is made by make picture) |
 | make blocks | every block bench at one corner (CORNER=tt by default) |
 | make overload | power-up at +0.9 FS and a step from +1.2 to +0.9 FS at ss_cold and ff_hot, the unit-current ends at ff_hot, the model's maximum stable input at each corner and a transistor run at tt just below it, side by side; a run that stops on "timestep too small" goes on from checkpoints; recorded in runs/overload.txt |
+| make overload_runs | make overload's power-up and step runs at OVERLOAD_CORNER (ss_cold by default; OVERLOAD_RUNS names some of them) in segments, side by side, each continued from its committed checkpoint in runs/overload/; make overload measures a complete one from its table |
 | make mismatch | 30 fixed-seed mismatch samples at each corner of the OTA offset and gain and of the untrimmed offset (runs/mismatch.txt), then the trimmed offset of five samples through the whole modulator at tt (runs/mismatch_trimmed.txt); doc/mismatch.rst |
 | make offset_spread | 200 fixed-seed dies at each corner, their untrimmed and OTA offsets drawn with the sigmas of make mismatch, through the model's trim search and the model with the mixer attached; recorded in runs/offset_spread.txt (doc/datasheet.md, Trim procedure) |
 | make crossings | the block benches at the crossings of the ranges (ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, MOS against passives at 27 C and 1.2 V), each bench's corners side by side, recorded in runs/crossings/BENCH.txt and doc/crossings.rst |

@@ -395,34 +395,45 @@ def drive(items, running):
             launch(running, item)
 
 
-def run(points, check, chosen=LEVELS):
-    """Run every level that is not complete, side by side, one ngspice thread each."""
+def run_context(bench, folder, points, raw="transfer.raw", vdd=None):
+    """What every segment of a bench's runs shares: the deck body, the environment's files and their hashes, the
+    clock's timing, the corner's supply (refused where it is not vdd) and every named node of the circuit."""
     header_file, netlist_file = modulator.environment_files()
-    body = modulator.deck_body("benches/transfer.sp")
+    body = modulator.deck_body(bench)
     tclk, release = checkpoint.deck_timing(body)
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    RECORD.mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     header_hash, netlist_hash = verify.circuit_hashes(
-        modulator.write_deck(FOLDER / "hash", "hash", header_file, netlist_file, body, {}))
+        modulator.write_deck(folder / "hash", "hash", header_file, netlist_file, body, {}))
     context = {"body": body, "header_file": header_file, "netlist_file": netlist_file, "points": points,
                "tclk": tclk, "release": release, "vdd": float(os.environ["SIGNOFF_VDD"]),
                "header": header_hash, "netlist": netlist_hash}
-    if abs(context["vdd"] - VDD) > 1e-9:
-        raise RunsError(f"linearity runs at {VDD} V, and this corner's supply is {context['vdd']} V")
-    context["nodes"] = probe_nodes(context)
-    print(f"linearity: netlist {netlist_hash}, header {header_hash}, {len(context['nodes'])} nodes saved",
-          file=sys.stderr)
+    if vdd is not None and abs(context["vdd"] - vdd) > 1e-9:
+        raise RunsError(f"the runs are at {vdd} V, and this corner's supply is {context['vdd']} V")
+    context["nodes"] = probe_nodes(context, folder / "nodes", raw)
+    print(f"{os.environ.get('SIGNOFF_CORNER', '')}: netlist {netlist_hash}, header {header_hash}, "
+          f"{len(context['nodes'])} nodes saved", file=sys.stderr)
+    return context
+
+
+def print_ended(items, word):
+    complete = [item for item in items if item.rows and item.rows[-1]["status"] == "complete"]
+    print(f"{word}_complete = {len(complete)}")
+    print(f"{word}_ended_otherwise = {len(items) - len(complete)}")
+
+
+def run(points, check, chosen=LEVELS):
+    """Run every level that is not complete, side by side, one ngspice thread each."""
+    RECORD.mkdir(parents=True, exist_ok=True)
+    context = run_context("benches/transfer.sp", FOLDER, points, vdd=VDD)
     levels = [Level(level, context) for level in chosen]
     running = {}
     ran = (FOLDER / "continuation_check" / "job.json").exists()
-    if check and not ran and not recorded_check(REPORT, [netlist_hash]):
+    if check and not ran and not recorded_check(REPORT, [context["netlist"]]):
         deck = check_deck(context)
         process = modulator.start(deck)
         running[process.pid] = (None, deck, 0, 0.0, None, time.time(), None)
     drive(levels, running)
-    complete = [item for item in levels if item.rows and item.rows[-1]["status"] == "complete"]
-    print(f"levels_complete = {len(complete)}")
-    print(f"levels_ended_otherwise = {len(levels) - len(complete)}")
+    print_ended(levels, "levels")
     return 0
 
 

@@ -186,7 +186,20 @@ def measure(folder, vdd, raw_name="overload.raw"):
     for phase in phases:
         counts, _ = np.histogram(codes.crossings(time_, phase, vdd / 2), bins=edges[:samples + 1])
         doubles = max(doubles, int(np.sum(counts >= 2)))
+    at_edges = np.interp(edges[:samples + 1], time_, vod)
 
+    def unit(start, stop):
+        return transfer.replica_unit(time_, transfer.vector(vectors, "i(vur)", "vur#branch"), edges[start], edges[stop],
+                                     codes.unit_current(transfer.logged_integer(log, "iu_code", -8, 7)))
+
+    return figures(stream, held, edges[:samples + 1], at_edges, cint, unit, settle, count, step_after, rose, fell,
+                   doubles, float(np.max(vod)), float(np.min(vod[time_ >= release])), len(late))
+
+
+def figures(stream, held, edges, at_edges, cint, unit, settle, count, step_after, rose, fell, doubles, vod_peak,
+            vod_low, late):
+    """The overload figures of a run's samples. unit(start, stop) gives the unit-cell replica's current over the
+    samples start to stop, or raises MeasureError."""
     # The step falls inside sample step_after - 1, half a period after its launch edge; a run without a step
     # recovers from reset release.
     step_sample = step_after if step_after > 0 else 0
@@ -194,25 +207,22 @@ def measure(folder, vdd, raw_name="overload.raw"):
     start, stop = settle, settle + count
     window = codes.measured_window(stream, settle, count)
     plain = float(window.mean())
-    at_edges = np.interp(edges[:samples + 1], time_, vod)
     correction, note = 0.0, ""
     if recovered < 0 or recovered + FIT_GUARD > start or held[start:stop].any():
         note = "no correction: the override is set in or just before the window"
     else:
         try:
-            unit = transfer.replica_unit(time_, transfer.vector(vectors, "i(vur)", "vur#branch"), edges[start],
-                                         edges[stop], codes.unit_current(transfer.logged_integer(log, "iu_code", -8, 7)))
+            current = unit(start, stop)
             first = recovered + FIT_GUARD
-            steps = transfer.step_codes(at_edges, edges[:samples + 1], cint, unit)
+            steps = transfer.step_codes(at_edges, edges, cint, current)
             _, now, later, _ = codes.balance_point(stream[first:], steps[first:])
-            delta = (at_edges[stop] - at_edges[start]) * cint / (2 * unit * (edges[stop] - edges[start]) / count)
+            delta = (at_edges[stop] - at_edges[start]) * cint / (2 * current * (edges[stop] - edges[start]) / count)
             correction = codes.lagged_correction(delta, now, later, stream[start - 1], stream[stop - 1], count)
         except codes.MeasureError as error:
             note = f"no correction: {error}"
     vod_step = float(at_edges[step_sample]) if step_after > 0 else float("nan")
     return Overload(step_sample, [int(flag) for flag in held], doubles, override_check(held, rose, fell), recovered,
-                    (start, stop), plain, correction, plain + correction, note, vod_step, float(np.max(vod)),
-                    float(np.min(vod[time_ >= release])), len(late))
+                    (start, stop), plain, correction, plain + correction, note, vod_step, vod_peak, vod_low, late)
 
 
 def table_measure(rows, settle, count, step_after, nominal):
@@ -238,31 +248,13 @@ def table_measure(rows, settle, count, step_after, nominal):
     if len(gaps) or covered[0] <= 0:
         raise samples.TableError(f"the p0 rows do not cover {'interval ' + str(gaps[0]) if len(gaps) else 'release'}")
     doubles = int(np.max(np.sum(toggles >= 2, axis=0)))
-
-    step_sample = step_after if step_after > 0 else 0
-    recovered = cleared_for_good(held, step_sample)
-    start, stop = settle, settle + count
-    window = codes.measured_window(stream, settle, count)
-    plain = float(window.mean())
     at_edges = np.array(sorted((row["index"], row["vod"]) for row in rows if row["kind"] == "edge"))[:, 1]
-    correction, note = 0.0, ""
-    if recovered < 0 or recovered + FIT_GUARD > start or held[start:stop].any():
-        note = "no correction: the override is set in or just before the window"
-    else:
-        try:
-            unit = transfer.checked_unit(float(sums["q_vur"][start:stop].sum() / (edges[stop] - edges[start])),
-                                         nominal)
-            first = recovered + FIT_GUARD
-            steps = transfer.step_codes(at_edges, edges, cint, unit)
-            _, now, later, _ = codes.balance_point(stream[first:], steps[first:])
-            delta = (at_edges[stop] - at_edges[start]) * cint / (2 * unit * (edges[stop] - edges[start]) / count)
-            correction = codes.lagged_correction(delta, now, later, stream[start - 1], stream[stop - 1], count)
-        except codes.MeasureError as error:
-            note = f"no correction: {error}"
-    vod_step = float(at_edges[step_sample]) if step_after > 0 else float("nan")
-    return Overload(step_sample, [int(flag) for flag in held], doubles, override_check(held, rose, fell), recovered,
-                    (start, stop), plain, correction, plain + correction, note, vod_step,
-                    max(row["high"] for row in extremes), min(row["low"] for row in extremes), late)
+
+    def unit(start, stop):
+        return transfer.checked_unit(float(sums["q_vur"][start:stop].sum() / (edges[stop] - edges[start])), nominal)
+
+    return figures(stream, held, edges, at_edges, cint, unit, settle, count, step_after, rose, fell, doubles,
+                   max(row["high"] for row in extremes), min(row["low"] for row in extremes), late)
 
 
 # A run that stops on "timestep too small" goes on from a checkpoint at a quiet instant before its stop, at most

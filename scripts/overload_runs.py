@@ -23,7 +23,6 @@ import modulator  # noqa: E402
 import overload  # noqa: E402
 import rawfile  # noqa: E402
 import samples  # noqa: E402
-import verify  # noqa: E402
 
 ROOT = modulator.ROOT
 RECORD = ROOT / "runs" / "overload"
@@ -117,24 +116,11 @@ def run(points, names):
               and (not names or job.name in names)]
     if not chosen:
         raise linearity_runs.RunsError(f"no overload run at {corner}" + (f" among {names}" if names else ""))
-    header_file, netlist_file = modulator.environment_files()
-    body = modulator.deck_body("benches/overload.sp")
-    tclk, release = checkpoint.deck_timing(body)
-    FOLDER.mkdir(parents=True, exist_ok=True)
     RECORD.mkdir(parents=True, exist_ok=True)
-    header_hash, netlist_hash = verify.circuit_hashes(
-        modulator.write_deck(FOLDER / corner / "hash", "hash", header_file, netlist_file, body, {}))
-    context = {"body": body, "header_file": header_file, "netlist_file": netlist_file, "points": points,
-               "tclk": tclk, "release": release, "vdd": float(os.environ["SIGNOFF_VDD"]),
-               "header": header_hash, "netlist": netlist_hash}
-    context["nodes"] = linearity_runs.probe_nodes(context, FOLDER / corner / "nodes", Run.raw)
-    print(f"overload_runs: {corner}, netlist {netlist_hash}, header {header_hash}, {len(context['nodes'])} nodes "
-          f"saved", file=sys.stderr)
+    context = linearity_runs.run_context("benches/overload.sp", FOLDER / corner, points, Run.raw)
     items = [Run(job, context) for job in chosen]
     linearity_runs.drive(items, {})
-    complete = [item for item in items if item.rows and item.rows[-1]["status"] == "complete"]
-    print(f"runs_complete = {len(complete)}")
-    print(f"runs_ended_otherwise = {len(items) - len(complete)}")
+    linearity_runs.print_ended(items, "runs")
     return 0
 
 

@@ -408,6 +408,12 @@ change while the records of this netlist are made; the next revision can bound t
 near the fs/2 point) or hold reset until the common modes have settled. It stays in signoff/pending as
 overload_recovery.
 
+The ring's preset in reset (netlist 2cea16ba6e14) left this as it was. Powered up at +0.9 FS the override set at
+sample 15 at ff_hot and sample 10 at ss_cold and held to the end, vop - von peaking at 795 and 508 mV and falling
+by 16.5 and 12.7 mV a sample; after the step at ff_hot it held from sample 12 to the end, falling by 16.4 mV a
+sample; and the transistor check at +0.92 FS at tt met the override 5 samples before its window (make overload,
+runs/overload.txt).
+
 Trimmed-offset budget over 0.5% FS at 3 sigma
 ---------------------------------------------
 The budget of the trimmed offset first added bounded terms to the OTA offset at one sigma (0.077% FS for a sigma of

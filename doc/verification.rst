@@ -466,13 +466,23 @@ point of the whole-modulator offset deck).
 
 Overload
 --------
-make overload (runs/overload.txt) has run its unit-current ends and its model runs on the present circuit (netlist
-2cea16ba6e14). At ff_hot and zero input, with the DAC array extracted, u = -8 gives a unit current of 189.85 nA and
-a corrected mean of 6.5004 (0.006% FS, 2,576 CPU-s), and u = +7 gives 306.26 nA and 6.5002 (0.003% FS, 2,590
-CPU-s), each with one toggle at most and no late change. The model's maximum stable input is +0.94, +0.92 and
-+0.96 FS at tt, ss_cold and ff_hot (doc/datasheet.md, Input range and overload). Its power-up and step runs at
-ss_cold and ff_hot and its transistor check of the maximum stable input at tt have not been run on the present
-circuit, and their records of netlist 655ccdd044e7 are void.
+make overload (runs/overload.txt) has run on the present circuit (netlist 2cea16ba6e14, DAC array extracted, every
+other block schematic) all but its step at ss_cold, which make overload_runs is running in segments (below). At
+ff_hot and zero input, u = -8 gives a unit current of 189.85 nA and a corrected mean of 6.5004 (0.006% FS, 2,576
+CPU-s), and u = +7 gives 306.26 nA and 6.5002 (0.003% FS, 2,590 CPU-s), each with one toggle at most and no late
+change. The model's maximum stable input is +0.94, +0.92 and +0.96 FS at tt, ss_cold and ff_hot (doc/datasheet.md,
+Input range and overload).
+
+The transistor runs near full scale do not recover. Powered up at +0.9 FS, the override sets at sample 15 at
+ff_hot and at sample 10 at ss_cold and holds to the end of the run (sample 29), with a phase toggling twice in 5
+and 10 samples; vop - von peaks at 795 and 508 mV and falls by 16.5 and 12.7 mV a sample at the end (4,773 CPU-s;
+6,665 CPU-s at ss_cold, which went on once from a checkpoint after a NaN stop at 5.45 us). After the step from
++1.2 to +0.9 FS at ff_hot the override holds from sample 12 to the end (sample 45), vop - von falling by 16.4 mV a
+sample from 795 mV (8,003 CPU-s). In each run the override follows p0's edges two samples later, as designed, and no
+state changes in mid-period. The transistor check of the maximum stable input, +0.92 FS at tt from reset release,
+is refused by its own measurement: the override is set at 4.03 us, 5 samples before the window (7,729 CPU-s). This
+is the fault of doc/failures.rst, Slow recovery from overload, which stays open in signoff/pending
+(overload_recovery).
 
 A power-up or step run that needs longer than one sitting (the step at ss_cold takes about 24 us of transient)
 runs with ``make overload_runs OVERLOAD_CORNER=corner`` (scripts/overload_runs.py) in segments of 8 samples, as

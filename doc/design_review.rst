@@ -64,9 +64,9 @@ plan must answer. The fix is part of the design, and the last column names the r
        the search, the trimmed offset measured over 256 samples, the untrimmed offset taken over all 13
        rotations of the DAC.
      - offset_trimmed at every corner (make verify, runs/verify.txt: -0.100, +0.067 and -0.040% FS against a
-       known bench offset); ``make mismatch`` (runs/mismatch_trimmed.txt, netlist 655ccdd044e7, DAC array
+       known bench offset); ``make mismatch`` (runs/mismatch_trimmed.txt, netlist 2cea16ba6e14, DAC array
        extracted): five fixed-seed mismatch samples through the whole modulator at tt, each trimmed with the code
-       that the model's search finds for its own untrimmed offset, read -0.029 to +0.128% FS, all within
+       that the model's search finds for its own untrimmed offset, read -0.039 to +0.080% FS, all within
        0.5% FS
    * - 5
      - A 2.5 um2 DAC unit in moderate inversion mismatches by 2.1 to 3.0% at ss_cold, above the 2% row.

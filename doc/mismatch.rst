@@ -71,8 +71,7 @@ Trimmed offset through the whole modulator
 ------------------------------------------
 
 make mismatch takes five fixed-seed mismatch samples at tt through the whole modulator (runs/mismatch_trimmed.txt,
-the DAC array extracted and every other block schematic, the configuration's option set). Its runs are of the
-circuit before the ring took rst_n and have not been made on the present circuit, so this section gives no figure.
+netlist 2cea16ba6e14, the DAC array extracted and every other block schematic, the configuration's option set).
 For each sample the bench
 
 1. measures the sample's untrimmed offset on the whole modulator's netlist at DC (benches/offset_whole.sp: the
@@ -87,6 +86,44 @@ For each sample the bench
    samples, and reads the charge-corrected mean.
 
 No bench offset is added here: the sample's own offset is what the trim has to cancel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample (seed)
+     - Untrimmed offset, nA
+     - Code
+     - Corrected mean
+     - Trimmed offset, % FS
+   * - 1
+     - -3.525
+     - +1
+     - 6.5052
+     - +0.080
+   * - 2
+     - -1.202
+     - 0
+     - 6.5046
+     - +0.072
+   * - 3
+     - -8.479
+     - +2
+     - 6.5018
+     - +0.027
+   * - 4
+     - +12.166
+     - -3
+     - 6.5005
+     - +0.008
+   * - 5
+     - +0.366
+     - 0
+     - 6.4975
+     - -0.039
+
+All five lie within the specification's 0.5% FS; the worst is sample 1 at +0.080% FS. The two decks of each sample
+agreed within 0.95 uV on the bias nodes, no mark or override changed late, and the five samples took 17,901 CPU-s in
+all (3,455 to 3,694 each), side by side on a machine that other runs shared.
 
 Five samples show the part working over mismatch; they are not a yield figure. The trimmed offset includes the OTA
 offset's current through the mixer, which the search cannot see.

@@ -458,11 +458,12 @@ Mismatch
 at ss_cold and 0.219 mV at ff_hot, within the corrected budget of 0.25 mV, and a lowest OTA gain of 65.2 dB at
 ff_hot against at least 52 dB (ota_dc part of the target, run on the present OTA). The untrimmed offset has a sigma
 of 6.7, 7.5 and 5.9 nA and lies between -13.5 and +17.1 nA in all 90 samples, well inside the trim range.
-doc/mismatch.rst has the tables. The whole-modulator trimmed samples of make mismatch have not been run on the
-present circuit (signoff/pending, records). Their offset deck now holds the ring's stage outputs at the transfer
-deck's start levels and reads each DC point at time 0 of a 1 ns transient; with the ring free the points fell back
-to ngspice's transient operating point and took 6 to more than 90 CPU-minutes each (doc/failures.rst, Operating
-point of the whole-modulator offset deck).
+doc/mismatch.rst has the tables. Five fixed-seed mismatch samples through the whole modulator at tt, each trimmed
+with the code that the model's search finds for its own untrimmed offset, read -0.039 to +0.080% FS, all within
+0.5% FS (runs/mismatch_trimmed.txt, netlist 2cea16ba6e14, DAC array extracted, 17,901 CPU-s). Their offset deck
+holds the ring's stage outputs at the transfer deck's start levels and reads each DC point at time 0 of a 1 ns
+transient; with the ring free the points fell back to ngspice's transient operating point and took 6 to more than
+90 CPU-minutes each (doc/failures.rst, Operating point of the whole-modulator offset deck).
 
 Overload
 --------

@@ -172,7 +172,10 @@ attached, at 1.2 V and 27 C and at the corner.
 
 The model's drift from 1.2 V and 27 C to the corner is at most 0.0075% FS on any draw, far below the 0.15% FS of the
 budget, but the drawn offsets are the same at both conditions, so the drift of the mismatch offset itself is not in
-the draws. The whole-modulator mismatch samples of make mismatch have not been run on the present circuit. The trim
+the draws. Five fixed-seed mismatch samples through the whole modulator at tt, each trimmed with the code that the
+model's search finds for its own untrimmed offset (-8.5 to +12.2 nA), read -0.039 to +0.080% FS (make mismatch,
+runs/mismatch_trimmed.txt, netlist 2cea16ba6e14, DAC array extracted); they show the trim working over mismatch and
+are not a yield figure. The trim
 bench's charge-corrected window can leave up to 0.005 code, 0.08% FS, on a measured offset; that
 is a term of the measurement, not of the part, and stands apart from the budget. signoff/pending keeps the budget
 open (offset_budget), and doc/failures.rst names the mend for the next circuit revision.

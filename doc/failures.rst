@@ -366,9 +366,10 @@ went on from 6.2537 us, and stopped again at 6.3615 us, before the end of its fi
 checkpoint could be taken. scripts/overload.py then goes one interval further back on the trajectory before it,
 and the run went on from 5.9427 us. That piece stopped again at 15.6189 us. Its rerun with every node saved
 stopped there too, and the third continuation went on from 15.0143 us; the machine running it was shut down
-before it ended, and the run folders of all its pieces were lost with it. The step run at ss_cold therefore has
-no finished record (runs/overload.txt keeps the failure of piece 2), and making one means running the chain again
-from the start, which is left open in signoff/pending (overload_ss_cold).
+before it ended, and the run folders of all its pieces were lost with it, so that record was never finished. The
+step at ss_cold now runs in segments whose checkpoints and sampled records are committed (make overload_runs), so a
+stopped machine costs one segment; on netlist 2cea16ba6e14 its second segment stopped at every maximum step, went
+on from a quiet instant before the stop, and the run finished in six segments (runs/overload/step_ss_cold.segments).
 
 The fix is the one the kit notes give for such a stop, and changes no option: a continuation starts the same
 circuit from node voltages that differ from the stopped trajectory by what a continuation changes (runs/linearity.txt,
@@ -410,8 +411,8 @@ overload_recovery.
 
 The ring's preset in reset (netlist 2cea16ba6e14) left this as it was. Powered up at +0.9 FS the override set at
 sample 15 at ff_hot and sample 10 at ss_cold and held to the end, vop - von peaking at 795 and 508 mV and falling
-by 16.5 and 12.7 mV a sample; after the step at ff_hot it held from sample 12 to the end, falling by 16.4 mV a
-sample; and the transistor check at +0.92 FS at tt met the override 5 samples before its window (make overload,
+by 16.5 and 12.7 mV a sample; after the step it held from sample 12 at ff_hot and sample 11 at ss_cold to the
+end, falling by 16.4 and 12.7 mV a sample; and the transistor check at +0.92 FS at tt met the override 5 samples before its window (make overload,
 runs/overload.txt).
 
 Trimmed-offset budget over 0.5% FS at 3 sigma

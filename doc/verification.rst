@@ -468,7 +468,7 @@ transient; with the ring free the points fell back to ngspice's transient operat
 Overload
 --------
 make overload (runs/overload.txt) has run on the present circuit (netlist 2cea16ba6e14, DAC array extracted, every
-other block schematic) all but its step at ss_cold, which make overload_runs is running in segments (below). At
+other block schematic), its step at ss_cold in six segments by make overload_runs (below). At
 ff_hot and zero input, u = -8 gives a unit current of 189.85 nA and a corrected mean of 6.5004 (0.006% FS, 2,576
 CPU-s), and u = +7 gives 306.26 nA and 6.5002 (0.003% FS, 2,590 CPU-s), each with one toggle at most and no late
 change. The model's maximum stable input is +0.94, +0.92 and +0.96 FS at tt, ss_cold and ff_hot (doc/datasheet.md,
@@ -478,8 +478,9 @@ The transistor runs near full scale do not recover. Powered up at +0.9 FS, the o
 ff_hot and at sample 10 at ss_cold and holds to the end of the run (sample 29), with a phase toggling twice in 5
 and 10 samples; vop - von peaks at 795 and 508 mV and falls by 16.5 and 12.7 mV a sample at the end (4,773 CPU-s;
 6,665 CPU-s at ss_cold, which went on once from a checkpoint after a NaN stop at 5.45 us). After the step from
-+1.2 to +0.9 FS at ff_hot the override holds from sample 12 to the end (sample 45), vop - von falling by 16.4 mV a
-sample from 795 mV (8,003 CPU-s). In each run the override follows p0's edges two samples later, as designed, and no
++1.2 to +0.9 FS the override holds from sample 12 at ff_hot and sample 11 at ss_cold to the end (sample 45), vop -
+von falling by 16.4 and 12.7 mV a sample from 795 and 727 mV (8,003 CPU-s; 10,963 CPU-s at ss_cold, whose second
+segment stopped on "timestep too small" at every maximum step and went on from a quiet instant before the stop). In each run the override follows p0's edges two samples later, as designed, and no
 state changes in mid-period. The transistor check of the maximum stable input, +0.92 FS at tt from reset release,
 is refused by its own measurement: the override is set at 4.03 us, 5 samples before the window (7,729 CPU-s). This
 is the fault of doc/failures.rst, Slow recovery from overload, which stays open in signoff/pending

@@ -119,9 +119,9 @@ as the ring has current and the loop starts from its middle code. This holds how
 a power-up, as long as rst_n is held low while the supply ramps. The override clears at the first launch edge after
 release, since the edge counters are reset too, and sets again only after a sample in which p0 both rose and fell.
 
-make overload, which measures the recovery from an overload, has run on the present circuit all but its step at
-ss_cold, which make overload_runs runs in segments: near full scale the override holds code 13 to the end of each
-power-up and step run, so recovery from an overload is open (signoff/pending, overload_recovery).
+make overload, which measures the recovery from an overload, has run on the present circuit (its step at ss_cold in
+segments, by make overload_runs): near full scale the override holds code 13 to the end of each power-up and step
+run, so recovery from an overload is open (signoff/pending, overload_recovery).
 
 ## Use
 

@@ -69,8 +69,9 @@ below fs/2, and the integrator unwinds only by the gap between full scale and th
 full scale. On transistors (make overload, runs/overload.txt, netlist 2cea16ba6e14, DAC array extracted) the loop
 does not reach that steady state from a power-up near full scale: powered up at +0.9 FS it overshoots past fs/2
 and the override holds code 13 from sample 15 at ff_hot and sample 10 at ss_cold to the end of the run (sample 29),
-vop - von unwinding 16.5 and 12.7 mV a sample; after a step from +1.2 to +0.9 FS at ff_hot it holds from sample 12
-to the end (sample 45); and started at +0.92 FS at tt the override sets 5 samples before the measured window.
+vop - von unwinding 16.5 and 12.7 mV a sample; after a step from +1.2 to +0.9 FS it holds from sample 12 at ff_hot
+and sample 11 at ss_cold to the end (sample 45); and started at +0.92 FS at tt the override sets 5 samples before the
+measured window.
 Inputs above +0.4 FS are outside the range shown, and recovery from an overload is open (signoff/pending,
 overload_recovery).
 

@@ -44,11 +44,11 @@ plan must answer. The fix is part of the design, and the last column names the r
        fast corner, where the loop oscillates, and at the low end the trim step grows to 1.2% FS.
      - serious
      - iu0..iu3 are a two's complement fine adjustment, Iu = 250 nA (32 + u)/32 for u from -8 to +7.
-     - ``make overload`` (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted): transfer at zero input
-       and ff_hot with u = -8 and +7 reads 6.5001 and 6.4999 (corrected means of 8 samples), one toggle at most
+     - ``make overload`` (runs/overload.txt, netlist 2cea16ba6e14, DAC array extracted): transfer at zero input
+       and ff_hot with u = -8 and +7 reads 6.5004 and 6.5002 (corrected means of 8 samples), one toggle at most
        and no late change, at unit currents of 189.85 and 306.26 nA; the model at ff_hot gives a loop
-       coefficient of 0.550 and 0.888 there (0.731 at u = 0) and an SNDR of 59.67 and
-       61.45 dB (model_ff_hot in the same record)
+       coefficient of 0.549 and 0.885 there (0.729 at u = 0) and an SNDR of 58.96 and
+       60.86 dB (model_ff_hot in the same record)
    * - 3
      - With the input open for the trim search the integrator inputs lose the mixer's 2 pF, so the OTA's
        crossovers rise about 2.5 to 3 times and a loop with 60 degrees loses about half its margin.

@@ -26,19 +26,12 @@ plan must answer. The fix is part of the design, and the last column names the r
      - Sticky override in the readout: rising and falling edges of p0 are counted between clock edges, two edges
        in one sample force every mark high until a sample with no edge on p0, and reset sets the override.
        The balanced ring sits at 1.25 times the zero-input frequency.
-     - startup row at every corner; ``make overload`` (runs/overload.txt, netlist 655ccdd044e7, DAC array
-       extracted): power-up at +0.9 FS and a step from +1.2 to +0.9 FS at ss_cold and ff_hot, and the maximum
-       stable input from the model at each corner (+0.93, +0.93 and +0.95 FS at tt, ss_cold and ff_hot), and a
-       transistor run at tt and +0.92 FS, which did not confirm it: after reset release the loop overshot past
-       fs/2, the override set in sample 8 and held to the run's end (sample 41), unwinding 11.6 mV a sample. At
-       ff_hot the power-up at +0.9 FS and the step from +1.2 to +0.9 FS
-       both ended with the override still set (from sample 12 and 15 to the end, 30 and 46 samples after
-       release): the integrator had wound to +586 and +921 mV and was unwinding at 16.4 mV a sample, what
-       (13 - 12.35) codes of 24.4 mV give, so the loop recovers but had not within the runs. At ss_cold the power-up at +0.9 FS finished after
-       two continuations from checkpoints (NaN stops at 4.49 and 11.58 us): the override set from sample 11 to
-       the end (29), as designed, from -398 mV then up to +587 mV, unwinding 12.7 mV a sample, 15,239 CPU-s.
-       The step at ss_cold has no finished record: it stopped on NaNs at 6.57, 6.36 and 15.62 us, and its
-       third continuation was lost unfinished (doc/failures.rst).
+     - startup row at every corner; ``make overload`` (runs/overload.txt, netlist 2cea16ba6e14, DAC array
+       extracted): the maximum stable input from the model (+0.94, +0.92 and +0.96 FS at tt, ss_cold and ff_hot);
+       on transistors, powered up at +0.9 FS the override holds code 13 from sample 15 at ff_hot and sample 10 at
+       ss_cold to the run's end (sample 29), vop - von unwinding 16.5 and 12.7 mV a sample; after a step from +1.2
+       to +0.9 FS it holds from sample 12 and 11 to the end (sample 45); at tt and +0.92 FS it sets 5 samples
+       before the window. Recovery stays open (signoff/pending, overload_recovery).
    * - 2
      - The loop coefficient scales with the unit current. With a plain 4-bit current code it reaches 2.4 at the
        fast corner, where the loop oscillates, and at the low end the trim step grows to 1.2% FS.
@@ -338,8 +331,9 @@ plan must answer. The fix is part of the design, and the last column names the r
      - serious
      - make verify continues a stopped transfer run from a checkpoint at the quietest instant of its last whole
        clock interval, at most three times, and records where.
-     - runs/verify.txt: continued once from 9.5913 us after the stop at 9.9250 us, corrected mean 3.8988, an error
-       of 0.019% FS, one toggle at most, no late change, 4,047 CPU-s (netlist 655ccdd044e7, DAC array extracted).
+     - runs/verify.txt (netlist 2cea16ba6e14, DAC array extracted): all nine transfer runs finished; the ss_cold
+       zero-input run went on once from 0.5804 us after a stop at 1.0479 us, corrected mean 6.5004, an error of
+       0.007% FS, one toggle at most, no late change, 2,728 CPU-s.
    * - 43
      - The README had grown to 377 lines, most of them a log of runs.
      - minor

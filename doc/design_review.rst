@@ -315,7 +315,7 @@ plan must answer. The fix is part of the design, and the last column names the r
      - The budget restated with systematic terms added and random terms at 3 sigma, the bench's window residue
        apart, and the distribution shown by the model's own search over drawn dies.
      - ``make offset_spread`` (runs/offset_spread.txt, model): 200 of 200 dies within 0.5% FS at each corner, the
-       worst +0.237% FS at ff_hot; the sum of the bounds, 0.546% FS, stays open in signoff/pending
+       worst +0.263% FS at ss_cold (netlist 2cea16ba6e14); the sum of the bounds, 0.545% FS, stays open in signoff/pending
        (offset_budget) with its mend in doc/failures.rst.
    * - 41
      - The model integrates each sample's charge at once, while every transistor run puts about 0.35 of it in the

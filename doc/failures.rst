@@ -420,10 +420,10 @@ Trimmed-offset budget over 0.5% FS at 3 sigma
 The budget of the trimmed offset first added bounded terms to the OTA offset at one sigma (0.077% FS for a sigma of
 0.25 mV), and took the search residue as half a trim step. Taken at 3 sigma, the measured OTA offset sigma of
 0.219 mV gives 0.202% FS. The model's own search over 200 drawn dies a corner (make offset_spread,
-runs/offset_spread.txt) also left more than half a step in 14 to 18 dies a corner, at most 4.25 nA (0.131% FS),
+runs/offset_spread.txt) also left more than half a step in 15 to 26 dies a corner, at most 4.23 nA (0.130% FS),
 because its last comparison resolves one count of a 256-code sum, about 1.95 nA. With every term at its bound the
-sum is 0.546% FS against the specification's 0.5% FS (doc/datasheet.md, Trim procedure). Every drawn die still
-trims to within 0.24% FS in the model.
+sum is 0.545% FS against the specification's 0.5% FS (doc/datasheet.md, Trim procedure). Every drawn die still
+trims to within 0.28% FS in the model.
 
 Not mended here, since no circuit may change while the records of this netlist are made. The next revision can bring
 the OTA offset sigma to 0.2 mV or less with a larger input pair and sink area (0.184% FS at 3 sigma), let the

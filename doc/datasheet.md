@@ -151,25 +151,25 @@ error budget of the trimmed offset, systematic terms add and random terms, which
 
 | Term | Kind | Budget |
 |---|---|---|
-| Search residue. Half of the 5 nA step would be 0.077% FS, but the search's last comparison resolves one count in a sum of 256 codes (about 1.95 nA), and in the model's draws it leaves more than half a step in 14 to 18 of 200 dies a corner, at most 4.25 nA | random, worst of 600 draws | 0.131% FS |
+| Search residue. Half of the 5 nA step would be 0.077% FS, but the search's last comparison resolves one count in a sum of 256 codes (about 1.95 nA), and in the model's draws it leaves more than half a step in 15 to 26 of 200 dies a corner, at most 4.23 nA | random, worst of 600 draws | 0.130% FS |
 | OTA input offset, 3 sigma of 0.219 mV (make mismatch), Vos/100 kOhm through the mixer | random, 3 sigma | 0.202% FS |
 | Ring-centre shift through the OTA gain (at least 52 dB at ff_hot) and the mixer | systematic | 0.063% FS |
 | Offset drift from 1.2 V and 27 C to any corner | systematic | 0.15% FS |
-| Sum, every term at its bound | | 0.546% FS against 0.5% FS |
-| Sum, the two random terms as a root sum of squares (0.241% FS) | | 0.454% FS |
+| Sum, every term at its bound | | 0.545% FS against 0.5% FS |
+| Sum, the two random terms as a root sum of squares (0.240% FS) | | 0.453% FS |
 
 The sum of the bounds exceeds the specification's 0.5% FS, so the budget does not show the trimmed offset met on
 every die. The model's own search over drawn dies does: make offset_spread (runs/offset_spread.txt, model,
-parameters from the block benches of netlist 655ccdd044e7) draws 200 fixed-seed dies at each corner, the untrimmed
+parameters from the block benches of netlist 2cea16ba6e14) draws 200 fixed-seed dies at each corner, the untrimmed
 offset with the sigma of make mismatch (6.72, 7.52 and 5.88 nA) and the OTA offset with its own (0.218, 0.217 and
 0.219 mV), runs rtl/trim_sar.sv around the model with the input open, and converts with the found code and the mixer
 attached, at 1.2 V and 27 C and at the corner.
 
 | Corner | Within 0.5% FS | Worst draw | Mean | Sigma | CPU-s |
 |---|---|---|---|---|---|
-| tt | 200 of 200 | -0.233% FS (draw 47, code -2) | +0.001% FS | 0.071% FS | 662 |
-| ss_cold | 200 of 200 | +0.218% FS (draw 16, code +1) | +0.004% FS | 0.075% FS | 1,352 |
-| ff_hot | 200 of 200 | +0.237% FS (draw 136, code +3) | +0.004% FS | 0.077% FS | 1,128 |
+| tt | 200 of 200 | -0.233% FS (draw 47, code -2) | +0.002% FS | 0.077% FS | 854 |
+| ss_cold | 200 of 200 | +0.263% FS (draw 136, code +4) | +0.006% FS | 0.079% FS | 1,651 |
+| ff_hot | 200 of 200 | +0.237% FS (draw 136, code +3) | -0.002% FS | 0.079% FS | 1,523 |
 
 The model's drift from 1.2 V and 27 C to the corner is at most 0.0075% FS on any draw, far below the 0.15% FS of the
 budget, but the drawn offsets are the same at both conditions, so the drift of the mismatch offset itself is not in

@@ -246,7 +246,7 @@ plan must answer. The fix is part of the design, and the last column names the r
        on a short deck.
      - CPU and wall time of each run in runs/verify.txt and of each segment in runs/linearity.txt; the
        continuation check in runs/linearity.txt; all five levels run to completion in 18 segments each, inl_pct
-       0.0012% FS (make linearity, netlist 655ccdd044e7, schematic with the DAC array extracted)
+       0.0009% FS (make linearity, netlist 2cea16ba6e14, schematic with the DAC array extracted)
    * - 32
      - The halving check cannot fail, because charge balance pins the corrected mean to within about 0.004 code
        between two valid runs.

@@ -418,7 +418,7 @@ Linearity
 ``make linearity`` runs the linearity bench's five levels (-0.4, -0.2, 0, +0.2 and +0.4 FS, each 1 us of reset, 10
 samples of lock and settling guard and 128 measured, 68.75 us in all) at tt on the present circuit, with the DAC
 array extracted and the configuration's option set, side by side with one core each, the +0.4 FS level first
-(signoff/long/madder.toml, bench linearity_runs). A level costs about 190 CPU-s for each simulated microsecond at
+(signoff/long/madder.toml, bench linearity_runs). A level costs about 210 CPU-s for each simulated microsecond at
 -0.4 FS and about 320 at +0.4 FS, up to six hours a level, so each level runs in segments of 8 samples, which a
 later invocation can continue (scripts/linearity_runs.py, scripts/checkpoint.py):
 
@@ -444,12 +444,75 @@ later invocation can continue (scripts/linearity_runs.py, scripts/checkpoint.py)
   made and its CPU time, and inl_pct once all five levels are complete. scripts/plots.py then draws
   doc/transfer_curve.png from that record.
 
-make linearity has not yet run to completion on the present circuit (netlist 2cea16ba6e14): runs/linearity.txt
-holds the first few of the 18 segments of each level, and the next make linearity goes on from their checkpoints. Its
-continuation check passes on the present circuit: the -0.4 FS level run in one piece to 9.3848 us and continued
-once at 5.3097 us give identical codes in all 16 samples, with vop - von 0.17 uV apart at the end (1,726 CPU-s).
-The linearity row has no figure here. The linearity row stays in signoff/pending
-with a 'tool:' reason, because in CI each level stops on its time-point budget.
+Continuation check (runs/linearity.txt): the -0.4 FS level run in one piece to 9.3848 us and continued once at
+5.3097 us give identical codes in all 16 samples, with vop - von 0.17 uV apart at the end (1,726 CPU-s).
+
+Results (runs/linearity.txt, netlist 2cea16ba6e14, schematic with the DAC array extracted, all five levels run to
+completion, each in 18 segments continued from checkpoints):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Plain mean
+     - Correction
+     - Corrected mean
+     - Error
+     - Late changes
+     - Toggles
+     - CPU-s
+     - CPU-s per us
+   * - -0.4 FS
+     - 3.9062
+     - +0.0014
+     - 3.9077
+     - 0.118% FS
+     - 0
+     - 1
+     - 14,187
+     - 206
+   * - -0.2 FS
+     - 5.2031
+     - +0.0007
+     - 5.2039
+     - 0.059% FS
+     - 0
+     - 1
+     - 16,543
+     - 241
+   * - 0 FS
+     - 6.4922
+     - +0.0080
+     - 6.5002
+     - 0.003% FS
+     - 0
+     - 1
+     - 17,879
+     - 260
+   * - +0.2 FS
+     - 7.8047
+     - -0.0082
+     - 7.7965
+     - 0.054% FS
+     - 0
+     - 1
+     - 20,038
+     - 291
+   * - +0.4 FS
+     - 9.0938
+     - -0.0008
+     - 9.0929
+     - 0.109% FS
+     - 0
+     - 1
+     - 22,304
+     - 324
+
+The straight-line deviation of the five corrected means, inl_pct, is 0.0009% FS against at most 1% FS, 90,951 CPU-s
+in all. The errors against the ideal codes are a gain error, mostly the unit current's own (250.64 nA in the
+unit-cell replica against 250 nA), and the straight line takes it out. At +0.4 and -0.4 FS the corrected means
+agree with make verify's 8-sample transfer runs at tt (9.0928 and 3.9076) within 0.0002 code. The linearity row
+stays in signoff/pending with a 'tool:' reason, because in CI each level stops on its time-point budget.
 
 Mismatch
 --------

@@ -27,10 +27,9 @@ phases rotate around the ring, the DAC cells rotate too, which gives data-weight
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make test` on this revision ends in SIGNOFF
 OPEN: every row that fails is listed in signoff/pending, and nothing is signed off. "CI" in the table is the run of
-.ci/run on a clean clone described in doc/verification.rst, CPU budget of CI. "make verify" is runs/verify.txt; a
-figure is taken from it only where its run read netlist 2cea16ba6e14, the present circuit with the DAC array
-extracted and every other block schematic. Its rows of netlist 655ccdd044e7, the circuit before the ring took
-rst_n, are void, and the runs that have not yet been made on the present circuit are named below.
+.ci/run on a clean clone described in doc/verification.rst, CPU budget of CI. "make verify" is runs/verify.txt and
+"make linearity" is runs/linearity.txt. Every run of both records read netlist 2cea16ba6e14, the present circuit
+with the DAC array extracted and every other block schematic.
 
 | Row | Limit | Worst | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|
@@ -42,7 +41,7 @@ rst_n, are void, and the runs that have not yet been made on the present circuit
 | transfer | at most 2% FS | 0.38% FS | ff_hot, -0.4 FS (+0.4 FS: 0.11 tt, 0.03 ss_cold, 0.37 ff_hot; zero input: 0.00 tt, 0.01 ss_cold, 0.00 ff_hot; -0.4 FS: 0.12 tt, 0.02 ss_cold) | extracted array | make verify | open: tool (CI finishes tt at zero input only) |
 | single_toggle | at most 1 | 1 | all nine transfer runs | extracted array | make verify; CI at tt and zero input | open: tool |
 | supply_current | at most 50 uA | 36.07 uA | tt, zero input | extracted array | CI | met |
-| linearity | at most 1% FS | none on the present circuit | tt | extracted array | make linearity, not yet run to completion on the present circuit | open: tool (in CI each level stops after 300 time points) |
+| linearity | at most 1% FS | 0.0009% FS | tt, five levels from -0.4 to +0.4 FS, 128 samples each | extracted array | make linearity | open: tool (in CI each level stops after 300 time points) |
 | startup | at most 10 us | 9.91 us | ss_cold, continued once from a checkpoint after a NaN stop (8.93 tt, 8.93 ff_hot); 9.45, 9.93 and 6.03 us with reset released 1 us after the ramp | extracted array | make verify | open: tool |
 | startup_single_toggle | at most 1 | 1 | every corner, reset released at the end of the supply ramp and 1 us later | extracted array | make verify | open: tool (CI's start-up run stops 0.67 to 1.06 us after power-up) |
 | offset_trimmed | within 0.5% FS | +0.071% FS, trim code +7 against the -33 nA bench offset | ss_cold, its trimmed run continued once from a checkpoint after a NaN stop (+0.053% tt with code -7, -0.039% ff_hot with code -6) | extracted array | make verify | open: tool |

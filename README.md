@@ -114,8 +114,10 @@ in which p0 shows no edge. An input above full scale therefore reads 13.
 Reset sets the override as well. While rst_n is low, switches in the integrator short inp to inn and vop to von,
 and switches in the ring hold its even stage outputs low and its odd ones high. The integrator then holds no
 charge, and every ring stage but stage 0 agrees with its input, so at release one wavefront leaves stage 0 as soon
-as the ring has current and the loop starts from its middle code. This holds however late the bias comes up after
-a power-up, as long as rst_n is held low while the supply ramps. The override clears at the first launch edge after
+as the ring has current. This holds however late the bias comes up after a power-up, as long as rst_n is held low
+while the supply ramps. Released at the end of the ramp, the first sample reads the preset's 7 marks, the second
+reads 0 while the ring waits for its current, and the code rings for about ten samples before it settles
+(doc/failures.rst, Several wavefronts after power-up). The override clears at the first launch edge after
 release, since the edge counters are reset too, and sets again only after a sample in which p0 both rose and fell.
 
 make overload, which measures the recovery from an overload, has run on the present circuit (its step at ss_cold in

@@ -661,12 +661,9 @@ corners, the trim bench's extraction at three corners, and the gm fault's model 
 bench (about 50 CPU-s a run, twelve runs with the CMFB fault's), dacunit, the logic and its flow, and the DAC
 array's DRC, LVS and extraction. The unit tests and the two configurations run side by side.
 
-The CI run recorded here is .ci/run on a clean clone of revision 40f096e, with an empty HOME, no ../shared beside it
-and CI=true, on the 8-core machine while seven to nine make verify runs, the five make linearity levels and block
-runs shared it. Its CPU time was not measured. The commits after it changed documents, records, signoff/pending,
-a comment in the Makefile, a blank line in benches/blocks/ring_tune.sp (a bench that CI does not run) and a named
-constant in scripts/verify.py, which CI reaches only through the unit tests (405 passed after it); .ci/run was not
-run again after them.
+The CI run recorded here is .ci/run on a clean clone of revision 461feae, with an empty HOME, no ../shared beside
+it, CI=true and nice -5, on the 8-core machine with nothing else running. The commits after it changed only the
+README's reset paragraph and this record.
 
 .. list-table::
    :header-rows: 1
@@ -674,26 +671,22 @@ run again after them.
    * - Part
      - Time
    * - whole run
-     - 3,976 s wall (66.3 minutes), exit 0
+     - 3,240 s wall (54.0 minutes), 9,793 CPU-s (9,726 user, 67 system), exit 0
    * - pytest
-     - 405 passed in 99 s
+     - 434 passed in 108 s
    * - signoff/dac.toml
      - SIGNOFF PASS
    * - signoff/madder.toml rows
-     - 3,245 s, 11 of 18 items met, every failing item on the pending list
+     - 2,972 s, 11 of 18 items met, every failing item on the pending list
    * - the transfer run at tt and zero input
      - code mean 6.5002, supply 36.07 uA, one toggle at most, no late change
    * - signoff/madder.toml faults
-     - 720 s, 3 of 3 caught
+     - 256 s, 3 of 3 caught
    * - verdict
      - SIGNOFF OPEN
 
-The run of fca38d9, the same circuit and benches with the earlier scripts, took 5,533 s wall and 10,398 CPU-s
-(10,330 user, 68 system) with the same runs beside it, and its unit tests and both configurations ended with status 0. On a 2-core machine those 10,398 CPU-s come to
-about 87 minutes, inside the 120-minute limit. On the previous circuit, CI took 2,676 s wall and 6,863 CPU-s with
-nothing else running (revision a79029f).
-
-The one finished transfer run sets the length of CI: the rows take as long as it does, and the faults follow. On a
-2-core machine the 6,748 to 11,378 CPU-s that CI has taken on this and the previous circuit come to 56 to 95
-minutes if both cores are kept busy, inside the 120-minute limit, and the transfer run needs one of the two cores
-for its 41 to 54 minutes.
+On a 2-core machine those 9,793 CPU-s come to about 82 minutes if both cores are kept busy, inside the 120-minute
+limit. The one finished transfer run sets the length of CI: the rows take as long as it does, and the faults
+follow, so on 2 cores the transfer run holds one core for most of the rows' 50 minutes while the other runs the
+unit tests, the DAC configuration and the model's block runs. The run of fca38d9, the same circuit and benches with
+earlier scripts, took 10,398 CPU-s while other runs shared the machine, about 87 minutes on 2 cores.

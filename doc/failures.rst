@@ -388,7 +388,8 @@ crossings then finished, with code means of 6.5018 to 6.5025 against the 6.5 tha
 
 Slow recovery from overload at ff_hot and ss_cold
 -------------------------------------------------
-make overload at ff_hot (runs/overload.txt, netlist 655ccdd044e7, DAC array extracted) ended both overload runs
+make overload at ff_hot (netlist 655ccdd044e7, DAC array extracted; runs/overload.txt now holds the runs of
+netlist 2cea16ba6e14, given below) ended both overload runs
 with the override set. Powered up at +0.9 FS, a level that the model converts with no double toggle (its maximum
 stable input at ff_hot is +0.95 FS), the loop first swung vop - von to -424 mV, then overshot to +586 mV, where the
 ring passed fs/2; the override set at sample 12 and held to the end of the run, sample 29. After the step from
